@@ -130,8 +130,8 @@ xdi ivtop dline ci0 ci1 ci2 ci3 ci0b ci1b ci2b ci3b vdd vss core_dac
 xdq qvtop dline cq0 cq1 cq2 cq3 cq0b cq1b cq2b cq3b vdd vss core_dac
 
 * BM switches
-xswia swia sign_i vss vss sg13_lv_nmos w=40u l=0.13u ng=8   $ BM load switch
-xswib swib sign_i vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-xswqa swqa sign_q vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-xswqb swqb sign_q vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xswia swia sign_i vss vss sg13_lv_nmos w=108u l=0.13u ng=20  $ sized with the reflect load for 180 deg
+xswib swib sign_i vss vss sg13_lv_nmos w=108u l=0.13u ng=20
+xswqa swqa sign_q vss vss sg13_lv_nmos w=108u l=0.13u ng=20
+xswqb swqb sign_q vss vss sg13_lv_nmos w=108u l=0.13u ng=20
 .ends core

@@ -1,0 +1,106 @@
+BM biphase modulator, both sign states, 12 to 16 GHz
+* ==============================================================================
+* bm.cir     biphase modulator S-parameters in both signs
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.include ../circuit/hybrid.spice
+.include ../circuit/reflect.spice
+
+.param vdd=1.2
+
+* ------------------------------------------------------------------------------
+* Supply and sign drivers
+* ------------------------------------------------------------------------------
+
+* 1 kohm stands for the output of the sign driver in the core
+vsupply  vdd    0  {vdd}
+rdrive0  vdd    gate1  1k
+rdrive1  gate0  0      1k
+
+* ------------------------------------------------------------------------------
+* Sign 0, switches off
+* ------------------------------------------------------------------------------
+
+xhybrid0   in0    thru0  cpl0  out0  0  hybrid
+xloadthru0 thru0  sw0t   0     reflect
+xloadcpl0  cpl0   sw0c   0     reflect
+* switch leaves as and ad at 0, so the PDK model computes the junction areas
+xswthru0   sw0t   gate0  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+xswcpl0    sw0c   gate0  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+
+* ------------------------------------------------------------------------------
+* Sign 1, switches on
+* ------------------------------------------------------------------------------
+
+xhybrid1   in1    thru1  cpl1  out1  0  hybrid
+xloadthru1 thru1  sw1t   0     reflect
+xloadcpl1  cpl1   sw1c   0     reflect
+xswthru1   sw1t   gate1  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+xswcpl1    sw1c   gate1  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+
+* ------------------------------------------------------------------------------
+* Ports
+* ------------------------------------------------------------------------------
+
+vport1  in0   0  dc 0  ac 1  portnum 1  z0 50
+vport2  out0  0  dc 0  ac 1  portnum 2  z0 50
+vport3  in1   0  dc 0  ac 1  portnum 3  z0 50
+vport4  out1  0  dc 0  ac 1  portnum 4  z0 50
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* The off gate must sit at 0 and the on gate at the supply, and every switch
+* drain at vss, or the S-parameters below describe no real state.
+op
+let gate_on_error  = abs(v(gate1) - v(vdd))
+let gate_off_error = abs(v(gate0))
+let drain_error    = abs(v(sw0t)) + abs(v(sw0c)) + abs(v(sw1t)) + abs(v(sw1c))
+let bm_op_ok = (v(vdd) gt 1.0) * (gate_on_error lt 1e-3) * (gate_off_error lt 1e-3) * (drain_error lt 1e-3)
+print bm_op_ok
+if bm_op_ok lt 0.5
+  echo "bm: operating point is not the intended one"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* S-parameters
+* ------------------------------------------------------------------------------
+
+sp lin 81 12g 16g
+
+let s21_off_db = db(S_2_1)
+let s21_on_db  = db(S_4_3)
+let s11_off_db = db(S_1_1)
+let s11_on_db  = db(S_3_3)
+let sign_deg   = 180/pi*ph(S_4_3/S_2_1)
+
+meas sp bm_s21_off_db  find s21_off_db at=14e9
+meas sp bm_s21_on_db   find s21_on_db  at=14e9
+meas sp bm_s11_off_db  find s11_off_db at=14e9
+meas sp bm_s11_on_db   find s11_on_db  at=14e9
+meas sp bm_sign_deg    find sign_deg   at=14e9
+
+* ------------------------------------------------------------------------------
+* Figures at 14 GHz
+* ------------------------------------------------------------------------------
+
+let bm_sign_error_deg = 180 - abs(bm_sign_deg)
+let bm_loss_db        = min(bm_s21_off_db, bm_s21_on_db)
+let bm_loss_diff_db   = abs(bm_s21_off_db - bm_s21_on_db)
+let bm_s11_db         = max(bm_s11_off_db, bm_s11_on_db)
+print bm_sign_error_deg
+print bm_loss_db
+print bm_loss_diff_db
+print bm_s11_db
+.endc
+
+.end

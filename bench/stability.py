@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# stability.py          mu of the channel and of each pair, internal decay
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from blaps import measure, spice, table  # noqa: E402
+
+PAIR_CODES = (1, 8, 15)
+SWEEP = "sp dec 40 1e8 5e10 0"
+DECAY_NODES = ("ia", "ib", "xcore.xpi.n1", "xcore.xpi.n2", "xcore.xpi.n4", "xcore.xpi.n5",
+               "qa", "qb", "xcore.xpq.n1", "xcore.xpq.n2", "xcore.xpq.n4", "xcore.xpq.n5")
+
+
+def channel_deck(header, netlist, folder, vdd, rows):
+    lines = ["* channel mu over every state"] + spice.channel_fixture(header, netlist, vdd)
+    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
+    for direction, word in ((0, "fwd"), (1, "bwd")):
+        for row in rows:
+            lines += spice.alter_lines(spice.code_sources(
+                vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"],
+                sign_q=row["sign_q"], direction=direction))
+            lines += [SWEEP, f"wrs2p {folder}/mu_{word}_{row['state']:02d}.s2p", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pair_fixture(header, netlist, vdd):
+    """Bias and core with both pairs at their own ports, fed through ideal chokes."""
+    lines = [f".include {header}", f".include {netlist}", f"vvdd vdd 0 {vdd}"]
+    names = ["vpd", "vdir", "vsi", "vsq"] + [f"vci{bit}" for bit in range(4)] + [f"vcq{bit}" for bit in range(4)]
+    pins = ["pd", "dir", "sign_i", "sign_q"] + [f"code_i{bit}" for bit in range(4)] + [f"code_q{bit}" for bit in range(4)]
+    for name, pin in zip(names, pins):
+        lines += [f"{name} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 100"]
+    lines += [
+        "xbias pd dir code_i0 code_i1 code_i2 code_i3 code_q0 code_q1 code_q2 code_q3 sign_i sign_q",
+        "+ ci0 ci1 ci2 ci3 ci0b ci1b ci2b ci3b cq0 cq1 cq2 cq3 cq0b cq1b cq2b cq3b sgi sgq",
+        "+ ig2 ig3 ig5 ig6 ivtop qg2 qg3 qg5 qg6 qvtop vg1 vcas dline fia fib fqa fqb vdd 0 bias",
+        "xcore ia ib ig2 ig3 ig5 ig6 ivtop qa qb qg2 qg3 qg5 qg6 qvtop vg1 vcas dline",
+        "+ ci0 ci1 ci2 ci3 ci0b ci1b ci2b ci3b cq0 cq1 cq2 cq3 cq0b cq1b cq2b cq3b",
+        "+ swia swib swqa swqb sgi sgq vdd 0 core",
+        "rswia swia 0 1k", "rswib swib 0 1k", "rswqa swqa 0 1k", "rswqb swqb 0 1k",
+    ]
+    for port in ("ia", "ib", "qa", "qb"):
+        lines += [f"lchoke{port} f{port} {port} 1u", f"cbypass{port} f{port} 0 1u", f"cblock{port} {port} p{port} 1u"]
+    return lines
+
+
+def pair_deck(header, netlist, folder, vdd):
+    lines = ["* pair mu at their own ports"] + pair_fixture(header, netlist, vdd)
+    lines += ["vport1 pia 0 dc 0 ac 1 portnum 1 z0 50", "vport2 pib 0 dc 0 ac 1 portnum 2 z0 50",
+              "vport3 pqa 0 dc 0 ac 1 portnum 3 z0 50", "vport4 pqb 0 dc 0 ac 1 portnum 4 z0 50"]
+    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
+    for direction in (0, 1):
+        for code in PAIR_CODES:
+            lines += spice.alter_lines(spice.code_sources(vdd, code_i=code, code_q=code, direction=direction))
+            lines += [SWEEP]
+            for pair, (first, second) in (("i", (1, 2)), ("q", (3, 4))):
+                lines += [f"wrdata {folder}/pair_{pair}_{direction}_{code:02d}.txt "
+                          + " ".join(f"s_{row}_{column}" for row in (first, second) for column in (first, second))]
+            lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decay_deck(header, netlist, vdd):
+    """A 20 ps current pulse into every pair's port and cascode nodes at once."""
+    lines = ["* impulse at the pairs' inner nodes"] + pair_fixture(header, netlist, vdd)
+    lines += [f"rterm{port} p{port} 0 50" for port in ("ia", "ib", "qa", "qb")]
+    for index, node in enumerate(DECAY_NODES):
+        lines.append(f"ikick{index} 0 {node} pulse(0 1m 1n 10p 10p 20p 1)")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    for direction in (0, 1):
+        for code in PAIR_CODES:
+            lines += spice.alter_lines(spice.code_sources(vdd, code_i=code, code_q=code, direction=direction))
+            lines += ["tran 2p 4n 0 2p"]
+            for node in DECAY_NODES:
+                lines += [f"let wave = v({node}) - v({node})[0]",
+                          "meas tran early max abs(wave) from=1n to=1.5n",
+                          "meas tran late max abs(wave) from=3n to=4n",
+                          "let decay = late / early", "print decay"]
+            lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pair(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 16:
+        raise spice.SimulationError(f"{path}: expected 16 columns of wrdata")
+    frequency = data[:, 0]
+    values = data[:, 1::4] + 1j * data[:, 2::4]
+    return frequency, values.reshape(-1, 2, 2)
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = spice.environment()
+        rows, _ = table.read()
+        spice.run(channel_deck(header, netlist, folder, vdd, rows), folder, "channel")
+        networks = [measure.read_network(folder / f"mu_{word}_{row['state']:02d}.s2p", band=False)
+                    for word in ("fwd", "bwd") for row in rows]
+        channel_mu = measure.mu_min_all(networks)
+
+        spice.run(pair_deck(header, netlist, folder, vdd), folder, "pairs")
+        pair_mu = {}
+        for pair in ("i", "q"):
+            least = np.inf
+            for direction in (0, 1):
+                for code in PAIR_CODES:
+                    _, matrix = read_pair(folder / f"pair_{pair}_{direction}_{code:02d}.txt")
+                    least = min(least, measure.mu_min(matrix))
+            pair_mu[pair] = least
+
+        text = spice.run(decay_deck(header, netlist, vdd), folder, "decay")
+        decays = spice.values(text, "decay")
+        if len(decays) != 2 * len(PAIR_CODES) * len(DECAY_NODES):
+            raise spice.SimulationError(f"expected {2 * len(PAIR_CODES) * len(DECAY_NODES)} decay figures, found {len(decays)}")
+    except (spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+
+    print(f"mu_min = {channel_mu:.6g}")
+    print(f"mu_min = {pair_mu['i']:.6g}")
+    print(f"mu_min = {pair_mu['q']:.6g}")
+    print(f"decay_ratio = {max(decays):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
