@@ -13,13 +13,11 @@ BM biphase modulator, both sign states, 12 to 16 GHz
 .param vdd=1.2
 
 * ------------------------------------------------------------------------------
-* Supply and sign drivers
+* Sign lines
 * ------------------------------------------------------------------------------
 
-* 1 kohm stands for the output of the sign driver in the core
-vsupply  vdd    0  {vdd}
-rdrive0  vdd    gate1  1k
-rdrive1  gate0  0      1k
+vsign1  sign1  0  {vdd}
+vsign0  sign0  0  0
 
 * ------------------------------------------------------------------------------
 * Sign 0, switches off
@@ -28,9 +26,12 @@ rdrive1  gate0  0      1k
 xhybrid0   in0    thru0  cpl0  out0  0  hybrid
 xloadthru0 thru0  sw0t   0     reflect
 xloadcpl0  cpl0   sw0c   0     reflect
-* switch leaves as and ad at 0, so the PDK model computes the junction areas
-xswthru0   sw0t   gate0  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
-xswcpl0    sw0c   gate0  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+* as and ad are left at 0, so the PDK model computes the junction areas
+xswthru0   sw0t   gate0t  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
+xswcpl0    sw0c   gate0c  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
+* gate feeds of 10 kohm, one for each switch as in the core
+xrgthru0   sign0  gate0t  0  rppd  w=0.5u  l=19.4u
+xrgcpl0    sign0  gate0c  0  rppd  w=0.5u  l=19.4u
 
 * ------------------------------------------------------------------------------
 * Sign 1, switches on
@@ -39,8 +40,10 @@ xswcpl0    sw0c   gate0  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
 xhybrid1   in1    thru1  cpl1  out1  0  hybrid
 xloadthru1 thru1  sw1t   0     reflect
 xloadcpl1  cpl1   sw1c   0     reflect
-xswthru1   sw1t   gate1  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
-xswcpl1    sw1c   gate1  0  0  sg13_lv_nmos  w=108u  l=0.13u  ng=20
+xswthru1   sw1t   gate1t  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
+xswcpl1    sw1c   gate1c  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
+xrgthru1   sign1  gate1t  0  rppd  w=0.5u  l=19.4u
+xrgcpl1    sign1  gate1c  0  rppd  w=0.5u  l=19.4u
 
 * ------------------------------------------------------------------------------
 * Ports
@@ -61,10 +64,10 @@ set num_threads=1
 * The off gate must sit at 0 and the on gate at the supply, and every switch
 * drain at vss, or the S-parameters below describe no real state.
 op
-let gate_on_error  = abs(v(gate1) - v(vdd))
-let gate_off_error = abs(v(gate0))
+let gate_on_error  = abs(v(gate1t) - v(sign1)) + abs(v(gate1c) - v(sign1))
+let gate_off_error = abs(v(gate0t)) + abs(v(gate0c))
 let drain_error    = abs(v(sw0t)) + abs(v(sw0c)) + abs(v(sw1t)) + abs(v(sw1c))
-let bm_op_ok = (v(vdd) gt 1.0) * (gate_on_error lt 1e-3) * (gate_off_error lt 1e-3) * (drain_error lt 1e-3)
+let bm_op_ok = (v(sign1) gt 1.0) * (gate_on_error lt 10e-3) * (gate_off_error lt 10e-3) * (drain_error lt 1e-3)
 print bm_op_ok
 if bm_op_ok lt 0.5
   echo "bm: operating point is not the intended one"
@@ -81,19 +84,23 @@ let s21_off_db = db(S_2_1)
 let s21_on_db  = db(S_4_3)
 let s11_off_db = db(S_1_1)
 let s11_on_db  = db(S_3_3)
-let sign_deg   = 180/pi*ph(S_4_3/S_2_1)
+* The offset from 180 deg is taken as the phase of -S43/S21, which stays clear
+* of the wrap at 180 deg, so the value at 14 GHz needs no unwrapping.
+let sign_offset = 180/pi*ph(-S_4_3/S_2_1)
+let sign_error  = abs(sign_offset)
+let s11_db     = max(s11_off_db, s11_on_db)
 
 meas sp bm_s21_off_db  find s21_off_db at=14e9
 meas sp bm_s21_on_db   find s21_on_db  at=14e9
 meas sp bm_s11_off_db  find s11_off_db at=14e9
 meas sp bm_s11_on_db   find s11_on_db  at=14e9
-meas sp bm_sign_deg    find sign_deg   at=14e9
+meas sp bm_sign_offset_deg find sign_offset at=14e9
 
 * ------------------------------------------------------------------------------
 * Figures at 14 GHz
 * ------------------------------------------------------------------------------
 
-let bm_sign_error_deg = 180 - abs(bm_sign_deg)
+let bm_sign_error_deg = abs(bm_sign_offset_deg)
 let bm_loss_db        = min(bm_s21_off_db, bm_s21_on_db)
 let bm_loss_diff_db   = abs(bm_s21_off_db - bm_s21_on_db)
 let bm_s11_db         = max(bm_s11_off_db, bm_s11_on_db)
@@ -101,6 +108,13 @@ print bm_sign_error_deg
 print bm_loss_db
 print bm_loss_diff_db
 print bm_s11_db
+
+* ------------------------------------------------------------------------------
+* Worst over 13 to 15 GHz
+* ------------------------------------------------------------------------------
+
+meas sp bm_sign_error_band_deg max sign_error from=13e9 to=15e9
+meas sp bm_s11_band_db         max s11_db     from=13e9 to=15e9
 .endc
 
 .end

@@ -4,6 +4,7 @@
 
 * The PDK has no inductor model. Each coil is an ideal L with a fixed series R
 * that gives Q = 10 at 14 GHz, so Q rises with frequency as for a drawn spiral.
+* pi is written out because ngspice parameter expressions do not define it.
 
 * ------------------------------------------------------------------------------
 * Single coil

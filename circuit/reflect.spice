@@ -4,10 +4,11 @@
 
 .include coil.spice
 
-* The switch sits outside this cell, drain on sw and source on vss. It is an
-* sg13_lv_nmos of w=108u l=0.13u ng=20 with its gate at vdd or 0, and the values
-* below hold only for that size. The load gives two reflections 180 deg apart
-* at equal magnitude at 14 GHz, as in the reference paper (Section IV-C).
+* The switch sits outside this cell, drain on sw and source and bulk on vss.
+* The values below hold only for an sg13_lv_nmos of w=154u l=0.13u ng=22 whose
+* gate is fed through its own 10 kohm resistor from a line at vdd or 0. The
+* resistor lets the gate float at 14 GHz, which lowers the off-state
+* capacitance. A shared or low-impedance gate feed moves the sign by over 10 deg.
 
 .subckt reflect port sw vss
 
@@ -15,21 +16,21 @@
 * Series coil
 * ------------------------------------------------------------------------------
 
-* 0.46 nH, sets the on-state reactance near +j40 ohm and tunes out the switch
-* capacitance so that the off state lands 180 deg away
-xls  port  sw  coil  l=0.46n
+* 0.416 nH, on-state reactance near +j37 ohm, and tunes out the off-state
+* capacitance to place that state 180 deg away. About 0.5 deg per 10 pH.
+xls  port  sw  coil  l=0.416n
 
 * ------------------------------------------------------------------------------
 * Across the switch
 * ------------------------------------------------------------------------------
 
-* 49 fF MIM cap. About 40 % of the off-state capacitance is placed as MIM so
-* that the load follows the MIM corner of the hybrid. With the switch alone the
-* sign error moves by about 4 deg between the wcs and bcs capacitor corners.
-xcp  sw  vss  cap_cmim  w=5.65u  l=5.65u
+* 46 fF MIM cap, 40 % of the off-state capacitance. It makes the load follow
+* the MIM corner of the hybrid. With the switch alone the sign error moves by
+* about 4 deg between the wcs and bcs capacitor corners.
+xcp  sw  vss  cap_cmim  w=5.48u  l=5.48u
 
-* 4.4 kohm Rp, holds the drain at vss when the switch is off and trims the
+* 4.2 kohm Rp, holds the drain at vss when the switch is off and trims the
 * off-state magnitude to that of the on state
-xrp  sw  vss  vss  rppd  w=0.5u  l=8.4u
+xrp  sw  vss  vss  rppd  w=0.5u  l=8.0u
 
 .ends reflect

@@ -24,7 +24,7 @@ xbranchb  sum  b  coil  l=0.80n
 
 * 291 fF, both branch ends at the sum node
 xcsum  sum  vss  cap_cmim  w=13.88u  l=13.88u
-* 152 fF each
+* 152 fF each, branch ends
 xca    a    vss  cap_cmim  w=10.00u  l=10.00u
 xcb    b    vss  cap_cmim  w=10.00u  l=10.00u
 

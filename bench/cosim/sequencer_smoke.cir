@@ -19,14 +19,15 @@ Sequencer smoke test in d_cosim with kit output buffers
 * -----------------------------------------------------------------------------
 
 * Clock edges start at 5 ns + k * 10 ns. The wake-up is released 0.1 ns after
-* the edge at 65 ns. The second word arrives while the codes ramp down, with
-* code_q 3 ns behind the other bits.
+* the edge at 65 ns and the first word is checked at t_woken. The second word
+* arrives while the codes ramp down, with code_q 3 ns behind the other bits.
 .param edge     = 50p
 .param t_reset  = 22n
 .param t_wake   = 65.1n
 .param t_dir    = 263.3n
 .param t_word   = 301.7n
 .param t_skew   = 3n
+.param t_woken  = 250n
 .param t_final  = 470n
 
 * -----------------------------------------------------------------------------
@@ -124,8 +125,8 @@ Xready  a_ready   ready   vdd   output_pin
 .meas tran wake_ns    param='(t_ready - t_release) * 1e9'
 .meas tran swap_ns    param='(t_swapped - t_request) * 1e9'
 
-.meas tran code_i_wake find par('(8*v(code_i3) + 4*v(code_i2) + 2*v(code_i1) + v(code_i0)) / vdd') at=250n
-.meas tran code_q_wake find par('(8*v(code_q3) + 4*v(code_q2) + 2*v(code_q1) + v(code_q0)) / vdd') at=250n
+.meas tran code_i_wake find par('(8*v(code_i3) + 4*v(code_i2) + 2*v(code_i1) + v(code_i0)) / vdd') at={t_woken}
+.meas tran code_q_wake find par('(8*v(code_q3) + 4*v(code_q2) + 2*v(code_q1) + v(code_q0)) / vdd') at={t_woken}
 .meas tran code_i_final find par('(8*v(code_i3) + 4*v(code_i2) + 2*v(code_i1) + v(code_i0)) / vdd') at={t_final}
 .meas tran code_q_final find par('(8*v(code_q3) + 4*v(code_q2) + 2*v(code_q1) + v(code_q0)) / vdd') at={t_final}
 .meas tran sign_i_final find par('v(sign_i) / vdd') at={t_final}

@@ -1,0 +1,231 @@
+* function.cir: 14 GHz transient with the sequencer, four states each way
+* ==============================================================================
+* function.cir    channel, sequencer and kit buffers at 14 GHz
+* ==============================================================================
+*
+* The sequencer runs in d_cosim and drives every channel pin through a kit
+* buffer. A 50 ohm, 14 GHz source is switched on at rfa in the forward windows
+* and at rfb in the backward ones, and the far port's voltage is correlated
+* with the source over 2 ns (28 cycles). Within a direction, state 0 is the
+* phase reference and the mean of the four gains is the gain reference. A
+* state passes within 11.25 deg and 2 dB. The first backward word is given
+* while the codes ramp down for the direction change.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/coil.spice
+.include ../circuit/core.spice
+.include ../circuit/bias.spice
+.include ../circuit/hybrid.spice
+.include ../circuit/reflect.spice
+.include ../circuit/match.spice
+.include ../circuit/wilkinson.spice
+.include ../circuit/blaps.spice
+.include ../blaps/code_table.spice
+.param vdd=1.2
+
+* ------------------------------------------------------------------------------
+* States and timing
+* ------------------------------------------------------------------------------
+
+* slots 0 to 3 forward (states 0, 11, 27, 46), 4 to 7 backward (states 0, 19, 38, 57)
+.param slot0_ci={table_ci_0} slot0_cq={table_cq_0} slot0_si={table_si_0} slot0_sq={table_sq_0}
+.param slot1_ci={table_ci_11} slot1_cq={table_cq_11} slot1_si={table_si_11} slot1_sq={table_sq_11}
+.param slot2_ci={table_ci_27} slot2_cq={table_cq_27} slot2_si={table_si_27} slot2_sq={table_sq_27}
+.param slot3_ci={table_ci_46} slot3_cq={table_cq_46} slot3_si={table_si_46} slot3_sq={table_sq_46}
+.param slot4_ci={table_ci_0} slot4_cq={table_cq_0} slot4_si={table_si_0} slot4_sq={table_sq_0}
+.param slot5_ci={table_ci_19} slot5_cq={table_cq_19} slot5_si={table_si_19} slot5_sq={table_sq_19}
+.param slot6_ci={table_ci_38} slot6_cq={table_cq_38} slot6_si={table_si_38} slot6_sq={table_sq_38}
+.param slot7_ci={table_ci_57} slot7_cq={table_cq_57} slot7_si={table_si_57} slot7_sq={table_sq_57}
+.func bitv(code, bit) {vdd*(floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1)))}
+.param edge=50p amplitude=0.1 frequency=14e9
+
+* ------------------------------------------------------------------------------
+* Supply, clock and requests
+* ------------------------------------------------------------------------------
+
+vvdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 5n {edge} {edge} {5n - edge} 10n)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
+vpdr pd_req 0 pwl(0 {vdd} 65.1n {vdd} 65.15n 0)
+vdirr dir_req 0 pwl(0 0 460.1n 0 460.15n {vdd})
+vci3 code_i_req3 0 pwl(0 {bitv(slot0_ci,3)}
++ 250.1n {bitv(slot0_ci,3)} 250.15n {bitv(slot1_ci,3)}
++ 320.1n {bitv(slot1_ci,3)} 320.15n {bitv(slot2_ci,3)}
++ 390.1n {bitv(slot2_ci,3)} 390.15n {bitv(slot3_ci,3)}
++ 495.1n {bitv(slot3_ci,3)} 495.15n {bitv(slot4_ci,3)}
++ 710.1n {bitv(slot4_ci,3)} 710.15n {bitv(slot5_ci,3)}
++ 780.1n {bitv(slot5_ci,3)} 780.15n {bitv(slot6_ci,3)}
++ 850.1n {bitv(slot6_ci,3)} 850.15n {bitv(slot7_ci,3)})
+vci2 code_i_req2 0 pwl(0 {bitv(slot0_ci,2)}
++ 250.1n {bitv(slot0_ci,2)} 250.15n {bitv(slot1_ci,2)}
++ 320.1n {bitv(slot1_ci,2)} 320.15n {bitv(slot2_ci,2)}
++ 390.1n {bitv(slot2_ci,2)} 390.15n {bitv(slot3_ci,2)}
++ 495.1n {bitv(slot3_ci,2)} 495.15n {bitv(slot4_ci,2)}
++ 710.1n {bitv(slot4_ci,2)} 710.15n {bitv(slot5_ci,2)}
++ 780.1n {bitv(slot5_ci,2)} 780.15n {bitv(slot6_ci,2)}
++ 850.1n {bitv(slot6_ci,2)} 850.15n {bitv(slot7_ci,2)})
+vci1 code_i_req1 0 pwl(0 {bitv(slot0_ci,1)}
++ 250.1n {bitv(slot0_ci,1)} 250.15n {bitv(slot1_ci,1)}
++ 320.1n {bitv(slot1_ci,1)} 320.15n {bitv(slot2_ci,1)}
++ 390.1n {bitv(slot2_ci,1)} 390.15n {bitv(slot3_ci,1)}
++ 495.1n {bitv(slot3_ci,1)} 495.15n {bitv(slot4_ci,1)}
++ 710.1n {bitv(slot4_ci,1)} 710.15n {bitv(slot5_ci,1)}
++ 780.1n {bitv(slot5_ci,1)} 780.15n {bitv(slot6_ci,1)}
++ 850.1n {bitv(slot6_ci,1)} 850.15n {bitv(slot7_ci,1)})
+vci0 code_i_req0 0 pwl(0 {bitv(slot0_ci,0)}
++ 250.1n {bitv(slot0_ci,0)} 250.15n {bitv(slot1_ci,0)}
++ 320.1n {bitv(slot1_ci,0)} 320.15n {bitv(slot2_ci,0)}
++ 390.1n {bitv(slot2_ci,0)} 390.15n {bitv(slot3_ci,0)}
++ 495.1n {bitv(slot3_ci,0)} 495.15n {bitv(slot4_ci,0)}
++ 710.1n {bitv(slot4_ci,0)} 710.15n {bitv(slot5_ci,0)}
++ 780.1n {bitv(slot5_ci,0)} 780.15n {bitv(slot6_ci,0)}
++ 850.1n {bitv(slot6_ci,0)} 850.15n {bitv(slot7_ci,0)})
+vcq3 code_q_req3 0 pwl(0 {bitv(slot0_cq,3)}
++ 250.1n {bitv(slot0_cq,3)} 250.15n {bitv(slot1_cq,3)}
++ 320.1n {bitv(slot1_cq,3)} 320.15n {bitv(slot2_cq,3)}
++ 390.1n {bitv(slot2_cq,3)} 390.15n {bitv(slot3_cq,3)}
++ 495.1n {bitv(slot3_cq,3)} 495.15n {bitv(slot4_cq,3)}
++ 710.1n {bitv(slot4_cq,3)} 710.15n {bitv(slot5_cq,3)}
++ 780.1n {bitv(slot5_cq,3)} 780.15n {bitv(slot6_cq,3)}
++ 850.1n {bitv(slot6_cq,3)} 850.15n {bitv(slot7_cq,3)})
+vcq2 code_q_req2 0 pwl(0 {bitv(slot0_cq,2)}
++ 250.1n {bitv(slot0_cq,2)} 250.15n {bitv(slot1_cq,2)}
++ 320.1n {bitv(slot1_cq,2)} 320.15n {bitv(slot2_cq,2)}
++ 390.1n {bitv(slot2_cq,2)} 390.15n {bitv(slot3_cq,2)}
++ 495.1n {bitv(slot3_cq,2)} 495.15n {bitv(slot4_cq,2)}
++ 710.1n {bitv(slot4_cq,2)} 710.15n {bitv(slot5_cq,2)}
++ 780.1n {bitv(slot5_cq,2)} 780.15n {bitv(slot6_cq,2)}
++ 850.1n {bitv(slot6_cq,2)} 850.15n {bitv(slot7_cq,2)})
+vcq1 code_q_req1 0 pwl(0 {bitv(slot0_cq,1)}
++ 250.1n {bitv(slot0_cq,1)} 250.15n {bitv(slot1_cq,1)}
++ 320.1n {bitv(slot1_cq,1)} 320.15n {bitv(slot2_cq,1)}
++ 390.1n {bitv(slot2_cq,1)} 390.15n {bitv(slot3_cq,1)}
++ 495.1n {bitv(slot3_cq,1)} 495.15n {bitv(slot4_cq,1)}
++ 710.1n {bitv(slot4_cq,1)} 710.15n {bitv(slot5_cq,1)}
++ 780.1n {bitv(slot5_cq,1)} 780.15n {bitv(slot6_cq,1)}
++ 850.1n {bitv(slot6_cq,1)} 850.15n {bitv(slot7_cq,1)})
+vcq0 code_q_req0 0 pwl(0 {bitv(slot0_cq,0)}
++ 250.1n {bitv(slot0_cq,0)} 250.15n {bitv(slot1_cq,0)}
++ 320.1n {bitv(slot1_cq,0)} 320.15n {bitv(slot2_cq,0)}
++ 390.1n {bitv(slot2_cq,0)} 390.15n {bitv(slot3_cq,0)}
++ 495.1n {bitv(slot3_cq,0)} 495.15n {bitv(slot4_cq,0)}
++ 710.1n {bitv(slot4_cq,0)} 710.15n {bitv(slot5_cq,0)}
++ 780.1n {bitv(slot5_cq,0)} 780.15n {bitv(slot6_cq,0)}
++ 850.1n {bitv(slot6_cq,0)} 850.15n {bitv(slot7_cq,0)})
+vsi sign_i_req 0 pwl(0 {vdd*slot0_si}
++ 250.1n {vdd*slot0_si} 250.15n {vdd*slot1_si}
++ 320.1n {vdd*slot1_si} 320.15n {vdd*slot2_si}
++ 390.1n {vdd*slot2_si} 390.15n {vdd*slot3_si}
++ 495.1n {vdd*slot3_si} 495.15n {vdd*slot4_si}
++ 710.1n {vdd*slot4_si} 710.15n {vdd*slot5_si}
++ 780.1n {vdd*slot5_si} 780.15n {vdd*slot6_si}
++ 850.1n {vdd*slot6_si} 850.15n {vdd*slot7_si})
+vsq sign_q_req 0 pwl(0 {vdd*slot0_sq}
++ 250.1n {vdd*slot0_sq} 250.15n {vdd*slot1_sq}
++ 320.1n {vdd*slot1_sq} 320.15n {vdd*slot2_sq}
++ 390.1n {vdd*slot2_sq} 390.15n {vdd*slot3_sq}
++ 495.1n {vdd*slot3_sq} 495.15n {vdd*slot4_sq}
++ 710.1n {vdd*slot4_sq} 710.15n {vdd*slot5_sq}
++ 780.1n {vdd*slot5_sq} 780.15n {vdd*slot6_sq}
++ 850.1n {vdd*slot6_sq} 850.15n {vdd*slot7_sq})
+
+* ------------------------------------------------------------------------------
+* Sequencer and pin buffers
+* ------------------------------------------------------------------------------
+
+ain [clk rst_n pd_req dir_req code_i_req3 code_i_req2 code_i_req1 code_i_req0
++ code_q_req3 code_q_req2 code_q_req1 code_q_req0 sign_i_req sign_q_req]
++ [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
++ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req] input_bridge
+aseq [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
++ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req]
++ [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready] sequencer
+aout [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready]
++ [a_pd a_dir a_ci3 a_ci2 a_ci1 a_ci0 a_cq3 a_cq2 a_cq1 a_cq0 a_si a_sq a_ready] output_bridge
+
+* One threshold at vdd/2, so the clock never passes through x
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+xbpd  pd      a_pd  vdd 0 sg13g2_buf_1
+xbdir dir     a_dir vdd 0 sg13g2_buf_1
+xbci3 code_i3 a_ci3 vdd 0 sg13g2_buf_1
+xbci2 code_i2 a_ci2 vdd 0 sg13g2_buf_1
+xbci1 code_i1 a_ci1 vdd 0 sg13g2_buf_1
+xbci0 code_i0 a_ci0 vdd 0 sg13g2_buf_1
+xbcq3 code_q3 a_cq3 vdd 0 sg13g2_buf_1
+xbcq2 code_q2 a_cq2 vdd 0 sg13g2_buf_1
+xbcq1 code_q1 a_cq1 vdd 0 sg13g2_buf_1
+xbcq0 code_q0 a_cq0 vdd 0 sg13g2_buf_1
+xbsi  sign_i  a_si  vdd 0 sg13g2_buf_1
+xbsq  sign_q  a_sq  vdd 0 sg13g2_buf_1
+xbrdy ready   a_ready vdd 0 sg13g2_buf_1
+xlrdy ready 0 cap_cmim w=3.6u l=3.6u
+
+* ------------------------------------------------------------------------------
+* Channel and RF ports
+* ------------------------------------------------------------------------------
+
+xdut rfa rfb vdd 0 pd dir code_i3 code_i2 code_i1 code_i0
++ code_q3 code_q2 code_q1 code_q0 sign_i sign_q blaps
+
+venvf envf 0 pwl(0 0 239.0n 0 239.3n 1 242.0n 1 242.3n 0 309.0n 0 309.3n 1 312.0n 1 312.3n 0
++ 379.0n 0 379.3n 1 382.0n 1 382.3n 0 449.0n 0 449.3n 1 452.0n 1 452.3n 0)
+venvb envb 0 pwl(0 0 699.0n 0 699.3n 1 702.0n 1 702.3n 0 769.0n 0 769.3n 1 772.0n 1 772.3n 0
++ 839.0n 0 839.3n 1 842.0n 1 842.3n 0 909.0n 0 909.3n 1 912.0n 1 912.3n 0)
+bsrca srca 0 v = amplitude*v(envf)*sin(2*pi*frequency*time)
+bsrcb srcb 0 v = amplitude*v(envb)*sin(2*pi*frequency*time)
+rsrca srca rfa 50
+rsrcb srcb rfb 50
+
+* correlation products, the far port against the source's sine and cosine
+bfs fs 0 v = v(rfb)*sin(2*pi*frequency*time)
+bfc fc 0 v = v(rfb)*cos(2*pi*frequency*time)
+bbs bs 0 v = v(rfa)*sin(2*pi*frequency*time)
+bbc bc 0 v = v(rfa)*cos(2*pi*frequency*time)
+
+.control
+set num_threads=1
+tran 2p 913n
+let window = 2n
+let phases = vector(8)
+let gains = vector(8)
+compose starts values 240n 310n 380n 450n 700n 770n 840n 910n
+let slot = 0
+while slot < 8
+  let begin = starts[slot]
+  let finish = begin + window
+  if slot < 4
+    meas tran sine integ v(fs) from=$&begin to=$&finish
+    meas tran cosine integ v(fc) from=$&begin to=$&finish
+  else
+    meas tran sine integ v(bs) from=$&begin to=$&finish
+    meas tran cosine integ v(bc) from=$&begin to=$&finish
+  end
+  let phases[slot] = 180 / pi * ph(sine + j(cosine))
+  let gains[slot] = db(4 * sqrt(sine^2 + cosine^2) / window / 0.1)
+  let slot = slot + 1
+end
+compose states values 0 11 27 46 0 19 38 57
+let states_ok = 0
+let slot = 0
+while slot < 8
+  let first = 4 * floor(slot / 4)
+  let mean_gain = (gains[first] + gains[first + 1] + gains[first + 2] + gains[first + 3]) / 4
+  let phase_error = phases[slot] - phases[first] - 5.625 * states[slot]
+  let phase_error = phase_error - 360 * floor((phase_error + 180) / 360)
+  let gain_error = gains[slot] - mean_gain
+  print phase_error gain_error
+  if abs(phase_error) <= 11.25 & abs(gain_error) <= 2
+    let states_ok = states_ok + 1
+  end
+  let slot = slot + 1
+end
+print states_ok
+.endc
+.end

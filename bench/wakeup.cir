@@ -1,0 +1,155 @@
+* wakeup.cir: wake-up from power-down in three states, and a direction change
+* ==============================================================================
+* wakeup.cir      wake-up, power-down current and direction change
+* ==============================================================================
+*
+* pd_req is released 0.1 ns after a rising clock edge three times: with both
+* codes at 15, with code_i at 1, and with code_i at 0. Wake-up ends when both
+* stacks' currents stay within 2 % of their final values, the final value
+* being the current 300 ns after the release. A stack at code 0 counts as
+* settled below 2 % of its code-1 current. The supply current is read at the
+* end of the first power-down interval, and a direction change closes the run.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuit/coil.spice
+.include ../circuit/core.spice
+.include ../circuit/bias.spice
+.include ../circuit/hybrid.spice
+.include ../circuit/reflect.spice
+.include ../circuit/match.spice
+.include ../circuit/wilkinson.spice
+.include ../circuit/blaps.spice
+.param vdd=1.2
+.param edge=50p
+
+* ------------------------------------------------------------------------------
+* Supply, clock and requests
+* ------------------------------------------------------------------------------
+
+* words: (15, 15) until 520 ns, (1, 14) until 1020 ns, (0, 15) until 1510 ns,
+* then (15, 15) backward
+vvdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 5n {edge} {edge} {5n - edge} 10n)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
+vpdr pd_req 0 pwl(0 {vdd} 65.1n {vdd} 65.15n 0 500.1n 0 500.15n {vdd} 605.1n {vdd} 605.15n 0
++ 1000.1n 0 1000.15n {vdd} 1105.1n {vdd} 1105.15n 0)
+vdirr dir_req 0 pwl(0 0 1500.1n 0 1500.15n {vdd})
+vci3 code_i_req3 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
+vci2 code_i_req2 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
+vci1 code_i_req1 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
+vci0 code_i_req0 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*1} 1020.1n {vdd*1} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
+vcq3 code_q_req3 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*1} 1020.1n {vdd*1} 1020.15n {vdd*1} 1510.1n {vdd*1} 1510.15n {vdd*1})
+vcq2 code_q_req2 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*1} 1020.1n {vdd*1} 1020.15n {vdd*1} 1510.1n {vdd*1} 1510.15n {vdd*1})
+vcq1 code_q_req1 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*1} 1020.1n {vdd*1} 1020.15n {vdd*1} 1510.1n {vdd*1} 1510.15n {vdd*1})
+vcq0 code_q_req0 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*1} 1510.1n {vdd*1} 1510.15n {vdd*1})
+vsi sign_i_req 0 pwl(0 {vdd*0} 520.1n {vdd*0} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*0})
+vsq sign_q_req 0 pwl(0 {vdd*0} 520.1n {vdd*0} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*0})
+
+* ------------------------------------------------------------------------------
+* Sequencer and pin buffers
+* ------------------------------------------------------------------------------
+
+ain [clk rst_n pd_req dir_req code_i_req3 code_i_req2 code_i_req1 code_i_req0
++ code_q_req3 code_q_req2 code_q_req1 code_q_req0 sign_i_req sign_q_req]
++ [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
++ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req] input_bridge
+aseq [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
++ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req]
++ [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready] sequencer
+aout [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready]
++ [a_pd a_dir a_ci3 a_ci2 a_ci1 a_ci0 a_cq3 a_cq2 a_cq1 a_cq0 a_si a_sq a_ready] output_bridge
+
+* One threshold at vdd/2, so the clock never passes through x
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+xbpd  pd      a_pd  vdd 0 sg13g2_buf_1
+xbdir dir     a_dir vdd 0 sg13g2_buf_1
+xbci3 code_i3 a_ci3 vdd 0 sg13g2_buf_1
+xbci2 code_i2 a_ci2 vdd 0 sg13g2_buf_1
+xbci1 code_i1 a_ci1 vdd 0 sg13g2_buf_1
+xbci0 code_i0 a_ci0 vdd 0 sg13g2_buf_1
+xbcq3 code_q3 a_cq3 vdd 0 sg13g2_buf_1
+xbcq2 code_q2 a_cq2 vdd 0 sg13g2_buf_1
+xbcq1 code_q1 a_cq1 vdd 0 sg13g2_buf_1
+xbcq0 code_q0 a_cq0 vdd 0 sg13g2_buf_1
+xbsi  sign_i  a_si  vdd 0 sg13g2_buf_1
+xbsq  sign_q  a_sq  vdd 0 sg13g2_buf_1
+xbrdy ready   a_ready vdd 0 sg13g2_buf_1
+xlrdy ready 0 cap_cmim w=3.6u l=3.6u
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+xdut rfa rfb vdd 0 pd dir code_i3 code_i2 code_i1 code_i0
++ code_q3 code_q2 code_q1 code_q0 sign_i sign_q blaps
+rporta rfa 0 50
+rportb rfb 0 50
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.dline) i(vvdd) @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids]
+tran 50p 1800n 0 50p
+let stack_i = @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids]
+let stack_q = @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
+let line = v(xdut.dline)
+let vdd_level = vecmax(v(vdd))
+
+* power-down current
+meas tran supply_pd find i(vvdd) at=590n
+let pd_ua = -1e6 * supply_pd
+print pd_ua
+
+* wake-up events: release time, end of window
+compose releases values 65.1n 605.1n 1105.1n
+let code1_i = 0
+let event = 0
+while event < 3
+  let start = releases[event]
+  let finish = start + 300n
+  let window = (time > start) * (time < finish)
+  meas tran final_i find @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] at=$&finish
+  meas tran final_q find @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids] at=$&finish
+  meas tran final_line find v(xdut.dline) at=$&finish
+  if event = 1
+    let code1_i = final_i
+  end
+  let band_i = 0.02 * final_i
+  if event = 2
+    let band_i = 0.02 * code1_i
+  end
+  let band_q = 0.02 * final_q
+  let late_i = vecmax(window * time * (abs(stack_i - final_i) > band_i))
+  let late_q = vecmax(window * time * (abs(stack_q - final_q) > band_q))
+  let late_line = vecmax(window * time * (abs(line - final_line) > 0.02 * abs(vdd_level - final_line)))
+  let wake_ns = 1e9 * (vecmax(late_i) - start)
+  if late_q > late_i
+    let wake_ns = 1e9 * (late_q - start)
+  end
+  let line_settle_ns = 1e9 * (late_line - start)
+  let stack_i_ma = 1000 * final_i
+  let stack_q_ma = 1000 * final_q
+  print wake_ns line_settle_ns stack_i_ma stack_q_ma
+  let event = event + 1
+end
+
+* direction change: new stacks' peak against their final current
+meas tran peak_i max @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] from=1500n to=1800n
+meas tran peak_q max @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] from=1500n to=1800n
+meas tran end_i find @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] at=1800n
+meas tran end_q find @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] at=1800n
+let swap_peak_ratio = peak_i / end_i
+if peak_q / end_q > swap_peak_ratio
+  let swap_peak_ratio = peak_q / end_q
+end
+let swap_peak_ma = 1000 * peak_i
+print swap_peak_ratio swap_peak_ma
+.endc
+.end

@@ -1,0 +1,127 @@
+==============================================================================
+Design review
+==============================================================================
+
+The plan was reviewed before design work against concrete failing cases. The
+table below keeps each fault, its severity, the fix taken and the test or run
+that covers it. Where a covering bench is not built yet, the case is listed in
+``signoff/pending``.
+
+1 Findings
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mean gain misses -12 dB at slow and cold: Vov of 0.13 V leaves fT
+       near 27 GHz, and every Q = 10 coil and the lumped Wilkinson lose more
+       than the first budget allowed.
+     - Serious
+     - Budgets re-drawn from the Q = 10 bounds. The pair gain is printed
+       first by the core bench, with M1's fT.
+     - ``core.pair_gain_db`` and ``core.m1_ft_ghz``;
+       ``states.gain_mean_db`` at slow and cold.
+   * - R2
+     - Steering the input gate leaves the feed bypass charged by the DAC
+       current alone (77 ns at code 1), and a direction change starts the new
+       stack with its input gate at vdd.
+     - Serious
+     - Top-gate steering. The input gate sits at ``vg1``, a low-impedance
+       1:8 replica node, and code 0 pulls the top gate to ground. The
+       direction swaps while the codes are 0.
+     - Wakeup bench in a code-1 state; ``wakeup.swap_peak_ratio`` during the
+       direction change.
+   * - R3
+     - The amplitude law and its drift with corner break the quantisation
+       budget while the table stays fixed at typical.
+     - Moderate
+     - Top-gate steering; the table generator prints its error on each
+       corner's path responses.
+     - ``table.table_phase_rms_deg`` at every corner;
+       ``states.phase_rms_deg`` at fast and hot.
+   * - R4
+     - The phase budget closed for only 0.63 to 0.86 of mismatch runs, and
+       had no line for the BM sign error or the stack's phase against code.
+     - Serious
+     - Deterministic terms held to 2.2 deg at slow and cold, mismatch to
+       1.2 deg at 1 sigma.
+     - States bench with 40 samples at slow and cold;
+       ``core.path_phase_spread_deg``; ``bm.bm_sign_error_deg``.
+   * - R5
+     - The sequencer raised ready with a stale word after a change during a
+       direction swap, a withdrawn request or a skewed multi-bit change.
+     - Serious
+     - The sequencer keeps an invariant every cycle, captures a word on two
+       equal samples and resets through a synchroniser.
+     - Function bench gives the first backward word during the swap. The
+       randomised logic bench is not built yet (listed).
+   * - R6
+     - The wake-up figure could start late or compare against a zero final
+       current.
+     - Moderate
+     - ``wake_ns`` is timed from ``pd_req`` released 0.1 ns after a clock
+       edge, in three states, with a code-0 stack judged against its code-1
+       current. The start-up bench adds a power-down pulse.
+     - Wakeup bench; the planted start-up fault must fail ``start_up``.
+   * - R7
+     - The DAC gate line, loaded by about 30 units, settles too slowly from
+       an 18 uA leg.
+     - Moderate
+     - The line is driven by an 8-unit master diode carrying 0.27 mA.
+     - ``wakeup.line_settle_ns``.
+   * - R8
+     - A feed switch with vdd across it leaks at fast and hot, and the
+       sequencer's clock keeps running in power-down.
+     - Moderate
+     - Both feeds of each pair go to vdd in power-down, every stacked gate is
+       pulled low, and the sequencer's clock passes a kit clock-gate cell.
+     - ``wakeup.pd_ua`` at 85 C. The flow's power estimate of the gated
+       sequencer is not built yet (listed).
+   * - R9
+     - An unstable internal mode is hidden from the channel's mu by the
+       hybrid's load.
+     - Moderate
+     - Mu of each pair at its own ports, and an impulse at every pair's port
+       and cascode nodes.
+     - ``stability.mu_min`` (channel and pairs);
+       ``stability.decay_ratio`` under the project's own row.
+   * - R10
+     - One ngspice process per state would start about 6,800 processes in CI.
+     - Moderate
+     - One process loops over the 128 states with alter. Every bench has a
+       time limit.
+     - Measured times in the README.
+   * - R11
+     - A leaking feed switch bent the low codes at 85 C.
+     - Minor
+     - Removed by top-gate steering, a driven input-gate bias and both feeds
+       at vdd in power-down.
+     - ``states.phase_rms_deg`` at fast and hot.
+   * - S1
+     - With the input gate biased above full-code current, M1 sits in triode
+       at full code and loses gm at slow and cold.
+     - Serious
+     - ``vg1`` comes from a 1:7.7 replica whose input device hangs from its
+       cascode's drain, so it passes just under full-code current at the
+       intended Vds. Full code is capped by M1 at 4 % under 15 units.
+     - ``core.sat_margin_v`` at full code. The margin of M2 is still a few
+       tens of mV short of the plan's 50 mV (listed).
+   * - S2
+     - The binding rows are not run on the extracted core.
+     - Serious
+     - Needs the drawn core and its own configuration of kind analog.
+     - Not built yet (listed).
+   * - S3
+     - No run sets passives against transistors, the worst case for
+       headroom.
+     - Moderate
+     - The crossings are to include slow and cold with passives bcs, and fast
+       and hot with passives wcs.
+     - Not run yet (listed).
