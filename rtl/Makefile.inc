@@ -2,6 +2,7 @@
 # Makefile.inc      sequencer build, synthesis check and d_cosim run
 # =============================================================================
 
+# The including Makefile keeps its own default goal
 sequencer_saved_goal := $(.DEFAULT_GOAL)
 
 # -----------------------------------------------------------------------------
