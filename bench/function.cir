@@ -15,7 +15,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../circuit/coil.spice
 .include ../circuit/core.spice
 .include ../circuit/bias.spice
 .include ../circuit/hybrid.spice
@@ -197,10 +196,10 @@ let phases = vector(8)
 let gains = vector(8)
 compose starts values 240n 310n 380n 450n 700n 770n 840n 910n
 let slot = 0
-while slot < 8
+while slot lt 8
   let begin = starts[slot]
   let finish = begin + window
-  if slot < 4
+  if slot lt 4
     meas tran sine integ v(fs) from=$&begin to=$&finish
     meas tran cosine integ v(fc) from=$&begin to=$&finish
   else
@@ -214,14 +213,14 @@ end
 compose states values 0 11 27 46 0 19 38 57
 let states_ok = 0
 let slot = 0
-while slot < 8
+while slot lt 8
   let first = 4 * floor(slot / 4)
   let mean_gain = (gains[first] + gains[first + 1] + gains[first + 2] + gains[first + 3]) / 4
   let phase_error = phases[slot] - phases[first] - 5.625 * states[slot]
   let phase_error = phase_error - 360 * floor((phase_error + 180) / 360)
   let gain_error = gains[slot] - mean_gain
   print phase_error gain_error
-  if abs(phase_error) <= 11.25 & abs(gain_error) <= 2
+  if abs(phase_error) le 11.25 and abs(gain_error) le 2
     let states_ok = states_ok + 1
   end
   let slot = slot + 1

@@ -14,7 +14,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../circuit/coil.spice
 .include ../circuit/core.spice
 .include ../circuit/bias.spice
 .include ../circuit/hybrid.spice
@@ -111,10 +110,10 @@ print pd_ua
 compose releases values 65.1n 605.1n 1105.1n
 let code1_i = 0
 let event = 0
-while event < 3
+while event lt 3
   let start = releases[event]
   let finish = start + 300n
-  let window = (time > start) * (time < finish)
+  let window = (time gt start) * (time lt finish)
   meas tran final_i find @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] at=$&finish
   meas tran final_q find @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids] at=$&finish
   meas tran final_line find v(xdut.dline) at=$&finish
@@ -126,11 +125,11 @@ while event < 3
     let band_i = 0.02 * code1_i
   end
   let band_q = 0.02 * final_q
-  let late_i = vecmax(window * time * (abs(stack_i - final_i) > band_i))
-  let late_q = vecmax(window * time * (abs(stack_q - final_q) > band_q))
-  let late_line = vecmax(window * time * (abs(line - final_line) > 0.02 * abs(vdd_level - final_line)))
+  let late_i = vecmax(window * time * (abs(stack_i - final_i) gt band_i))
+  let late_q = vecmax(window * time * (abs(stack_q - final_q) gt band_q))
+  let late_line = vecmax(window * time * (abs(line - final_line) gt 0.02 * abs(vdd_level - final_line)))
   let wake_ns = 1e9 * (vecmax(late_i) - start)
-  if late_q > late_i
+  if late_q gt late_i
     let wake_ns = 1e9 * (late_q - start)
   end
   let line_settle_ns = 1e9 * (late_line - start)
@@ -146,7 +145,7 @@ meas tran peak_q max @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] from=1500n to=1800
 meas tran end_i find @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] at=1800n
 meas tran end_q find @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] at=1800n
 let swap_peak_ratio = peak_i / end_i
-if peak_q / end_q > swap_peak_ratio
+if peak_q / end_q gt swap_peak_ratio
   let swap_peak_ratio = peak_q / end_q
 end
 let swap_peak_ma = 1000 * peak_i

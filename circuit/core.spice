@@ -130,8 +130,14 @@ xdi ivtop dline ci0 ci1 ci2 ci3 ci0b ci1b ci2b ci3b vdd vss core_dac
 xdq qvtop dline cq0 cq1 cq2 cq3 cq0b cq1b cq2b cq3b vdd vss core_dac
 
 * BM switches
-xswia swia sign_i vss vss sg13_lv_nmos w=108u l=0.13u ng=20  $ sized with the reflect load for 180 deg
-xswib swib sign_i vss vss sg13_lv_nmos w=108u l=0.13u ng=20
-xswqa swqa sign_q vss vss sg13_lv_nmos w=108u l=0.13u ng=20
-xswqb swqb sign_q vss vss sg13_lv_nmos w=108u l=0.13u ng=20
+* Each gate sits behind its own 10 kohm, so the gate does not load the
+* switch's channel at 14 GHz and the off state keeps its phase.
+xswia swia gia vss vss sg13_lv_nmos w=154u l=0.13u ng=22  $ sized with the reflect load for 180 deg at equal loss
+xswib swib gib vss vss sg13_lv_nmos w=154u l=0.13u ng=22
+xswqa swqa gqa vss vss sg13_lv_nmos w=154u l=0.13u ng=22
+xswqb swqb gqb vss vss sg13_lv_nmos w=154u l=0.13u ng=22
+xrgia sign_i gia vss rppd w=0.5u l=19.4u                  $ 10 kohm
+xrgib sign_i gib vss rppd w=0.5u l=19.4u
+xrgqa sign_q gqa vss rppd w=0.5u l=19.4u
+xrgqb sign_q gqb vss rppd w=0.5u l=19.4u
 .ends core

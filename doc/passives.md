@@ -8,7 +8,7 @@ Every coil is an ideal inductor with a fixed series resistance that gives Q = 10
 
 ## 2 Coil model
 
-The file circuit/coil.spice contains the two models below. Every other block includes it by relative path.
+The file circuit/coil.spice contains the two models below. Every block that uses a coil includes it by relative path.
 
 | Subcircuit | Ports | Parameters | Content |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The values of Section 5.2 hold only for the switch and gate feed below, which be
 | Sign line | vdd for sign 1, 0 for sign 0 |
 | On resistance, off capacitance | 3.95 Ω, 69 fF at 14 GHz (typical, gate floating through its feed) |
 
-The feed resistor lets the gate float at 14 GHz, which lowers the off-state capacitance from about 0.64 to 0.45 fF per µm of width. A shared 10 kΩ feed for the two switches of one BM gave a sign error of 11.6°, and a gate held at 14 GHz by a low impedance gave 21.6° (both at typical). Gate leakage through the feed left the gates within 10 mV of their lines at every corner and crossing that was run.
+The feed resistor lets the gate float at 14 GHz, which lowers the off-state capacitance from about 0.64 to 0.45 fF per µm of width. A feed of 2.5 to 20 kΩ kept the sign error under 0.3° and the loss difference under 0.13 dB at typical. A shared 10 kΩ feed for the two switches of one BM gave a sign error of 11.6°, and a gate held at 14 GHz by a low impedance gave 21.6° (both at typical). Gate leakage through the feed left the gates within 10 mV of their lines at every corner and crossing that was run.
 
 The hybrid coils and Ls give DC paths from in and iso to the switch drains, so in sign 1 both BM ports are tied to vss through the coils and the switches. The neighbouring blocks must block DC. The same holds for the input hybrid (in to thru, cpl to iso) and the Wilkinson (sum, a and b).
 

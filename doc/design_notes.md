@@ -1,0 +1,68 @@
+# BLAPS design notes
+
+Each note records one failure met while the first channel was designed, with
+its cause and fix. Figures come from the named runs on the schematic.
+
+## 1 DAC units stuck off
+
+The first operating point gave 3 uA in the stacks at full code. The gate
+switch of each DAC bit was declared with a port named `out` but wired to an
+internal node `gate`, so no unit gate ever reached the gate line. The port was
+renamed, and the stacks then carried about 4 mA (hand run of `dc` on bias and
+core at typical).
+
+## 2 Reference current three times too high
+
+With a 5 um rppd leg the constant-gm reference gave about 100 uA and the
+stacks 10 mA. The resistor was lengthened to 13 um, which gives 33 uA, one DAC
+unit, at typical.
+
+## 3 Input device in triode from a triode-drop cascode bias
+
+A cascode bias built as a Vgs plus the drop of a triode device left M1 0.13 V
+inside triode at all three corners, because the drop fell with the corner's
+current. vcas now comes from a diode-connected device with a seventh of the
+W/L of M2 at the same current density, which tracks the overdrive.
+
+## 4 Full-code point on the edge of saturation
+
+With an exact 1:8 top-gate replica and `vg1` set for exactly full-code
+current, the replica's operating point settles wherever channel-length
+modulation balances, and M2 landed 40 mV inside triode. The `vg1` replica is
+now 4 % wide, so M1 limits the stack at full code, the top gate rises towards
+vdd, and M2 gets its Vds back. Full code is capped 4 % under 15 units, which the
+code table absorbs. M2 is still 17 mV short of PSP's Vdsat at typical
+(`core.sat_margin_v`), which is listed as open.
+
+## 5 Pair gain far below the budget
+
+The core bench gave a pair gain of -2.0 dB between the matches at typical,
+against +7.5 dB in the budget. Each port carries about 500 fF (M1's gate and
+M6's drain, or M3's drain and M4's gate), so the Q = 10 feed coil that tunes it
+out has only about 200 ohm of loss resistance, and the transadmittance of the
+stack falls to 23 mS at 14 GHz. Narrower cascodes or a narrower pair did not
+raise it. Retuning the match (0.24 nH, 294 fF) moved the response from 15 GHz
+down to 14 GHz. The pair gain stays an open item.
+
+## 6 BM sign error from the switch gates
+
+The BM switches were first drawn at 108 um with their gates on the sign line
+itself. The low-impedance gate turned the off-state capacitance into a lossy
+branch and gave 21.6 deg of sign error. The switches are now 154 um, each
+behind its own 10 kohm rppd gate resistor, which keeps the error under 0.7 deg
+at the three corners (bench `bm`).
+
+## 7 A start-up fault hidden by the supply ramp
+
+With the start-up device disabled, the reference still started on both the
+10 ns and the 1 us supply ramps, through junction leakage and coupling. Only a
+start after power-down, where every node of the loop is held at its off rail,
+showed the missing start-up (0 mA). The start-up bench therefore ends with a
+power-down pulse, and the planted fault is judged on all three cases.
+
+## 8 Function transient too slow at a 2 ps step
+
+With a 2 ps maximum step the 913 ns function run was heading for about 50
+minutes. The maximum step is now 20 ps, and the RF source is switched on only
+inside the eight 2 ns windows, so the step control shortens the step only
+there.
