@@ -91,11 +91,12 @@ def decay_deck(header, netlist, vdd):
 
 
 def read_pair(path):
+    """wrdata writes frequency, real and imaginary part for each of the four vectors."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 16:
-        raise spice.SimulationError(f"{path}: expected 16 columns of wrdata")
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise spice.SimulationError(f"{path}: expected 12 columns of wrdata")
     frequency = data[:, 0]
-    values = data[:, 1::4] + 1j * data[:, 2::4]
+    values = data[:, 1::3] + 1j * data[:, 2::3]
     return frequency, values.reshape(-1, 2, 2)
 
 

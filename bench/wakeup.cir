@@ -140,10 +140,10 @@ while event lt 3
 end
 
 * direction change: new stacks' peak against their final current
-meas tran peak_i max @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] from=1500n to=1800n
-meas tran peak_q max @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] from=1500n to=1800n
-meas tran end_i find @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] at=1800n
-meas tran end_q find @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] at=1800n
+meas tran peak_i max @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
+meas tran peak_q max @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
+meas tran end_i find @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] at=1790n
+meas tran end_q find @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] at=1790n
 let swap_peak_ratio = peak_i / end_i
 if peak_q / end_q gt swap_peak_ratio
   let swap_peak_ratio = peak_q / end_q
