@@ -190,7 +190,7 @@ bbc bc 0 v = v(rfa)*cos(2*pi*frequency*time)
 
 .control
 set num_threads=1
-tran 2p 913n
+tran 20p 913n 0 20p
 let window = 2n
 let phases = vector(8)
 let gains = vector(8)

@@ -70,7 +70,12 @@ def pair_deck(header, netlist, folder, vdd):
 
 
 def decay_deck(header, netlist, vdd):
-    """A 20 ps current pulse into every pair's port and cascode nodes at once."""
+    """A 20 ps current pulse into every pair's port and cascode nodes at once.
+
+    The decay figure is the peak-to-peak swing from 2 to 3 ns after the kick
+    over that of the first 0.5 ns. A node left holding charge, such as the
+    inner node of an idle stack, shows a slow drift and no swing.
+    """
     lines = ["* impulse at the pairs' inner nodes"] + pair_fixture(header, netlist, vdd)
     lines += [f"rterm{port} p{port} 0 50" for port in ("ia", "ib", "qa", "qb")]
     for index, node in enumerate(DECAY_NODES):
@@ -81,9 +86,8 @@ def decay_deck(header, netlist, vdd):
             lines += spice.alter_lines(spice.code_sources(vdd, code_i=code, code_q=code, direction=direction))
             lines += ["tran 2p 4n 0 2p"]
             for node in DECAY_NODES:
-                lines += [f"let wave = v({node}) - v({node})[0]",
-                          "meas tran early max abs(wave) from=1n to=1.5n",
-                          "meas tran late max abs(wave) from=3n to=4n",
+                lines += [f"meas tran early pp v({node}) from=1n to=1.5n",
+                          f"meas tran late pp v({node}) from=3n to=4n",
                           "let decay = late / early", "print decay"]
             lines += ["destroy all"]
     lines += [".endc", ".end"]
