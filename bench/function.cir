@@ -9,7 +9,8 @@
 * with the source over 2 ns (28 cycles). Within a direction, state 0 is the
 * phase reference and the mean of the four gains is the gain reference. A
 * state passes within 11.25 deg and 2 dB. The first backward word is given
-* while the codes ramp down for the direction change.
+* while the codes ramp down for the direction change. Each window opens 90 ns
+* after its word changes, once ready has risen.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -50,87 +51,87 @@ vclk clk_src 0 pulse(0 {vdd} 5n {edge} {edge} {5n - edge} 10n)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
 vpdr pd_req 0 pwl(0 {vdd} 65.1n {vdd} 65.15n 0)
-vdirr dir_req 0 pwl(0 0 460.1n 0 460.15n {vdd})
+vdirr dir_req 0 pwl(0 0 550.1n 0 550.15n {vdd})
 vci3 code_i_req3 0 pwl(0 {bitv(slot0_ci,3)}
 + 250.1n {bitv(slot0_ci,3)} 250.15n {bitv(slot1_ci,3)}
-+ 320.1n {bitv(slot1_ci,3)} 320.15n {bitv(slot2_ci,3)}
-+ 390.1n {bitv(slot2_ci,3)} 390.15n {bitv(slot3_ci,3)}
-+ 495.1n {bitv(slot3_ci,3)} 495.15n {bitv(slot4_ci,3)}
-+ 710.1n {bitv(slot4_ci,3)} 710.15n {bitv(slot5_ci,3)}
-+ 780.1n {bitv(slot5_ci,3)} 780.15n {bitv(slot6_ci,3)}
-+ 850.1n {bitv(slot6_ci,3)} 850.15n {bitv(slot7_ci,3)})
++ 350.1n {bitv(slot1_ci,3)} 350.15n {bitv(slot2_ci,3)}
++ 450.1n {bitv(slot2_ci,3)} 450.15n {bitv(slot3_ci,3)}
++ 585.1n {bitv(slot3_ci,3)} 585.15n {bitv(slot4_ci,3)}
++ 810.1n {bitv(slot4_ci,3)} 810.15n {bitv(slot5_ci,3)}
++ 910.1n {bitv(slot5_ci,3)} 910.15n {bitv(slot6_ci,3)}
++ 1010.1n {bitv(slot6_ci,3)} 1010.15n {bitv(slot7_ci,3)})
 vci2 code_i_req2 0 pwl(0 {bitv(slot0_ci,2)}
 + 250.1n {bitv(slot0_ci,2)} 250.15n {bitv(slot1_ci,2)}
-+ 320.1n {bitv(slot1_ci,2)} 320.15n {bitv(slot2_ci,2)}
-+ 390.1n {bitv(slot2_ci,2)} 390.15n {bitv(slot3_ci,2)}
-+ 495.1n {bitv(slot3_ci,2)} 495.15n {bitv(slot4_ci,2)}
-+ 710.1n {bitv(slot4_ci,2)} 710.15n {bitv(slot5_ci,2)}
-+ 780.1n {bitv(slot5_ci,2)} 780.15n {bitv(slot6_ci,2)}
-+ 850.1n {bitv(slot6_ci,2)} 850.15n {bitv(slot7_ci,2)})
++ 350.1n {bitv(slot1_ci,2)} 350.15n {bitv(slot2_ci,2)}
++ 450.1n {bitv(slot2_ci,2)} 450.15n {bitv(slot3_ci,2)}
++ 585.1n {bitv(slot3_ci,2)} 585.15n {bitv(slot4_ci,2)}
++ 810.1n {bitv(slot4_ci,2)} 810.15n {bitv(slot5_ci,2)}
++ 910.1n {bitv(slot5_ci,2)} 910.15n {bitv(slot6_ci,2)}
++ 1010.1n {bitv(slot6_ci,2)} 1010.15n {bitv(slot7_ci,2)})
 vci1 code_i_req1 0 pwl(0 {bitv(slot0_ci,1)}
 + 250.1n {bitv(slot0_ci,1)} 250.15n {bitv(slot1_ci,1)}
-+ 320.1n {bitv(slot1_ci,1)} 320.15n {bitv(slot2_ci,1)}
-+ 390.1n {bitv(slot2_ci,1)} 390.15n {bitv(slot3_ci,1)}
-+ 495.1n {bitv(slot3_ci,1)} 495.15n {bitv(slot4_ci,1)}
-+ 710.1n {bitv(slot4_ci,1)} 710.15n {bitv(slot5_ci,1)}
-+ 780.1n {bitv(slot5_ci,1)} 780.15n {bitv(slot6_ci,1)}
-+ 850.1n {bitv(slot6_ci,1)} 850.15n {bitv(slot7_ci,1)})
++ 350.1n {bitv(slot1_ci,1)} 350.15n {bitv(slot2_ci,1)}
++ 450.1n {bitv(slot2_ci,1)} 450.15n {bitv(slot3_ci,1)}
++ 585.1n {bitv(slot3_ci,1)} 585.15n {bitv(slot4_ci,1)}
++ 810.1n {bitv(slot4_ci,1)} 810.15n {bitv(slot5_ci,1)}
++ 910.1n {bitv(slot5_ci,1)} 910.15n {bitv(slot6_ci,1)}
++ 1010.1n {bitv(slot6_ci,1)} 1010.15n {bitv(slot7_ci,1)})
 vci0 code_i_req0 0 pwl(0 {bitv(slot0_ci,0)}
 + 250.1n {bitv(slot0_ci,0)} 250.15n {bitv(slot1_ci,0)}
-+ 320.1n {bitv(slot1_ci,0)} 320.15n {bitv(slot2_ci,0)}
-+ 390.1n {bitv(slot2_ci,0)} 390.15n {bitv(slot3_ci,0)}
-+ 495.1n {bitv(slot3_ci,0)} 495.15n {bitv(slot4_ci,0)}
-+ 710.1n {bitv(slot4_ci,0)} 710.15n {bitv(slot5_ci,0)}
-+ 780.1n {bitv(slot5_ci,0)} 780.15n {bitv(slot6_ci,0)}
-+ 850.1n {bitv(slot6_ci,0)} 850.15n {bitv(slot7_ci,0)})
++ 350.1n {bitv(slot1_ci,0)} 350.15n {bitv(slot2_ci,0)}
++ 450.1n {bitv(slot2_ci,0)} 450.15n {bitv(slot3_ci,0)}
++ 585.1n {bitv(slot3_ci,0)} 585.15n {bitv(slot4_ci,0)}
++ 810.1n {bitv(slot4_ci,0)} 810.15n {bitv(slot5_ci,0)}
++ 910.1n {bitv(slot5_ci,0)} 910.15n {bitv(slot6_ci,0)}
++ 1010.1n {bitv(slot6_ci,0)} 1010.15n {bitv(slot7_ci,0)})
 vcq3 code_q_req3 0 pwl(0 {bitv(slot0_cq,3)}
 + 250.1n {bitv(slot0_cq,3)} 250.15n {bitv(slot1_cq,3)}
-+ 320.1n {bitv(slot1_cq,3)} 320.15n {bitv(slot2_cq,3)}
-+ 390.1n {bitv(slot2_cq,3)} 390.15n {bitv(slot3_cq,3)}
-+ 495.1n {bitv(slot3_cq,3)} 495.15n {bitv(slot4_cq,3)}
-+ 710.1n {bitv(slot4_cq,3)} 710.15n {bitv(slot5_cq,3)}
-+ 780.1n {bitv(slot5_cq,3)} 780.15n {bitv(slot6_cq,3)}
-+ 850.1n {bitv(slot6_cq,3)} 850.15n {bitv(slot7_cq,3)})
++ 350.1n {bitv(slot1_cq,3)} 350.15n {bitv(slot2_cq,3)}
++ 450.1n {bitv(slot2_cq,3)} 450.15n {bitv(slot3_cq,3)}
++ 585.1n {bitv(slot3_cq,3)} 585.15n {bitv(slot4_cq,3)}
++ 810.1n {bitv(slot4_cq,3)} 810.15n {bitv(slot5_cq,3)}
++ 910.1n {bitv(slot5_cq,3)} 910.15n {bitv(slot6_cq,3)}
++ 1010.1n {bitv(slot6_cq,3)} 1010.15n {bitv(slot7_cq,3)})
 vcq2 code_q_req2 0 pwl(0 {bitv(slot0_cq,2)}
 + 250.1n {bitv(slot0_cq,2)} 250.15n {bitv(slot1_cq,2)}
-+ 320.1n {bitv(slot1_cq,2)} 320.15n {bitv(slot2_cq,2)}
-+ 390.1n {bitv(slot2_cq,2)} 390.15n {bitv(slot3_cq,2)}
-+ 495.1n {bitv(slot3_cq,2)} 495.15n {bitv(slot4_cq,2)}
-+ 710.1n {bitv(slot4_cq,2)} 710.15n {bitv(slot5_cq,2)}
-+ 780.1n {bitv(slot5_cq,2)} 780.15n {bitv(slot6_cq,2)}
-+ 850.1n {bitv(slot6_cq,2)} 850.15n {bitv(slot7_cq,2)})
++ 350.1n {bitv(slot1_cq,2)} 350.15n {bitv(slot2_cq,2)}
++ 450.1n {bitv(slot2_cq,2)} 450.15n {bitv(slot3_cq,2)}
++ 585.1n {bitv(slot3_cq,2)} 585.15n {bitv(slot4_cq,2)}
++ 810.1n {bitv(slot4_cq,2)} 810.15n {bitv(slot5_cq,2)}
++ 910.1n {bitv(slot5_cq,2)} 910.15n {bitv(slot6_cq,2)}
++ 1010.1n {bitv(slot6_cq,2)} 1010.15n {bitv(slot7_cq,2)})
 vcq1 code_q_req1 0 pwl(0 {bitv(slot0_cq,1)}
 + 250.1n {bitv(slot0_cq,1)} 250.15n {bitv(slot1_cq,1)}
-+ 320.1n {bitv(slot1_cq,1)} 320.15n {bitv(slot2_cq,1)}
-+ 390.1n {bitv(slot2_cq,1)} 390.15n {bitv(slot3_cq,1)}
-+ 495.1n {bitv(slot3_cq,1)} 495.15n {bitv(slot4_cq,1)}
-+ 710.1n {bitv(slot4_cq,1)} 710.15n {bitv(slot5_cq,1)}
-+ 780.1n {bitv(slot5_cq,1)} 780.15n {bitv(slot6_cq,1)}
-+ 850.1n {bitv(slot6_cq,1)} 850.15n {bitv(slot7_cq,1)})
++ 350.1n {bitv(slot1_cq,1)} 350.15n {bitv(slot2_cq,1)}
++ 450.1n {bitv(slot2_cq,1)} 450.15n {bitv(slot3_cq,1)}
++ 585.1n {bitv(slot3_cq,1)} 585.15n {bitv(slot4_cq,1)}
++ 810.1n {bitv(slot4_cq,1)} 810.15n {bitv(slot5_cq,1)}
++ 910.1n {bitv(slot5_cq,1)} 910.15n {bitv(slot6_cq,1)}
++ 1010.1n {bitv(slot6_cq,1)} 1010.15n {bitv(slot7_cq,1)})
 vcq0 code_q_req0 0 pwl(0 {bitv(slot0_cq,0)}
 + 250.1n {bitv(slot0_cq,0)} 250.15n {bitv(slot1_cq,0)}
-+ 320.1n {bitv(slot1_cq,0)} 320.15n {bitv(slot2_cq,0)}
-+ 390.1n {bitv(slot2_cq,0)} 390.15n {bitv(slot3_cq,0)}
-+ 495.1n {bitv(slot3_cq,0)} 495.15n {bitv(slot4_cq,0)}
-+ 710.1n {bitv(slot4_cq,0)} 710.15n {bitv(slot5_cq,0)}
-+ 780.1n {bitv(slot5_cq,0)} 780.15n {bitv(slot6_cq,0)}
-+ 850.1n {bitv(slot6_cq,0)} 850.15n {bitv(slot7_cq,0)})
++ 350.1n {bitv(slot1_cq,0)} 350.15n {bitv(slot2_cq,0)}
++ 450.1n {bitv(slot2_cq,0)} 450.15n {bitv(slot3_cq,0)}
++ 585.1n {bitv(slot3_cq,0)} 585.15n {bitv(slot4_cq,0)}
++ 810.1n {bitv(slot4_cq,0)} 810.15n {bitv(slot5_cq,0)}
++ 910.1n {bitv(slot5_cq,0)} 910.15n {bitv(slot6_cq,0)}
++ 1010.1n {bitv(slot6_cq,0)} 1010.15n {bitv(slot7_cq,0)})
 vsi sign_i_req 0 pwl(0 {vdd*slot0_si}
 + 250.1n {vdd*slot0_si} 250.15n {vdd*slot1_si}
-+ 320.1n {vdd*slot1_si} 320.15n {vdd*slot2_si}
-+ 390.1n {vdd*slot2_si} 390.15n {vdd*slot3_si}
-+ 495.1n {vdd*slot3_si} 495.15n {vdd*slot4_si}
-+ 710.1n {vdd*slot4_si} 710.15n {vdd*slot5_si}
-+ 780.1n {vdd*slot5_si} 780.15n {vdd*slot6_si}
-+ 850.1n {vdd*slot6_si} 850.15n {vdd*slot7_si})
++ 350.1n {vdd*slot1_si} 350.15n {vdd*slot2_si}
++ 450.1n {vdd*slot2_si} 450.15n {vdd*slot3_si}
++ 585.1n {vdd*slot3_si} 585.15n {vdd*slot4_si}
++ 810.1n {vdd*slot4_si} 810.15n {vdd*slot5_si}
++ 910.1n {vdd*slot5_si} 910.15n {vdd*slot6_si}
++ 1010.1n {vdd*slot6_si} 1010.15n {vdd*slot7_si})
 vsq sign_q_req 0 pwl(0 {vdd*slot0_sq}
 + 250.1n {vdd*slot0_sq} 250.15n {vdd*slot1_sq}
-+ 320.1n {vdd*slot1_sq} 320.15n {vdd*slot2_sq}
-+ 390.1n {vdd*slot2_sq} 390.15n {vdd*slot3_sq}
-+ 495.1n {vdd*slot3_sq} 495.15n {vdd*slot4_sq}
-+ 710.1n {vdd*slot4_sq} 710.15n {vdd*slot5_sq}
-+ 780.1n {vdd*slot5_sq} 780.15n {vdd*slot6_sq}
-+ 850.1n {vdd*slot6_sq} 850.15n {vdd*slot7_sq})
++ 350.1n {vdd*slot1_sq} 350.15n {vdd*slot2_sq}
++ 450.1n {vdd*slot2_sq} 450.15n {vdd*slot3_sq}
++ 585.1n {vdd*slot3_sq} 585.15n {vdd*slot4_sq}
++ 810.1n {vdd*slot4_sq} 810.15n {vdd*slot5_sq}
++ 910.1n {vdd*slot5_sq} 910.15n {vdd*slot6_sq}
++ 1010.1n {vdd*slot6_sq} 1010.15n {vdd*slot7_sq})
 
 * ------------------------------------------------------------------------------
 * Sequencer and pin buffers
@@ -173,10 +174,10 @@ xlrdy ready 0 cap_cmim w=3.6u l=3.6u
 xdut rfa rfb vdd 0 pd dir code_i3 code_i2 code_i1 code_i0
 + code_q3 code_q2 code_q1 code_q0 sign_i sign_q blaps
 
-venvf envf 0 pwl(0 0 239.0n 0 239.3n 1 242.0n 1 242.3n 0 309.0n 0 309.3n 1 312.0n 1 312.3n 0
-+ 379.0n 0 379.3n 1 382.0n 1 382.3n 0 449.0n 0 449.3n 1 452.0n 1 452.3n 0)
-venvb envb 0 pwl(0 0 699.0n 0 699.3n 1 702.0n 1 702.3n 0 769.0n 0 769.3n 1 772.0n 1 772.3n 0
-+ 839.0n 0 839.3n 1 842.0n 1 842.3n 0 909.0n 0 909.3n 1 912.0n 1 912.3n 0)
+venvf envf 0 pwl(0 0 239.0n 0 239.3n 1 242.0n 1 242.3n 0 339.0n 0 339.3n 1 342.0n 1 342.3n 0
++ 439.0n 0 439.3n 1 442.0n 1 442.3n 0 539.0n 0 539.3n 1 542.0n 1 542.3n 0)
+venvb envb 0 pwl(0 0 799.0n 0 799.3n 1 802.0n 1 802.3n 0 899.0n 0 899.3n 1 902.0n 1 902.3n 0
++ 999.0n 0 999.3n 1 1002.0n 1 1002.3n 0 1099.0n 0 1099.3n 1 1102.0n 1 1102.3n 0)
 bsrca srca 0 v = amplitude*v(envf)*sin(2*pi*frequency*time)
 bsrcb srcb 0 v = amplitude*v(envb)*sin(2*pi*frequency*time)
 rsrca srca rfa 50
@@ -190,11 +191,11 @@ bbc bc 0 v = v(rfa)*cos(2*pi*frequency*time)
 
 .control
 set num_threads=1
-tran 20p 913n 0 20p
+tran 20p 1103n 0 20p
 let window = 2n
 let phases = vector(8)
 let gains = vector(8)
-compose starts values 240n 310n 380n 450n 700n 770n 840n 910n
+compose starts values 240n 340n 440n 540n 800n 900n 1000n 1100n
 let slot = 0
 while slot lt 8
   let begin = starts[slot]

@@ -37,11 +37,21 @@ xpc m3 c m2  vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpd out d m3 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends bias_nor4
 
-* transmission gate
+* Stacked-gate switch. It passes 0.4 to 1.0 V, and near 0.6 V at slow and cold
+* neither device has more than 0.15 V of overdrive, so both are wide enough to
+* settle a top gate in a few ns.
 .subckt bias_tg a b on onb vdd vss
-xn a on  b vss sg13_lv_nmos w=4u l=0.13u ng=1
-xp a onb b vdd sg13_lv_pmos w=8u l=0.13u ng=2             $ passes vtop close to vdd
+xn a on  b vss sg13_lv_nmos w=16u l=0.13u ng=4
+xp a onb b vdd sg13_lv_pmos w=32u l=0.13u ng=8            $ passes vtop close to vdd
 .ends bias_tg
+
+* Feed switch to vg1. Near vg1 the NMOS is off at slow and cold and the PMOS
+* has about 0.1 V of overdrive, so the PMOS is wide enough to move the 4.4 pF
+* feed bypass by 0.45 V in about 30 ns.
+.subckt bias_tg_feed a b on onb vdd vss
+xn a on  b vss sg13_lv_nmos w=8u l=0.13u ng=2
+xp a onb b vdd sg13_lv_pmos w=48u l=0.13u ng=12           $ about 1.5 kohm near vg1, slow and cold
+.ends bias_tg_feed
 
 * ------------------------------------------------------------------------------
 * Constant-gm reference
@@ -173,8 +183,8 @@ xfia fia fwdd vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80   $ 20 mV at 4 mA, slow 
 xfib fib bwdd vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xfqa fqa fwdd vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xfqb fqb bwdd vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80
-xgia vg1 fia fwd fwdb vdd vss bias_tg
-xgib vg1 fib bwd bwdb vdd vss bias_tg
-xgqa vg1 fqa fwd fwdb vdd vss bias_tg
-xgqb vg1 fqb bwd bwdb vdd vss bias_tg
+xgia vg1 fia fwd fwdb vdd vss bias_tg_feed
+xgib vg1 fib bwd bwdb vdd vss bias_tg_feed
+xgqa vg1 fqa fwd fwdb vdd vss bias_tg_feed
+xgqb vg1 fqb bwd bwdb vdd vss bias_tg_feed
 .ends bias

@@ -122,6 +122,8 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - No run sets passives against transistors, the worst case for
        headroom.
      - Moderate
-     - The crossings are to include slow and cold with passives bcs, and fast
-       and hot with passives wcs.
-     - Not run yet (listed).
+     - Slow and cold with passives bcs, and fast and hot with passives wcs,
+       are added to the crossings. The core bench at the first gave 3.0 mA,
+       M2 70 mV inside triode and -2.6 dB of pair gain; the second was clean.
+     - Hand runs of the core bench at both crossings (design note 11). Still
+       open (listed), with the other crossings not run yet.

@@ -1,0 +1,179 @@
+# ==============================================================================
+# model.py              channel states cascaded from block S-parameters
+# ==============================================================================
+
+import dataclasses
+import pathlib
+
+import numpy as np
+import skrf
+from skrf import network as networks
+
+from . import measure
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+FREQUENCIES_HZ = np.linspace(13e9, 15e9, 9)
+PATHS          = ("i", "q")
+DIRECTIONS     = ("fwd", "bwd")
+CODES          = 16
+SIGNS          = 2
+REFERENCE_OHM  = 50.0
+TOLERANCE      = 1e-6        # relative, for the frequency grid
+
+
+class ModelError(Exception):
+    """Block data that cannot give a channel response."""
+
+
+# ------------------------------------------------------------------------------
+# Block files
+# ------------------------------------------------------------------------------
+# The hybrid's ports are in, thru and cpl, with iso on its own load, and the
+# Wilkinson's are sum, I and Q. Port 1 of a section or BM faces the hybrid,
+# so a path runs from port 1 to port 2 going forward.
+
+def hybrid_file():
+    return "hybrid.s3p"
+
+
+def wilkinson_file():
+    return "wilkinson.s3p"
+
+
+def section_file(path, direction, code):
+    return f"section_{path}_{direction}_{code:02d}.s2p"
+
+
+def bm_file(path, direction, sign):
+    return f"bm_{path}_{direction}_{sign}.s2p"
+
+
+def _check_numbers(path, text, ports):
+    # skrf reshapes a short or long table without complaint, so the numbers
+    # of the data rows are counted here against the grid first.
+    options = 0
+    count = 0
+    for line in text.splitlines():
+        content = line.split("!", 1)[0].strip()
+        if not content:
+            continue
+        if content.startswith("#"):
+            options += 1
+            continue
+        try:
+            count += len([float(field) for field in content.split()])
+        except ValueError:
+            raise ModelError(f"{path}: data row '{content[:40]}' is not numeric") from None
+    if options != 1:
+        raise ModelError(f"{path}: {options} option lines instead of one")
+    expected = FREQUENCIES_HZ.size * (1 + 2 * ports * ports)
+    if count != expected:
+        raise ModelError(f"{path}: {count} numbers where {FREQUENCIES_HZ.size} points "
+                         f"of a {ports}-port hold {expected}")
+
+
+def read_block(path, ports):
+    """One block's Touchstone file, checked against the model's grid."""
+    path = pathlib.Path(path)
+    if path.suffix.lower() != f".s{ports}p":
+        raise ModelError(f"{path}: not a {ports}-port file name")
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: {error}") from error
+    _check_numbers(path, text, ports)
+
+    try:
+        block = skrf.Network(str(path))
+    except Exception as error:
+        raise ModelError(f"{path}: unreadable ({error})") from error
+    block.name = str(path)
+
+    if block.nports != ports:
+        raise ModelError(f"{path}: {block.nports} ports, not {ports}")
+    if block.f.size != FREQUENCIES_HZ.size or not np.allclose(block.f, FREQUENCIES_HZ, rtol=TOLERANCE, atol=0):
+        raise ModelError(f"{path}: frequencies are not {FREQUENCIES_HZ.size} points from 13 to 15 GHz")
+    if not np.all(np.isfinite(block.s)):
+        raise ModelError(f"{path}: S-parameters hold NaN or infinity")
+    if not np.allclose(block.z0, REFERENCE_OHM):
+        raise ModelError(f"{path}: reference is not {REFERENCE_OHM:g} ohm")
+    return block
+
+
+@dataclasses.dataclass
+class Blocks:
+    """Every block the channel is built from, at one corner."""
+
+    hybrid: skrf.Network
+    wilkinson: skrf.Network
+    sections: dict          # (path, direction, code) -> two-port
+    bms: dict               # (path, direction, sign) -> two-port
+
+
+def read_blocks(folder):
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise ModelError(f"{folder}: no such folder")
+    sections = {(path, direction, code): read_block(folder / section_file(path, direction, code), 2)
+                for path in PATHS for direction in DIRECTIONS for code in range(CODES)}
+    bms = {(path, direction, sign): read_block(folder / bm_file(path, direction, sign), 2)
+           for path in PATHS for direction in DIRECTIONS for sign in range(SIGNS)}
+    return Blocks(hybrid=read_block(folder / hybrid_file(), 3),
+                  wilkinson=read_block(folder / wilkinson_file(), 3),
+                  sections=sections, bms=bms)
+
+
+def write_block(folder, name, s):
+    """Touchstone file of one block from S of shape (points, ports, ports)."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[0] != FREQUENCIES_HZ.size or s.shape[1] != s.shape[2]:
+        raise ModelError(f"{name}: S-parameters of shape {s.shape}")
+    frequency = skrf.Frequency.from_f(FREQUENCIES_HZ, unit="Hz")
+    block = skrf.Network(frequency=frequency, s=s, z0=REFERENCE_OHM)
+    stem = pathlib.Path(name).stem
+    block.write_touchstone(filename=stem, dir=str(folder), form="ri")
+    return pathlib.Path(folder) / name
+
+
+# ------------------------------------------------------------------------------
+# Cascade
+# ------------------------------------------------------------------------------
+# skrf.connect keeps the far port of a two-port at the index of the port it
+# was joined to, so each path's output takes the place of its hybrid port.
+
+def branch(blocks, name, direction, code, sign):
+    """One path, section then BM: S_branch = S_section ** S_bm."""
+    return blocks.sections[name, direction, code] ** blocks.bms[name, direction, sign]
+
+
+def channel(blocks, direction, row):
+    """rfa-rfb two-port of one state, port 1 on rfa."""
+    path_i = branch(blocks, "i", direction, row["code_i"], row["sign_i"])
+    path_q = branch(blocks, "q", direction, row["code_q"], row["sign_q"])
+
+    # hybrid with both paths: in, i out, q out
+    front = networks.connect(blocks.hybrid, 1, path_i, 0)
+    front = networks.connect(front, 2, path_q, 0)
+
+    # both path outputs into the combiner: rfa, rfb
+    whole = networks.connect(front, 1, blocks.wilkinson, 1, num=2)
+    whole.name = f"model {direction} state {row.get('state', '?')}"
+    return whole
+
+
+def states(blocks, rows):
+    """Forward and backward two-ports of every row of a code table."""
+    forward = [channel(blocks, "fwd", row) for row in rows]
+    backward = [channel(blocks, "bwd", row) for row in rows]
+    return forward, backward
+
+
+def center_gains(blocks, rows):
+    """Forward S21 and backward S12 of every row at 14 GHz."""
+    forward, backward = states(blocks, rows)
+    return measure.center_gains(forward, backward)

@@ -66,3 +66,37 @@ With a 2 ps maximum step the 913 ns function run was heading for about 50
 minutes. The maximum step is now 20 ps, and the RF source is switched on only
 inside the eight 2 ns windows, so the step control shortens the step only
 there.
+
+## 9 Saturation margin against full-code current
+
+A wider `vg1` replica caps full code harder and gives M2 its Vds back, but it
+costs stack current. In hand runs of the DC fixture on bias and core, 26 um
+left M2 17 to 41 mV inside triode over the three corners at 3.80 mA (typical),
+while 28 um gave +15 to +41 mV at 3.50 mA, with codes 13 to 15 within 2 % of
+each other. The mean gain is already short at slow and cold, so 26 um was
+kept, and the margin stays an open item.
+
+## 10 Pair mu below 1 at the bottom of the sweep
+
+The pair seen at its own ports, fed through the bench's ideal 1 uH chokes, has
+mu of -0.36 at 0.1 GHz at full code, forward, and again backward. Its gate port
+reflects with |S11| = 1.00016 there, a conductance of about -2 uS, while S21 is
+3.7. Hand runs of the same fixture traced the negative conductance to the
+cascode gate: at 0.1 GHz its 1 pF bypass and the vcas line leave M2's gate
+about 1 kohm off ground, and M1's gate sees that through Cgd. An extra 4 pF on
+the cascode gates brought |S11| under 1 (0.99985), but mu only rose to 0.32,
+and 4 pF more on the top gates gave 0.39, because the bare gate port is nearly
+lossless at 0.1 GHz while S21 stays high. The whole channel stays at mu 1.004
+or more over 0.1 to 50 GHz in all 128 states (bench `stability`, all three
+corners), and an impulse at every port and cascode node decays to under 1 %
+of its first swing within 2 ns. The circuit is unchanged, and the stability row
+stays open.
+
+## 11 Crossing of slow transistors with low-resistance passives
+
+The core bench, run by hand at ss, 1.08 V, -20 C with passives bcs, gave
+3.0 mA in the stack, M2 70 mV inside triode and a pair gain of -2.6 dB. At
+ff, 1.32 V, 85 C with passives wcs it gave 4.7 mA, every device saturated
+(+24 mV least) and +0.9 dB. The low-resistance corner raises the reference
+current as the headroom case predicted, and the top gate then cannot lift M2
+out of triode. This case is kept open with the crossings.

@@ -1,0 +1,66 @@
+# Sequencer logic bench
+
+## 1 Design
+
+The logic bench checks the sequencer in Icarus against its specification. bench/logic.py compiles two testbenches with rtl/sequencer.sv, the kit's sg13g2_lgcp_1 cell (extracted as the sequencer make rule does) and the kit's sg13g2_udp.v, runs both and prints three figures. It works in $SIGNOFF_DIR when that is set, otherwise in build/logic, and takes about 2 s.
+
+tests/logic/sequencer_bench.sv holds a reference model of the sequencer and compares every output with it once a clock cycle. It also checks the ready invariant and the other rules of the specification directly. tests/logic/reset_bench.sv checks that no output is unknown after reset.
+
+The random stimulus is drawn from a fixed seed (2718) that is passed as `+seed`, so every run is identical.
+
+## 2 Reference model
+
+The model is written from the sequencer specification (Sequencer, sections 4 to 7), not from the RTL. It has its own reset synchroniser, pd_req synchroniser and clock gate, the gated dir and word synchronisers, and the target capture, which takes a word only when two successive synchronised samples agree. The bias sequence is kept as a phase (off, hold, swap, ramp, settle, ready) with a wait counted up from zero.
+
+Every input is taken at the rising clk edge with its value before the edge. An edge reaches the gated part when pd_req or pd was low before it. The stimulus never changes an input on a clock edge (a change that would fall on one is moved by 1 ps), so the model and the device always sample the same value.
+
+## 3 Checks
+
+The checks below run at every falling edge of clk, from the first reset on. Each failed check adds one to the failure count.
+
+| Check | Rule |
+|---|---|
+| Model | pd, dir, code_i, code_q, sign_i, sign_q and ready equal the model's, and target_dir and target_word equal the model's target |
+| Ready | ready is high only when dir and the word equal the target, at least SETTLE_CYCLES cycles after the last change of an output or of the target, and with a word that was presented whole on the pins |
+| Power-down | pd high gives codes and signs 0 and ready low, and a synchronised pd_req gives pd |
+| Reset | rst_n low gives pd high and every other output 0 at once |
+| Direction | dir changes only with both codes 0 before and after the edge, reset aside |
+| Liveness | with every input held for 40 cycles, ready is high (pd_req low, rst_n high) or pd is high (otherwise) until the next change |
+| Directed | each directed case ends with ready, the expected word and direction within 40 cycles |
+| Coverage | each kind of target change (word, dir, pd, reset) reaches the logic at least 10 times in each of hold, swap, ramp down, ramp up, settle and ready, and at least 50 liveness windows are checked |
+
+A coverage shortfall counts as a failure, because a case that was never exercised was never checked.
+
+## 4 Stimulus
+
+The directed cases come first. They are listed below.
+
+| Case | Stimulus |
+|---|---|
+| Wake-up | reset, pd_req released, word with 4 ns skew |
+| Word during a direction change | dir_req toggled, then three skewed words that the logic takes in the ramp down, the swap wait and the ramp up |
+| dir_req withdrawn | dir_req toggled and restored within the ramp down, and again within the ramp up |
+| pd_req pulse | a 15 ns pulse in the ramp down, a 3 ns pulse between two edges in the ramp up, and a 12 ns pulse in the wake-up ramp |
+| Word 31 to 32 | four changes each way with 6 ns skew and a clock edge inside it, low bits first or high bits first, with only 31 or 32 ever applied |
+
+Random stimulus follows until 25,000 cycles have been checked. It mixes held periods of 45 to 80 cycles, bursts of 1 to 10 changes on every input, and bursts aimed at one phase of the model, which is provoked first by a wake-up or a direction change. Each word bit changes at its own time within up to 8 ns. A word change starts at least 11 ns after the last bit of the one before, so the whole-word rule of section 3 holds for the design.
+
+## 5 Reset test
+
+Three sequencers run side by side with known inputs. The first has rst_n low from time zero, so Icarus sees no falling edge and its outputs stay unknown until the first rising clk edge applies the reset through the synchroniser. The second starts from x and the third from 1, and both are asserted at 2.3 ns. Every output bit is sampled just after every rising edge and at every falling edge from the first rising edge on, for 20 cycles in reset, 80 cycles through release, wake-up and a direction change, and 4 cycles after a second reset. Right after the asserting edge the second and third sequencers are sampled once more. Unknown bits are counted, and a known output other than its reset value while rst_n is low counts as a failure.
+
+## 6 Figures
+
+The figures printed by bench/logic.py are listed below.
+
+| Figure | Meaning | Value |
+|---|---|---|
+| failures | failed checks in both testbenches | 0 |
+| cycles | clock cycles checked against the model | 25106 |
+| unknown_outputs | unknown output bits after reset | 0 |
+
+The script exits non-zero and prints no figure if a testbench does not build, vvp fails, a testbench ends before its closing line, a figure cannot be read, or fewer than 25,000 cycles were checked.
+
+## 7 Planted fault
+
+tests/faults/ready_early.patch removes the settle count, so ready rises at the first edge after the codes and signs reach the target. With it applied, bench/logic.py prints failures = 4022.

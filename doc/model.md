@@ -1,0 +1,90 @@
+# BLAPS block model
+
+## 1 Design
+
+The block model builds the 64 states of the channel from the S-parameters of its blocks, each simulated on its own at one corner, and compares them with the transistor channel at the same corner. A phase error that the cascade does not reproduce comes from coupling between blocks outside their RF ports, so the comparison shows how far the channel is the sum of its parts. The model is `blaps/model.py` and the bench that runs both sides is `bench/model.py`.
+
+Each path is a section (match, staggered pair, match) followed by its biphase modulator (BM). For state k with the row (code_i, code_q, sign_i, sign_q) of `blaps/code_table.csv` and direction d, the model joins the blocks below with scikit-rf.
+
+| Step | Network | Result ports |
+|---|---|---|
+| I path | section_i(d, code_i) cascaded with bm_i(d, sign_i) | hybrid side, combiner side |
+| Q path | section_q(d, code_q) cascaded with bm_q(d, sign_q) | hybrid side, combiner side |
+| Front | hybrid thru to I path, hybrid cpl to Q path | rfa, I out, Q out |
+| Channel | I out and Q out to the Wilkinson branch ports | rfa, rfb |
+
+Whole S-matrices are joined, so every reflection between blocks is kept. Port 1 is rfa and port 2 is rfb, as in the states bench. The forward gain is S21 of the d = 0 network and the backward gain is S12 of the d = 1 network.
+
+## 2 Block simulations
+
+Every block is simulated inside the whole channel netlist of `circuit/blaps.spice`. Its instances are moved onto port nets, and every net it was cut from is terminated in 50 Ω. Core and bias stay whole in every deck, so each pair, BM switch and gate resistor is biased exactly as in the channel, and the pair under test sits between its own matches. The bench refuses to run when `blaps.spice` holds an instance that is placed in no block, or in two.
+
+The blocks, their ports and their runs are listed below. All files hold 9 points from 13 to 15 GHz (lin, including 14 GHz) at 50 Ω.
+
+| Block | Instances | Ports 1, 2, 3 | Runs | File |
+|---|---|---|---|---|
+| Input hybrid | xhybrid, xload, xwhi, xwhq | rfa, hi, hq | 1 | `hybrid.s3p` |
+| I section | xmatchia, I pair in xcore, xmatchib, xwia, xwib, xwbmi | hi, bmi | 16 codes, 2 directions | `section_i_<dir>_<code>.s2p` |
+| Q section | xmatchqa, Q pair in xcore, xmatchqb, xwqa, xwqb, xwbmq | hq, bmq | 16 codes, 2 directions | `section_q_<dir>_<code>.s2p` |
+| I BM | xbmi, xreflectit, xreflectic, xwbmio | bmi, bmio | 2 signs, 2 directions | `bm_i_<dir>_<sign>.s2p` |
+| Q BM | xbmq, xreflectqt, xreflectqc, xwbmqo | bmq, bmqo | 2 signs, 2 directions | `bm_q_<dir>_<sign>.s2p` |
+| Wilkinson | xwilkinson | rfb, bmio, bmqo | 1 | `wilkinson.s3p` |
+
+The isolated port of the input hybrid stays on its rppd load, so the hybrid is a 3-port. A wire load on a net between two blocks goes with the block named in the table. A section runs with the other path at code 0 and both signs at 0. A BM runs with both paths at code 0. The I pair and the Q pair both sit in xcore, so they are cut at the outer ports of their matches.
+
+## 3 What the model neglects
+
+The I and Q sections are simulated apart, each with the other at code 0, and the model joins them only through their RF ports. It therefore leaves out every coupling between the two paths that runs outside those ports while both pairs carry signal. In the schematic this is RF coupling through the shared bias lines vg1, vcas and dline, with their feed bypass and the gates of both replicas. The DC bias of one path does not depend on the other path's code, because these lines carry no code-dependent current. The BM is simulated with both paths at code 0, so any effect of the pair codes on the BM is left out too.
+
+The difference between model and transistors follows whether sign_i equals sign_q, even in states where one path is at code 0 or 1. This points to a small part of the signal that crosses into the other path outside its ports and leaves through that path's BM, which is the coupling described above.
+
+The schematic has no substrate coupling and no mutual inductance between coils of different blocks, so neither the model nor the channel holds them. A layout will add both.
+
+## 4 Bench
+
+The bench prints the figures below, each forward then backward, all at 14 GHz. The specification row model_agreement judges agreement_deg.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| agreement_deg | magnitude of model minus transistor RMS phase error | 1.0 deg |
+| model_phase_rms_deg | RMS phase error of the model | |
+| model_gain_mean_db | mean gain of the model | |
+| transistor_phase_rms_deg | RMS phase error of the transistor channel | |
+| transistor_gain_mean_db | mean gain of the transistor channel | |
+| state_phase_difference_deg | RMS over states of model minus transistor phase, each against its own state 0 | |
+
+The transistor channel runs every row of the code table in both directions at 14 GHz only. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
+
+The decks run two at a time, one ngspice thread each. Their times at typical are listed below, measured on the shared 8-core machine while it carried other runs.
+
+| Deck | Runs | Time |
+|---|---|---|
+| model_channel | 128 states at 14 GHz | 89 s |
+| model_section_i, model_section_q | 32 each | 23 s, 31 s |
+| model_bm_i, model_bm_q | 4 each | 4 s, 3 s |
+| model_hybrid, model_wilkinson | 1 each | 2 s each |
+| whole bench | | 1 min 31 s elapsed, 2 min 36 s of CPU |
+
+## 5 Results
+
+The figures below come from `signoff sim` of the model bench at each corner, on the schematic with the committed code table.
+
+| Figure | Typical | Slow and cold | Fast and hot |
+|---|---|---|---|
+| agreement, fwd / bwd (deg) | 0.11 / 0.16 | 0.03 / 0.17 | 0.06 / 0.03 |
+| model RMS phase error, fwd / bwd (deg) | 1.87 / 2.65 | 2.52 / 3.59 | 2.07 / 1.87 |
+| transistor RMS phase error, fwd / bwd (deg) | 1.76 / 2.49 | 2.49 / 3.42 | 2.01 / 1.84 |
+| model mean gain, fwd / bwd (dB) | -10.48 / -10.69 | -14.01 / -14.18 | -7.97 / -8.24 |
+| transistor mean gain, fwd / bwd (dB) | -10.48 / -10.70 | -14.02 / -14.19 | -7.97 / -8.24 |
+| state phase difference, fwd / bwd (deg) | 0.20 / 0.24 | 0.24 / 0.25 | 0.11 / 0.19 |
+
+At every corner the model reads 0.03 to 0.17 deg more RMS phase error than the transistors, and the mean gains agree within 0.003 dB. The agreement limit of 1.0 deg is met with a margin of more than 0.8 deg.
+
+## 6 Use
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/blaps.toml model --corner typ` | runs the bench at one corner |
+| `python3 -m pytest tests/test_model.py` | checks the cascade on ideal blocks with known answers, and the refusal of damaged files |
+
+The block files of the last run are kept in the `blocks` folder of the bench's run folder, and can be read with `blaps.model.read_blocks`. The 14 GHz gains of both sides are kept beside it in `gains.npy`, indexed by side (model, transistor), direction and state.
