@@ -37,12 +37,11 @@ xpc m3 c m2  vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpd out d m3 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends bias_nor4
 
-* Stacked-gate switch. It passes 0.4 to 1.0 V, and near 0.6 V at slow and cold
-* neither device has more than 0.15 V of overdrive, so both are wide enough to
-* settle a top gate in a few ns.
+* Stacked-gate switch. Four times these widths settled the top gate faster at
+* slow and cold, but broke the operating-point search there.
 .subckt bias_tg a b on onb vdd vss
-xn a on  b vss sg13_lv_nmos w=16u l=0.13u ng=4
-xp a onb b vdd sg13_lv_pmos w=32u l=0.13u ng=8            $ passes vtop close to vdd
+xn a on  b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xp a onb b vdd sg13_lv_pmos w=8u l=0.13u ng=2             $ passes vtop close to vdd
 .ends bias_tg
 
 * Feed switch to vg1. Near vg1 the NMOS is off at slow and cold and the PMOS

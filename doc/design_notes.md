@@ -100,3 +100,22 @@ ff, 1.32 V, 85 C with passives wcs it gave 4.7 mA, every device saturated
 (+24 mV least) and +0.9 dB. The low-resistance corner raises the reference
 current as the headroom case predicted, and the top gate then cannot lift M2
 out of triode. This case is kept open with the crossings.
+
+## 12 Backward states measured before ready
+
+The function bench at slow and cold passed only 4 of 8 states, all of them
+forward. Saved waveforms showed that each window opened 60 ns after its word
+changed, while the sequencer raises ready 8 clock edges (80 ns) after a word
+arrives, and at slow and cold the backward top gates were still moving. The
+windows now open 90 ns after each word, and the run passed 8 of 8 at slow and
+cold.
+
+## 13 Wider stacked-gate switches broke the operating point
+
+Switches four times wider between vtop and the top gates settled the gates
+faster, but at slow and cold ten of twelve operating points of the channel
+needed ngspice's transient fallback, and the table bench ran out of its 10
+minutes. A hand run of twelve states took 35 s against 7 s with the narrow
+switches, which were restored. The wider switch from vg1 to each feed
+(48 um PMOS) is kept, because it moves the feed bypass by 0.45 V in about
+30 ns at slow and cold and did not disturb the operating point.
