@@ -21,7 +21,7 @@ include rtl/Makefile.inc
 all: plots
 
 sweep:
-	$(SIGNOFF) sim $(CONFIG) states --corner typ
+	$(SIGNOFF) sim $(CONFIG) states --corner typ --samples 0
 
 plots: sweep
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
