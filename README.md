@@ -34,33 +34,48 @@ kit buffer cells.
 
 ## 2 Results
 
-The table below holds the figures of the channel on the schematic, from
-`signoff sim` runs of each bench (results of the last whole `signoff run` are in
-`build/signoff/blaps/spec/table.md` after `make test`). Typical is tt, 1.2 V,
-27 C; slow and cold is ss, 1.08 V, -20 C with passives wcs; fast and hot is
-ff, 1.32 V, 85 C with passives bcs. No layout exists yet, so no figure comes
-from an extracted netlist.
+The table below holds the figures of the channel on the schematic, from the
+whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
+commit 1b75989 (28.7 minutes on 8 cores). The circuits have not changed since.
+Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
+wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. No layout exists yet,
+so no figure comes from an extracted netlist. Two values are forward and
+backward.
 
 | Figure | Limit | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|---|
-| RMS phase error, fwd / bwd (deg) | 4 | 1.76 / 2.50 | 2.49 / 3.43 | 1.83 / 2.02 |
-| RMS gain error, fwd / bwd (dB) | 1.0 | 0.20 / 0.20 | 0.24 / 0.28 | 0.29 / 0.29 |
-| Phase consistency (deg) | 3 | 1.03 | 2.11 | 0.69 |
-| Mean gain, fwd / bwd (dB) | -12 | -10.70 / -10.47 | -14.19 / -14.02 (missed) | -8.22 / -7.94 |
+| RMS phase error at 14 GHz (deg) | 4 | 1.68 / 2.41 | 2.41 / 3.34 | 2.04 / 1.86 |
+| RMS gain error (dB) | 1.0 | 0.20 / 0.20 | 0.28 / 0.24 | 0.28 / 0.28 |
+| Phase consistency (deg) | 3 | 1.01 | 2.10 | 0.66 |
+| Mean gain (dB) | -12 | -10.47 / -10.69 | -14.01 / -14.18, missed | -7.96 / -8.24 |
 | Worst S11, 13 to 15 GHz (dB) | -7 | -16.97 | -17.83 | -15.93 |
-| Worst S22, 13 to 15 GHz (dB) | -7 | -9.44 | -10.04 | -9.17 |
-| Supply power, worst state (mW) | 20 (typical) | 10.39 | 5.79 | 18.05 |
-| Function, states within 11.25 deg and 2 dB | 8 of 8 | see 2.1 | | |
-| Pair gain between matches (dB) | budget +7.5 | -0.47 | | |
-| M1 fT at full code (GHz) | | 25.2 | | |
+| Worst S22, 13 to 15 GHz (dB) | -7 | -9.44 | -10.03 | -9.16 |
+| Supply power, worst state (mW) | 20, typical | 10.39 | | |
+| Power-down current at 85 C (uA) | 10, stretch | 1.06 | 0.48 | 3.45 |
+| Wake-up from pd_req, worst of three states (ns) | 200 | 126 | 148 | 121 |
+| Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 |
+| Pair Re(Y22)/Re(Y11), Im(Y22)/Im(Y11) | 0.5 to 2 | 0.82, 1.11 | 0.76, 1.12 | 0.92, 1.11 |
+| Least mu, channel / each pair at its own ports | 1 | 1.004 / -0.38, missed | 1.004 / -0.25, missed | 1.005 / -0.31, missed |
+| Stack current after supply ramps (mA) | 2 | 3.80 | 2.34 | 6.02 |
+| Model against transistors (deg) | 1.0 | 0.11 / 0.16 | 0.03 / 0.17 | 0.06 / 0.03 |
+| Share of 40 mismatch samples within 4 deg | 0.9 | | 0.425, missed | |
+| Pair gain between its matches (dB) | budget +7.5 | -0.47 | -3.89 | +1.92 |
+| M1 fT at full code (GHz) | | 25.2 | 19.9 | 31.0 |
+| Least Vds - Vdsat at full code (mV) | budget +50 | -17 | -28 | -41 |
 
-### 2.1 Runs behind the table
+The sequencer's logic bench checked 25,106 cycles with no failure and no
+unknown output after reset. Its routed layout from the stock flow has 4.889 ns
+of setup slack and 0.111 ns of hold slack over the slow and fast corners with a
+5 % derate, and no routing or antenna violation. Both planted faults (the
+start-up path disabled, the settle count skipped) were caught. Figures that
+miss a limit or a budget stand in `signoff/pending` with their best values,
+next to every part that is not built yet. The mean gain at slow and cold and
+the pair gain are the largest gaps.
 
-The states figures come from `signoff sim signoff/blaps.toml states --corner
-typ --samples 0` and the same with `--corner slow_cold,fast_hot`, with the code
-table of `blaps/code_table.csv`. The pair gain and fT come from the core bench
-at typical. Every figure that is not met stands in `signoff/pending` with its
-best value, and so does every part not built yet.
+The plots in `doc/figures/` come from the typical states run of the same
+sign-off: phase error and gain of the 64 states (`states.png`), the states
+in the complex plane (`constellation.png`) and the worst match over the band
+(`match.png`).
 
 ## 3 Use
 
@@ -89,9 +104,9 @@ run.
 
 | Run | Time |
 |---|---|
-| states bench, one corner, 128 states | 2 min 38 s (typical, alone) |
-| function bench, one corner | 5 min 12 s (typical, alone, hand run) |
-| whole CI (`.ci/run`) | to be measured |
+| states bench, one corner, 128 states | 3 min 4 s at typical, inside the CI run |
+| function bench, one corner | 5 min 43 s at typical, inside the CI run |
+| whole CI (`.ci/run`) | 1,721 s (28.7 min), of which 1,670 s in the spec check |
 
 ## 5 Files
 
