@@ -66,8 +66,9 @@ backward.
 The sequencer's logic bench checked 25,106 cycles with no failure and no
 unknown output after reset. Its routed layout from the stock flow has 4.889 ns
 of setup slack and 0.111 ns of hold slack over the slow and fast corners with a
-5 % derate, and no routing or antenna violation. Both planted faults (the
-start-up path disabled, the settle count skipped) were caught. Figures that
+5 % derate, and no routing or antenna violation. The planted faults (the
+start-up path disabled, the sequencer's settle count skipped, a hybrid
+capacitor typed ten times too wide) are each caught by the row they aim at. Figures that
 miss a limit or a budget stand in `signoff/pending` with their best values,
 next to every part that is not built yet. The mean gain at slow and cold and
 the pair gain are the largest gaps.
