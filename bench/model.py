@@ -163,13 +163,10 @@ def channel_deck(header, netlist, vdd, rows):
     """The transistor channel at 14 GHz, every state in both directions."""
     lines = ["* channel states at 14 GHz"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit"]
-    for direction, vector in ((0, "s_2_1"), (1, "s_1_2")):
-        for row in rows:
-            lines += spice.alter_lines(spice.code_sources(
-                vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"],
-                sign_q=row["sign_q"], direction=direction))
-            lines += [CENTER, f"let gain_real = real({vector})", f"let gain_imag = imag({vector})",
-                      "print gain_real gain_imag", "destroy all"]
+    vectors = ("s_2_1", "s_1_2")
+    lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
+        CENTER, f"let gain_real = real({vectors[direction]})", f"let gain_imag = imag({vectors[direction]})",
+        "print gain_real gain_imag", "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

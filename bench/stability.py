@@ -21,12 +21,8 @@ DECAY_NODES = ("ia", "ib", "xcore.xpi.n1", "xcore.xpi.n2", "xcore.xpi.n4", "xcor
 def channel_deck(header, netlist, folder, vdd, rows):
     lines = ["* channel mu over every state"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
-    for direction, word in ((0, "fwd"), (1, "bwd")):
-        for row in rows:
-            lines += spice.alter_lines(spice.code_sources(
-                vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"],
-                sign_q=row["sign_q"], direction=direction))
-            lines += [SWEEP, f"wrs2p {folder}/mu_{word}_{row['state']:02d}.s2p", "destroy all"]
+    lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
+        SWEEP, f"wrs2p {folder}/mu_{word}_{row['state']:02d}.s2p", "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

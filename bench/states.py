@@ -16,13 +16,9 @@ PHASE_LIMIT_DEG = 4.0
 def deck(header, netlist, folder, vdd, rows):
     lines = ["* 64 states, both directions"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
-    for direction, word in ((0, "fwd"), (1, "bwd")):
-        for row in rows:
-            lines += spice.alter_lines(spice.code_sources(
-                vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"],
-                sign_q=row["sign_q"], direction=direction))
-            lines += ["op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma",
-                      "sp lin 9 13e9 15e9 0", f"wrs2p {folder}/{word}_{row['state']:02d}.s2p", "destroy all"]
+    lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
+        "op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma",
+        "sp lin 9 13e9 15e9 0", f"wrs2p {folder}/{word}_{row['state']:02d}.s2p", "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -83,6 +83,22 @@ def alter_lines(values):
     return [f"alter {name} dc = {value:.6g}" for name, value in values.items()]
 
 
+def state_loop(vdd, rows, commands):
+    """Control lines that set every table row in both directions and run commands there.
+
+    commands(direction, word, row) gives the lines for one state, with direction
+    0 or 1 and word "fwd" or "bwd".
+    """
+    lines = []
+    for direction, word in ((0, "fwd"), (1, "bwd")):
+        for row in rows:
+            lines += alter_lines(code_sources(
+                vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"],
+                sign_q=row["sign_q"], direction=direction))
+            lines += commands(direction, word, row)
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
