@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt bias_inv out in vdd vss
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ drives gate loads of a few fF only
 xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ twice the NMOS for mobility
 .ends bias_inv
 
@@ -20,14 +20,14 @@ xp out in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 .ends bias_inv_big
 
 .subckt bias_nor2 out a b vdd vss
-xna out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ minimum, parallel pull-down
 xnb out b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1          $ two in series
 xpb out b mid vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends bias_nor2
 
 .subckt bias_nor4 out a b c d vdd vss
-xna out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xna out a vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ minimum, parallel pull-down
 xnb out b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnc out c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnd out d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -40,7 +40,7 @@ xpd out d m3 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * Stacked-gate switch. Four times these widths settled the top gate faster at
 * slow and cold, but broke the operating-point search there.
 .subckt bias_tg a b on onb vdd vss
-xn a on  b vss sg13_lv_nmos w=4u l=0.13u ng=1
+xn a on  b vss sg13_lv_nmos w=4u l=0.13u ng=1             $ passes the low end of the range
 xp a onb b vdd sg13_lv_pmos w=8u l=0.13u ng=2             $ passes vtop close to vdd
 .ends bias_tg
 
@@ -48,7 +48,7 @@ xp a onb b vdd sg13_lv_pmos w=8u l=0.13u ng=2             $ passes vtop close to
 * has about 0.1 V of overdrive, so the PMOS is wide enough to move the 4.4 pF
 * feed bypass by 0.45 V in about 30 ns.
 .subckt bias_tg_feed a b on onb vdd vss
-xn a on  b vss sg13_lv_nmos w=8u l=0.13u ng=2
+xn a on  b vss sg13_lv_nmos w=8u l=0.13u ng=2             $ helps only while the feed is still near vdd
 xp a onb b vdd sg13_lv_pmos w=48u l=0.13u ng=12           $ about 1.5 kohm near vg1, slow and cold
 .ends bias_tg_feed
 
@@ -61,19 +61,19 @@ xp a onb b vdd sg13_lv_pmos w=48u l=0.13u ng=12           $ about 1.5 kohm near 
 .subckt bias_reference pgate ngate pd pdb vdd vss
 * loop
 xp1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ DAC unit size, so pgate can feed units too
-xp2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xp2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ equal to xp1, equal branch currents
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1             $ unit
 xn2 pgate ngate rs  vss sg13_lv_nmos w=16u l=1u ng=4            $ four units, K = 4
 xr  rs vss vss rppd w=1u l=13u                             $ sets gm of xn1, so the current
 
 * start-up
 xsp su ngate vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1           $ weak pull-up, loses to xsn once ngate is up
-xsn su ngate vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsn su ngate vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ overpowers xsp once ngate passes Vth
 xsk pgate su sk vss sg13_lv_nmos w=2u l=0.13u ng=1           $ pulls pgate down while ngate is low
 xse sk pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1         $ no start-up in power-down
 
 * power-down
-xpdp pgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpdp pgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ holds the loop off, no current to carry
 xpdn ngate pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bias_reference
 

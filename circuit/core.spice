@@ -69,8 +69,8 @@ xu out gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2           $ 8 um^2 for about 1 %
 
 .subckt core_dac_bit gate dline on onb vdd vss
 * gate switch
-xtn dline on  gate vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtp dline onb gate vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xtn dline on  gate vss sg13_lv_nmos w=1u l=0.13u ng=1          $ passes the low end of the line
+xtp dline onb gate vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ passes the line near vdd at small codes
 xoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ unit off with its gate at vdd
 .ends core_dac_bit
 

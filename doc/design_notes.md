@@ -119,3 +119,18 @@ minutes. A hand run of twelve states took 35 s against 7 s with the narrow
 switches, which were restored. The wider switch from vg1 to each feed
 (48 um PMOS) is kept, because it moves the feed bypass by 0.45 V in about
 30 ns at slow and cold and did not disturb the operating point.
+
+## 14 Bench slips
+
+Five bench faults were met and mended before their figures were trusted.
+The wakeup deck first printed no wake_ns, because ngspice's control language
+reads `<` and `>` as redirection, so the comparisons were rewritten with `lt`
+and `gt`. The stability bench expected four columns per vector from `wrdata`,
+which writes three (frequency, real and imaginary part). Its first decay
+figure, the late peak over the early peak of each node's deviation, read
+0.92 on the inner node of the idle stack, which only holds its charge, so the
+figure is now the late peak-to-peak swing over the early one. A global
+`method=gear reltol=1e-4` in the sign-off configuration doubled the function
+run's time and was removed, since no bench needed it. The function deck was
+first committed with a 2 ps maximum step that had been changed only in a hand
+copy, and it now carries the 20 ps step itself.

@@ -55,7 +55,7 @@ The bench prints the figures below, each forward then backward, all at 14 GHz. T
 
 The transistor channel runs every row of the code table in both directions at 14 GHz only. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
 
-The decks run two at a time, one ngspice thread each. Their times at typical are listed below, measured on the shared 8-core machine while it carried other runs.
+The decks run one at a time, one ngspice thread each. The times below were measured at typical during development, with two decks at a time, on the shared 8-core machine while it carried other runs.
 
 | Deck | Runs | Time |
 |---|---|---|
@@ -67,15 +67,15 @@ The decks run two at a time, one ngspice thread each. Their times at typical are
 
 ## 5 Results
 
-The figures below come from `signoff sim` of the model bench at each corner, on the schematic with the committed code table.
+The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 138abe3, on the schematic with the committed code table.
 
 | Figure | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|
 | agreement, fwd / bwd (deg) | 0.11 / 0.16 | 0.03 / 0.17 | 0.06 / 0.03 |
-| model RMS phase error, fwd / bwd (deg) | 1.87 / 2.65 | 2.52 / 3.59 | 2.07 / 1.87 |
-| transistor RMS phase error, fwd / bwd (deg) | 1.76 / 2.49 | 2.49 / 3.42 | 2.01 / 1.84 |
-| model mean gain, fwd / bwd (dB) | -10.48 / -10.69 | -14.01 / -14.18 | -7.97 / -8.24 |
-| transistor mean gain, fwd / bwd (dB) | -10.48 / -10.70 | -14.02 / -14.19 | -7.97 / -8.24 |
+| model RMS phase error, fwd / bwd (deg) | 1.80 / 2.57 | 2.43 / 3.51 | 2.10 / 1.89 |
+| transistor RMS phase error, fwd / bwd (deg) | 1.68 / 2.41 | 2.41 / 3.34 | 2.04 / 1.86 |
+| model mean gain, fwd / bwd (dB) | -10.47 / -10.69 | -14.01 / -14.18 | -7.96 / -8.24 |
+| transistor mean gain, fwd / bwd (dB) | -10.47 / -10.69 | -14.01 / -14.18 | -7.96 / -8.24 |
 | state phase difference, fwd / bwd (deg) | 0.20 / 0.24 | 0.24 / 0.25 | 0.11 / 0.19 |
 
 At every corner the model reads 0.03 to 0.17 deg more RMS phase error than the transistors, and the mean gains agree within 0.003 dB. The agreement limit of 1.0 deg is met with a margin of more than 0.8 deg.
