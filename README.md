@@ -36,7 +36,7 @@ kit buffer cells.
 
 The table below holds the figures of the channel on the schematic, from the
 whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
-commit 138abe3 (23.0 minutes on 8 cores).
+commit c9631ef (21.6 minutes on 8 cores).
 Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
 wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. No layout exists yet,
 so no figure comes from an extracted netlist. Two values are forward and
@@ -101,14 +101,14 @@ matplotlib (`requirements.txt`).
 ## 4 Run times
 
 These were measured on the 8-core machine that runs CI, one ngspice thread a
-run, in the same CI run. An earlier CI run of the same circuits on a busier
-machine took 28.7 minutes.
+run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on a busier machine,
+28.7 minutes.
 
 | Run | Time |
 |---|---|
-| states bench, one corner, 128 states | 2 min 32 s at typical, inside the CI run |
-| function bench, one corner | 3 min 44 s at typical, inside the CI run |
-| whole CI (`.ci/run`) | 1,377 s (23.0 min), of which 1,174 s in the spec check and 192 s in the planted faults |
+| states bench, one corner, 128 states | 2 min 1 s at typical, inside the CI run |
+| function bench, one corner | 3 min 38 s at typical, inside the CI run |
+| whole CI (`.ci/run`) | 1,295 s (21.6 min), of which 1,092 s in the spec check and 195 s in the planted faults |
 
 ## 5 Files
 
