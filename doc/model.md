@@ -67,7 +67,7 @@ The decks run one at a time, one ngspice thread each. The times below were measu
 
 ## 5 Results
 
-The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 138abe3, on the schematic. The run of commit c9631ef, whose circuits differ only in comments, gave the same figures with the committed code table.
+The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 138abe3, on the schematic with the committed code table. The run of commit c9631ef, whose circuits differ only in comments, gave the same figures.
 
 | Figure | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|
