@@ -1,0 +1,365 @@
+# ==============================================================================
+# core.py               core layout from the kit's PCells
+# ==============================================================================
+#
+# klayout -zz -r layout/core.py -rd cells=core_pair,core_dac -rd out=build/layout
+# (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
+
+import os
+
+import pya
+
+# ------------------------------------------------------------------------------
+# Sizes, as in circuit/core.spice
+# ------------------------------------------------------------------------------
+# name      kind     w (um)  l (um)  fingers
+
+SIZES = {
+    "m1":    ("nmos", 200.0, 0.13, 40),
+    "m2":    ("nmos", 320.0, 0.13, 64),
+    "m3":    ("nmos", 400.0, 0.13, 80),
+    "m4":    ("nmos", 200.0, 0.13, 40),
+    "m5":    ("nmos", 320.0, 0.13, 64),
+    "m6":    ("nmos", 400.0, 0.13, 80),
+    "r1":    ("nmos",  25.0, 0.13,  5),
+    "r2":    ("nmos",  40.0, 0.13,  8),
+    "r3":    ("nmos",  50.0, 0.13, 10),
+    "w1":    ("nmos",  26.0, 0.13,  5),
+    "w2":    ("nmos",  40.0, 0.13,  8),
+    "unit":  ("pmos",   8.0, 1.0,   2),
+    "tn":    ("nmos",   1.0, 0.13,  1),
+    "tp":    ("pmos",   2.0, 0.13,  1),
+    "off":   ("pmos",   1.0, 0.13,  1),
+    "sw":    ("nmos", 154.0, 0.13, 22),
+    "iso":   ("nmos",  10.0, 0.13,  2),
+}
+
+# bypass caps (um) and gate resistors (um)
+CAP_SIDE = 26.0
+GATE_RES = (0.5, 19.4)
+
+# units of each DAC bit, and their common-centroid places (row, column)
+DAC_UNITS = (1, 2, 4, 8)
+DAC_PLAN = (
+    "3232",
+    "3103",
+    "3203",
+    "3232",
+)
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "nBuLay":    (32, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+GRID = 0.005
+VIA = 0.19
+VIA_PITCH = 0.48
+VIA_ENCLOSURE = 0.05
+TOP_VIA = 0.42
+TOP_VIA_PITCH = 0.84
+CONTACT = 0.16
+CONTACT_PITCH = 0.40
+
+SOURCE_BUS = 0.6
+GATE_BUS = 0.36
+DEVICE_GAP = 1.2
+WIRE = 0.6
+TRACK = 1.4
+TAP = 0.5
+TAP_MARGIN = 1.2
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def layer(name, purpose=0):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, purpose if purpose else datatype)
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# Every helper draws in local coordinates, moved by the transformation t.
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(cell, t, name, left, bottom, right, top):
+    left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+    shape = pya.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+    cell.shapes(layer(name)).insert(t * shape)
+    return shape
+
+
+def cut_array(cell, t, name, area, size, pitch, enclosure):
+    columns = max(1, int((area.width() - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((area.height() - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    x0 = snap(area.center().x - ((columns - 1) * pitch + size) / 2)
+    y0 = snap(area.center().y - ((rows - 1) * pitch + size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = round(x0 + column * pitch, 3)
+            y = round(y0 + row * pitch, 3)
+            box(cell, t, name, x, y, x + size, y + size)
+
+
+def stack(cell, t, area, bottom, top):
+    """Metal pads on every level from bottom to top, with vias between."""
+    low = METALS.index(bottom)
+    high = METALS.index(top)
+    for level in range(low, high + 1):
+        box(cell, t, METALS[level], area.left, area.bottom, area.right, area.top)
+    for level in range(low, high):
+        if CUTS[level] == "TopVia1":
+            cut_array(cell, t, "TopVia1", area, TOP_VIA, TOP_VIA_PITCH, 0.42)
+        else:
+            cut_array(cell, t, CUTS[level], area, VIA, VIA_PITCH, VIA_ENCLOSURE)
+
+
+def label(cell, t, name, metal, area):
+    pin = layer(metal, 2)
+    centre = t * area.center()
+    cell.shapes(pin).insert(t * area)
+    cell.shapes(pin).insert(pya.DText(name, pya.DTrans(centre.x, centre.y)))
+
+
+def tap_ring(cell, t, area, kind="p"):
+    """Substrate (p) or well (n) tie around area, Metal1 on top."""
+    area = pya.DBox(*(snap(value) for value in (area.left, area.bottom, area.right, area.top)))
+    outer = area.enlarged(TAP, TAP)
+    for left, bottom, right, top in (
+        (outer.left, outer.bottom, outer.right, area.bottom),
+        (outer.left, area.top, outer.right, outer.top),
+        (outer.left, area.bottom, area.left, area.top),
+        (area.right, area.bottom, outer.right, area.top),
+    ):
+        side = pya.DBox(left, bottom, right, top)
+        box(cell, t, "Activ", left, bottom, right, top)
+        box(cell, t, "Metal1", left, bottom, right, top)
+        cut_array(cell, t, "Cont", side, CONTACT, CONTACT_PITCH, 0.07)
+    implant = outer.enlarged(0.1, 0.1)
+    inner = area.enlarged(-0.1, -0.1)
+    region = pya.Region((t * implant).to_itype(layout.dbu)) - pya.Region((t * inner).to_itype(layout.dbu))
+    cell.shapes(layer("pSD" if kind == "p" else "NWell")).insert(region)
+    return outer
+
+
+# ------------------------------------------------------------------------------
+# One MOS device
+# ------------------------------------------------------------------------------
+# The PCell is placed with its channel from y = 0 to the finger width. Sources
+# are strapped below on Metal1, drains in the middle on Metal2, and the gates by
+# a poly bar above with its own Metal1 bus.
+
+def mos(cell, t, name, x, y):
+    kind, width, length, fingers = SIZES[name]
+    device = layout.create_cell(kind, "SG13_dev", {
+        "w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
+    finger = device.dbbox_per_layer(layer("Activ")).height()
+    place = pya.DTrans(x, y)
+    cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(place)))
+
+    strips = sorted((shape.dbox for shape in device.shapes(layer("Metal1")).each()),
+                    key=lambda strip: strip.left)
+    gates = sorted((shape.dbox for shape in device.shapes(layer("GatPoly")).each()),
+                   key=lambda gate: gate.left)
+    right = device.dbbox_per_layer(layer("Activ")).right
+    local = t * pya.DCplxTrans(place)
+
+    # sources
+    source = box(cell, local, "Metal1", 0, -0.5 - SOURCE_BUS, right, -0.5)
+    for strip in strips[0::2]:
+        box(cell, local, "Metal1", strip.left, -0.5, strip.right, 0)
+
+    # drains
+    bus = min(2.0, finger - 0.2)
+    middle = finger / 2
+    drain = box(cell, local, "Metal2", 0, middle - bus / 2, right, middle + bus / 2)
+    for strip in strips[1::2]:
+        centre = strip.center().x
+        patch = box(cell, local, "Metal1", centre - 0.125, middle - bus / 2, centre + 0.125, middle + bus / 2)
+        cut_array(cell, local, "Via1", patch, VIA, VIA_PITCH, 0.03)
+
+    # gates
+    top = finger + 0.18
+    box(cell, local, "GatPoly", gates[0].center().x - 0.15, top, gates[-1].center().x + 0.15, top + 0.44)
+    gate = box(cell, local, "Metal1", gates[0].center().x - 0.13, top + 0.08,
+               gates[-1].center().x + 0.13, top + 0.08 + GATE_BUS)
+    for poly in gates:
+        centre = poly.center().x
+        box(cell, local, "Cont", centre - 0.08, top + 0.14, centre + 0.08, top + 0.30)
+
+    moved = pya.DTrans(x, y)
+    return {
+        "source": moved * source,
+        "drain": moved * drain,
+        "gate": moved * gate,
+        "box": pya.DBox(x, y + source.bottom, x + right, y + top + 0.44),
+    }
+
+
+def link(cell, t, lower, upper, low_metal, high_metal, x_positions):
+    """Metal3 straps from a lower bus up to an upper bus."""
+    for x in x_positions:
+        box(cell, t, "Metal3", x - WIRE / 2, lower.center().y, x + WIRE / 2, upper.center().y)
+        for bus, metal in ((lower, low_metal), (upper, high_metal)):
+            pad = pya.DBox(x - WIRE / 2, bus.center().y - 0.2, x + WIRE / 2, bus.center().y + 0.2)
+            stack(cell, t, pad, metal, "Metal3")
+
+
+# ------------------------------------------------------------------------------
+# Staggered pair
+# ------------------------------------------------------------------------------
+# One half holds a three-device stack, its substrate ring, its two bypass caps
+# and its port routes. The other half is the same drawing turned by 180 deg
+# about the pair's centre, so porta and portb see the same wiring.
+
+def half(cell, t, names):
+    widths = [mos_width(SIZES[name]) for name in names]
+    column = max(widths)
+    spine_room = 3 * TRACK + 1.6
+    x_right = -TRACK * 2
+    x_left = x_right - column
+    heights = [SIZES[name][1] / SIZES[name][3] for name in names]
+    total = sum(height + 0.5 + SOURCE_BUS + 0.62 for height in heights) + 2 * DEVICE_GAP
+    y = -total / 2 + 0.5 + SOURCE_BUS
+    devices = []
+    for name, width, height in zip(names, widths, heights):
+        devices.append(mos(cell, t, name, x_right - column / 2 - width / 2, y))
+        y += height + 0.62 + DEVICE_GAP + 0.5 + SOURCE_BUS
+
+    # inner nodes
+    for lower, upper in zip(devices[:-1], devices[1:]):
+        span = lower["box"]
+        count = max(2, int(span.width() / 3.0))
+        pitch = (span.width() - 2.0) / (count - 1)
+        link(cell, t, lower["drain"], upper["source"], "Metal2", "Metal1",
+             [span.left + 1.0 + k * pitch for k in range(count)])
+
+    # gate spines on the left
+    spines = {}
+    for k, device in enumerate(devices):
+        x = x_left - 1.0 - (k + 0.5) * TRACK
+        gate = device["gate"]
+        box(cell, t, "Metal1", x - WIRE / 2, gate.bottom, gate.left, gate.top)
+        pad = pya.DBox(x - WIRE / 2, gate.bottom, x + WIRE / 2, gate.top)
+        stack(cell, t, pad, "Metal1", "Metal4")
+        spines[k] = (x, pad.center().y)
+
+    # drain of the top device on the right
+    drain = devices[-1]["drain"]
+    x_out = x_right + 0.5 * TRACK
+    box(cell, t, "Metal2", drain.right, drain.bottom, x_out + WIRE / 2, drain.top)
+    out_pad = pya.DBox(x_out - WIRE / 2, drain.center().y - 0.5, x_out + WIRE / 2, drain.center().y + 0.5)
+    stack(cell, t, out_pad, "Metal2", "Metal4")
+
+    # substrate ring
+    inner = pya.DBox(x_left - spine_room, -total / 2 - TAP_MARGIN, x_right + TRACK, total / 2 + TAP_MARGIN)
+    ring = tap_ring(cell, t, inner)
+    box(cell, t, "Metal1", devices[0]["source"].left, ring.bottom, devices[0]["source"].right,
+        devices[0]["source"].top)
+
+    # port routes: the input spine runs down, the output spine up, both to Metal5
+    y_low = ring.bottom - 2.0
+    y_high = ring.top + 2.0
+    x_in = spines[0][0]
+    box(cell, t, "Metal4", x_in - WIRE / 2, y_low, x_in + WIRE / 2, spines[0][1])
+    stack(cell, t, pya.DBox(x_in - WIRE / 2, y_low - 0.5, x_in + WIRE / 2, y_low + 0.5), "Metal4", "Metal5")
+    box(cell, t, "Metal4", x_out - WIRE / 2, out_pad.center().y, x_out + WIRE / 2, y_high)
+    stack(cell, t, pya.DBox(x_out - WIRE / 2, y_high - 0.5, x_out + WIRE / 2, y_high + 0.5), "Metal4", "Metal5")
+    port = box(cell, t, "Metal5", x_in - WIRE / 2, y_low - 0.5, -x_out + WIRE / 2, y_low + 0.5)
+
+    # bypass caps above the stack
+    y_cap = y_high + 12.0
+    caps = []
+    for k in (1, 2):
+        x_cap = x_left - spine_room + 1.0 + (k - 1) * (CAP_SIDE + 3.0)
+        caps.append(cap(cell, t, x_cap, y_cap, spines[k], ring, 3.0 * k + 2.0))
+    return {"port": port, "caps": caps, "ring": ring}
+
+
+def mos_width(size):
+    kind, width, length, fingers = size
+    return fingers * (length + 0.38) + 0.30
+
+
+def cap(cell, t, x, y, spine, ring, drop):
+    """One MIM, top plate to the gate spine, bottom plate down to the ring."""
+    device = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
+    cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(pya.DTrans(x, y))))
+
+    # bottom plate down to the ring
+    middle = x + CAP_SIDE / 2
+    foot = pya.DBox(middle - 2.5, ring.top - TAP, middle + 2.5, ring.top)
+    box(cell, t, "Metal5", foot.left, foot.bottom, foot.right, y - 0.6)
+    stack(cell, t, foot, "Metal1", "Metal5")
+
+    # top plate out to the spine, across on Metal3
+    x_spine, y_spine = spine
+    tab = box(cell, t, "TopMetal1", x + CAP_SIDE - 6.0, y - drop - 2.0, x + CAP_SIDE - 2.0, y + 2.0)
+    island = pya.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 2.0)
+    stack(cell, t, island, "Metal3", "TopMetal1")
+    y_run = island.center().y
+    box(cell, t, "Metal4", x_spine - WIRE / 2, y_spine, x_spine + WIRE / 2, y_run + WIRE / 2)
+    stack(cell, t, pya.DBox(x_spine - WIRE / 2, y_run - WIRE / 2, x_spine + WIRE / 2, y_run + WIRE / 2), "Metal3", "Metal4")
+    box(cell, t, "Metal3", x_spine - WIRE / 2, y_run - WIRE / 2, island.right, y_run + WIRE / 2)
+    return pya.DBox(x + 0.4, y + 0.4, x + CAP_SIDE - 0.4, y + CAP_SIDE - 0.4)
+
+
+def core_pair():
+    cell = layout.create_cell("core_pair")
+    forward = half(cell, pya.DCplxTrans(), ("m1", "m2", "m3"))
+    backward = half(cell, pya.DCplxTrans(1, 180, False, 0, 0), ("m4", "m5", "m6"))
+    turn = pya.DCplxTrans(1, 180, False, 0, 0)
+    label(cell, pya.DCplxTrans(), "porta", "Metal5", forward["port"])
+    label(cell, turn, "portb", "Metal5", backward["port"])
+    for name, area in zip(("g2", "g3"), forward["caps"]):
+        label(cell, pya.DCplxTrans(), name, "TopMetal1", area)
+    for name, area in zip(("g5", "g6"), backward["caps"]):
+        label(cell, turn, name, "TopMetal1", area)
+    ring = forward["ring"]
+    box(cell, pya.DCplxTrans(), "Metal1", ring.right - TAP, ring.bottom, -ring.right + TAP, ring.top)
+    label(cell, pya.DCplxTrans(), "vss", "Metal1", pya.DBox(ring.left, ring.bottom, ring.left + TAP, ring.top))
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+BUILDERS = {"core_pair": core_pair}
+
+names = globals().get("cells", "core_pair").split(",")
+folder = globals().get("out", "build/layout")
+os.makedirs(folder, exist_ok=True)
+for name in names:
+    top = BUILDERS[name]()
+    options = pya.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(os.path.join(folder, f"{name}.gds"), options)
+    print(f"{name}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
