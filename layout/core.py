@@ -31,11 +31,12 @@ SIZES = {
     "tp":    ("pmos",   2.0, 0.13,  1),
     "off":   ("pmos",   1.0, 0.13,  1),
     "sw":    ("nmos", 154.0, 0.13, 22),
-    "iso":   ("nmos",  10.0, 0.13,  2),
+    "iso":   ("nmos",   4.0, 0.13,  2),
 }
 
 # bypass caps (um) and gate resistors (um)
 CAP_SIDE = 26.0
+ISO_BOX = 12.0
 GATE_RES = (0.5, 19.4)
 
 # units of each DAC bit, and their common-centroid places (row, column)
@@ -144,6 +145,7 @@ def stack(cell, t, area, bottom, top):
 def label(cell, t, name, metal, area):
     pin = layer(metal, 2)
     centre = t * area.center()
+    cell.shapes(layer(metal)).insert(t * area)
     cell.shapes(pin).insert(t * area)
     cell.shapes(pin).insert(pya.DText(name, pya.DTrans(centre.x, centre.y)))
 
@@ -349,10 +351,45 @@ def core_pair():
 
 
 # ------------------------------------------------------------------------------
+# Isolated p-well test cell
+# ------------------------------------------------------------------------------
+# One NMOS inside the kit's isolbox (nBuLay under an NWell ring), its p-well
+# tied to its source. The ring is its own port.
+
+def iso_nmos():
+    cell = layout.create_cell("iso_nmos")
+    t = pya.DCplxTrans()
+    well = layout.create_cell("isolbox", "SG13_dev", {
+        "w": f"{ISO_BOX:g}u", "l": f"{ISO_BOX:g}u", "cont_ring": "O"})
+    cell.insert(pya.DCellInstArray(well.cell_index(), pya.DTrans()))
+
+    inside = ISO_BOX - 2.1
+    device = mos(cell, t, "iso", inside / 2 - mos_width(SIZES["iso"]) / 2, inside / 2 - 1.0)
+    source = device["source"]
+
+    # p-well tie under the source bus
+    tie = pya.DBox(source.left, source.bottom - 1.6, source.right, source.bottom - 1.0)
+    box(cell, t, "Activ", tie.left, tie.bottom, tie.right, tie.top)
+    box(cell, t, "pSD", tie.left - 0.1, tie.bottom - 0.1, tie.right + 0.1, tie.top + 0.1)
+    box(cell, t, "Metal1", tie.left, tie.bottom, tie.right, source.top)
+    cut_array(cell, t, "Cont", tie, CONTACT, CONTACT_PITCH, 0.07)
+
+    label(cell, t, "d", "Metal2", device["drain"])
+    label(cell, t, "g", "Metal1", device["gate"])
+    label(cell, t, "s", "Metal1", source)
+    label(cell, t, "nw", "Metal1", pya.DBox(-0.68, 2.0, -0.38, inside - 2.0))
+
+    # substrate ring
+    ring = tap_ring(cell, t, pya.DBox(-3.0, -3.0, ISO_BOX + 0.9, ISO_BOX + 0.9))
+    label(cell, t, "vss", "Metal1", pya.DBox(ring.left, ring.bottom, ring.left + TAP, ring.top))
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-BUILDERS = {"core_pair": core_pair}
+BUILDERS = {"core_pair": core_pair, "iso_nmos": iso_nmos}
 
 names = globals().get("cells", "core_pair").split(",")
 folder = globals().get("out", "build/layout")
