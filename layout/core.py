@@ -42,10 +42,10 @@ GATE_RES = (0.5, 19.4)
 # units of each DAC bit, and their common-centroid places (row, column)
 DAC_UNITS = (1, 2, 4, 8)
 DAC_PLAN = (
-    "3232",
-    "3103",
-    "3203",
-    "3232",
+    "2332",
+    "3013",
+    "31D3",
+    "2332",
 )
 
 # ------------------------------------------------------------------------------
@@ -90,6 +90,11 @@ WIRE = 0.6
 TRACK = 1.4
 TAP = 0.5
 TAP_MARGIN = 1.2
+WELL_ENCLOSURE = 0.4
+STRAP = 0.4
+LINE = 0.4
+LINE_PITCH = 1.0
+SLOT = 2.8
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -164,10 +169,14 @@ def tap_ring(cell, t, area, kind="p"):
         box(cell, t, "Activ", left, bottom, right, top)
         box(cell, t, "Metal1", left, bottom, right, top)
         cut_array(cell, t, "Cont", side, CONTACT, CONTACT_PITCH, 0.07)
-    implant = outer.enlarged(0.1, 0.1)
-    inner = area.enlarged(-0.1, -0.1)
-    region = pya.Region((t * implant).to_itype(layout.dbu)) - pya.Region((t * inner).to_itype(layout.dbu))
-    cell.shapes(layer("pSD" if kind == "p" else "NWell")).insert(region)
+    if kind == "p":
+        implant = outer.enlarged(0.1, 0.1)
+        inner = area.enlarged(-0.1, -0.1)
+        region = pya.Region((t * implant).to_itype(layout.dbu)) - pya.Region((t * inner).to_itype(layout.dbu))
+        cell.shapes(layer("pSD")).insert(region)
+    else:
+        well = outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+        box(cell, t, "NWell", well.left, well.bottom, well.right, well.top)
     return outer
 
 
@@ -178,7 +187,14 @@ def tap_ring(cell, t, area, kind="p"):
 # are strapped below on Metal1, drains in the middle on Metal2, and the gates by
 # a poly bar above with its own Metal1 bus.
 
-def mos(cell, t, name, x, y):
+def merged(device, name):
+    """The PCell's shapes on one layer, merged, left to right."""
+    region = pya.Region(device.begin_shapes_rec(layer(name))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
+                  key=lambda shape: shape.left)
+
+
+def mos(cell, t, name, x, y, dummy=False):
     kind, width, length, fingers = SIZES[name]
     device = layout.create_cell(kind, "SG13_dev", {
         "w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
@@ -186,10 +202,8 @@ def mos(cell, t, name, x, y):
     place = pya.DTrans(x, y)
     cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(place)))
 
-    strips = sorted((shape.dbox for shape in device.shapes(layer("Metal1")).each()),
-                    key=lambda strip: strip.left)
-    gates = sorted((shape.dbox for shape in device.shapes(layer("GatPoly")).each()),
-                   key=lambda gate: gate.left)
+    strips = merged(device, "Metal1")
+    gates = merged(device, "GatPoly")
     right = device.dbbox_per_layer(layer("Activ")).right
     local = t * pya.DCplxTrans(place)
 
@@ -198,14 +212,19 @@ def mos(cell, t, name, x, y):
     for strip in strips[0::2]:
         box(cell, local, "Metal1", strip.left, -0.5, strip.right, 0)
 
-    # drains
+    # drains, or all strips to the source bus on a dummy
     bus = min(2.0, finger - 0.2)
     middle = finger / 2
-    drain = box(cell, local, "Metal2", 0, middle - bus / 2, right, middle + bus / 2)
+    drain = pya.DBox(0, middle - bus / 2, right, middle + bus / 2)
     for strip in strips[1::2]:
         centre = strip.center().x
+        if dummy:
+            box(cell, local, "Metal1", strip.left, -0.5, strip.right, 0)
+            continue
         patch = box(cell, local, "Metal1", centre - 0.125, middle - bus / 2, centre + 0.125, middle + bus / 2)
         cut_array(cell, local, "Via1", patch, VIA, VIA_PITCH, 0.03)
+    if not dummy:
+        box(cell, local, "Metal2", drain.left, drain.bottom, drain.right, drain.top)
 
     # gates
     top = finger + 0.18
@@ -222,6 +241,7 @@ def mos(cell, t, name, x, y):
         "drain": moved * drain,
         "gate": moved * gate,
         "box": pya.DBox(x, y + source.bottom, x + right, y + top + 0.44),
+        "strips": strips,
     }
 
 
@@ -351,6 +371,158 @@ def core_pair():
 
 
 # ------------------------------------------------------------------------------
+# Routing channel
+# ------------------------------------------------------------------------------
+# Horizontal Metal2 lines, one a net, reached by vertical Metal3 straps. A strap
+# crosses other lines without touching them.
+
+class Channel:
+    def __init__(self, cell, t, top, nets):
+        self.cell = cell
+        self.t = t
+        self.lines = {net: top - LINE / 2 - k * LINE_PITCH for k, net in enumerate(nets)}
+        self.spans = {net: [] for net in nets}
+        self.bottom = top - len(nets) * LINE_PITCH
+
+    def connect(self, net, x, y, metal):
+        line = self.lines[net]
+        box(self.cell, self.t, "Metal3", x - STRAP / 2, y, x + STRAP / 2, line)
+        pad = pya.DBox(x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, y + STRAP / 2)
+        if metal != "Metal3":
+            stack(self.cell, self.t, pad, metal, "Metal3")
+        stack(self.cell, self.t, pya.DBox(x - STRAP / 2, line - LINE / 2, x + STRAP / 2, line + LINE / 2),
+              "Metal2", "Metal3")
+        self.spans[net].append(x)
+
+    def draw(self, left=None):
+        ends = {}
+        for net, xs in self.spans.items():
+            start = min(xs) if left is None else left
+            line = self.lines[net]
+            box(self.cell, self.t, "Metal2", start - STRAP / 2, line - LINE / 2, max(xs) + STRAP / 2, line + LINE / 2)
+            ends[net] = pya.DBox(start - STRAP / 2, line - LINE / 2, start + 1.5, line + LINE / 2)
+        return ends
+
+
+def reach(cell, t, bus, x, metal):
+    """Widen a bus on its own metal so that a strap at x lands on it."""
+    box(cell, t, metal, min(bus.left, x - STRAP / 2), bus.bottom, max(bus.right, x + STRAP / 2), bus.top)
+    return bus.center().y
+
+
+# ------------------------------------------------------------------------------
+# 4-bit DAC
+# ------------------------------------------------------------------------------
+# The units sit in one n-well on a grid that puts every bit's centroid in the
+# middle, with one dummy (gate, drain and source on vdd) to fill it. Each column
+# carries one Metal3 track a bit up to the channel. The bit switches sit above
+# the channel and to the right of the array, so that their straps never meet
+# the tracks.
+
+def core_dac():
+    cell = layout.create_cell("core_dac")
+    t = pya.DCplxTrans()
+    kind, width, length, fingers = SIZES["unit"]
+    unit_width = mos_width(SIZES["unit"])
+    finger = width / fingers
+    pitch_x = unit_width + 1.2
+    pitch_y = finger + 0.62 + DEVICE_GAP + 0.5 + SOURCE_BUS
+    rows = len(DAC_PLAN)
+    columns = len(DAC_PLAN[0])
+    tracks = [0.35 + k * (pitch_x - 0.8) / (len(DAC_UNITS) - 1) for k in range(len(DAC_UNITS))]
+
+    # unit array, row 0 on top
+    units = {}
+    for row, plan in enumerate(DAC_PLAN):
+        for column, mark in enumerate(plan):
+            x = column * pitch_x
+            y = (rows - 1 - row) * pitch_y
+            unit = mos(cell, t, "unit", x, y, dummy=(mark == "D"))
+            units[row, column] = (mark, unit)
+            if mark == "D":
+                gate, source = unit["gate"], unit["source"]
+                side = x + unit_width + 0.25
+                box(cell, t, "Metal1", gate.left, gate.bottom, side + 0.25, gate.top)
+                box(cell, t, "Metal1", side, source.bottom, side + 0.25, gate.top)
+
+    # supply rows
+    array = pya.DBox(0, -1.1, columns * pitch_x - 1.2, (rows - 1) * pitch_y + finger + 0.62)
+    ring = tap_ring(cell, t, array.enlarged(TAP_MARGIN, TAP_MARGIN), "n")
+    for row in range(rows):
+        source = units[row, 0][1]["source"]
+        box(cell, t, "Metal1", ring.left, source.bottom, ring.right, source.top)
+
+    # output rows
+    x_out = ring.right + 1.0
+    for row in range(rows):
+        drains = [unit["drain"] for mark, unit in (units[row, c] for c in range(columns)) if mark != "D"]
+        for drain in drains:
+            box(cell, t, "Metal2", drain.left, drain.bottom, x_out + 1.0, drain.top)
+    out = box(cell, t, "Metal2", x_out, array.bottom, x_out + 1.0, array.top)
+    label(cell, t, "out", "Metal2", out)
+
+    # channel
+    bits = [f"g{bit}" for bit in range(len(DAC_UNITS))]
+    controls = [f"b{bit}" for bit in range(len(DAC_UNITS))] + [f"b{bit}b" for bit in range(len(DAC_UNITS))]
+    nets = bits + ["vdd", "dline"] + controls
+    channel = Channel(cell, t, ring.top + 1.0 + len(nets) * LINE_PITCH, nets)
+
+    # bit tracks
+    for column in range(columns):
+        for bit in range(len(DAC_UNITS)):
+            members = [units[row, column][1] for row in range(rows) if units[row, column][0] == str(bit)]
+            if not members:
+                continue
+            x = column * pitch_x + tracks[bit]
+            lowest = None
+            for unit in members:
+                y = reach(cell, t, unit["gate"], x, "Metal1")
+                stack(cell, t, pya.DBox(x - 0.25, y - GATE_BUS / 2, x + 0.25, y + GATE_BUS / 2), "Metal1", "Metal3")
+                lowest = y if lowest is None else min(lowest, y)
+            channel.connect(f"g{bit}", x, lowest, "Metal3")
+    channel.connect("vdd", ring.left + TAP / 2, ring.top - TAP / 2, "Metal1")
+
+    # bit switches: NMOS in a substrate ring, PMOS in one n-well
+    y_switch = ring.top + 1.0 + len(nets) * LINE_PITCH + 3.0
+    nmos_slots = [("tn", bit) for bit in range(len(DAC_UNITS))]
+    pmos_slots = [(name, bit) for bit in range(len(DAC_UNITS)) for name in ("tp", "off")]
+    x = x_out + 4.0
+    for slots, kind in ((nmos_slots, "p"), (pmos_slots, "n")):
+        start = x
+        tallest = 0.0
+        for name, bit in slots:
+            size = SIZES[name]
+            device_width = mos_width(size)
+            left = x + SLOT / 2 - device_width / 2
+            device = mos(cell, t, name, left, y_switch)
+            tallest = max(tallest, size[1] / size[3])
+            x_source, x_drain, x_gate = x + 0.4, x + 1.4, x + 2.4
+            terminals = {
+                "tn": (f"g{bit}", "dline", f"b{bit}"),
+                "tp": (f"g{bit}", "dline", f"b{bit}b"),
+                "off": ("vdd", f"g{bit}", f"b{bit}"),
+            }[name]
+            for net, place, bus, metal in zip(terminals, (x_source, x_drain, x_gate),
+                                              (device["source"], device["drain"], device["gate"]),
+                                              ("Metal1", "Metal2", "Metal1")):
+                y = reach(cell, t, bus, place, metal)
+                channel.connect(net, place, y, metal)
+            x += SLOT
+        region = pya.DBox(start - 0.2, y_switch - 1.1 - 0.3, x - 0.2, y_switch + tallest + 0.62 + 0.3)
+        tie = tap_ring(cell, t, region.enlarged(TAP_MARGIN - 0.3, TAP_MARGIN - 0.3), kind)
+        if kind == "p":
+            label(cell, t, "vss", "Metal1", pya.DBox(tie.left, tie.bottom, tie.left + TAP, tie.top))
+        else:
+            channel.connect("vdd", tie.right - TAP / 2, tie.bottom + TAP / 2, "Metal1")
+        x = tie.right + TAP_MARGIN + 2.0 + TAP
+
+    ends = channel.draw(left=ring.left - 2.0)
+    for net in ["vdd", "dline"] + controls:
+        label(cell, t, net, "Metal2", ends[net])
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Isolated p-well test cell
 # ------------------------------------------------------------------------------
 # One NMOS inside the kit's isolbox (nBuLay under an NWell ring), its p-well
@@ -389,7 +561,7 @@ def iso_nmos():
 # Output
 # ------------------------------------------------------------------------------
 
-BUILDERS = {"core_pair": core_pair, "iso_nmos": iso_nmos}
+BUILDERS = {"core_pair": core_pair, "core_dac": core_dac, "iso_nmos": iso_nmos}
 
 names = globals().get("cells", "core_pair").split(",")
 folder = globals().get("out", "build/layout")
