@@ -36,6 +36,7 @@ SIZES = {
 
 # bypass caps (um) and gate resistors (um)
 CAP_SIDE = 26.0
+CAP_GAP = 9.0
 ISO_BOX = 12.0
 GATE_RES = (0.5, 19.4)
 
@@ -95,6 +96,9 @@ STRAP = 0.4
 LINE = 0.4
 LINE_PITCH = 1.0
 SLOT = 2.8
+ROW_GAP = 1.8
+PORT_STEP = 2.0
+PAIR_I = ("m1", "m2", "m3", "m4", "m5", "m6")
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -255,33 +259,101 @@ def link(cell, t, lower, upper, low_metal, high_metal, x_positions):
 
 
 # ------------------------------------------------------------------------------
-# Staggered pair
+# Stacks
 # ------------------------------------------------------------------------------
-# One half holds a three-device stack, its substrate ring, its two bypass caps
-# and its port routes. The other half is the same drawing turned by 180 deg
-# about the pair's centre, so porta and portb see the same wiring.
 
-def half(cell, t, names):
-    widths = [mos_width(SIZES[name]) for name in names]
-    column = max(widths)
-    spine_room = 3 * TRACK + 1.6
-    x_right = -TRACK * 2
-    x_left = x_right - column
-    heights = [SIZES[name][1] / SIZES[name][3] for name in names]
-    total = sum(height + 0.5 + SOURCE_BUS + 0.62 for height in heights) + 2 * DEVICE_GAP
-    y = -total / 2 + 0.5 + SOURCE_BUS
+def finger_of(name):
+    kind, width, length, fingers = SIZES[name]
+    return width / fingers
+
+
+def mos_width(size):
+    kind, width, length, fingers = size
+    return fingers * (length + 0.38) + 0.30
+
+
+def stack_height(names):
+    return sum(finger_of(name) + 0.5 + SOURCE_BUS + 0.62 for name in names) + (len(names) - 1) * DEVICE_GAP
+
+
+def column(cell, t, names, x_centre, y_bottom):
+    """Devices centred on x_centre and stacked upwards, each drain strapped to the next source."""
     devices = []
-    for name, width, height in zip(names, widths, heights):
-        devices.append(mos(cell, t, name, x_right - column / 2 - width / 2, y))
-        y += height + 0.62 + DEVICE_GAP + 0.5 + SOURCE_BUS
-
-    # inner nodes
+    y = y_bottom + 0.5 + SOURCE_BUS
+    for name in names:
+        devices.append(mos(cell, t, name, x_centre - mos_width(SIZES[name]) / 2, y))
+        y += finger_of(name) + 0.62 + DEVICE_GAP + 0.5 + SOURCE_BUS
     for lower, upper in zip(devices[:-1], devices[1:]):
         span = lower["box"]
         count = max(2, int(span.width() / 3.0))
         pitch = (span.width() - 2.0) / (count - 1)
         link(cell, t, lower["drain"], upper["source"], "Metal2", "Metal1",
              [span.left + 1.0 + k * pitch for k in range(count)])
+    return devices
+
+
+def small_stack(cell, t, names, x_left, y_bottom, gate_nets, drain_net):
+    """A column with its gate and top-drain spines on the right, on Metal4."""
+    width = max(mos_width(SIZES[name]) for name in names)
+    devices = column(cell, t, names, x_left + width / 2, y_bottom)
+    nets = list(dict.fromkeys(gate_nets))
+    spines = {net: x_left + width + 1.0 + (k + 0.5) * TRACK for k, net in enumerate(nets)}
+    lowest = {}
+    for device, net in zip(devices, gate_nets):
+        gate = device["gate"]
+        x = spines[net]
+        box(cell, t, "Metal1", gate.right, gate.bottom, x + WIRE / 2, gate.top)
+        stack(cell, t, pya.DBox(x - WIRE / 2, gate.bottom, x + WIRE / 2, gate.top), "Metal1", "Metal4")
+        lowest[net] = min(lowest.get(net, gate.center().y), gate.center().y)
+    drain = devices[-1]["drain"]
+    x = spines[drain_net]
+    box(cell, t, "Metal2", drain.right, drain.center().y - 0.5, x + WIRE / 2, drain.center().y + 0.5)
+    stack(cell, t, pya.DBox(x - WIRE / 2, drain.center().y - 0.5, x + WIRE / 2, drain.center().y + 0.5),
+          "Metal2", "Metal4")
+    lowest[drain_net] = min(lowest[drain_net], drain.center().y)
+    return {"devices": devices, "spines": {net: (spines[net], lowest[net]) for net in nets}}
+
+
+def small_width(names, gate_nets):
+    return max(mos_width(SIZES[name]) for name in names) + 1.0 + len(set(gate_nets)) * TRACK
+
+
+# ------------------------------------------------------------------------------
+# Staggered pair
+# ------------------------------------------------------------------------------
+# One half holds a three-device stack, room for the top-gate replica beside it,
+# its substrate ring, its two bypass caps and its port routes. The other half is
+# the same drawing turned by 180 deg about the pair's centre, so porta and
+# portb see the same wiring.
+
+REPLICA = ("r1", "r2", "r3")
+REPLICA_GATES = ("vg1", "vcas", "vtop")
+
+
+def frame(names, shift, port_offset):
+    """Places of one half, from the inner right edge of its ring at x = shift."""
+    width = max(mos_width(SIZES[name]) for name in names)
+    replica_left = shift - 0.5 - small_width(REPLICA, REPLICA_GATES)
+    x_out = replica_left - 0.75
+    x_right = x_out - 0.75
+    x_left = x_right - width
+    spine_room = 3 * TRACK + 1.6
+    total = max(stack_height(names), stack_height(REPLICA))
+    inner = pya.DBox(x_left - spine_room, -total / 2 - TAP_MARGIN, shift, total / 2 + TAP_MARGIN)
+    outer = inner.enlarged(TAP, TAP)
+    return {
+        "width": width, "x_left": x_left, "x_right": x_right, "x_out": x_out,
+        "replica_left": replica_left, "spine_room": spine_room, "total": total,
+        "inner": inner, "outer": outer,
+        "y_low": outer.bottom - port_offset, "y_high": outer.top + port_offset,
+        "x_cap": x_left - spine_room + 1.0,
+    }
+
+
+def half(cell, t, names, shift, port_offset, y_cap, replica=False):
+    f = frame(names, shift, port_offset)
+    x_left, x_out, total = f["x_left"], f["x_out"], f["total"]
+    devices = column(cell, t, names, f["x_right"] - f["width"] / 2, -total / 2)
 
     # gate spines on the left
     spines = {}
@@ -293,22 +365,25 @@ def half(cell, t, names):
         stack(cell, t, pad, "Metal1", "Metal4")
         spines[k] = (x, pad.center().y)
 
-    # drain of the top device on the right
+    # drain of the top device
     drain = devices[-1]["drain"]
-    x_out = x_right + 0.5 * TRACK
     box(cell, t, "Metal2", drain.right, drain.bottom, x_out + WIRE / 2, drain.top)
     out_pad = pya.DBox(x_out - WIRE / 2, drain.center().y - 0.5, x_out + WIRE / 2, drain.center().y + 0.5)
     stack(cell, t, out_pad, "Metal2", "Metal4")
 
-    # substrate ring
-    inner = pya.DBox(x_left - spine_room, -total / 2 - TAP_MARGIN, x_right + TRACK, total / 2 + TAP_MARGIN)
-    ring = tap_ring(cell, t, inner)
-    box(cell, t, "Metal1", devices[0]["source"].left, ring.bottom, devices[0]["source"].right,
-        devices[0]["source"].top)
+    # top-gate replica
+    ring = tap_ring(cell, t, f["inner"])
+    sources = [devices[0]["source"]]
+    replica_spines = {}
+    if replica:
+        small = small_stack(cell, t, REPLICA, f["replica_left"], -total / 2, REPLICA_GATES, "vtop")
+        sources.append(small["devices"][0]["source"])
+        replica_spines = small["spines"]
+    for source in sources:
+        box(cell, t, "Metal1", source.left, ring.bottom, source.right, source.top)
 
     # port routes: the input spine runs down, the output spine up, both to Metal5
-    y_low = ring.bottom - 2.0
-    y_high = ring.top + 2.0
+    y_low, y_high = f["y_low"], f["y_high"]
     x_in = spines[0][0]
     box(cell, t, "Metal4", x_in - WIRE / 2, y_low, x_in + WIRE / 2, spines[0][1])
     stack(cell, t, pya.DBox(x_in - WIRE / 2, y_low - 0.5, x_in + WIRE / 2, y_low + 0.5), "Metal4", "Metal5")
@@ -316,56 +391,70 @@ def half(cell, t, names):
     stack(cell, t, pya.DBox(x_out - WIRE / 2, y_high - 0.5, x_out + WIRE / 2, y_high + 0.5), "Metal4", "Metal5")
     port = box(cell, t, "Metal5", x_in - WIRE / 2, y_low - 0.5, -x_out + WIRE / 2, y_low + 0.5)
 
-    # bypass caps above the stack
-    y_cap = y_high + 12.0
+    # bypass caps, one above the other
     caps = []
+    below = ring.top
     for k in (1, 2):
-        x_cap = x_left - spine_room + 1.0 + (k - 1) * (CAP_SIDE + 3.0)
-        caps.append(cap(cell, t, x_cap, y_cap, spines[k], ring, 3.0 * k + 2.0))
-    return {"port": port, "caps": caps, "ring": ring}
+        y = y_cap + (k - 1) * (CAP_SIDE + CAP_GAP)
+        caps.append(cap(cell, t, f["x_cap"], y, spines[k], below, k == 1))
+        below = y + CAP_SIDE + 0.6
+    return {"port": port, "caps": caps, "ring": ring, "replica": replica_spines, "cap_top": below}
 
 
-def mos_width(size):
-    kind, width, length, fingers = size
-    return fingers * (length + 0.38) + 0.30
-
-
-def cap(cell, t, x, y, spine, ring, drop):
-    """One MIM, top plate to the gate spine, bottom plate down to the ring."""
+def cap(cell, t, x, y, spine, below, on_ring):
+    """One MIM, top plate to the gate spine, bottom plate down to the ring or the cap below."""
     device = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
     cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(pya.DTrans(x, y))))
 
-    # bottom plate down to the ring
+    # bottom plate
     middle = x + CAP_SIDE / 2
-    foot = pya.DBox(middle - 2.5, ring.top - TAP, middle + 2.5, ring.top)
-    box(cell, t, "Metal5", foot.left, foot.bottom, foot.right, y - 0.6)
-    stack(cell, t, foot, "Metal1", "Metal5")
+    box(cell, t, "Metal5", middle - 2.5, below - (TAP if on_ring else 0.0), middle + 2.5, y - 0.6)
+    if on_ring:
+        stack(cell, t, pya.DBox(middle - 2.5, below - TAP, middle + 2.5, below), "Metal1", "Metal5")
 
     # top plate out to the spine, across on Metal3
     x_spine, y_spine = spine
-    tab = box(cell, t, "TopMetal1", x + CAP_SIDE - 6.0, y - drop - 2.0, x + CAP_SIDE - 2.0, y + 2.0)
+    tab = box(cell, t, "TopMetal1", x + CAP_SIDE - 6.0, y - 7.0, x + CAP_SIDE - 2.0, y + 2.0)
     island = pya.DBox(tab.left, tab.bottom, tab.right, tab.bottom + 2.0)
     stack(cell, t, island, "Metal3", "TopMetal1")
     y_run = island.center().y
     box(cell, t, "Metal4", x_spine - WIRE / 2, y_spine, x_spine + WIRE / 2, y_run + WIRE / 2)
-    stack(cell, t, pya.DBox(x_spine - WIRE / 2, y_run - WIRE / 2, x_spine + WIRE / 2, y_run + WIRE / 2), "Metal3", "Metal4")
+    stack(cell, t, pya.DBox(x_spine - WIRE / 2, y_run - WIRE / 2, x_spine + WIRE / 2, y_run + WIRE / 2),
+          "Metal3", "Metal4")
     box(cell, t, "Metal3", x_spine - WIRE / 2, y_run - WIRE / 2, island.right, y_run + WIRE / 2)
     return pya.DBox(x + 0.4, y + 0.4, x + CAP_SIDE - 0.4, y + CAP_SIDE - 0.4)
 
 
+def pair(cell, names, shift, port_offset, y_cap, replica):
+    """Both halves of one pair; returns the forward and backward halves."""
+    turn = pya.DCplxTrans(1, 180, False, 0, 0)
+    forward = half(cell, pya.DCplxTrans(), names[:3], shift, port_offset, y_cap, replica)
+    backward = half(cell, turn, names[3:], shift, port_offset, y_cap)
+    ring = forward["ring"]
+    if shift < 0:
+        box(cell, pya.DCplxTrans(), "Metal1", ring.right - TAP, ring.bottom, -ring.right + TAP, ring.top)
+    return forward, backward
+
+
+def pair_labels(cell, forward, backward, names):
+    turn = pya.DCplxTrans(1, 180, False, 0, 0)
+    plain = pya.DCplxTrans()
+    porta, portb, g2, g3, g5, g6 = names
+    label(cell, plain, porta, "Metal5", forward["port"])
+    label(cell, turn, portb, "Metal5", backward["port"])
+    for name, area in zip((g2, g3), forward["caps"]):
+        label(cell, plain, name, "TopMetal1", area)
+    for name, area in zip((g5, g6), backward["caps"]):
+        label(cell, turn, name, "TopMetal1", area)
+
+
 def core_pair():
     cell = layout.create_cell("core_pair")
-    forward = half(cell, pya.DCplxTrans(), ("m1", "m2", "m3"))
-    backward = half(cell, pya.DCplxTrans(1, 180, False, 0, 0), ("m4", "m5", "m6"))
-    turn = pya.DCplxTrans(1, 180, False, 0, 0)
-    label(cell, pya.DCplxTrans(), "porta", "Metal5", forward["port"])
-    label(cell, turn, "portb", "Metal5", backward["port"])
-    for name, area in zip(("g2", "g3"), forward["caps"]):
-        label(cell, pya.DCplxTrans(), name, "TopMetal1", area)
-    for name, area in zip(("g5", "g6"), backward["caps"]):
-        label(cell, turn, name, "TopMetal1", area)
+    shift = -(ROW_GAP / 2 + TAP)
+    y_cap = frame(PAIR_I[:3], shift, PORT_STEP)["y_high"] + 8.0
+    forward, backward = pair(cell, PAIR_I, shift, PORT_STEP, y_cap, False)
+    pair_labels(cell, forward, backward, ("porta", "portb", "g2", "g3", "g5", "g6"))
     ring = forward["ring"]
-    box(cell, pya.DCplxTrans(), "Metal1", ring.right - TAP, ring.bottom, -ring.right + TAP, ring.top)
     label(cell, pya.DCplxTrans(), "vss", "Metal1", pya.DBox(ring.left, ring.bottom, ring.left + TAP, ring.top))
     return cell
 
@@ -419,8 +508,14 @@ def reach(cell, t, bus, x, metal):
 # the channel and to the right of the array, so that their straps never meet
 # the tracks.
 
-def core_dac():
-    cell = layout.create_cell("core_dac")
+DAC_BODY = {}
+
+
+def dac_body():
+    """The DAC without labels, drawn once and placed where it is needed."""
+    if DAC_BODY:
+        return DAC_BODY
+    cell = layout.create_cell("core_dac_body")
     t = pya.DCplxTrans()
     kind, width, length, fingers = SIZES["unit"]
     unit_width = mos_width(SIZES["unit"])
@@ -459,7 +554,6 @@ def core_dac():
         for drain in drains:
             box(cell, t, "Metal2", drain.left, drain.bottom, x_out + 1.0, drain.top)
     out = box(cell, t, "Metal2", x_out, array.bottom, x_out + 1.0, array.top)
-    label(cell, t, "out", "Metal2", out)
 
     # channel
     bits = [f"g{bit}" for bit in range(len(DAC_UNITS))]
@@ -511,14 +605,36 @@ def core_dac():
         region = pya.DBox(start - 0.2, y_switch - 1.1 - 0.3, x - 0.2, y_switch + tallest + 0.62 + 0.3)
         tie = tap_ring(cell, t, region.enlarged(TAP_MARGIN - 0.3, TAP_MARGIN - 0.3), kind)
         if kind == "p":
-            label(cell, t, "vss", "Metal1", pya.DBox(tie.left, tie.bottom, tie.left + TAP, tie.top))
+            vss = pya.DBox(tie.left + 0.05, tie.bottom + 0.05, tie.left + TAP - 0.05, tie.bottom + TAP - 0.05)
+            stack(cell, t, vss, "Metal1", "Metal5")
         else:
             channel.connect("vdd", tie.right - TAP / 2, tie.bottom + TAP / 2, "Metal1")
         x = tie.right + TAP_MARGIN + 2.0 + TAP
 
-    ends = channel.draw(left=ring.left - 2.0)
-    for net in ["vdd", "dline"] + controls:
-        label(cell, t, net, "Metal2", ends[net])
+    DAC_BODY.update(cell=cell, out=out, vss=vss, lines=channel.lines,
+                    ends=channel.draw(left=ring.left - 2.0))
+    return DAC_BODY
+
+
+def place_dac(cell, x, y, names):
+    """One DAC body at (x, y), labelled with the given net names."""
+    body = dac_body()
+    move = pya.DCplxTrans(x, y)
+    cell.insert(pya.DCellInstArray(body["cell"].cell_index(), move))
+    for local, name in names.items():
+        if name:
+            label(cell, move, name, "Metal2", body["ends"][local] if local != "out" else body["out"])
+    return {"out": move * body["out"], "vss": move * body["vss"],
+            "lines": {net: y + line for net, line in body["lines"].items()},
+            "ends": {net: move * end for net, end in body["ends"].items()}}
+
+
+def core_dac():
+    cell = layout.create_cell("core_dac")
+    names = {net: net for net in ["out", "vdd", "dline"] + [f"b{bit}{tail}" for tail in ("", "b") for bit in range(4)]}
+    placed = place_dac(cell, 0, 0, names)
+    vss = placed["vss"]
+    label(cell, pya.DCplxTrans(), "vss", "Metal1", vss)
     return cell
 
 
