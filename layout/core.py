@@ -99,6 +99,7 @@ SLOT = 2.8
 ROW_GAP = 1.8
 PORT_STEP = 2.0
 PAIR_I = ("m1", "m2", "m3", "m4", "m5", "m6")
+PAIR_Q = PAIR_I
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -406,11 +407,15 @@ def cap(cell, t, x, y, spine, below, on_ring):
     device = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
     cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(pya.DTrans(x, y))))
 
-    # bottom plate
+    # bottom plate, on Metal4 past the port wires
     middle = x + CAP_SIDE / 2
-    box(cell, t, "Metal5", middle - 2.5, below - (TAP if on_ring else 0.0), middle + 2.5, y - 0.6)
     if on_ring:
-        stack(cell, t, pya.DBox(middle - 2.5, below - TAP, middle + 2.5, below), "Metal1", "Metal5")
+        foot = pya.DBox(middle - 2.5, below - TAP, middle + 2.5, below)
+        stack(cell, t, foot, "Metal1", "Metal4")
+        box(cell, t, "Metal4", foot.left, foot.bottom, foot.right, y - 1.0)
+        stack(cell, t, pya.DBox(foot.left, y - 3.0, foot.right, y - 1.0), "Metal4", "Metal5")
+        below = y - 3.0
+    box(cell, t, "Metal5", middle - 2.5, below, middle + 2.5, y - 0.6)
 
     # top plate out to the spine, across on Metal3
     x_spine, y_spine = spine
@@ -430,10 +435,14 @@ def pair(cell, names, shift, port_offset, y_cap, replica):
     turn = pya.DCplxTrans(1, 180, False, 0, 0)
     forward = half(cell, pya.DCplxTrans(), names[:3], shift, port_offset, y_cap, replica)
     backward = half(cell, turn, names[3:], shift, port_offset, y_cap)
-    ring = forward["ring"]
-    if shift < 0:
-        box(cell, pya.DCplxTrans(), "Metal1", ring.right - TAP, ring.bottom, -ring.right + TAP, ring.top)
     return forward, backward
+
+
+def join(cell, left_ring, right_ring):
+    """Metal1 across the gap between two substrate rings side by side."""
+    bottom = max(left_ring.bottom, right_ring.bottom)
+    top = min(left_ring.top, right_ring.top)
+    box(cell, pya.DCplxTrans(), "Metal1", left_ring.right - TAP, bottom, right_ring.left + TAP, top)
 
 
 def pair_labels(cell, forward, backward, names):
@@ -453,6 +462,8 @@ def core_pair():
     shift = -(ROW_GAP / 2 + TAP)
     y_cap = frame(PAIR_I[:3], shift, PORT_STEP)["y_high"] + 8.0
     forward, backward = pair(cell, PAIR_I, shift, PORT_STEP, y_cap, False)
+    turn = pya.DCplxTrans(1, 180, False, 0, 0)
+    join(cell, forward["ring"], turn * backward["ring"])
     pair_labels(cell, forward, backward, ("porta", "portb", "g2", "g3", "g5", "g6"))
     ring = forward["ring"]
     label(cell, pya.DCplxTrans(), "vss", "Metal1", pya.DBox(ring.left, ring.bottom, ring.left + TAP, ring.top))
@@ -481,6 +492,14 @@ class Channel:
             stack(self.cell, self.t, pad, metal, "Metal3")
         stack(self.cell, self.t, pya.DBox(x - STRAP / 2, line - LINE / 2, x + STRAP / 2, line + LINE / 2),
               "Metal2", "Metal3")
+        self.spans[net].append(x)
+
+    def drop(self, net, x, y):
+        """A Metal4 spine from y onto the line."""
+        line = self.lines[net]
+        box(self.cell, self.t, "Metal4", x - WIRE / 2, y, x + WIRE / 2, line)
+        stack(self.cell, self.t, pya.DBox(x - WIRE / 2, line - LINE / 2, x + WIRE / 2, line + LINE / 2),
+              "Metal2", "Metal4")
         self.spans[net].append(x)
 
     def draw(self, left=None):
@@ -639,6 +658,150 @@ def core_dac():
 
 
 # ------------------------------------------------------------------------------
+# Biphase-modulator switches
+# ------------------------------------------------------------------------------
+# The four switches sit in a row with their gate resistors beside them, in one
+# substrate ring. A channel above joins each gate to its resistor and each
+# resistor pair to its sign line.
+
+def bm_block(cell, t, x_left, y_top, switches):
+    """switches: (drain port, gate net, sign net) each; returns the ring and the line ends."""
+    nets = [gate for _, gate, _ in switches] + list(dict.fromkeys(sign for _, _, sign in switches))
+    channel = Channel(cell, t, y_top, nets)
+    finger = finger_of("sw")
+    width = mos_width(SIZES["sw"])
+    inner_top = channel.bottom - 1.0
+    y_device = inner_top - TAP_MARGIN - finger - 0.62
+    x = x_left + TAP_MARGIN
+    drains = []
+    sources = []
+    for port, gate_net, sign in switches:
+        device = mos(cell, t, "sw", x, y_device)
+        gate = device["gate"]
+        channel.connect(gate_net, gate.center().x, gate.center().y, "Metal1")
+        drains.append((port, device["drain"]))
+        sources.append(device["source"])
+        x += width + 2.0
+
+    # gate resistors
+    lowest = sources[0].bottom
+    res_width, res_length = GATE_RES
+    for port, gate_net, sign in switches:
+        resistor = layout.create_cell("rppd", "SG13_dev", {"w": f"{res_width:g}u", "l": f"{res_length:g}u"})
+        ends = sorted(merged(resistor, "Metal1"), key=lambda shape: shape.bottom)
+        y = inner_top - TAP_MARGIN - ends[-1].top
+        cell.insert(pya.DCellInstArray(resistor.cell_index(), t * pya.DCplxTrans(pya.DTrans(x, y))))
+        low, high = (pya.DBox(x + end.left, y + end.bottom, x + end.right, y + end.top) for end in ends)
+        channel.connect(sign, high.center().x, high.center().y, "Metal1")
+        reach(cell, t, low, x + res_width + 1.0, "Metal1")
+        channel.connect(gate_net, x + res_width + 1.0, low.center().y, "Metal1")
+        lowest = min(lowest, low.bottom)
+        x += res_width + 3.0
+
+    ring = tap_ring(cell, t, pya.DBox(x_left, lowest - TAP_MARGIN, x - 1.0, inner_top))
+    for source in sources:
+        box(cell, t, "Metal1", source.left, ring.bottom, source.right, source.top)
+    return {"ring": ring, "drains": drains, "ends": channel.draw(left=x_left - 2.0)}
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+# The four stack halves are placed in one row as I, Q, Q, I, so both pairs
+# share one centre. The forward halves carry the top-gate replicas and their
+# caps above, with a channel between for vg1, vcas and the two vtop nets. The
+# DACs sit over the caps, the input-gate replica at the right end of the row
+# and the BM switches under the left half.
+
+def core():
+    cell = layout.create_cell("core")
+    plain = pya.DCplxTrans()
+    turn = pya.DCplxTrans(1, 180, False, 0, 0)
+
+    # places
+    q_shift = -(ROW_GAP / 2 + TAP)
+    q_frame = frame(PAIR_Q[:3], q_shift, PORT_STEP)
+    i_shift = q_frame["outer"].left - ROW_GAP - TAP
+    i_frame = frame(PAIR_I[:3], i_shift, 2 * PORT_STEP)
+    nets = ["ivtop", "qvtop", "vg1", "vcas"]
+    top = i_frame["y_high"] + 1.5 + len(nets) * LINE_PITCH
+    channel = Channel(cell, plain, top, nets)
+    y_cap = top + 8.0
+
+    # pairs
+    i_forward, i_backward = pair(cell, PAIR_I, i_shift, 2 * PORT_STEP, y_cap, True)
+    q_forward, q_backward = pair(cell, PAIR_Q, q_shift, PORT_STEP, y_cap, True)
+    rings = [i_forward["ring"], q_forward["ring"], turn * q_backward["ring"], turn * i_backward["ring"]]
+    for left, right in zip(rings[:-1], rings[1:]):
+        join(cell, left, right)
+    pair_labels(cell, i_forward, i_backward, ("ia", "ib", "ig2", "ig3", "ig5", "ig6"))
+    pair_labels(cell, q_forward, q_backward, ("qa", "qb", "qg2", "qg3", "qg5", "qg6"))
+    for forward, vtop in ((i_forward, "ivtop"), (q_forward, "qvtop")):
+        for net, (x, y) in forward["replica"].items():
+            channel.drop(vtop if net == "vtop" else net, x, y)
+
+    # input-gate replica
+    names = ("w1", "w2")
+    gates = ("vg1", "vcas")
+    height = stack_height(names)
+    x = rings[-1].right + ROW_GAP + TAP
+    inner = pya.DBox(x, -height / 2 - TAP_MARGIN, x + 2 * TAP_MARGIN + small_width(names, gates),
+                     height / 2 + TAP_MARGIN)
+    small = small_stack(cell, plain, names, x + TAP_MARGIN, -height / 2, gates, "vg1")
+    ring = tap_ring(cell, plain, inner)
+    source = small["devices"][0]["source"]
+    box(cell, plain, "Metal1", source.left, ring.bottom, source.right, source.top)
+    join(cell, rings[-1], ring)
+    for net, (x, y) in small["spines"].items():
+        channel.drop(net, x, y)
+
+    # vss rail over the caps
+    cap_top = i_forward["cap_top"]
+    body = dac_body()
+    bounds = body["cell"].dbbox()
+    out_x = body["out"].center().x
+    x_i = i_frame["x_cap"] + CAP_SIDE + 3.0 - out_x
+    x_q = max(x_i + bounds.width() + 3.0, q_frame["x_cap"] + CAP_SIDE + 3.0 - out_x)
+    rail = box(cell, plain, "Metal5", rings[0].left, cap_top - 0.5, x_q + bounds.right, cap_top + 1.5)
+
+    # DACs
+    y_dac = rail.top + 3.0 - bounds.bottom
+    bits = [f"b{bit}{tail}" for tail in ("", "b") for bit in range(len(DAC_UNITS))]
+    i_dac = place_dac(cell, x_i, y_dac, dict({"vdd": "vdd", "dline": "dline"},
+                                             **{bit: "ci" + bit[1:] for bit in bits}))
+    q_dac = place_dac(cell, x_q, y_dac, {bit: "cq" + bit[1:] for bit in bits})
+    for net in ("vdd", "dline"):
+        line = i_dac["lines"][net]
+        box(cell, plain, "Metal2", i_dac["ends"][net].left, line - LINE / 2, q_dac["ends"][net].left + STRAP,
+            line + LINE / 2)
+    for dac, vtop in ((i_dac, "ivtop"), (q_dac, "qvtop")):
+        out = dac["out"]
+        stack(cell, plain, pya.DBox(out.left, out.bottom, out.right, out.bottom + 1.0), "Metal2", "Metal4")
+        channel.drop(vtop, out.center().x, out.bottom + 0.5)
+        vss = dac["vss"]
+        box(cell, plain, "Metal5", vss.left, rail.bottom, vss.right, vss.top)
+
+    # BM switches
+    switches = [("swia", "gia", "sign_i"), ("swib", "gib", "sign_i"),
+                ("swqa", "gqa", "sign_q"), ("swqb", "gqb", "sign_q")]
+    bm = bm_block(cell, plain, rings[0].left + TAP, i_frame["y_low"] - 1.5, switches)
+    bm_ring = bm["ring"]
+    box(cell, plain, "Metal1", bm_ring.left, bm_ring.top - TAP, bm_ring.left + TAP, rings[0].bottom + TAP)
+    for port, drain in bm["drains"]:
+        label(cell, plain, port, "Metal2", drain)
+    for net in ("sign_i", "sign_q"):
+        label(cell, plain, net, "Metal2", bm["ends"][net])
+
+    # channel
+    ends = channel.draw(left=rings[0].left - 2.0)
+    for net in nets:
+        label(cell, plain, net, "Metal2", ends[net])
+    ring = rings[1]
+    label(cell, plain, "vss", "Metal1", pya.DBox(ring.left, ring.bottom, ring.left + TAP, ring.top))
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Isolated p-well test cell
 # ------------------------------------------------------------------------------
 # One NMOS inside the kit's isolbox (nBuLay under an NWell ring), its p-well
@@ -677,9 +840,9 @@ def iso_nmos():
 # Output
 # ------------------------------------------------------------------------------
 
-BUILDERS = {"core_pair": core_pair, "core_dac": core_dac, "iso_nmos": iso_nmos}
+BUILDERS = {"core": core, "core_pair": core_pair, "core_dac": core_dac, "iso_nmos": iso_nmos}
 
-names = globals().get("cells", "core_pair").split(",")
+names = globals().get("cells", "core").split(",")
 folder = globals().get("out", "build/layout")
 os.makedirs(folder, exist_ok=True)
 for name in names:
