@@ -4,13 +4,16 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG  := signoff/blaps.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
+LAYOUT  := build/layout/core.gds
 
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all sweep plots table test pytest signoff pending
+.PHONY: all sweep plots table layout layout-cells layout-figure test pytest signoff pending
 
 include rtl/Makefile.inc
 
@@ -31,18 +34,37 @@ table:
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.py
+	$(KLAYOUT_RUN) layout/core.py -rd cells=core -rd out=build/layout
+
+# Subcells and the isolated p-well test cell, for layout/cells.toml
+layout-cells: layout/core.py
+	$(KLAYOUT_RUN) layout/core.py -rd cells=core_pair,core_dac,iso_nmos -rd out=build/layout
+
+layout-figure: $(LAYOUT) layout/picture.py
+	$(KLAYOUT_RUN) layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/figures/core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-# The open items are printed whatever the verdict, then signoff's exit code is kept.
-test: pytest sequencer
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# The open items are printed whatever the verdicts, then a failing run fails the target.
+test: pytest sequencer layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
-	$(SIGNOFF) run $(CONFIG)
+signoff: sequencer layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,9 +1,6 @@
 # ==============================================================================
 # core.py               core layout from the kit's PCells
 # ==============================================================================
-#
-# klayout -zz -r layout/core.py -rd cells=core_pair,core_dac -rd out=build/layout
-# (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)
 
 import os
 
@@ -86,6 +83,7 @@ CONTACT_PITCH = 0.40
 
 SOURCE_BUS = 0.6
 GATE_BUS = 0.36
+DRAIN_BUS = 2.0
 DEVICE_GAP = 1.2
 WIRE = 0.6
 TRACK = 1.4
@@ -218,7 +216,7 @@ def mos(cell, t, name, x, y, dummy=False):
         box(cell, local, "Metal1", strip.left, -0.5, strip.right, 0)
 
     # drains, or all strips to the source bus on a dummy
-    bus = min(2.0, finger - 0.2)
+    bus = min(DRAIN_BUS, finger - 0.2)
     middle = finger / 2
     drain = pya.DBox(0, middle - bus / 2, right, middle + bus / 2)
     for strip in strips[1::2]:
@@ -246,7 +244,6 @@ def mos(cell, t, name, x, y, dummy=False):
         "drain": moved * drain,
         "gate": moved * gate,
         "box": pya.DBox(x, y + source.bottom, x + right, y + top + 0.44),
-        "strips": strips,
     }
 
 
@@ -825,6 +822,7 @@ def iso_nmos():
     box(cell, t, "Metal1", tie.left, tie.bottom, tie.right, source.top)
     cut_array(cell, t, "Cont", tie, CONTACT, CONTACT_PITCH, 0.07)
 
+    # ports, nw on the isolbox contact ring
     label(cell, t, "d", "Metal2", device["drain"])
     label(cell, t, "g", "Metal1", device["gate"])
     label(cell, t, "s", "Metal1", source)
