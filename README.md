@@ -38,9 +38,9 @@ The table below holds the figures of the channel on the schematic, from the
 whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
 commit c9631ef (21.6 minutes on 8 cores).
 Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
-wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. No layout exists yet,
-so no figure comes from an extracted netlist. Two values are forward and
-backward.
+wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. The core is drawn
+(`doc/layout.md`), but every figure here is still from the schematic. Two
+values are forward and backward.
 
 | Figure | Limit | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|---|
@@ -83,19 +83,22 @@ in the complex plane (`constellation.png`) and the worst match over the band
 | Command | What it does |
 |---|---|
 | `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
-| `make test` | the CI run: pytest, then `signoff run signoff/blaps.toml` whole, then prints `signoff/pending` |
+| `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
+| `make layout` | draws the core into `build/layout/core.gds` with KLayout |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
 `signoff/blaps.toml` at the corners of the locked limits file
-`signoff/blaps.limits.toml` and judges every row. Its last line decides: only
+`signoff/blaps.limits.toml` and judges every row. `signoff/core.toml` checks
+the drawn core (DRC, LVS, extraction) and judges its own locked row on the
+extracted netlist. Its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
 Other tools used as installed: ngspice 45 with the PDK's OSDI models, Icarus
-Verilog 13, Yosys, and Python 3.11 with numpy, scikit-rf, pytest and
+Verilog 13, Yosys, KLayout 0.30 with the PDK's PCells, and Python 3.11 with numpy, scikit-rf, pytest and
 matplotlib (`requirements.txt`).
 
 ## 4 Run times
@@ -118,6 +121,7 @@ run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on 
 | `bench/` | ngspice decks and Python command benches |
 | `blaps/` | measurement code, code table search, ngspice helpers |
 | `rtl/` | the sequencer and its make rules |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's layout script, its picture script and a trial configuration for subcells |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, own cases in `cases/`, planted faults in `faults/` |
 | `doc/` | review table, design notes, block notes and figures |
