@@ -57,6 +57,11 @@ meaningless on an unfilled block).
 | kit DRC on one thread | no violation in core, core_pair, core_dac and iso_nmos | 19 to 21 s (core), 13 s (core_pair), 11 s (core_dac, iso_nmos) |
 | LVS of the subcells | core_pair 10 devices, core_dac 27 devices, iso_nmos 1 device, all match | 1 to 2 s |
 
+The drawing follows the size table. In a scratch copy with M1, M2 and R1 twice
+as wide, M3 on 4 um fingers and the DAC unit at w = 6 um, l = 2 um, ng = 1,
+checked against a schematic copy with the same changes, the core stayed free
+of DRC violations and matched in LVS with no change to the code.
+
 The extracted core holds every finger as a device: 891 NMOS and 80 PMOS
 (971 MOS), 8 cap_cmim, 4 rppd and 420 wiring capacitors. The shorted DAC
 dummies are extracted and dropped by LVS.
