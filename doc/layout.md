@@ -23,7 +23,7 @@ The cells below are drawn, each a top cell of its own GDS.
 |---|---|---|
 | `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 263.1 x 241.7 |
 | `core_pair` | one staggered pair with its four bypass caps | 123.0 x 169.2 |
-| `core_dac` | 15 PMOS units and one shorted dummy on a 4 x 4 common-centroid grid, and the four bit switches | 66.5 x 53.0 |
+| `core_dac` | 15 PMOS units and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 66.5 x 53.0 |
 | `iso_nmos` | one NMOS in the kit's isolbox, its p-well tied to its source (section 4) | 17.1 x 17.1 |
 
 ![Core layout](figures/core_layout.png)
