@@ -108,10 +108,11 @@ end
 if margin3 < sat_margin_v
   let sat_margin_v = margin3
 end
+let top_margin_v = v(vdd) - v(aivtop) - @n.xcorea.xdi.xu3a.xu.nsg13_lv_pmos[vdss]
 let stack_ma = 1000 * @n.xcorea.xpi.xm1.nsg13_lv_nmos[ids]
 let m1_ft_ghz = 1e-9 * @n.xcorea.xpi.xm1.nsg13_lv_nmos[fug]
 let vtop_v = v(aig3)
-print sat_margin_v margin1 margin2 margin3 stack_ma m1_ft_ghz vtop_v
+print sat_margin_v margin1 margin2 margin3 top_margin_v stack_ma m1_ft_ghz vtop_v
 
 * admittances and gain, both directions
 foreach direction 0 1

@@ -56,15 +56,18 @@ xp a onb b vdd sg13_lv_pmos w=48u l=0.13u ng=12           $ about 1.5 kohm near 
 * Constant-gm reference
 * ------------------------------------------------------------------------------
 * pgate is the PMOS gate of the loop and ngate the NMOS diode. With pd high both are
-* pulled to their off rail and the start-up is held off.
+* pulled to their off rail and the start-up is held off. The current goes as
+* 1/(mu R^2), and the cold mobility alone would take 22 % off it at -20 C, so
+* the resistor is rsil, whose temperature coefficient cancels that. The rsil
+* corners (+-14 %) are left, about -23 % and +35 % in current.
 
 .subckt bias_reference pgate ngate pd pdb vdd vss
 * loop
-xp1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ DAC unit size, so pgate can feed units too
+xp1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ long, so the loop's branch currents match
 xp2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ equal to xp1, equal branch currents
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1             $ unit
 xn2 pgate ngate rs  vss sg13_lv_nmos w=16u l=1u ng=4            $ four units, K = 4
-xr  rs vss vss rppd w=1u l=13u                             $ sets gm of xn1, so the current
+xr  rs vss vss rsil w=0.5u l=215u                          $ 2 kohm; +3100 ppm/K cancels the mobility's drift
 
 * start-up
 xsp su ngate vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1           $ weak pull-up, loses to xsn once ngate is up
@@ -106,18 +109,18 @@ xref pgate ngate pd pdb vdd vss bias_reference
 
 * DAC gate line
 xgl  dline ngate vss vss sg13_lv_nmos w=32u l=1u ng=8        $ 8 units: 0.27 mA keeps the line fast
-xgm  dline dline vdd vdd sg13_lv_pmos w=64u l=1u ng=16    $ 8 DAC units as the master diode
+xgm  dline dline vdd vdd sg13_lv_pmos w=256u l=0.5u ng=64 $ 8 DAC units as the master diode
 xgpd dline pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * input-gate bias feed, full-code current of a 1:8 replica
-xv1 vg1 dline vdd vdd sg13_lv_pmos w=120u l=1u ng=30      $ 15 DAC units
+xv1 vg1 dline vdd vdd sg13_lv_pmos w=480u l=0.5u ng=120   $ 15 DAC units
 xv1pd vg1 pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * cascode bias
-* xc2 has a seventh of the W/L of m2 at the same current density, so vcas
-* sits about 1.6 Vov above the Vgs of m2 and m1 keeps its margin over Vdsat.
-xcs vcas dline vdd vdd sg13_lv_pmos w=32u l=1u ng=8       $ 4 DAC units, m2 / 32 at full-code density
-xc2 vcas vcas vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1    $ m2 / 32 / 7
+* xc2 has a fifth of the W/L of m2 at the same current density, which
+* splits the headroom under the top gate evenly between m1 and m2.
+xcs vcas dline vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32   $ 4 DAC units, m2 / 32 at full-code density
+xc2 vcas vcas vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1    $ m2 / 32 / 5, equal margins on m1 and m2
 xcpd vcas pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcc vcas vss cap_cmim w=20u l=20u                         $ holds vcas while gates switch
 

@@ -28,6 +28,16 @@ xc2 g2 vss cap_cmim w=26u l=26u     $ about 1 pF, a few ohms at 13 GHz
 xc3 g3 vss cap_cmim w=26u l=26u
 xc5 g5 vss cap_cmim w=26u l=26u
 xc6 g6 vss cap_cmim w=26u l=26u
+
+* port dampers
+* At 0.1 to 2 GHz both ports reflect almost totally while S21 is near 4, so
+* the bare pair is only conditionally stable there. A resistor to ground at
+* each port, behind a DC block, gives the loss that mu >= 1 needs. It costs
+* about 0.5 dB of pair gain at 14 GHz.
+xrda porta da vss rppd w=1u l=4.6u                        $ 1.26 kohm, the highest that holds mu >= 1 at fast and hot
+xcda da vss cap_cmim w=26u l=26u                          $ 1 pF, well under the resistor above 0.1 GHz
+xrdb portb db vss rppd w=1u l=4.6u
+xcdb db vss cap_cmim w=26u l=26u
 .ends core_pair
 
 * ------------------------------------------------------------------------------
@@ -64,7 +74,7 @@ xw2 vg1 vcas w1  vss sg13_lv_nmos w=40u l=0.13u ng=8      $ m2 / 8
 * current, because vtop sits close to vdd at full code.
 
 .subckt core_dac_unit out gate vdd
-xu out gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2           $ 8 um^2 for about 1 % matching
+xu out gate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8        $ Vdsat 0.12 V, 16 um^2 for 1 % at gm/I of 17
 .ends core_dac_unit
 
 .subckt core_dac_bit gate dline on onb vdd vss
