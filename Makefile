@@ -10,10 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
 LAYOUT  := build/layout/core.gds
 
+PACKAGES := build/packages.stamp
+
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all sweep plots table layout layout-cells layout-figure test pytest signoff pending
+.PHONY: all packages sweep plots table layout layout-cells layout-figure test pytest signoff pending
 
 include rtl/Makefile.inc
 
@@ -23,14 +25,21 @@ include rtl/Makefile.inc
 
 all: plots
 
-sweep:
+# Python packages, installed once per checkout
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+sweep: $(PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) states --corner typ --samples 0
 
-plots: sweep
+plots: sweep $(PACKAGES)
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
 # Rewrites blaps/code_table.csv from typical path responses.
-table:
+table: $(PACKAGES)
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------
@@ -60,7 +69,7 @@ test: pytest sequencer layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: sequencer layout

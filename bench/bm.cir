@@ -57,6 +57,9 @@ vport4  out1  0  dc 0  ac 1  portnum 4  z0 50
 .control
 set num_threads=1
 
+* An operating point that only the transient fallback finds fails the run.
+optran 1 1 1 0 0 0
+
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------

@@ -57,6 +57,9 @@ vpb pb 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 
+* An operating point that only the transient fallback finds fails the run.
+optran 1 1 1 0 0 0
+
 * operating point at full code, forward
 op
 let supply_ma = -1000 * i(vvdd)

@@ -8,7 +8,10 @@
 * and at rfb in the backward ones, and the far port's voltage is correlated
 * with the source over 2 ns (28 cycles). Within a direction, state 0 is the
 * phase reference and the mean of the four gains is the gain reference. A
-* state passes within 11.25 deg and 2 dB. The first backward word is given
+* state passes within 11.25 deg and 2 dB, and only if both of its measures
+* ran and its gain is at least -14 dB, so a dead path or the wrong direction
+* fails. A failed meas keeps its old value in ngspice, so each window clears
+* its results first. The first backward word is given
 * while the codes ramp down for the direction change. Each window opens 90 ns
 * after its word changes, once ready has risen.
 
@@ -195,11 +198,14 @@ tran 20p 1103n 0 20p
 let window = 2n
 let phases = vector(8)
 let gains = vector(8)
+let measured = vector(8)
 compose starts values 240n 340n 440n 540n 800n 900n 1000n 1100n
 let slot = 0
 while slot lt 8
   let begin = starts[slot]
   let finish = begin + window
+  let sine = 0
+  let cosine = 0
   if slot lt 4
     meas tran sine integ v(fs) from=$&begin to=$&finish
     meas tran cosine integ v(fc) from=$&begin to=$&finish
@@ -207,8 +213,14 @@ while slot lt 8
     meas tran sine integ v(bs) from=$&begin to=$&finish
     meas tran cosine integ v(bc) from=$&begin to=$&finish
   end
-  let phases[slot] = 180 / pi * ph(sine + j(cosine))
-  let gains[slot] = db(4 * sqrt(sine^2 + cosine^2) / window / 0.1)
+  let magnitude = sqrt(sine^2 + cosine^2)
+  if magnitude gt 0
+    let measured[slot] = 1
+    let phases[slot] = 180 / pi * ph(sine + j(cosine))
+    let gains[slot] = db(4 * magnitude / window / 0.1)
+  else
+    let gains[slot] = -200
+  end
   let slot = slot + 1
 end
 compose states values 0 11 27 46 0 19 38 57
@@ -220,8 +232,9 @@ while slot lt 8
   let phase_error = phases[slot] - phases[first] - 5.625 * states[slot]
   let phase_error = phase_error - 360 * floor((phase_error + 180) / 360)
   let gain_error = gains[slot] - mean_gain
-  print phase_error gain_error
-  if abs(phase_error) le 11.25 and abs(gain_error) le 2
+  let state_gain_db = gains[slot]
+  print phase_error gain_error state_gain_db
+  if measured[slot] eq 1 and abs(phase_error) le 11.25 and abs(gain_error) le 2 and gains[slot] ge -14
     let states_ok = states_ok + 1
   end
   let slot = slot + 1

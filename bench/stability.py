@@ -27,7 +27,7 @@ def channel_deck(header, netlist, folder, vdd, rows):
     return "\n".join(lines) + "\n"
 
 
-def pair_fixture(header, netlist, vdd):
+def pair_fixture(header, netlist, vdd, block="1u"):
     """Bias and core with both pairs at their own ports, fed through ideal chokes."""
     lines = [f".include {header}", f".include {netlist}", f"vvdd vdd 0 {vdd}"]
     names = ["vpd", "vdir", "vsi", "vsq"] + [f"vci{bit}" for bit in range(4)] + [f"vcq{bit}" for bit in range(4)]
@@ -44,7 +44,7 @@ def pair_fixture(header, netlist, vdd):
         "rswia swia 0 1k", "rswib swib 0 1k", "rswqa swqa 0 1k", "rswqb swqb 0 1k",
     ]
     for port in ("ia", "ib", "qa", "qb"):
-        lines += [f"lchoke{port} f{port} {port} 1u", f"cbypass{port} f{port} 0 1u", f"cblock{port} {port} p{port} 1u"]
+        lines += [f"lchoke{port} f{port} {port} 1u", f"cbypass{port} f{port} 0 1u", f"cblock{port} {port} p{port} {block}"]
     return lines
 
 
@@ -72,7 +72,9 @@ def decay_deck(header, netlist, vdd):
     over that of the first 0.5 ns. A node left holding charge, such as the
     inner node of an idle stack, shows a slow drift and no swing.
     """
-    lines = ["* impulse at the pairs' inner nodes"] + pair_fixture(header, netlist, vdd)
+    # A 1 uF block with the port dampers stalled the first time step (the
+    # rppd model and 0.6 uC on the block); 1 nF is still 1.6 ohm at 0.1 GHz.
+    lines = ["* impulse at the pairs' inner nodes"] + pair_fixture(header, netlist, vdd, block="1n")
     lines += [f"rterm{port} p{port} 0 50" for port in ("ia", "ib", "qa", "qb")]
     for index, node in enumerate(DECAY_NODES):
         lines.append(f"ikick{index} 0 {node} pulse(0 1m 1n 10p 10p 20p 1)")

@@ -7,8 +7,10 @@
 * codes at 15, with code_i at 1, and with code_i at 0. Wake-up ends when both
 * stacks' currents stay within 2 % of their final values, the final value
 * being the current 300 ns after the release. A stack at code 0 counts as
-* settled below 2 % of its code-1 current. The supply current is read at the
-* end of the first power-down interval, and a direction change closes the run.
+* settled below 2 % of its code-1 current. A direction change follows, and a
+* last power-down closes the run. Its supply current is read at the first
+* 100 ns step where it moved less than 5 % over the 100 ns before, since the
+* feed bypasses and gate lines discharge slowly at low temperature.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -35,7 +37,7 @@ vclk clk_src 0 pulse(0 {vdd} 5n {edge} {edge} {5n - edge} 10n)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
 vpdr pd_req 0 pwl(0 {vdd} 65.1n {vdd} 65.15n 0 500.1n 0 500.15n {vdd} 605.1n {vdd} 605.15n 0
-+ 1000.1n 0 1000.15n {vdd} 1105.1n {vdd} 1105.15n 0)
++ 1000.1n 0 1000.15n {vdd} 1105.1n {vdd} 1105.15n 0 1800.1n 0 1800.15n {vdd})
 vdirr dir_req 0 pwl(0 0 1500.1n 0 1500.15n {vdd})
 vci3 code_i_req3 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
 vci2 code_i_req2 0 pwl(0 {vdd*1} 520.1n {vdd*1} 520.15n {vdd*0} 1020.1n {vdd*0} 1020.15n {vdd*0} 1510.1n {vdd*0} 1510.15n {vdd*1})
@@ -95,16 +97,33 @@ rportb rfb 0 50
 set num_threads=1
 save v(vdd) v(xdut.dline) i(vvdd) @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids]
-tran 50p 1800n 0 50p
+tran 50p 2800n 0 50p
 let stack_i = @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids]
 let stack_q = @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
 let line = v(xdut.dline)
 let vdd_level = vecmax(v(vdd))
 
-* power-down current
-meas tran supply_pd find i(vvdd) at=590n
-let pd_ua = -1e6 * supply_pd
-print pd_ua
+* power-down current, once settled
+let check = 1900n
+let settled = 0
+while check le 2800n
+  if settled = 0
+    let begin = check - 100n
+    meas tran pd_high max i(vvdd) from=$&begin to=$&check
+    meas tran pd_low min i(vvdd) from=$&begin to=$&check
+    meas tran pd_now find i(vvdd) at=$&check
+    if abs(pd_high - pd_low) lt 0.05 * abs(pd_now)
+      let settled = 1
+      let pd_ua = -1e6 * pd_now
+      let pd_settle_ns = 1e9 * (check - 1800n)
+      print pd_ua pd_settle_ns
+    end
+  end
+  let check = check + 100n
+end
+if settled = 0
+  echo power-down current not settled by 2800 ns
+end
 
 * wake-up events: release time, end of window
 compose releases values 65.1n 605.1n 1105.1n
