@@ -127,3 +127,43 @@ that covers it. Where a covering bench is not built yet, the case is listed in
        M2 70 mV inside triode and -2.6 dB of pair gain; the second was clean.
      - Hand runs of the core bench at both crossings (design note 11). Still
        open (listed), with the other crossings not run yet.
+   * - R12
+     - The revised bias point does not fit in 1.08 V: at full code, ss and
+       -20 C the top gate would need 0.97 to 0.98 V against the DAC's cap.
+     - Serious
+     - The headroom sum was written out (design note 15). It cannot close
+       with the gain kept, so the DAC unit's Vdsat was halved (109 mV for
+       the top gate) and the shortfall split between M1 and M2.
+     - ``core.sat_margin_v``, ``core.margin1`` to ``margin3``,
+       ``core.top_margin_v`` and ``core.stack_ma`` at every corner; the
+       crossings with passives bcs and wcs (``make crossings``). M2's margin
+       stays open (listed).
+   * - R13
+     - A stiffer gate line cannot give each pair mu >= 1, and costs wake-up.
+     - Serious
+     - An rppd and MIM damper at each pair port (design note 17); the gate
+       lines are unchanged.
+     - ``stability.mu_min`` for the channel and each pair, 0.1 to 50 GHz,
+       at every corner; ``wakeup.wake_ns`` in its code-1 state.
+   * - R14
+     - The extracted core grows the channel five times and breaks CI's time
+       budget.
+     - Serious
+     - One slow-and-cold states run and one function run on the extracted
+       core are timed before the switch, and CI is budgeted from them.
+     - The measured times in the README.
+   * - R15
+     - A current band of 3.6 to 4.4 mA is exactly rppd's spread, so a V/R
+       or constant-gm reference on rppd cannot hold it.
+     - Serious
+     - Constant-gm on rsil, whose temperature coefficient cancels the
+       mobility's (design note 16). Its +-14 % spread is left, so the
+       current falls 30 % at slow and cold, not 15 %.
+     - ``core.stack_ma`` and ``startup.icore_ma`` at every corner and at
+       both passive crossings; ``states.power_mw`` at typical.
+   * - R16
+     - Mismatch is judged per finger on the extracted core but analysed per
+       instance on the schematic.
+     - Moderate
+     - The contribution run splits every device into fingers as drawn.
+     - ``make mismatch-shares`` and its table in doc/mismatch_shares.md.

@@ -134,3 +134,120 @@ figure is now the late peak-to-peak swing over the early one. A global
 run's time and was removed, since no bench needed it. The function deck was
 first committed with a 2 ps maximum step that had been changed only in a hand
 copy, and it now carries the 20 ps step itself.
+
+## 15 Headroom of the active stack at 1.08 V
+
+The plan asks for every device of the active stack at Vds >= Vdsat + 50 mV
+at full code, with the top gate at least the DAC's Vdsat + 50 mV under vdd.
+The sum was written out first at ss, 1.08 V, -20 C and 3.4 mA, from single
+PSP devices biased alone at that corner (hand runs, schematic):
+
+| Term | First channel's sizes | With a 32u/0.5u DAC unit |
+|---|---|---|
+| M1 (200 um): Vdsat + 50 mV | 0.207 V | 0.207 V |
+| M2 (320 um): Vdsat + 50 mV | 0.189 V | 0.189 V |
+| M3 (400 um): Vgs at 0.4 V of source | 0.622 V | 0.622 V |
+| Top gate needed | 1.018 V | 1.018 V |
+| Top gate allowed, vdd - DAC Vdsat - 50 mV | 0.797 V (Vdsat 0.233 V) | 0.906 V (Vdsat 0.124 V) |
+| Short by | 221 mV | 112 mV |
+
+The sum does not close at 1.08 V with the gain kept. Four levers were tried
+on the core bench at slow and cold (hand runs of bench/core.cir, schematic):
+
+1. Every stack device twice as wide (M1 400 um, M2 640 um, M3 800 um) closes
+   the sum to within 28 mV, but the port capacitance doubles and the best
+   retuned match left a section gain of -8.7 dB against -1.5 dB. Rejected.
+2. M3 and M6 in an isolated p-well with bulk on source take 36 mV off Vgs3,
+   add 1 dB of section gain and halve the path phase spread against code, but
+   Re(Y22)/Re(Y11) falls to 0.23, under the similarity row's 0.5, because the
+   idle stack's drain junction now loads its port through the inner node. The
+   sign-off LVS also cannot extract the well diode (pending row
+   isolated_well). Rejected.
+3. M2 alone twice as wide gains 29 mV of margin but loses 2.4 dB to the pole
+   at the cascode node. Rejected.
+4. A DAC unit of 32u/0.5u (8 fingers, 16 um^2, 0.9 % current sigma at gm/I of
+   17) instead of 8u/1u lowers the DAC's Vdsat from 0.233 to 0.124 V and
+   gives the top gate 109 mV. Taken.
+
+With the DAC unit changed, the cascode diode xc2 was widened from 1.2 to
+1.6 um so that M1 and M2 share what is left. The core bench then gives the
+margins below (`signoff sim signoff/blaps.toml core`, schematic, and hand runs
+of its operating point at the crossings). The plan's 50 mV is not met, and the
+item stays open as sat_margin.
+
+| Case | Stack current | M1 margin | M2 margin | DAC margin |
+|---|---|---|---|---|
+| typ | 4.98 mA | +3 mV | -5 mV | +92 mV |
+| slow and cold, passives wcs | 3.51 mA | -1 mV | -36 mV | +49 mV |
+| slow and cold, passives bcs | 5.04 mA | -3 mV | -83 mV | +20 mV |
+| fast and hot, passives bcs | 6.96 mA | +12 mV | +4 mV | +148 mV |
+| fast and hot, passives wcs | 4.91 mA | +2 mV | +53 mV | +196 mV |
+
+## 16 Stack current against corner
+
+The first channel's constant-gm reference on rppd gives I ~ 1/(mu R^2), so
+the full-code current fell from 3.80 mA at typical to 2.34 mA at slow and
+cold (-38 %). Four references were tried, each in hand runs of the reference
+and of the core bench's operating point at every corner (schematic):
+
+1. Constant-gm in weak inversion with rsil and short devices (80 um / 0.13 um,
+   K = 4). The offset between the two NMOS from DIBL grows with temperature,
+   and the current fell to 0.47 of typical at slow and cold. Rejected.
+2. Vgs over R with its own start-up. It needs the NMOS Vgs, the PMOS diode
+   and a Vds in series, about 1.15 V at slow and cold, and gave 7 uA instead
+   of 27 uA there. Rejected.
+3. Constant-gm in weak inversion with long devices (90 um / 1 um): the PMOS
+   mirror left saturation at the larger current. Rejected.
+4. Constant-gm in strong inversion with rsil (0.5 um x 215 um, 2 kohm).
+   rsil's +3100 ppm/K cancels the mobility's drift (at tt and 1.2 V the
+   reference moves +3.5 % at -20 C and -0.8 % at 85 C), and only rsil's
+   +-14 % spread is left.
+   Taken.
+
+With the fourth, the reference current is about 0.77 of typical at slow and cold,
+and the stack current 0.70 (3.51 mA against 4.98 mA), since the DAC units sit
+at 0.18 V of Vds against the 0.55 V of their master diode, and channel-length
+modulation takes another 9 %. The plan's bound of 15 % is not met. The
+reference was set for 4.98 mA at typical so that slow and cold still carries
+3.5 mA, and the stacks' current at typical is above the plan's 4 mA.
+
+## 17 Port dampers on each pair
+
+Each pair at its own ports had mu of -0.48 at 0.1 GHz (typical, full code,
+forward, after the bias change), with |S11| at 1.0002 and S21 at 4.2. A
+series rppd and 1 pF MIM from each port to ground gives the loss. In hand
+runs of the stability bench's pair fixture (schematic) the resistor set the
+least mu as below, with the section gain at typical from the core bench.
+
+| Damper | Least mu, typ | Least mu, fast and hot | Section gain, typ |
+|---|---|---|---|
+| none | -0.48 at 0.1 GHz | | 1.59 dB |
+| 20 kohm | 0.74 at 0.9 GHz | | |
+| 10 kohm | 0.82 at 1.1 GHz | | 1.51 dB |
+| 2.1 kohm | 0.98 at 1.7 GHz | 0.96 at 1.9 GHz | 1.27 dB |
+| 1.7 kohm | 1.01 at 1.8 GHz | 0.995 at 2.1 GHz | 1.18 dB |
+| 1.26 kohm | 1.02 | 1.02 | 1.05 dB |
+
+Once the dip at 0.1 GHz is gone, a second one near 1.5 to 2 GHz remains,
+where the ports still reflect 95 % and the reverse path carries 0.3 %. A
+resistor that holds mu above 1 there costs 0.5 dB at 14 GHz, against the
+0.2 dB the plan hoped for, because an RC damper's loss only rises with
+frequency. The 1.26 kohm damper was taken.
+
+The damper stalled the decay deck in its first picosecond (timestep too
+small) with any of the kit's r3_cmc resistors, though not with an ideal one,
+while the fixture's port blocks were 1 uF. The decay fixture now uses 1 nF
+blocks, 1.6 ohm at 0.1 GHz. Its decay figure at typical is 0.00063 both
+without the damper on 1 uF blocks and with it on 1 nF blocks.
+
+## 18 Operating points that needed the transient fallback
+
+At slow and cold, 8 of the 128 channel states, those with one path at code
+0 to 3 and the other at 15, failed gmin stepping and needed source stepping,
+and one needed the transient fallback. The cut-off stack leaves its inner
+nodes floating. A 1 Tohm shunt on every node (`rshunt=1e12` in the sign-off
+configuration, 1 pA at 1 V) lets every state converge directly, with the
+supply current unchanged to six digits (hand runs of 3 states). The AC decks
+now turn the transient fallback off (`optran 1 1 1 0 0 0`), so an operating
+point that needs it fails the run, and the command benches fail on its note.
+Dynamic gmin stepping is still taken in the core and bm decks, and completes.
