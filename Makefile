@@ -26,7 +26,8 @@ sweep:
 plots: sweep
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
-# Rewrites blaps/code_table.csv from typical path responses.
+# Rewrites blaps/code_table.csv and .spice at typical. The bench exits non-zero
+# and leaves both files as they were when a run fails or a circuit changes.
 table:
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 

@@ -151,17 +151,22 @@ def branch(blocks, name, direction, code, sign):
     return blocks.sections[name, direction, code] ** blocks.bms[name, direction, sign]
 
 
+def join(hybrid, path_i, path_q, wilkinson):
+    """rfa-rfb two-port of the hybrid, both paths and the combiner, port 1 on rfa."""
+
+    # hybrid with both paths: in, i out, q out
+    front = networks.connect(hybrid, 1, path_i, 0)
+    front = networks.connect(front, 2, path_q, 0)
+
+    # both path outputs into the combiner: rfa, rfb
+    return networks.connect(front, 1, wilkinson, 1, num=2)
+
+
 def channel(blocks, direction, row):
     """rfa-rfb two-port of one state, port 1 on rfa."""
     path_i = branch(blocks, "i", direction, row["code_i"], row["sign_i"])
     path_q = branch(blocks, "q", direction, row["code_q"], row["sign_q"])
-
-    # hybrid with both paths: in, i out, q out
-    front = networks.connect(blocks.hybrid, 1, path_i, 0)
-    front = networks.connect(front, 2, path_q, 0)
-
-    # both path outputs into the combiner: rfa, rfb
-    whole = networks.connect(front, 1, blocks.wilkinson, 1, num=2)
+    whole = join(blocks.hybrid, path_i, path_q, blocks.wilkinson)
     whole.name = f"model {direction} state {row.get('state', '?')}"
     return whole
 
@@ -177,3 +182,35 @@ def center_gains(blocks, rows):
     """Forward S21 and backward S12 of every row at 14 GHz."""
     forward, backward = states(blocks, rows)
     return measure.center_gains(forward, backward)
+
+
+# ------------------------------------------------------------------------------
+# Every combination
+# ------------------------------------------------------------------------------
+# The combinations are laid along the frequency axis of one set of networks,
+# so a single call of join cascades all of them at the chosen point.
+
+def combinations(blocks, direction, frequency_hz=measure.CENTER_HZ):
+    """Gain of every (code_i, sign_i, code_q, sign_q) at one frequency.
+
+    The result is flat in that index order, forward S21 or backward S12.
+    """
+    point = int(np.argmin(np.abs(FREQUENCIES_HZ - frequency_hz)))
+    if abs(FREQUENCIES_HZ[point] - frequency_hz) > TOLERANCE * frequency_hz:
+        raise ModelError(f"no point of the grid at {frequency_hz / 1e9:g} GHz")
+    code_i, sign_i, code_q, sign_q = (index.reshape(-1) for index in
+                                      np.indices((CODES, SIGNS, CODES, SIGNS)))
+    frequency = skrf.Frequency.from_f(np.arange(1, code_i.size + 1), unit="Hz")
+
+    def stack(s):
+        return skrf.Network(frequency=frequency, s=s, z0=REFERENCE_OHM)
+
+    def paths(name, codes, signs):
+        s = np.array([[branch(blocks, name, direction, code, sign).s[point] for sign in range(SIGNS)]
+                      for code in range(CODES)])
+        return stack(s[codes, signs])
+
+    hybrid = stack(np.repeat(blocks.hybrid.s[point][np.newaxis], code_i.size, axis=0))
+    wilkinson = stack(np.repeat(blocks.wilkinson.s[point][np.newaxis], code_i.size, axis=0))
+    whole = join(hybrid, paths("i", code_i, sign_i), paths("q", code_q, sign_q), wilkinson)
+    return whole.s[:, 1, 0] if direction == "fwd" else whole.s[:, 0, 1]

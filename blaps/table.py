@@ -3,8 +3,9 @@
 # ==============================================================================
 
 import csv
+import dataclasses
 import io
-import itertools
+import os
 import pathlib
 
 import numpy as np
@@ -13,7 +14,7 @@ from . import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "blaps" / "code_table.csv"
-WORDS = ROOT / "blaps" / "code_table.spice"
+WORDS = TABLE.with_suffix(".spice")
 STATES = 64
 CODES = 16
 FIELDS = ("state", "code_i", "code_q", "sign_i", "sign_q")
@@ -23,20 +24,10 @@ DEGREES_PER_DB = 4.0
 
 
 # ------------------------------------------------------------------------------
-# Path responses
+# Combinations
 # ------------------------------------------------------------------------------
-
-def combinations(path_i, path_q):
-    """Channel gain of every (code_i, sign_i, code_q, sign_q) by superposition.
-
-    path_i and path_q are arrays [sign][code] of one direction's complex gain
-    with the other path at code 0. The result is indexed the same way,
-    flattened to [code_i, sign_i, code_q, sign_q].
-    """
-    i = np.asarray(path_i).T[:, :, None, None]
-    q = np.asarray(path_q).T[None, None, :, :]
-    return (i + q).reshape(-1)
-
+# Every response array holds one gain per (code_i, sign_i, code_q, sign_q),
+# flat in that order, as blaps.model.combinations gives it.
 
 def index_of(code_i, sign_i, code_q, sign_q):
     return ((code_i * 2 + sign_i) * CODES + code_q) * 2 + sign_q
@@ -55,17 +46,25 @@ def entries_of(indices):
 # Figures of a table
 # ------------------------------------------------------------------------------
 
-def figures(rows, forward, backward):
-    """Predicted figures of a table on one corner's path responses."""
-    indices = [index_of(row["code_i"], row["sign_i"], row["code_q"], row["sign_q"]) for row in rows]
-    gain_forward, gain_backward = forward[indices], backward[indices]
+def indices_of(rows):
+    return [index_of(row["code_i"], row["sign_i"], row["code_q"], row["sign_q"]) for row in rows]
+
+
+def gain_figures(forward, backward):
+    """Figures of one table from its forward and backward gains, in state order."""
     return {
-        "phase_rms_deg_fwd": measure.phase_rms_deg(gain_forward),
-        "phase_rms_deg_bwd": measure.phase_rms_deg(gain_backward),
-        "gain_rms_db_fwd": measure.gain_rms_db(gain_forward),
-        "gain_rms_db_bwd": measure.gain_rms_db(gain_backward),
-        "phase_consistency_deg": measure.phase_consistency_deg(gain_forward, gain_backward),
+        "phase_rms_deg_fwd": measure.phase_rms_deg(forward),
+        "phase_rms_deg_bwd": measure.phase_rms_deg(backward),
+        "gain_rms_db_fwd": measure.gain_rms_db(forward),
+        "gain_rms_db_bwd": measure.gain_rms_db(backward),
+        "phase_consistency_deg": measure.phase_consistency_deg(forward, backward),
     }
+
+
+def figures(rows, forward, backward):
+    """Figures of a table on one corner's combination responses."""
+    indices = indices_of(rows)
+    return gain_figures(forward[indices], backward[indices])
 
 
 def _score(found):
@@ -78,39 +77,86 @@ def _score(found):
 # Search
 # ------------------------------------------------------------------------------
 
-def search(forward, backward, rotations=48, radii=40):
-    """The table with the least score over a common rotation and radius.
+@dataclasses.dataclass
+class Found:
+    rows: list
+    rotation_deg: float     # of state 0's target against the forward gains
+    radius: float           # of the targets, in forward gain
 
-    Each state takes the combination nearest its target in both directions at
-    once, in log-polar distance. The backward gains are first turned and
-    scaled onto the forward ones by their mean ratio, since only phases
-    relative to state 0 count.
+
+def _wrap(radians):
+    return np.angle(np.exp(1j * radians))
+
+
+def _refine(indices, forward, backward, nearest):
+    """Swap single states for one of their nearest combinations while the score falls."""
+    indices = list(indices)
+    best = _score(gain_figures(forward[indices], backward[indices]))
+    improved = True
+    while improved:
+        improved = False
+        for state in range(STATES):
+            for candidate in nearest[state]:
+                if candidate == indices[state]:
+                    continue
+                trial = indices.copy()
+                trial[state] = candidate
+                score = _score(gain_figures(forward[trial], backward[trial]))
+                if score < best - 1e-12:
+                    indices, best, improved = trial, score, True
+    return indices, best
+
+
+def search(forward, backward, rotations=48, radii=40, starts=4, candidates=16):
+    """The table with the least score, over one rotation and radius for both directions.
+
+    On a grid of rotation and radius every state takes the combination nearest
+    its target in both directions at once, in log-polar distance. The best
+    starts of that grid are then refined on the score itself. The backward
+    gains are first turned onto the forward ones by their mean phase and
+    scaled by their RMS ratio, since only phases relative to state 0 count.
     """
+    forward = np.asarray(forward, dtype=complex)
+    backward = np.asarray(backward, dtype=complex)
+    if forward.shape != (CODES * 2 * CODES * 2,) or backward.shape != forward.shape:
+        raise ValueError(f"responses of shape {forward.shape} and {backward.shape}")
     usable = np.abs(forward) > 0
-    ratio = np.sum(backward[usable] * np.conj(forward[usable])) / np.sum(np.abs(forward[usable]) ** 2)
-    aligned = backward / ratio
+    turn = np.angle(np.sum(backward * np.conj(forward)))
+    scale = np.sqrt(np.sum(np.abs(backward) ** 2) / np.sum(np.abs(forward) ** 2))
+    aligned = backward / (scale * np.exp(1j * turn))
     step = np.deg2rad(measure.step_deg(STATES))
     reach = min(np.max(np.abs(forward)), np.max(np.abs(aligned)))
     weight = np.deg2rad(DEGREES_PER_DB) / (np.log(10) / 20)
-    safe_forward = np.where(usable, forward, 1e-30)
-    safe_backward = np.where(np.abs(aligned) > 0, aligned, 1e-30)
-    log_forward, log_backward = np.log(safe_forward), np.log(safe_backward)
-    best, best_score = None, np.inf
-    for rotation, radius in itertools.product(np.linspace(0, step, rotations, endpoint=False),
-                                              np.linspace(0.15, 0.95, radii) * reach):
-        targets = np.log(radius) + 1j * (rotation + step * np.arange(STATES))
-        indices = []
-        for target in targets:
-            distance_forward = log_forward - target
-            distance_backward = log_backward - target
-            cost = (np.angle(np.exp(1j * distance_forward.imag)) ** 2 + (distance_forward.real / weight) ** 2
-                    + np.angle(np.exp(1j * distance_backward.imag)) ** 2 + (distance_backward.real / weight) ** 2)
-            indices.append(int(np.argmin(cost)))
-        rows = entries_of(indices)
-        score = _score(figures(rows, forward, backward))
-        if score < best_score:
-            best, best_score = rows, score
-    return best
+    log_forward = np.log(np.where(usable, forward, 1e-30))
+    log_backward = np.log(np.where(np.abs(aligned) > 0, aligned, 1e-30))
+
+    def phase_costs(rotation):
+        angles = (rotation + step * np.arange(STATES))[:, None]
+        return _wrap(log_forward.imag - angles) ** 2 + _wrap(log_backward.imag - angles) ** 2
+
+    def level_costs(radius):
+        level = np.log(radius)
+        return ((log_forward.real - level) ** 2 + (log_backward.real - level) ** 2) / weight ** 2
+
+    # grid
+    grid = []
+    for rotation in np.linspace(0, step, rotations, endpoint=False):
+        phase = phase_costs(rotation)
+        for radius in np.linspace(0.15, 0.95, radii) * reach:
+            indices = np.argmin(phase + level_costs(radius), axis=1)
+            grid.append((_score(gain_figures(forward[indices], backward[indices])), rotation, radius))
+    grid.sort(key=lambda entry: entry[0])
+
+    # refinement
+    best = None
+    for _, rotation, radius in grid[:starts]:
+        cost = phase_costs(rotation) + level_costs(radius)
+        nearest = np.argsort(cost, axis=1)[:, :candidates]
+        indices, score = _refine(np.argmin(cost, axis=1), forward, backward, nearest)
+        if best is None or score < best[0]:
+            best = (score, indices, rotation, radius)
+    _, indices, rotation, radius = best
+    return Found(rows=entries_of(indices), rotation_deg=float(np.rad2deg(rotation)), radius=float(radius))
 
 
 # ------------------------------------------------------------------------------
@@ -118,27 +164,32 @@ def search(forward, backward, rotations=48, radii=40):
 # ------------------------------------------------------------------------------
 
 def write(rows, digest, notes, path=TABLE):
+    """The table as CSV at path and as SPICE parameters beside it (.spice)."""
+    path = pathlib.Path(path)
     text = io.StringIO()
-    text.write("# Generated by bench/code_table.py --write; do not edit.\n")
+    text.write("# Generated by bench/code_table.py --write (make table); do not edit.\n")
     text.write(f"# netlist digest {digest}\n")
     for note in notes:
         text.write(f"# {note}\n")
     table = csv.DictWriter(text, fieldnames=FIELDS, lineterminator="\n")
     table.writeheader()
     table.writerows(rows)
-    pathlib.Path(path).write_text(text.getvalue())
-    write_words(rows, digest)
 
-
-def write_words(rows, digest, path=WORDS):
-    """The same table as SPICE parameters, for the transient benches."""
-    lines = ["* Generated by bench/code_table.py --write from blaps/code_table.csv; do not edit.",
+    lines = [f"* Generated by bench/code_table.py --write (make table) from {path.name}; do not edit.",
              f"* netlist digest {digest}"]
     for row in rows:
         state = row["state"]
         lines.append(f".param table_ci_{state}={row['code_i']} table_cq_{state}={row['code_q']} "
                      f"table_si_{state}={row['sign_i']} table_sq_{state}={row['sign_q']}")
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+    # Both files go to temporary names first, so a failed write leaves the
+    # committed pair as it was.
+    words = path.with_suffix(".spice")
+    staged = {path: text.getvalue(), words: "\n".join(lines) + "\n"}
+    for target, content in staged.items():
+        target.with_name(target.name + ".new").write_text(content)
+    for target in staged:
+        os.replace(target.with_name(target.name + ".new"), target)
 
 
 def read(path=TABLE):

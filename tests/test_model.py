@@ -3,16 +3,13 @@
 # ==============================================================================
 
 import cmath
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-from blaps import measure, model, spice
+from blaps import blocks, measure, model, spice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROOT_HALF = 1 / math.sqrt(2)
 
 # Eight states of 45 deg: I alone, I and Q at equal amplitude, Q alone, ...
@@ -182,32 +179,22 @@ def test_non_finite_block_is_refused(tmp_path):
 # Block decks
 # ------------------------------------------------------------------------------
 
-def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_blocks_cover_the_channel_once():
-    module = bench()
-    module.check_partition(module.instances())
+    blocks.check_partition(blocks.instances())
 
 
 def test_new_instance_breaks_the_partition(tmp_path):
-    module = bench()
     text = (spice.CIRCUIT / "blaps.spice").read_text()
     path = tmp_path / "blaps.spice"
     path.write_text(text.replace(".ends blaps", "xwextra hi vss cparasitic c=1f\n.ends blaps"))
     with pytest.raises(spice.SimulationError, match="xwextra"):
-        module.check_partition(module.instances(path))
+        blocks.check_partition(blocks.instances(path))
 
 
 @pytest.mark.parametrize("block", ["hybrid", "section_i", "section_q", "bm_i", "bm_q", "wilkinson"])
 def test_cut_block_sits_between_its_ports(block):
-    module = bench()
-    members, ports = module.BLOCKS[block]
-    lines = module.cut(module.instances(), block)
+    members, ports = blocks.BLOCKS[block]
+    lines = blocks.cut(blocks.instances(), block)
     words = [line.split() for line in lines]
     for number, net in enumerate(ports, start=1):
         port = f"port{number}"
@@ -225,16 +212,15 @@ def test_cut_block_sits_between_its_ports(block):
 
 
 def test_damaged_wrdata_table_is_refused(tmp_path):
-    module = bench()
     path = tmp_path / "table.txt"
     with pytest.raises(spice.SimulationError, match="missing"):
-        module.read_table(path, 2)
+        blocks.read_table(path, 2)
     names = " ".join(["frequency"] + [f"s_{r}_{c} s_{r}_{c}" for r in (1, 2) for c in (1, 2)])
     rows = [f"{frequency:.10e} " + " ".join(["1.0"] * 8) for frequency in model.FREQUENCIES_HZ]
     path.write_text("\n".join([names] + rows) + "\n")
-    assert module.read_table(path, 2).shape == (model.FREQUENCIES_HZ.size, 2, 2)
+    assert blocks.read_table(path, 2).shape == (model.FREQUENCIES_HZ.size, 2, 2)
     path.write_text("\n".join([names] + rows[:-1]) + "\n")
     with pytest.raises(spice.SimulationError):
-        module.read_table(path, 2)
+        blocks.read_table(path, 2)
     with pytest.raises(spice.SimulationError):
-        module.read_table(path, 3)
+        blocks.read_table(path, 3)
