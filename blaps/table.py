@@ -57,6 +57,8 @@ def gain_figures(forward, backward):
         "phase_rms_deg_bwd": measure.phase_rms_deg(backward),
         "gain_rms_db_fwd": measure.gain_rms_db(forward),
         "gain_rms_db_bwd": measure.gain_rms_db(backward),
+        "gain_mean_db_fwd": measure.gain_mean_db(forward),
+        "gain_mean_db_bwd": measure.gain_mean_db(backward),
         "phase_consistency_deg": measure.phase_consistency_deg(forward, backward),
     }
 

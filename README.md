@@ -84,7 +84,7 @@ in the complex plane (`constellation.png`) and the worst match over the band
 |---|---|
 | `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
 | `make test` | the CI run: pytest, then `signoff run signoff/blaps.toml` whole, then prints `signoff/pending` |
-| `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
+| `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 
 The project needs the sign-off tool `signoff`, which is installed on the

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The block model builds the 64 states of the channel from the S-parameters of its blocks, each simulated on its own at one corner, and compares them with the transistor channel at the same corner. A phase error that the cascade does not reproduce comes from coupling between blocks outside their RF ports, so the comparison shows how far the channel is the sum of its parts. The model is `blaps/model.py` and the bench that runs both sides is `bench/model.py`.
+The block model builds the 64 states of the channel from the S-parameters of its blocks, each simulated on its own at one corner, and compares them with the transistor channel at the same corner. A phase error that the cascade does not reproduce comes from coupling between blocks outside their RF ports, so the comparison shows how far the channel is the sum of its parts. The model is `blaps/model.py`, the block and channel decks are in `blaps/blocks.py`, and the bench that runs both sides is `bench/model.py`. The code table is searched on the same cascade (doc/code_table.md).
 
 Each path is a section (match, staggered pair, match) followed by its biphase modulator (BM). For state k with the row (code_i, code_q, sign_i, sign_q) of `blaps/code_table.csv` and direction d, the model joins the blocks below with scikit-rf.
 
