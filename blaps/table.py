@@ -122,6 +122,8 @@ def search(forward, backward, rotations=48, radii=40, starts=4, candidates=16):
     backward = np.asarray(backward, dtype=complex)
     if forward.shape != (CODES * 2 * CODES * 2,) or backward.shape != forward.shape:
         raise ValueError(f"responses of shape {forward.shape} and {backward.shape}")
+    if not (np.all(np.isfinite(forward)) and np.all(np.isfinite(backward))):
+        raise ValueError("responses hold a value that is not finite")
     usable = np.abs(forward) > 0
     turn = np.angle(np.sum(backward * np.conj(forward)))
     scale = np.sqrt(np.sum(np.abs(backward) ** 2) / np.sum(np.abs(forward) ** 2))

@@ -163,6 +163,11 @@ def test_search_follows_a_quadrature_error(ideal):
     assert fresh["phase_rms_deg_bwd"] < 1.5
 
 
-def test_search_refuses_a_short_response():
+def test_search_refuses_bad_responses(ideal):
+    forward, backward, _ = ideal
     with pytest.raises(ValueError):
-        table.search(np.ones(512, dtype=complex), np.ones(512, dtype=complex))
+        table.search(forward[:512], backward[:512])
+    damaged = backward.copy()
+    damaged[100] = np.nan
+    with pytest.raises(ValueError):
+        table.search(forward, damaged)

@@ -37,6 +37,9 @@ kit buffer cells.
 The table below holds the figures of the channel on the schematic, from the
 whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
 commit c9631ef (21.6 minutes on 8 cores).
+The code table has since been searched again on the block model's cascade,
+which moves every figure that depends on it. Its figures at the three corners
+are in section 5 of doc/code_table.md.
 Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
 wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. No layout exists yet,
 so no figure comes from an extracted netlist. Two values are forward and

@@ -54,16 +54,16 @@ The decks run one at a time, one ngspice thread each. The times below are elapse
 
 ## 5 Results
 
-The figures below come from `make table` at typical on the schematic, which wrote the committed table, and from `signoff sim signoff/blaps.toml table` at the two other corners with that table. All are at 14 GHz.
+The committed table was written by `make table` at typical on commit 172a6d9's circuits (netlist digest fa4aa454...), on the schematic. The cascade figures at the other two corners come from `signoff sim signoff/blaps.toml table` with that table, and the channel figures there from the states bench (`signoff sim signoff/blaps.toml states --samples 0`). All are at 14 GHz, forward then backward.
 
-| Figure | Cascade, typical | Channel, typical | Cascade, slow and cold | Cascade, fast and hot |
-|---|---|---|---|---|
-| RMS phase error, fwd / bwd (deg) | 1.05 / 1.08 | 1.15 / 1.03 | | |
-| RMS gain error, fwd / bwd (dB) | 0.21 / 0.22 | 0.22 / 0.21 | | |
-| Mean gain, fwd / bwd (dB) | | | | |
-| Phase consistency (deg) | 0.97 | 0.97 | | |
+| Figure | Typical, cascade | Typical, channel | Slow and cold, cascade | Slow and cold, channel | Fast and hot, cascade | Fast and hot, channel |
+|---|---|---|---|---|---|---|
+| RMS phase error (deg) | 1.05 / 1.08 | 1.15 / 1.03 | 2.37 / 2.20 | 2.51 / 2.12 | 1.80 / 1.91 | 1.82 / 1.96 |
+| RMS gain error (dB) | 0.21 / 0.22 | 0.22 / 0.21 | 0.31 / 0.29 | 0.32 / 0.28 | 0.29 / 0.28 | 0.29 / 0.28 |
+| Mean gain (dB) | -10.43 / -10.65 | -10.43 / -10.65 | -13.98 / -14.15 | -13.98 / -14.15 | -7.93 / -8.20 | -7.93 / -8.20 |
+| Phase consistency (deg) | 0.97 | 0.97 | 2.12 | 2.14 | 0.83 | 0.75 |
 
-The table searched on superposed path responses, which it replaces, predicted 1.25° and 1.21° at typical, while the channel gave 1.68° and 2.41° with it.
+The table searched on superposed path responses, which this one replaces, predicted 1.25° and 1.21° at typical, while the channel gave 1.68° and 2.41° with it, and 2.41° and 3.34° at slow and cold. The stretch row table_phase_rms is met at typical and at fast and hot, and missed at slow and cold (2.37° against 2.2°), where the amplitude law drifts away from the typical one.
 
 ## 6 Use
 
