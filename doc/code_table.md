@@ -54,7 +54,7 @@ The decks run one at a time, one ngspice thread each. The times below are elapse
 
 ## 5 Results
 
-The committed table was written by `make table` at typical on commit 172a6d9's circuits (netlist digest fa4aa454...), on the schematic. The cascade figures at the other two corners come from `signoff sim signoff/blaps.toml table` with that table, and the channel figures there from the states bench (`signoff sim signoff/blaps.toml states --samples 0`). All are at 14 GHz, forward then backward.
+The committed table was written by `make table` at typical on the schematic, on 2026-12-22, and committed in 172a6d9 (netlist digest fa4aa454...). The cascade figures at the other two corners come from `signoff sim signoff/blaps.toml table` with that table, and the channel figures there from the states bench (`signoff sim signoff/blaps.toml states --samples 0`). All are at 14 GHz, forward then backward.
 
 | Figure | Typical, cascade | Typical, channel | Slow and cold, cascade | Slow and cold, channel | Fast and hot, cascade | Fast and hot, channel |
 |---|---|---|---|---|---|---|
