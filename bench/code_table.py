@@ -21,9 +21,7 @@ SOURCES  = {"cascade": "block model cascade of schematic blocks",
 
 
 def printed(figures, prefix):
-    """Figure lines for the sign-off tool, direction suffix dropped."""
-    return [f"{prefix}{name.removesuffix('_fwd').removesuffix('_bwd')} = {value:.6g}"
-            for name, value in figures.items()]
+    return [prefix + line for line in measure.figure_lines(figures)]
 
 
 def rebuild(header, netlist, folder, vdd, forward, backward, digest):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_table.py         code table file and its netlist digest
+# test_table.py         code table search and its files
 # ==============================================================================
 
 import numpy as np
