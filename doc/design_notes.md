@@ -134,3 +134,17 @@ figure is now the late peak-to-peak swing over the early one. A global
 run's time and was removed, since no bench needed it. The function deck was
 first committed with a 2 ps maximum step that had been changed only in a hand
 copy, and it now carries the 20 ps step itself.
+
+## 15 Code table searched on superposed path responses
+
+The first code table was searched on the sum of two path responses, each
+taken on the channel with the other path at code 0. It predicted 1.25 and
+1.21 deg of RMS phase error at typical, while the channel gave 1.68 and
+2.41 deg with it. The reflection at each port of a section changes with its
+code (forward |S11| of the I section falls from 0.26 at code 0 to 0.08 at
+code 15 in the typical block run), so one path's response through the hybrid
+and the Wilkinson depends on the other path's code, which the sum leaves out.
+The table is now searched on the block model's cascade of all 1024 code and
+sign combinations, which holds these reflections, and is run on the channel
+before it is written. With the table from `make table` the channel gives 1.15
+and 1.03 deg at typical (doc/code_table.md).
