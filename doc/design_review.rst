@@ -43,7 +43,7 @@ that covers it. Where a covering bench is not built yet, the case is listed in
        budget while the table stays fixed at typical.
      - Moderate
      - Top-gate steering; the table generator prints its error on each
-       corner's path responses.
+       corner's block model cascade.
      - ``table.table_phase_rms_deg`` at every corner;
        ``states.phase_rms_deg`` at fast and hot.
    * - R4
