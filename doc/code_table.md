@@ -48,8 +48,8 @@ The decks run one at a time, one ngspice thread each. The times below are elapse
 
 | Run | Time |
 |---|---|
-| bench `table`, one corner | 33 s at typical, 31 s at slow and cold, 26 s at fast and hot |
-| `make table` (blocks, search, channel check) | 89 s |
+| bench `table`, one corner | 33 to 40 s at typical, 31 to 34 s at slow and cold, 26 to 27 s at fast and hot |
+| `make table` (blocks, search, channel check) | 89 to 95 s |
 | search alone | 2 s |
 
 ## 5 Results
