@@ -37,6 +37,9 @@ kit buffer cells.
 The table below holds the figures of the channel on the schematic, from the
 whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
 commit c9631ef (21.6 minutes on 8 cores).
+The code table has since been searched again on the block model's cascade,
+which moves every figure that depends on it. Its figures at the three corners
+are in section 5 of doc/code_table.md.
 Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
 wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. The core is drawn
 (`doc/layout.md`), but every figure here is still from the schematic. Two
@@ -83,8 +86,13 @@ in the complex plane (`constellation.png`) and the worst match over the band
 | Command | What it does |
 |---|---|
 | `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
+<<<<<<< HEAD
 | `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
+=======
+| `make test` | the CI run: pytest, then `signoff run signoff/blaps.toml` whole, then prints `signoff/pending` |
+| `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
+>>>>>>> table
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
 

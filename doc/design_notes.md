@@ -251,3 +251,17 @@ supply current unchanged to six digits (hand runs of 3 states). The AC decks
 now turn the transient fallback off (`optran 1 1 1 0 0 0`), so an operating
 point that needs it fails the run, and the command benches fail on its note.
 Dynamic gmin stepping is still taken in the core and bm decks, and completes.
+
+## 19 Code table searched on superposed path responses
+
+The first code table was searched on the sum of two path responses, each
+taken on the channel with the other path at code 0. It predicted 1.25 and
+1.21 deg of RMS phase error at typical, while the channel gave 1.68 and
+2.41 deg with it. The reflection at each port of a section changes with its
+code (forward |S11| of the I section falls from 0.26 at code 0 to 0.08 at
+code 15 in the typical block run), so one path's response through the hybrid
+and the Wilkinson depends on the other path's code, which the sum leaves out.
+The table is now searched on the block model's cascade of all 1024 code and
+sign combinations, which holds these reflections, and is run on the channel
+before it is written. With the table from `make table` the channel gives 1.15
+and 1.03 deg at typical (doc/code_table.md).
