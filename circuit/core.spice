@@ -79,8 +79,8 @@ xu out gate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8        $ Vdsat 0.12 V, 16 um^
 
 .subckt core_dac_bit gate dline on onb vdd vss
 * gate switch
-xtn dline on  gate vss sg13_lv_nmos w=1u l=0.13u ng=1          $ passes the low end of the line
-xtp dline onb gate vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ passes the line near vdd at small codes
+xtn dline on  gate vss sg13_lv_nmos w=8u l=0.13u ng=1          $ near threshold at slow and cold, wide for 8 unit gates
+xtp dline onb gate vdd sg13_lv_pmos w=16u l=0.13u ng=1         $ twice the NMOS, passes the line near vdd
 xoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ unit off with its gate at vdd
 .ends core_dac_bit
 
