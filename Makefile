@@ -38,14 +38,9 @@ sweep: $(PACKAGES)
 plots: sweep $(PACKAGES)
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
-<<<<<<< HEAD
-# Rewrites blaps/code_table.csv from typical path responses.
-table: $(PACKAGES)
-=======
 # Rewrites blaps/code_table.csv and .spice at typical. The bench exits non-zero
 # and leaves both files as they were when a run fails or a circuit changes.
-table:
->>>>>>> table
+table: $(PACKAGES)
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------

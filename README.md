@@ -86,13 +86,8 @@ in the complex plane (`constellation.png`) and the worst match over the band
 | Command | What it does |
 |---|---|
 | `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
-<<<<<<< HEAD
 | `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
-=======
-| `make test` | the CI run: pytest, then `signoff run signoff/blaps.toml` whole, then prints `signoff/pending` |
 | `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
->>>>>>> table
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
 
