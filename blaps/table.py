@@ -22,6 +22,10 @@ FIELDS = ("state", "code_i", "code_q", "sign_i", "sign_q")
 # One dB of gain error costs as much as this many degrees of phase error
 DEGREES_PER_DB = 4.0
 
+# Mean gain the table keeps at typical. Slow and cold loses about 1 dB, and
+# the search alone drifted to smaller circles that cost 2 dB of mean gain.
+MEAN_GAIN_DB = -10.5
+
 
 # ------------------------------------------------------------------------------
 # Combinations
@@ -70,9 +74,10 @@ def figures(rows, forward, backward):
 
 
 def _score(found):
+    shortfall = max(0.0, MEAN_GAIN_DB - min(found["gain_mean_db_fwd"], found["gain_mean_db_bwd"]))
     return (found["phase_rms_deg_fwd"] ** 2 + found["phase_rms_deg_bwd"] ** 2
             + (DEGREES_PER_DB * found["gain_rms_db_fwd"]) ** 2 + (DEGREES_PER_DB * found["gain_rms_db_bwd"]) ** 2
-            + found["phase_consistency_deg"] ** 2)
+            + found["phase_consistency_deg"] ** 2 + (DEGREES_PER_DB * shortfall) ** 2)
 
 
 # ------------------------------------------------------------------------------
