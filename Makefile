@@ -6,11 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/blaps.toml
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
+SAMPLES ?= 40
 
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all sweep plots table test pytest signoff pending
+.PHONY: all sweep plots table test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -47,3 +48,14 @@ signoff: sequencer
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF)
+
+# A full run is 40 samples a group; SAMPLES=8 gives a shorter one.
+mismatch-shares:
+	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES)

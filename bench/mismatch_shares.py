@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# mismatch_shares.py    mismatch share of each device group
+# ==============================================================================
+
+import argparse
+import datetime
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "bench/shares.toml"
+CORNER = "slow_cold"
+
+# Runs in order: each group alone, then every group together, split and whole
+VARIANTS = (
+    ("stacks",       "Stacks, M1 to M6 of both pairs",                              "split"),
+    ("top_replicas", "Top-gate replicas",                                           "split"),
+    ("vg1_replica",  "Input-gate replica",                                          "split"),
+    ("dac",          "DAC units and bit switches",                                  "split"),
+    ("bias",         "Bias block: reference, gate-line master, mirrors, switches",  "whole, not drawn"),
+    ("bm_switches",  "BM switches",                                                 "split"),
+    ("passives",     "MIM capacitors and resistors",                                "no fingers"),
+    ("all",          "Every group at once",                                         "core split"),
+    ("unsplit",      "Every group at once, schematic as written",                   "whole"),
+)
+
+FIGURE = re.compile(r"(?m)^phase_rms_deg\s*=\s*(\S+)")
+SECONDS = re.compile(r"(?m)^sample_s\s*=\s*(\S+)")
+SAMPLE = re.compile(r"sample (\d+)")
+FAILED = re.compile(r"not measured|gave no value|exited with|had not finished|timed out|void|SIGNOFF ERROR", re.IGNORECASE)
+
+
+class RunError(Exception):
+    """A variant that did not simulate, or left no figures."""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_variant(folder, variant, samples, signoff, cores):
+    command = [signoff, "sim", CONFIG, "states", "--corner", CORNER, "--samples", str(samples),
+               "-j", str(cores), "-D", f"group={variant}", "--out", str(folder / variant)]
+    print(" ".join(command), flush=True)
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / f"{variant}.time").write_text(f"{time.monotonic() - start:.0f}\n")
+    text = done.stdout + done.stderr
+    (folder / f"{variant}.log").write_text(text)
+
+    # signoff sim exits 0 when a bench fails, so its log is searched as well.
+    failed = FAILED.search(text)
+    if done.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit code {done.returncode}"
+        raise RunError(f"{variant}: {reason}; see {folder / variant}.log")
+
+
+def read_variant(folder, variant):
+    """(nominal (fwd, bwd), {sample: (fwd, bwd)}, [seconds a sample], wall seconds)."""
+    nominal, samples, seconds = None, {}, []
+    for header in sorted((folder / variant / "spec" / "states").glob("*/header.spice")) + \
+            sorted((folder / variant / "spec" / "states").glob("*/*/header.spice")):
+        title = header.read_text().splitlines()[0]
+        log = (header.parent / "command.log").read_text()
+        values = [float(value) for value in FIGURE.findall(log)]
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise RunError(f"{header.parent}: {len(values)} phase figures instead of 2")
+        found = SAMPLE.search(title)
+        if found:
+            samples[int(found.group(1))] = tuple(values)
+            seconds += [float(value) for value in SECONDS.findall(log)]
+        elif nominal is None:
+            nominal = tuple(values)
+        else:
+            raise RunError(f"{folder / variant}: two runs without a sample number")
+    if nominal is None or not samples:
+        raise RunError(f"{folder / variant}: no nominal run or no samples")
+    wall = float((folder / f"{variant}.time").read_text())
+    return nominal, samples, seconds, wall
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def share(nominal, samples, direction):
+    increases = [values[direction] - nominal[direction] for values in samples.values()]
+    return math.sqrt(sum(value * value for value in increases) / len(increases))
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "blaps", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not head:
+        raise RunError("git could not name the commit")
+    return head + (" with local changes" if dirty else "")
+
+
+def document(folder, requested):
+    results = {name: read_variant(folder, name) for name, _, _ in VARIANTS}
+    counts = {len(samples) for _, samples, _, _ in results.values()}
+    if len(counts) != 1:
+        raise RunError(f"variants hold different sample counts: {sorted(counts)}")
+    count = counts.pop()
+    seconds = [value for _, _, times, _ in results.values() for value in times]
+    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    reduced = count < 40
+    lines = [
+        "<!-- generated by bench/mismatch_shares.py (make mismatch-shares) from its own runs; do not edit -->",
+        "",
+        "# BLAPS mismatch shares",
+        "",
+        "The mismatch row of the specification is judged at slow and cold (ss, 1.08 V, -20 C,",
+        "passives wcs) on 40 fixed-seed samples. The kit draws dl and dw once for each",
+        "instance, so a core device written as one instance of many fingers carries far",
+        "more L and W spread than the drawn core, where every finger is its own device. The",
+        "runs below therefore use netlists whose core devices are split into single-finger",
+        "instances, each with its share of the junctions that the kit computes for the",
+        "whole device. The bias block is not drawn and keeps its instances whole.",
+        "",
+        "In each run the kit's mismatch is switched on (`mm_ok=1`) in one group of devices",
+        "and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error",
+        "at 14 GHz over the 64 states of the committed code table, forward and backward. The",
+        "share of a group is the RMS over its samples of the increase of that figure over",
+        "the nominal run of the same netlist.",
+        "",
+        "## 1 Runs",
+        "",
+        f"The figures were made by `make mismatch-shares SAMPLES={requested}` on commit {commit()}",
+        f"on {today}, from the schematic. Each group runs",
+        f"`signoff sim {CONFIG} states --corner {CORNER} --samples {requested} -j 2 -D group=NAME`,",
+        "which adds one nominal run to the samples and uses the same fixed seeds in every group.",
+    ]
+    if reduced:
+        lines += [
+            "",
+            f"This is a reduced run of {count} samples for each group, not the 40 of the",
+            "specification's row, so every share below carries a wide statistical spread.",
+            "`make mismatch-shares` runs the full 40 samples for each group.",
+        ]
+
+    lines += [
+        "",
+        "## 2 Shares",
+        "",
+        f"The shares at slow and cold from {count} samples are given below, with the nominal",
+        "figure of each netlist and the worst sample. Two values are forward and backward.",
+        "",
+        "| Group | Fingers | Nominal (deg) | Share (deg) | Worst sample (deg) | Samples within 4 deg |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, label, fingers in VARIANTS:
+        nominal, samples, _, _ = results[name]
+        worst = [max(values[direction] for values in samples.values()) for direction in (0, 1)]
+        within = sum(max(values) <= 4.0 for values in samples.values())
+        lines.append(
+            f"| {label} | {fingers} | {nominal[0]:.2f} / {nominal[1]:.2f} | "
+            f"{share(nominal, samples, 0):.2f} / {share(nominal, samples, 1):.2f} | "
+            f"{worst[0]:.2f} / {worst[1]:.2f} | {within} of {len(samples)} |")
+
+    lines += [
+        "",
+        "## 3 Run times",
+        "",
+        "The run times below were measured on the shared 8-core machine, two ngspice",
+        "processes at a time, one thread each. A sample's time is that of its own command,",
+        "from deck to figures.",
+        "",
+        "| Group | Wall time of the run (s) | Mean time a sample (s) |",
+        "|---|---|---|",
+    ]
+    for name, label, _ in VARIANTS:
+        _, _, times, wall = results[name]
+        mean = sum(times) / len(times) if times else float("nan")
+        lines.append(f"| {label} | {wall:.0f} | {mean:.0f} |")
+    lines += [
+        "",
+        f"Over every group a sample took {sum(seconds) / len(seconds):.0f} s on average, so the",
+        f"full run of {len(VARIANTS)} groups of 40 samples and their nominal runs takes about",
+        f"{len(VARIANTS) * 41 * sum(seconds) / len(seconds) / 3600 / 2:.1f} hours on two cores.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the mismatch groups and write their shares")
+    parser.add_argument("--samples", type=int, default=40, help="samples a group (default 40)")
+    parser.add_argument("--only", help="run these groups alone, with commas between them, then write the table")
+    parser.add_argument("--output", default="doc/mismatch_shares.md", help="document (default doc/mismatch_shares.md)")
+    parser.add_argument("--signoff", default="signoff", help="sign-off command")
+    parser.add_argument("-j", dest="cores", type=int, default=2, help="cores for each signoff sim (default 2)")
+    parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
+    args = parser.parse_args()
+    if args.samples < 2:
+        parser.error("signoff sim draws 2 samples or more")
+    folder = ROOT / "build" / "shares"
+    names = [name for name, _, _ in VARIANTS]
+    chosen = args.only.split(",") if args.only else names
+    if not set(chosen) <= set(names):
+        parser.error(f"groups are {', '.join(names)}")
+    try:
+        if not args.table_only:
+            folder.mkdir(parents=True, exist_ok=True)
+            made = subprocess.run([sys.executable, "bench/split_fingers.py", str(folder / "netlists")], cwd=ROOT)
+            if made.returncode != 0:
+                raise RunError("bench/split_fingers.py failed")
+            for name in chosen:
+                run_variant(folder, name, args.samples, args.signoff, args.cores)
+        text = document(folder, args.samples)
+    except (RunError, OSError, ValueError) as error:
+        print(f"mismatch_shares: {error}", file=sys.stderr)
+        return 1
+    (ROOT / args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# split_fingers.py      finger-split netlists with mismatch by group
+# ==============================================================================
+
+import argparse
+import pathlib
+import re
+import shutil
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CIRCUIT = ROOT / "circuit"
+FILES = ("core", "bias", "hybrid", "reflect", "match", "wilkinson", "coil", "blaps")
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVES = ("cap_cmim", "rppd", "rhigh", "rsil")
+
+# MOS groups by the subcircuit that holds the device
+MOS_GROUPS = {
+    "core_pair":     "stacks",
+    "core_replica":  "top_replicas",
+    "core_vg1":      "vg1_replica",
+    "core_dac_unit": "dac",
+    "core_dac_bit":  "dac",
+    "core":          "bm_switches",
+}
+GROUPS = ("stacks", "top_replicas", "vg1_replica", "dac", "bias", "bm_switches", "passives")
+
+# Only the core is drawn. The bias block stays a schematic, one draw an instance.
+DRAWN = {"stacks", "top_replicas", "vg1_replica", "dac", "bm_switches"}
+
+# Junction geometry of the kit's MOS subcircuit
+Z1   = 0.34e-6
+Z2   = 0.38e-6
+WMIN = 0.15e-6
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(Exception):
+    """A circuit line that the splitter cannot place or read."""
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise NetlistError(f"'{text}' is not a plain number")
+    return float(found.group(1)) * SCALE.get(found.group(2) or "", 1.0)
+
+
+def junctions(width, fingers):
+    """as, ad, ps, pd of a whole device, as the kit computes them when they are zero."""
+    finger = max(width / fingers, WMIN)
+    if fingers % 2:
+        area = finger * (Z1 + (fingers - 1) / 2 * Z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + Z1 + (fingers - 1) / 2 * Z2)
+        return area, area, perimeter, perimeter
+    source_area = finger * (2 * Z1 + max(0, (fingers - 2) / 2) * Z2)
+    drain_area = finger * Z2 / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * Z1 + max(fingers - 2, 0) / 2 * Z2)
+    drain_perimeter = (finger + Z2) * fingers
+    return source_area, drain_area, source_perimeter, drain_perimeter
+
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Lines with continuations joined and inline $ comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def group_of(model, subcircuit, path):
+    if model in PASSIVES:
+        return "passives"
+    if path.stem == "bias":
+        return "bias"
+    if subcircuit in MOS_GROUPS:
+        return MOS_GROUPS[subcircuit]
+    raise NetlistError(f"{path.name}: MOS in subcircuit {subcircuit} belongs to no group")
+
+
+def device_lines(fields, model, mismatch, split):
+    """One kit device as one instance, or one instance a finger."""
+    name = fields[0]
+    position = fields.index(model)
+    nodes = fields[1:position]
+    parameters = dict(field.split("=", 1) for field in fields[position + 1:])
+    if "mm_ok" in parameters:
+        raise NetlistError(f"{name} already sets mm_ok")
+    parameters["mm_ok"] = "1" if mismatch else "0"
+    fingers = int(number(parameters.get("ng", "1")))
+    if model not in MOS or not split or fingers == 1:
+        return [" ".join([name, *nodes, model] + [f"{key}={value}" for key, value in parameters.items()])]
+
+    # Each finger gets its share of the whole device's junctions, so the
+    # split netlist keeps the schematic's drain and source capacitance.
+    own = any(number(parameters.get(key, "0")) != 0 for key in ("as", "ad", "ps", "pd"))
+    if own or number(parameters.get("m", "1")) != 1:
+        raise NetlistError(f"{name} gives its own junctions or m, which the splitter does not share out")
+    width = number(parameters["w"])
+    source_area, drain_area, source_perimeter, drain_perimeter = junctions(width, fingers)
+    lines = []
+    for finger in range(fingers):
+        values = dict(parameters)
+        values |= {"w": f"{width / fingers:.6g}", "ng": "1",
+                   "as": f"{source_area / fingers:.6g}", "ad": f"{drain_area / fingers:.6g}",
+                   "ps": f"{source_perimeter / fingers:.6g}", "pd": f"{drain_perimeter / fingers:.6g}"}
+        lines.append(" ".join([f"{name}_f{finger}", *nodes, model] + [f"{key}={value}" for key, value in values.items()]))
+    return lines
+
+
+def rewrite(path, selected, split):
+    """Text of one circuit file with mm_ok set by group and the fingers of groups split split."""
+    output = []
+    subcircuit = None
+    counts = {}
+    for line in logical_lines(path.read_text()):
+        stripped = line.strip()
+        lower = stripped.lower()
+        if lower.startswith(".subckt"):
+            subcircuit = stripped.split()[1]
+        elif lower.startswith(".ends"):
+            subcircuit = None
+        fields = stripped.split()
+        model = next((field for field in fields if field in MOS + PASSIVES), None)
+        if not fields or not lower.startswith("x") or model is None:
+            output.append(line)
+            continue
+        group = group_of(model, subcircuit, path)
+        counts[group] = counts.get(group, 0) + 1
+        output += device_lines(fields, model, group in selected, group in split)
+    return "\n".join(output) + "\n", counts
+
+
+# ------------------------------------------------------------------------------
+# Variants
+# ------------------------------------------------------------------------------
+
+def write_variant(folder, selected, split):
+    """One folder of netlists, mismatch on in groups selected, fingers split in groups split."""
+    folder.mkdir(parents=True, exist_ok=True)
+    counts = {}
+    for name in FILES:
+        source = CIRCUIT / f"{name}.spice"
+        text, found = rewrite(source, selected, split)
+        for group, count in found.items():
+            counts[group] = counts.get(group, 0) + count
+        (folder / source.name).write_text(
+            f"* generated by bench/split_fingers.py from circuit/{source.name}; do not edit\n" + text)
+    return counts
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write finger-split netlists, one folder a mismatch group")
+    parser.add_argument("output", help="folder for the variants, for example build/shares/netlists")
+    args = parser.parse_args()
+    output = pathlib.Path(args.output)
+    if output.exists():
+        shutil.rmtree(output)
+
+    # A group's own run splits that group alone. Devices without mismatch
+    # behave the same whole or split, and the whole ones cost far less time.
+    everything = set(GROUPS)
+    try:
+        for group in GROUPS:
+            write_variant(output / group, {group}, {group} & DRAWN)
+        counts = write_variant(output / "all", everything, DRAWN)
+        write_variant(output / "unsplit", everything, set())
+    except (NetlistError, OSError, ValueError) as error:
+        print(f"split_fingers: {error}", file=sys.stderr)
+        return 1
+
+    for group in GROUPS:
+        print(f"{group:<14} {counts.get(group, 0):4d} kit instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
