@@ -44,6 +44,9 @@ LABELS = {
     "bm_sign_offset_deg":     "BM offset from 180 deg (deg)",
     "bm_sign_error_band_deg": "BM sign error, worst in 13 to 15 GHz (deg)",
     "bm_s11_band_db":         "BM S11, worst in 13 to 15 GHz (dB)",
+    "fast":                   "Stack current after a 10 ns supply ramp (A)",
+    "slow":                   "Stack current after a 1 us supply ramp (A)",
+    "pulse":                  "Stack current after a power-down pulse (A)",
     "icore_ma":               "Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA)",
     "phase_rms_deg":          "RMS phase error (deg), fwd / bwd",
     "gain_rms_db":            "RMS gain error (dB), fwd / bwd",
@@ -149,12 +152,7 @@ def read_seconds(path):
 # ------------------------------------------------------------------------------
 
 def number(value):
-    magnitude = abs(value)
-    if magnitude >= 100:
-        return f"{value:.1f}"
-    if magnitude >= 10:
-        return f"{value:.2f}"
-    return f"{value:.3f}"
+    return f"{value:.4g}"
 
 
 def cell(bench, name, values, verdicts):
@@ -174,7 +172,8 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "blaps", "signoff"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "signoff", "bench/crossings.toml",
+                                "bench/core.cir", "bench/bm.cir", "bench/startup.cir", "bench/states.py"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise RunError("git could not name the commit") from None
@@ -197,7 +196,7 @@ def document(folder):
         "",
         "## 1 Runs",
         "",
-        f"The figures were made by `make crossings` on commit {commit()} on {today}. It runs",
+        f"The figures were made by `make crossings` on the circuits of commit {commit()} on {today}. It runs",
         "`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 2`",
         "once for each crossing. The crossings and their run times are listed below.",
         "",
@@ -245,8 +244,12 @@ def run(folder, signoff, cores):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (folder / f"{corner}.time").write_text(f"{time.monotonic() - start:.0f}\n")
         (folder / f"{corner}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RunError(f"signoff sim exited with {done.returncode} at {corner}; see {folder / corner}.log")
+        # Exit code 1 also stands for a missed row, which is a result here, so
+        # a failed simulation is told by the log.
+        failed = FAILED.search(done.stdout + done.stderr)
+        if done.returncode not in (0, 1) or failed:
+            reason = failed.group(0) if failed else f"exit code {done.returncode}"
+            raise RunError(f"signoff sim at {corner}: {reason}; see {folder / corner}.log")
 
 
 def main():

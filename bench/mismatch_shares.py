@@ -53,9 +53,10 @@ def run_variant(folder, variant, samples, signoff, cores):
     text = done.stdout + done.stderr
     (folder / f"{variant}.log").write_text(text)
 
-    # signoff sim exits 0 when a bench fails, so its log is searched as well.
+    # Exit code 1 also stands for a missed row, which is a result here, so
+    # a failed simulation is told by the log.
     failed = FAILED.search(text)
-    if done.returncode != 0 or failed:
+    if done.returncode not in (0, 1) or failed:
         reason = failed.group(0) if failed else f"exit code {done.returncode}"
         raise RunError(f"{variant}: {reason}; see {folder / variant}.log")
 
