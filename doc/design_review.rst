@@ -125,5 +125,6 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - Slow and cold with passives bcs, and fast and hot with passives wcs,
        are added to the crossings. The core bench at the first gave 3.0 mA,
        M2 70 mV inside triode and -2.6 dB of pair gain; the second was clean.
-     - Hand runs of the core bench at both crossings (design note 11). Still
-       open (listed), with the other crossings not run yet.
+     - ``make crossings`` runs the core, bm, startup and states benches at
+       both and at three more crossings (``doc/crossings.md``). Still open
+       (listed).

@@ -134,3 +134,14 @@ figure is now the late peak-to-peak swing over the early one. A global
 run's time and was removed, since no bench needed it. The function deck was
 first committed with a 2 ps maximum step that had been changed only in a hand
 copy, and it now carries the 20 ps step itself.
+
+## 15 Finger-split bias broke the operating point
+
+The first finger-split netlist for the mismatch shares split every
+multi-finger device, those of the bias block too. At slow and cold its states
+run fell back to ngspice's transient operating point in two of five states
+tried, after dynamic gmin, true gmin and source stepping had all failed, and
+the whole run ran out of its 20 minutes. The bias block is not drawn, so its
+devices keep one mismatch draw each in the judged row as well, and only the
+core's devices are split now. With the core alone split, the same states
+converged by dynamic gmin stepping (hand runs of the states deck).
