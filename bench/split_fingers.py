@@ -120,7 +120,7 @@ def device_lines(fields, model, mismatch, split):
 
 
 def rewrite(path, selected, split):
-    """Text of one circuit file with mm_ok set by group and the fingers of groups split split."""
+    """Text of one circuit file, with mm_ok set by group and the fingers of the groups in split split."""
     output = []
     subcircuit = None
     counts = {}
