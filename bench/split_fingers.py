@@ -102,21 +102,38 @@ def device_lines(fields, model, mismatch, split):
     if model not in MOS or not split or fingers == 1:
         return [" ".join([name, *nodes, model] + [f"{key}={value}" for key, value in parameters.items()])]
 
-    # Each finger gets its share of the whole device's junctions, so the
-    # split netlist keeps the schematic's drain and source capacitance.
     own = any(number(parameters.get(key, "0")) != 0 for key in ("as", "ad", "ps", "pd"))
     if own or number(parameters.get("m", "1")) != 1:
         raise NetlistError(f"{name} gives its own junctions or m, which the splitter does not share out")
     width = number(parameters["w"])
-    source_area, drain_area, source_perimeter, drain_perimeter = junctions(width, fingers)
+    finger_width = width / fingers
+    source, drain = finger_junctions(width, fingers)
     lines = []
     for finger in range(fingers):
         values = dict(parameters)
-        values |= {"w": f"{width / fingers:.6g}", "ng": "1",
-                   "as": f"{source_area / fingers:.6g}", "ad": f"{drain_area / fingers:.6g}",
-                   "ps": f"{source_perimeter / fingers:.6g}", "pd": f"{drain_perimeter / fingers:.6g}"}
+        values |= {"w": f"{finger_width:.6g}", "ng": "1",
+                   "as": f"{source[0]:.6g}", "ad": f"{drain[0]:.6g}",
+                   "ps": f"{source[1]:.6g}", "pd": f"{drain[1]:.6g}"}
         lines.append(" ".join([f"{name}_f{finger}", *nodes, model] + [f"{key}={value}" for key, value in values.items()]))
     return lines
+
+
+def finger_junctions(width, fingers):
+    """((as, ps), (ad, pd)) of one single-finger instance that matches a finger of the whole device.
+
+    The kit's subcircuit hands its computed totals to the PSP model as given
+    values, and the model divides given values by ng and then once more per
+    finger. A finger of the whole device therefore carries 1/ng^2 of the
+    area, and an STI edge of the perimeter share less its width, clipped at
+    zero. The split fingers copy that, so they differ from the schematic in
+    their mismatch draws alone.
+    """
+    finger_width = width / fingers
+    source_area, drain_area, source_perimeter, drain_perimeter = junctions(width, fingers)
+    share = fingers * fingers
+    source = (source_area / share, finger_width + max(0.0, source_perimeter / share - finger_width))
+    drain = (drain_area / share, finger_width + max(0.0, drain_perimeter / share - finger_width))
+    return source, drain
 
 
 def rewrite(path, selected, split):
