@@ -145,3 +145,27 @@ the whole run ran out of its 20 minutes. The bias block is not drawn, so its
 devices keep one mismatch draw each in the judged row as well, and only the
 core's devices are split now. With the core alone split, the same states
 converged by dynamic gmin stepping (hand runs of the states deck).
+
+## 16 Junctions of multi-finger devices
+
+The kit's MOS subcircuit computes as, ad, ps and pd for the whole device and
+hands them to the PSP model as given values. The model divides given values by
+ng, and then once more when it shares them out per finger, so each finger of
+an ng-finger instance carries 1/ng² of the area, and its STI edge (its
+perimeter share less its width) clips at zero. Hand runs of a 200 um,
+40-finger NMOS at ss with the gate off gave 119 fF at the drain at 14 GHz,
+against 158 fF for 40 single-finger instances that each carry a fortieth of
+the same totals. The extracted core simulates every finger as its own device,
+so it will carry the larger junctions.
+
+With the stacks alone split into such fingers, the nominal RMS phase error at
+slow and cold rose from 2.41 / 3.34 deg to 5.81 / 6.54 deg (forward and
+backward, 14 GHz states of `bench/shares_sample.py` through
+`signoff sim bench/shares.toml states --corner slow_cold`, schematic otherwise,
+on the circuits of commit 40b8e09). The split netlists of the mismatch shares
+now give each finger the 1/ng² share that the model gives it. Even so, their
+nominal figures stay above the schematic's (3.91 / 4.66 deg for the stacks, 5.45
+/ 5.86 deg with every core group split), because the model still gives a
+single-finger instance a few percent more drain and source capacitance than a
+finger inside one instance, while the DC currents agree. The 14 GHz tuning is
+therefore expected to move when the extracted core replaces the schematic.
