@@ -122,4 +122,4 @@ run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on 
 | `rtl/` | the sequencer and its make rules |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, own cases in `cases/`, planted faults in `faults/` |
-| `doc/` | review table, design notes, block notes and figures |
+| `doc/` | review table, design notes, block notes, crossing and mismatch-share records, figures |

@@ -153,10 +153,10 @@ hands them to the PSP model as given values. The model divides given values by
 ng, and then once more when it shares them out per finger, so each finger of
 an ng-finger instance carries 1/ng² of the area, and its STI edge (its
 perimeter share less its width) clips at zero. Hand runs of a 200 um,
-40-finger NMOS at ss with the gate off gave 119 fF at the drain at 14 GHz,
-against 158 fF for 40 single-finger instances that each carry a fortieth of
-the same totals. The extracted core simulates every finger as its own device,
-so it will carry the larger junctions.
+40-finger NMOS at ss, 27 C, with the gate off and 0.3 V on the drain gave
+119 fF at the drain at 14 GHz, against 158 fF for 40 single-finger instances
+that each carry a fortieth of the same totals. The extracted core simulates
+every finger as its own device, so it will carry the larger junctions.
 
 With the stacks alone split into such fingers, the nominal RMS phase error at
 slow and cold rose from 2.41 / 3.34 deg to 5.81 / 6.54 deg (forward and
