@@ -164,8 +164,10 @@ backward, 14 GHz states of `bench/shares_sample.py` through
 `signoff sim bench/shares.toml states --corner slow_cold`, schematic otherwise,
 on the circuits of commit 40b8e09). The split netlists of the mismatch shares
 now give each finger the 1/ng² share that the model gives it. Even so, their
-nominal figures stay above the schematic's (3.91 / 4.66 deg for the stacks, 5.45
-/ 5.86 deg with every core group split), because the model still gives a
-single-finger instance a few percent more drain and source capacitance than a
-finger inside one instance, while the DC currents agree. The 14 GHz tuning is
-therefore expected to move when the extracted core replaces the schematic.
+nominal figures stay above the schematic's (3.91 / 4.66 deg for the stacks,
+4.79 / 5.16 deg for the BM switches, 5.45 / 5.86 deg with every core group
+split), while split replicas and DAC units leave it unchanged. The model still
+gives a single-finger instance a few percent more drain and source capacitance
+than a finger inside one instance, while the DC currents agree, and only the
+devices in the RF path feel it. The 14 GHz tuning is therefore expected to move
+when the extracted core replaces the schematic.
