@@ -87,7 +87,7 @@ in the complex plane (`constellation.png`) and the worst match over the band
 | `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md` (outside CI, about 10 minutes on two cores) |
-| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on finger-split netlists and writes `doc/mismatch_shares.md` (outside CI, about 6 hours on two cores; `SAMPLES=3` gives a 38-minute run) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on finger-split netlists and writes `doc/mismatch_shares.md` (outside CI, about 6 hours on two cores; `SAMPLES=3` gives a 35-minute run) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
