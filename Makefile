@@ -11,11 +11,12 @@ SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
 LAYOUT  := build/layout/core.gds
 
 PACKAGES := build/packages.stamp
+SAMPLES ?= 40
 
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots table layout layout-cells layout-figure test pytest signoff pending
+.PHONY: all packages sweep plots table layout layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -79,3 +80,14 @@ signoff: sequencer layout
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF)
+
+# A full run is 40 samples a group; SAMPLES=8 gives a shorter one.
+mismatch-shares:
+	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES)

@@ -90,6 +90,8 @@ in the complex plane (`constellation.png`) and the worst match over the band
 | `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
+| `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md` (outside CI, about 10 minutes on two cores) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on finger-split netlists and writes `doc/mismatch_shares.md` (outside CI, about 6 hours on two cores; `SAMPLES=3` gives a 35-minute run) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
@@ -127,4 +129,4 @@ run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on 
 | `layout/` | the core's layout script, its picture script and a trial configuration for subcells |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, own cases in `cases/`, planted faults in `faults/` |
-| `doc/` | review table, design notes, block notes and figures |
+| `doc/` | review table, design notes, block notes, crossing and mismatch-share records, figures |
