@@ -119,21 +119,15 @@ def device_lines(fields, model, mismatch, split):
 
 
 def finger_junctions(width, fingers):
-    """((as, ps), (ad, pd)) of one single-finger instance that matches a finger of the whole device.
+    """((as, ps), (ad, pd)) of one single-finger instance: a share of the whole device's totals.
 
-    The kit's subcircuit hands its computed totals to the PSP model as given
-    values, and the model divides given values by ng and then once more per
-    finger. A finger of the whole device therefore carries 1/ng^2 of the
-    area, and an STI edge of the perimeter share less its width, clipped at
-    zero. The split fingers copy that, so they differ from the schematic in
-    their mismatch draws alone.
+    The whole device's junctions are the kit's totals for its shared
+    diffusions. Each finger takes 1/ng of them, which gives the same junction
+    capacitance in the PSP model as the whole device.
     """
-    finger_width = width / fingers
     source_area, drain_area, source_perimeter, drain_perimeter = junctions(width, fingers)
-    share = fingers * fingers
-    source = (source_area / share, finger_width + max(0.0, source_perimeter / share - finger_width))
-    drain = (drain_area / share, finger_width + max(0.0, drain_perimeter / share - finger_width))
-    return source, drain
+    return ((source_area / fingers, source_perimeter / fingers),
+            (drain_area / fingers, drain_perimeter / fingers))
 
 
 def rewrite(path, selected, split):

@@ -54,20 +54,19 @@ def test_split_keeps_width_and_model_junctions():
     values = [parameters(line) for line in lines]
     assert sum(split_fingers.number(value["w"]) for value in values) == pytest.approx(200e-6)
 
-    # A 5 um finger of the whole device gets 38 um^2 / 40^2 of drain area
-    # from the model, and no STI edge beyond its width.
-    assert all(float(value["ad"]) == pytest.approx(38e-12 / 1600, rel=1e-5) for value in values)
-    assert all(float(value["pd"]) == pytest.approx(5e-6, rel=1e-5) for value in values)
+    # A 5 um finger takes a fortieth of the 38 um^2 and 215.2 um of drain
+    assert all(float(value["ad"]) == pytest.approx(38e-12 / 40, rel=1e-5, abs=0) for value in values)
+    assert all(float(value["pd"]) == pytest.approx(5.38e-6, rel=1e-5, abs=0) for value in values)
     assert all(value["ng"] == "1" and value["mm_ok"] == "1" for value in values)
     assert all(line.split()[1:5] == DEVICE[1:5] for line in lines)
 
 
-def test_finger_junctions_keep_wide_perimeter():
-    # Two fingers of 1 um: source perimeter 5.36 um over 4 is 1.34 um, so
-    # 0.34 um of STI edge is left beside the 1 um finger.
+def test_finger_junctions_share_the_totals():
+    # Two fingers of 1 um: sources 0.68 um^2 and 5.36 um in all, one shared
+    # drain of 0.38 um^2 and 2.76 um, each halved for one finger.
     source, drain = split_fingers.finger_junctions(2e-6, 2)
-    assert source == pytest.approx((0.17e-12, 1.34e-6))
-    assert drain == pytest.approx((0.095e-12, 1e-6))
+    assert source == pytest.approx((0.34e-12, 2.68e-6), rel=1e-9, abs=0)
+    assert drain == pytest.approx((0.19e-12, 1.38e-6), rel=1e-9, abs=0)
 
 
 def test_whole_device_gets_switch_only():

@@ -277,28 +277,33 @@ devices keep one mismatch draw each in the judged row as well, and only the
 core's devices are split now. With the core alone split, the same states
 converged by dynamic gmin stepping (hand runs of the states deck).
 
-## 21 Junctions of multi-finger devices
+## 21 A device split into fingers simulates with more capacitance
 
-The kit's MOS subcircuit computes as, ad, ps and pd for the whole device and
-hands them to the PSP model as given values. The model divides given values by
-ng, and then once more when it shares them out per finger, so each finger of
-an ng-finger instance carries 1/ng² of the area, and its STI edge (its
-perimeter share less its width) clips at zero. Hand runs of a 200 um,
-40-finger NMOS at ss, 27 C, with the gate off and 0.3 V on the drain gave
-119 fF at the drain at 14 GHz, against 158 fF for 40 single-finger instances
-that each carry a fortieth of the same totals. The extracted core simulates
-every finger as its own device, so it will carry the larger junctions.
+The drawn core is extracted one finger a device, so the mismatch shares run
+on netlists whose core devices are split the same way. The splitter first
+gave each finger the junctions of a lone single-finger device, which counts
+every shared diffusion twice, and then 1/ng^2 of the whole device's totals,
+on the belief that the PSP model divided given areas by ng twice. Hand runs
+at tt, 27 C and 1 GHz, with the gate and source at 0 and 0.6 V on the drain,
+settle it:
 
-With the stacks alone split into such fingers, the nominal RMS phase error at
-slow and cold rose from 2.41 / 3.34 deg to 5.81 / 6.54 deg (forward and
-backward, 14 GHz states of `bench/shares_sample.py` through
-`signoff sim bench/shares.toml states --corner slow_cold`, schematic otherwise,
-on the circuits of commit 40b8e09). The split netlists of the mismatch shares
-now give each finger the 1/ng² share that the model gives it. Even so, their
-nominal figures stay above the schematic's (3.91 / 4.66 deg for the stacks,
-4.79 / 5.16 deg for the BM switches, 5.45 / 5.86 deg with every core group
-split), while split replicas and DAC units leave it unchanged. The model still
-gives a single-finger instance a few percent more drain and source capacitance
-than a finger inside one instance, while the DC currents agree, and only the
-devices in the RF path feel it. The 14 GHz tuning is therefore expected to move
-when the extracted core replaces the schematic.
+| Device | Drain capacitance | With junctions near zero | Junctions |
+|---|---|---|---|
+| 40u/0.13u, 8 fingers, kit's totals | 22.9 fF | 16.7 fF | 6.2 fF |
+| 8 single fingers, 1/8 of the totals each | 29.9 fF | 23.7 fF | 6.2 fF |
+| 8 single fingers, 1/64 of the totals each | 24.4 fF | 23.7 fF | 0.8 fF |
+| 200u/0.13u, 40 fingers, kit's totals | 110.6 fF | 79.4 fF | 31.2 fF |
+| 40 single fingers, 1/40 of the areas each | 149.2 fF | 118.3 fF | 30.9 fF |
+
+A finger's share of the totals is 1/ng, and the splitter now gives it that.
+The junctions then agree, and the remaining difference, 7 fF in 23 fF and
+39 fF in 111 fF, is the model's overlap and fringe capacitance, which it
+counts for every instance rather than for every finger. Sign-off's
+extraction likewise simulates every finger as a device, with up to 20 %
+more gate capacitance. The 14 GHz tuning of the matches and the code table
+will therefore move when the extracted core replaces the schematic.
+
+The reduced share run in doc/mismatch_shares.md was made with the 1/ng^2
+split, so its nominal figures for the split stacks and BM switches (3.91 /
+4.66 and 4.79 / 5.16 deg against 2.41 / 3.34 deg) hold too little junction
+capacitance, and it is to be run again.
