@@ -307,3 +307,14 @@ The reduced share run in doc/mismatch_shares.md was made with the 1/ng^2
 split, so its nominal figures for the split stacks and BM switches (3.91 /
 4.66 and 4.79 / 5.16 deg against 2.41 / 3.34 deg) hold too little junction
 capacitance, and it is to be run again.
+
+## 22 Time step of the function bench
+
+The function bench runs with a 20 ps maximum step, 3.6 points per 14 GHz
+cycle. It was run once at typical with a 5 ps step on the circuits and code
+table of commit 8a875da (`signoff sim signoff/blaps.toml function --corner
+typ` on a copy whose `tran` line alone was changed, 12 min 35 s against
+5 min 0 s at 20 ps, both on a loaded machine). No state's phase error moved
+by more than 0.0003 deg and no gain by more than 0.0001 dB, because the
+step control already takes shorter steps while the source is on. The 20 ps
+step is kept.
