@@ -252,6 +252,14 @@ now turn the transient fallback off (`optran 1 1 1 0 0 0`), so an operating
 point that needs it fails the run, and the command benches fail on its note.
 Dynamic gmin stepping is still taken in the core and bm decks, and completes.
 
+At the crossing of slow transistors, -20 C and passives bcs, two backward
+states (codes 11 and 14) still failed both gmin steppings and converged by
+source stepping, which the command benches refuse. Raising the Newton limit
+from 100 to 300 iterations (`itl1=300`) lets them converge directly (hand
+runs of those states, supply current unchanged to five digits), and it went
+into the same option line. Where dynamic gmin stepping is still taken, it is
+for the same floating inner nodes of a stack at a low code, and it completes.
+
 ## 19 Code table searched on superposed path responses
 
 The first code table was searched on the sum of two path responses, each
