@@ -23,7 +23,7 @@ SIZES = {
     "r3":    ("nmos",  50.0, 0.13, 10),
     "w1":    ("nmos",  26.0, 0.13,  5),
     "w2":    ("nmos",  40.0, 0.13,  8),
-    "unit":  ("pmos",   8.0, 1.0,   2),
+    "unit":  ("pmos",  32.0, 0.5,   8),
     "tn":    ("nmos",   1.0, 0.13,  1),
     "tp":    ("pmos",   2.0, 0.13,  1),
     "off":   ("pmos",   1.0, 0.13,  1),
@@ -31,9 +31,12 @@ SIZES = {
     "iso":   ("nmos",   4.0, 0.13,  2),
 }
 
-# bypass caps (um) and gate resistors (um)
+# bypass and damper caps, gate and damper resistors (um)
 CAP_SIDE = 26.0
 CAP_GAP = 9.0
+CAP_RISE = 12.0
+DAMPER_GAP = 5.0
+DAMPER_RES = (1.0, 4.6)
 ISO_BOX = 12.0
 GATE_RES = (0.5, 19.4)
 
@@ -320,9 +323,9 @@ def small_width(names, gate_nets):
 # Staggered pair
 # ------------------------------------------------------------------------------
 # One half holds a three-device stack, room for the top-gate replica beside it,
-# its substrate ring, its two bypass caps and its port routes. The other half is
-# the same drawing turned by 180 deg about the pair's centre, so porta and
-# portb see the same wiring.
+# its substrate ring, its two bypass caps, the damper of the port on its top
+# drain and its port routes. The other half is the same drawing turned by
+# 180 deg about the pair's centre, so porta and portb see the same wiring.
 
 REPLICA = ("r1", "r2", "r3")
 REPLICA_GATES = ("vg1", "vcas", "vtop")
@@ -396,6 +399,9 @@ def half(cell, t, names, shift, port_offset, y_cap, replica=False):
         y = y_cap + (k - 1) * (CAP_SIDE + CAP_GAP)
         caps.append(cap(cell, t, f["x_cap"], y, spines[k], below, k == 1))
         below = y + CAP_SIDE + 0.6
+
+    # damper of the port on the drain side
+    damper(cell, t, x_out, y_high, f["x_cap"] + CAP_SIDE + DAMPER_GAP, y_cap)
     return {"port": port, "caps": caps, "ring": ring, "replica": replica_spines, "cap_top": below}
 
 
@@ -425,6 +431,31 @@ def cap(cell, t, x, y, spine, below, on_ring):
           "Metal3", "Metal4")
     box(cell, t, "Metal3", x_spine - WIRE / 2, y_run - WIRE / 2, island.right, y_run + WIRE / 2)
     return pya.DBox(x + 0.4, y + 0.4, x + CAP_SIDE - 0.4, y + CAP_SIDE - 0.4)
+
+
+def damper(cell, t, x_port, y_port, x, y):
+    """rppd up from the port spine into a MIM whose bottom plate joins the bypass cap beside it."""
+    device = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
+    cell.insert(pya.DCellInstArray(device.cell_index(), t * pya.DCplxTrans(pya.DTrans(x, y))))
+    box(cell, t, "Metal5", x - DAMPER_GAP, y + 2.0, x, y + CAP_SIDE - 2.0)
+
+    # resistor under the cap, on the port spine
+    width, length = DAMPER_RES
+    resistor = layout.create_cell("rppd", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    low, high = sorted(merged(resistor, "Metal1"), key=lambda shape: shape.bottom)
+    x_res = snap(x_port - width / 2)
+    y_res = snap(y - 3.5 - high.bottom)
+    cell.insert(pya.DCellInstArray(resistor.cell_index(), t * pya.DCplxTrans(pya.DTrans(x_res, y_res))))
+
+    # top end to the top plate
+    island = pya.DBox(x_port - 1.0, y_res + high.bottom, x_port + 1.0, y_res + high.bottom + 2.0)
+    stack(cell, t, island, "Metal1", "TopMetal1")
+    box(cell, t, "TopMetal1", island.left, island.bottom, island.right, y + 2.0)
+
+    # bottom end to the port spine
+    foot = pya.DBox(x_port - WIRE / 2, y_res + low.top - 1.2, x_port + WIRE / 2, y_res + low.top)
+    stack(cell, t, foot, "Metal1", "Metal4")
+    box(cell, t, "Metal4", foot.left, y_port, foot.right, foot.top)
 
 
 def pair(cell, names, shift, port_offset, y_cap, replica):
@@ -457,7 +488,7 @@ def pair_labels(cell, forward, backward, names):
 def core_pair():
     cell = layout.create_cell("core_pair")
     shift = -(ROW_GAP / 2 + TAP)
-    y_cap = frame(PAIR_I[:3], shift, PORT_STEP)["y_high"] + 8.0
+    y_cap = frame(PAIR_I[:3], shift, PORT_STEP)["y_high"] + CAP_RISE
     forward, backward = pair(cell, PAIR_I, shift, PORT_STEP, y_cap, False)
     turn = pya.DCplxTrans(1, 180, False, 0, 0)
     join(cell, forward["ring"], turn * backward["ring"])
@@ -723,7 +754,7 @@ def core():
     nets = ["ivtop", "qvtop", "vg1", "vcas"]
     top = i_frame["y_high"] + 1.5 + len(nets) * LINE_PITCH
     channel = Channel(cell, plain, top, nets)
-    y_cap = top + 8.0
+    y_cap = top + CAP_RISE
 
     # pairs
     i_forward, i_backward = pair(cell, PAIR_I, i_shift, 2 * PORT_STEP, y_cap, True)
