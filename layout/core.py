@@ -84,9 +84,11 @@ TOP_VIA_PITCH = 0.84
 CONTACT = 0.16
 CONTACT_PITCH = 0.40
 
+# The drain bus crosses every source strip of its device, so it is kept narrow
+# to hold down the drain-to-source coupling that the extracted ports feel.
 SOURCE_BUS = 0.6
 GATE_BUS = 0.36
-DRAIN_BUS = 2.0
+DRAIN_BUS = 0.6
 DEVICE_GAP = 1.2
 WIRE = 0.6
 TRACK = 1.4
