@@ -17,13 +17,19 @@ DACs sit over the caps, the input-gate replica at the right end of the row and
 the BM switches with their gate resistors under the left half. The GDS is
 written to `build/layout/` and never committed.
 
+Each half also carries the damper of the port on its top drain. The rppd
+stands on the drain's Metal4 spine, just past the port wire, and its MIM sits
+beside the first bypass cap, whose bottom plate it shares through Metal5. The
+turned half draws the other port's damper the same way, so both ports of a
+pair carry the same damper wiring.
+
 The cells below are drawn, each a top cell of its own GDS.
 
 | Cell | Contents | Size (um) |
 |---|---|---|
-| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 263.1 x 241.7 |
-| `core_pair` | one staggered pair with its four bypass caps | 123.0 x 169.2 |
-| `core_dac` | 15 PMOS units and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 66.5 x 53.0 |
+| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 270.4 x 249.7 |
+| `core_pair` | one staggered pair with its four bypass caps and two port dampers | 123.0 x 177.2 |
+| `core_dac` | 15 PMOS units of eight 4 um fingers and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 83.7 x 53.0 |
 | `iso_nmos` | one NMOS in the kit's isolbox, its p-well tied to its source (section 4) | 17.1 x 17.1 |
 
 ![Core layout](figures/core_layout.png)
@@ -36,64 +42,91 @@ for the subcells, kept out of `signoff/`.
 
 | Command | Result |
 |---|---|
-| `make layout` | `build/layout/core.gds` in 3.0 s |
+| `make layout` | `build/layout/core.gds` in 3.1 s |
 | `make layout-cells` | the subcells and the test cell |
 | `make layout-figure` | `doc/figures/core_layout.png` |
 | `signoff run signoff/core.toml` | DRC, LVS, extraction and the similarity row on the extracted core |
 | `signoff run layout/cells.toml --only drc,lvs` | DRC and LVS of every drawn cell |
-| `signoff extract signoff/core.toml core` | `build/extracted/core.spice` in 3.0 s |
+| `signoff extract signoff/core.toml core` | `build/extracted/core.spice` in 3.3 s |
 
-The table below gives the results of those runs on commit 17220e0, on the
-8-core machine with at most two cores in use. The kit's DRC deck was also run
-alone on one thread (`run_drc.py --mp=1 --no_density`, density being
-meaningless on an unfilled block).
+The table below gives the results of those runs on commit ab88596, on the
+shared 8-core machine. The kit's DRC deck was also run alone on one thread
+(`run_drc.py --mp=1 --no_density`, density being meaningless on an unfilled
+block). The test cell iso_nmos is unchanged and was not run through the kit's
+deck again.
 
 | Check | Result | Time |
 |---|---|---|
-| sign-off DRC, core | no violation | 9 s |
-| sign-off LVS, core | 90 devices and 41 ports match | 3 s |
-| sign-off extraction, core | 1525 fF of wiring capacitance | 2 s |
-| whole `signoff run signoff/core.toml` | SIGNOFF OPEN (similarity row pending) | 15 s |
-| kit DRC on one thread | no violation in core, core_pair, core_dac and iso_nmos | 19 to 21 s (core), 13 s (core_pair), 11 s (core_dac, iso_nmos) |
-| LVS of the subcells | core_pair 10 devices, core_dac 27 devices, iso_nmos 1 device, all match | 1 to 2 s |
+| sign-off DRC, core | no violation | 11 s |
+| sign-off LVS, core | 98 devices and 41 ports match | 4 s |
+| sign-off extraction, core | 1676 fF of wiring capacitance | 3 s |
+| whole `signoff run signoff/core.toml` | SIGNOFF PASS | 22 s |
+| kit DRC on one thread | no violation in core, core_pair and core_dac | 29.3 s (core), 26.5 s (core_pair), 16.0 s (core_dac) |
+| LVS of the subcells | core_pair 14 devices, core_dac 27 devices, iso_nmos 1 device, all match | 3 s for all four cells |
 
 The drawing follows the size table. In a scratch copy with M1, M2 and R1 twice
 as wide, M3 on 4 um fingers and the DAC unit at w = 6 um, l = 2 um, ng = 1,
 checked against a schematic copy with the same changes, the core stayed free
 of DRC violations and matched in LVS with no change to the code.
 
-The extracted core holds every finger as a device: 891 NMOS and 80 PMOS
-(971 MOS), 8 cap_cmim, 4 rppd and 420 wiring capacitors. The shorted DAC
+The extracted core holds every finger as a device: 891 NMOS and 272 PMOS
+(1163 MOS), 12 cap_cmim, 8 rppd and 446 wiring capacitors. The shorted DAC
 dummies are extracted and dropped by LVS.
 
 ## 3 Extracted core
 
 The locked similarity row is judged by `bench/core_ports.cir`, which is
 fixture a of `bench/core.cir` without its device probes, because an extracted
-netlist keeps no device names. It misses on the extracted core at every
-corner, while the schematic meets it. The table below gives Re(Y22)/Re(Y11)
-of the I pair at 14 GHz and full code, forward and backward, from
-`signoff run signoff/core.toml` and from
-`signoff sim signoff/core.toml core --corner CORNER --schematic`.
+netlist keeps no device names. The table below gives Re(Y22)/Re(Y11) of the
+I pair at 14 GHz and full code, forward and backward, from
+`signoff run signoff/core.toml` (SIGNOFF PASS) and from
+`signoff sim signoff/core.toml core --corner CORNER --schematic`, both on
+commit ab88596. The row asks for 0.5 to 2.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| typ | 0.818 | 0.444 / 0.445 |
-| slow_cold | 0.760 | 0.400 / 0.400 |
-| fast_hot | 0.916 | 0.534 / 0.535 |
+| typ | 0.863 | 0.551 / 0.551 |
+| slow_cold | 0.830 | 0.519 / 0.519 |
+| fast_hot | 0.926 | 0.617 / 0.617 |
 
-The cause is the drain-to-source coupling of the drawn stacks. The PCell's
-source and drain strips run the full finger height side by side, and Magic
-extracts about 0.12 fF per um of width between them, 48 fF from M3's drain
-(ib) to its source (n2) and 39 fF across M2. Hand runs of the typical deck
-from signoff's run folder gave 0.752 with every wiring capacitor removed and
-0.742 with only the twelve drain-to-source capacitors of the stacks removed.
-A narrower drain bus (0.6 um against 2.0 um) lowered the coupling by 8 % only.
-The I pair's port wires cross the Q pair, so ia carries 84 fF of wiring
-capacitance against 75 fF on qa.
+The extracted figure lies far under the schematic one because of the
+drain-to-source coupling of the drawn stacks. The PCell's source and drain
+strips run the full finger height side by side, and Magic extracts about
+0.11 fF per um of width between them, 44 fF from M3's drain (ib) to its source
+(n2) and 36 fF across M2. On the first drawn core, hand runs of the typical
+deck from signoff's run folder gave 0.752 with every wiring capacitor removed
+and 0.742 with only the twelve drain-to-source capacitors of the stacks
+removed. The first drawn core, without dampers, gave 0.444, 0.400 and 0.534.
+Each damper adds about 0.8 mS of the same conductance at both ports, which
+pulls the ratio towards 1.
+
+The drawing changes below were tried on scratch copies of the script, each
+extracted and run at slow_cold with `signoff sim` on a copy of
+`signoff/core.toml` that points at the scratch GDS. The 0.6 um bus on Metal2
+is kept. It passes the kit's DRC, and it adds about 6 ohm end to end along
+M3's 41 um bus, which the capacitance-only extraction leaves out.
+
+| Drawing | M3 drain to source (fF) | slow_cold |
+|---|---|---|
+| drain bus 2.0 um on Metal2 (commit 7954420) | 48.0 | 0.500 |
+| drain bus 2.0 um on Metal3 for the six stack devices | 47.2 | 0.505 |
+| drain bus 0.6 um on Metal2 for every device | 44.4 | 0.519 |
+| drain bus 0.6 um on Metal3 for the six stack devices | 44.0 | 0.521 |
+
+The rest of the coupling lies between the PCell's own Metal1 strips, which
+the script cannot move. Fewer and wider fingers keep the same strip length
+facing each other, so they were not tried. The I pair's port wires cross the
+Q pair, so ia carries 81 fF of wiring capacitance against 72 fF on qa.
+
+The operating point of the extracted core at slow_cold failed gmin stepping,
+source stepping and the transient fallback, because the idle stack of each
+pair leaves its inner nodes floating. `signoff/core.toml` therefore sets the
+same 1 Tohm node shunt as the channel's configuration.
 
 ## 4 Isolated p-well
 
+The core uses no isolated p-well, and M2 and M3 stand in the substrate. The
+test cell `iso_nmos` is kept because it shows what sign-off can judge of one.
 The kit models the isolated p-well in `diodes.lib` as `.subckt isolbox isosub
 NWell bn`, which holds `dpwdnw` (p-well to NWell) and `ddnwpsub` (NWell to
 substrate). The kit's KLayout LVS deck extracts a three-terminal isolbox where
@@ -122,13 +155,69 @@ current and no ring current, the same as the schematic. The well junction is
 absent from it, about 110 fF at zero bias for this 12 um box from the kit's
 `dincaparea_mod`, and the same would hold for M2 and M3 in the core.
 
-## 5 Not drawn yet
+## 5 Planted fault
 
-- M2 and M3 are not in isolated p-wells, and the sizes are those of the first
-  channel.
+`signoff/core.toml` plants one layout fault, `tests/faults/dac_plan.patch`.
+It types one bit-3 place of the DAC plan as bit 2, so each DAC is drawn with
+five units on bit 2 and seven on bit 3. The fault's build redraws the GDS with
+`make -B layout`, and LVS must fail. In the whole `signoff run
+signoff/core.toml` on commit ab88596 it was caught by LVS in 7 s, which
+reported bit 2 at W = 160 um against 128 um and bit 3 at 224 um against
+256 um in both DACs.
+
+## 6 Extracted core in the channel
+
+The channel was run on the extracted core with a scratch copy of
+`signoff/blaps.toml` that gives the core its layout key (`[[cell]]` core,
+`layout = "build/layout/core.gds"`, `parasitics = "c"`). The estimated wire
+loads on the core's nets in `circuit/blaps.spice` were left in, so those nets
+carry both. The runs were made by hand at slow_cold on commit ab88596, one
+ngspice thread each, on the 8-core machine while it was shared with other
+jobs, with `signoff sim CONFIG states --corner slow_cold --samples 0` and
+`signoff sim CONFIG function --corner slow_cold`. The table below compares
+them with the same runs of the schematic made the same way.
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| states bench, wall time | 118 s | 629 s |
+| RMS phase error (deg) | 1.83 / 2.27 | 9.79 / 9.97 |
+| RMS gain error (dB) | 0.26 / 0.29 | 0.94 / 0.96 |
+| Mean gain (dB) | -11.54 / -11.41 | -13.61 / -13.59 |
+| Phase consistency (deg) | 1.59 | 0.99 |
+| Worst S11, S22 (dB) | -17.55, -10.32 | -18.20, -9.44 |
+| Supply power (mW) | 8.64 | 8.64 |
+| function bench, wall time | 252 s | 1355 s |
+| Function, states within 11.25 deg and 2 dB | 3 of 8 | 3 of 8 |
+
+The extracted core costs 5.3 times the schematic's time in the states bench
+and 5.4 times in the function bench. An earlier states run on the extracted
+core of commit 7954420, with the 2.0 um drain bus, took 706 s and gave 10.21
+and 10.38 deg. The code table was searched on the schematic, and the cause of
+the larger phase error on the extracted core was not traced. The function
+bench passes only 3 of 8 states at slow_cold on the schematic too.
+
+Sign-off rewrites inner nets of a deck (`v(xcorea.xpi.n1)` becomes
+`v(xcorea.xpi_n1)`), but not device probes, and not the decks that a command
+bench writes itself. The benches below read named devices or nodes inside
+the core and break on the extracted netlist. `signoff sim CONFIG core
+--corner typ` on the scratch copy was voided by the device probes of
+`bench/core.cir`, although it printed 0.551 for the real ratio, 1.011 for the
+imaginary one and -0.82 dB of pair gain. The other two were not run on the
+extracted core.
+
+| Bench | Probe | On the extracted core | Proposed reading |
+|---|---|---|---|
+| `bench/core.cir` | `@n.xcorea.xpi.xm1`, `xm2`, `xm3` `[vdss]` | error, run voided | one finger-sized copy of each device in the fixture (w = 5 um, l = 0.13 um, mm_ok = 0), its terminals driven from the extracted nets by controlled sources, and `[vdss]` read from the copy |
+| `bench/core.cir` | `@n.xcorea.xdi.xu3a.xu.nsg13_lv_pmos[vdss]` | error, run voided | the same with a 4 um, 0.5 um PMOS finger between vdd and `aivtop`, its gate on `xcorea.xdi.g3` |
+| `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[ids]` (`stack_ma`) | error, run voided | `i(lchokeb)`, the fixture's own choke into `aib`, which carries the forward stack current |
+| `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[fug]` | error, run voided | `[fug]` of the M1 copy |
+| `bench/wakeup.cir` | `@n.xdut.xcore.xpi.xm1`, `xpq.xm1`, `xpi.xm4`, `xpq.xm4` `[ids]` | error, wake_up and power_down rows voided | the branch current of the feed coil at the stack's drain, `i(l.xdut.xmatchib.xlp.lcoil)` for M1 of the I pair and `xmatchia` for M4, `xmatchqb` and `xmatchqa` for the Q pair; this also carries the charging current of the port, so the 2 % band needs a check on the schematic first |
+| `bench/stability.py` | `xcore.xpi.n1`, `n2`, `n4`, `n5` and the same in `xpq` (impulse and decay nodes) | no error expected: each kick drives a new node held only by the 1 Tohm shunt, which gave a decay figure of 0 in a small deck, so the row would be judged on the four port nodes alone | use `xcore.xpi_n1` and the like when the core's netlist in `$SIGNOFF_NETLIST` holds that net, and exit non-zero when a node is found in neither form |
+
+## 7 Not drawn yet
+
 - `signoff/blaps.toml` still simulates the core's schematic. The extracted core
   is used by `signoff/core.toml` alone.
-- The planted layout fault is not written.
 - Wire resistance, antennas, density fill and a LEF view are not checked.
 - The replica room in each backward half is left empty, and the two DACs are
   each in their own centroid, not interleaved.
