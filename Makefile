@@ -10,10 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
 LAYOUT  := build/layout/core.gds
 
+PACKAGES := build/packages.stamp
+SAMPLES ?= 40
+
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all sweep plots table layout layout-cells layout-figure test pytest signoff pending
+.PHONY: all packages sweep plots table layout layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -23,14 +26,22 @@ include rtl/Makefile.inc
 
 all: plots
 
-sweep:
+# Python packages, installed once per checkout
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+sweep: $(PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) states --corner typ --samples 0
 
-plots: sweep
+plots: sweep $(PACKAGES)
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
-# Rewrites blaps/code_table.csv from typical path responses.
-table:
+# Rewrites blaps/code_table.csv and .spice at typical. The bench exits non-zero
+# and leaves both files as they were when a run fails or a circuit changes.
+table: $(PACKAGES)
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------
@@ -60,7 +71,7 @@ test: pytest sequencer layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: sequencer layout
@@ -69,3 +80,14 @@ signoff: sequencer layout
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF)
+
+# A full run is 40 samples a group; SAMPLES=8 gives a shorter one.
+mismatch-shares:
+	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES)

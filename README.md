@@ -37,6 +37,9 @@ kit buffer cells.
 The table below holds the figures of the channel on the schematic, from the
 whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
 commit c9631ef (21.6 minutes on 8 cores).
+The code table has since been searched again on the block model's cascade,
+which moves every figure that depends on it. Its figures at the three corners
+are in section 5 of doc/code_table.md.
 Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
 wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. The core is drawn
 (`doc/layout.md`), but every figure here is still from the schematic. Two
@@ -84,9 +87,11 @@ in the complex plane (`constellation.png`) and the worst match over the band
 |---|---|
 | `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
 | `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make table` | rebuilds `blaps/code_table.csv` from typical path responses |
+| `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
+| `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md` (outside CI, about 10 minutes on two cores) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on finger-split netlists and writes `doc/mismatch_shares.md` (outside CI, about 6 hours on two cores; `SAMPLES=3` gives a 35-minute run) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
@@ -134,4 +139,4 @@ core its layout key (`doc/layout.md`, section 6).
 | `layout/` | the core's layout script, its picture script and a trial configuration for subcells |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, own cases in `cases/`, planted faults in `faults/` |
-| `doc/` | review table, design notes, block notes and figures |
+| `doc/` | review table, design notes, block notes, crossing and mismatch-share records, figures |
