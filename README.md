@@ -118,15 +118,15 @@ run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on 
 | function bench, one corner | 3 min 38 s at typical, inside the CI run |
 | whole CI (`.ci/run`) | 1,295 s (21.6 min), of which 1,092 s in the spec check and 195 s in the planted faults |
 
-The runs below were made by hand at slow_cold on commit ab88596, one ngspice
+The runs below were made by hand at slow_cold on commit fb3257a, one ngspice
 thread each, while the machine was shared with other jobs. The extracted core
 was simulated through a scratch copy of `signoff/blaps.toml` that gives the
 core its layout key (`doc/layout.md`, section 6).
 
 | Run | Schematic | Extracted core |
 |---|---|---|
-| states bench, slow_cold, 128 states | 118 s | 629 s |
-| function bench, slow_cold | 252 s | 1,355 s |
+| states bench, slow_cold, 128 states | 126 s | 652 s |
+| function bench, slow_cold | 213 s | 1,335 s |
 
 ## 5 Files
 

@@ -27,9 +27,9 @@ The cells below are drawn, each a top cell of its own GDS.
 
 | Cell | Contents | Size (um) |
 |---|---|---|
-| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 270.4 x 249.7 |
+| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 270.4 x 263.7 |
 | `core_pair` | one staggered pair with its four bypass caps and two port dampers | 123.0 x 177.2 |
-| `core_dac` | 15 PMOS units of eight 4 um fingers and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 83.7 x 53.0 |
+| `core_dac` | 15 PMOS units of eight 4 um fingers and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 83.7 x 67.0 |
 | `iso_nmos` | one NMOS in the kit's isolbox, its p-well tied to its source (section 4) | 17.1 x 17.1 |
 
 ![Core layout](figures/core_layout.png)
@@ -49,7 +49,7 @@ for the subcells, kept out of `signoff/`.
 | `signoff run layout/cells.toml --only drc,lvs` | DRC and LVS of every drawn cell |
 | `signoff extract signoff/core.toml core` | `build/extracted/core.spice` in 3.3 s |
 
-The table below gives the results of those runs on commit ab88596, on the
+The table below gives the results of those runs on commit fb3257a, on the
 shared 8-core machine. The kit's DRC deck was also run alone on one thread
 (`run_drc.py --mp=1 --no_density`, density being meaningless on an unfilled
 block). The test cell iso_nmos is unchanged and was not run through the kit's
@@ -57,11 +57,11 @@ deck again.
 
 | Check | Result | Time |
 |---|---|---|
-| sign-off DRC, core | no violation | 11 s |
+| sign-off DRC, core | no violation | 13 s |
 | sign-off LVS, core | 98 devices and 41 ports match | 4 s |
-| sign-off extraction, core | 1676 fF of wiring capacitance | 3 s |
-| whole `signoff run signoff/core.toml` | SIGNOFF PASS | 22 s |
-| kit DRC on one thread | no violation in core, core_pair and core_dac | 29.3 s (core), 26.5 s (core_pair), 16.0 s (core_dac) |
+| sign-off extraction, core | 1726 fF of wiring capacitance | 3 s |
+| whole `signoff run signoff/core.toml` | SIGNOFF PASS | 24 s |
+| kit DRC on one thread | no violation in core, core_pair and core_dac | 34.6 s (core), 25.1 s (core_pair), 22.2 s (core_dac) |
 | LVS of the subcells | core_pair 14 devices, core_dac 27 devices, iso_nmos 1 device, all match | 3 s for all four cells |
 
 The drawing follows the size table. In a scratch copy with M1, M2 and R1 twice
@@ -70,7 +70,7 @@ checked against a schematic copy with the same changes, the core stayed free
 of DRC violations and matched in LVS with no change to the code.
 
 The extracted core holds every finger as a device: 891 NMOS and 272 PMOS
-(1163 MOS), 12 cap_cmim, 8 rppd and 446 wiring capacitors. The shorted DAC
+(1163 MOS), 12 cap_cmim, 8 rppd and 447 wiring capacitors. The shorted DAC
 dummies are extracted and dropped by LVS.
 
 ## 3 Extracted core
@@ -81,7 +81,7 @@ netlist keeps no device names. The table below gives Re(Y22)/Re(Y11) of the
 I pair at 14 GHz and full code, forward and backward, from
 `signoff run signoff/core.toml` (SIGNOFF PASS) and from
 `signoff sim signoff/core.toml core --corner CORNER --schematic`, both on
-commit ab88596. The row asks for 0.5 to 2.
+commit fb3257a. The row asks for 0.5 to 2.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
@@ -100,10 +100,10 @@ removed. The first drawn core, without dampers, gave 0.444, 0.400 and 0.534.
 Each damper adds about 0.8 mS of the same conductance at both ports, which
 pulls the ratio towards 1.
 
-The drawing changes below were tried on scratch copies of the script, each
-extracted and run at slow_cold with `signoff sim` on a copy of
-`signoff/core.toml` that points at the scratch GDS. The 0.6 um bus on Metal2
-is kept. It passes the kit's DRC, and it adds about 6 ohm end to end along
+The drawing changes below were tried on scratch copies of the script of
+commit 7954420, each extracted and run at slow_cold with `signoff sim` on a
+copy of `signoff/core.toml` that points at the scratch GDS. The 0.6 um bus on
+Metal2 is kept. It passes the kit's DRC, and it adds about 6 ohm end to end along
 M3's 41 um bus, which the capacitance-only extraction leaves out.
 
 | Drawing | M3 drain to source (fF) | slow_cold |
@@ -161,7 +161,7 @@ absent from it, about 110 fF at zero bias for this 12 um box from the kit's
 It types one bit-3 place of the DAC plan as bit 2, so each DAC is drawn with
 five units on bit 2 and seven on bit 3. The fault's build redraws the GDS with
 `make -B layout`, and LVS must fail. In the whole `signoff run
-signoff/core.toml` on commit ab88596 it was caught by LVS in 7 s, which
+signoff/core.toml` on commit fb3257a it was caught by LVS in 7 s, which
 reported bit 2 at W = 160 um against 128 um and bit 3 at 224 um against
 256 um in both DACs.
 
@@ -171,7 +171,7 @@ The channel was run on the extracted core with a scratch copy of
 `signoff/blaps.toml` that gives the core its layout key (`[[cell]]` core,
 `layout = "build/layout/core.gds"`, `parasitics = "c"`). The estimated wire
 loads on the core's nets in `circuit/blaps.spice` were left in, so those nets
-carry both. The runs were made by hand at slow_cold on commit ab88596, one
+carry both. The runs were made by hand at slow_cold on commit fb3257a, one
 ngspice thread each, on the 8-core machine while it was shared with other
 jobs, with `signoff sim CONFIG states --corner slow_cold --samples 0` and
 `signoff sim CONFIG function --corner slow_cold`. The table below compares
@@ -179,31 +179,32 @@ them with the same runs of the schematic made the same way.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| states bench, wall time | 118 s | 629 s |
-| RMS phase error (deg) | 1.83 / 2.27 | 9.79 / 9.97 |
-| RMS gain error (dB) | 0.26 / 0.29 | 0.94 / 0.96 |
-| Mean gain (dB) | -11.54 / -11.41 | -13.61 / -13.59 |
-| Phase consistency (deg) | 1.59 | 0.99 |
-| Worst S11, S22 (dB) | -17.55, -10.32 | -18.20, -9.44 |
-| Supply power (mW) | 8.64 | 8.64 |
-| function bench, wall time | 252 s | 1355 s |
-| Function, states within 11.25 deg and 2 dB | 3 of 8 | 3 of 8 |
+| states bench, wall time | 126 s | 652 s |
+| RMS phase error (deg) | 1.18 / 1.99 | 9.52 / 9.81 |
+| RMS gain error (dB) | 0.26 / 0.30 | 0.98 / 0.99 |
+| Mean gain (dB) | -11.36 / -11.23 | -13.43 / -13.41 |
+| Phase consistency (deg) | 1.63 | 1.06 |
+| Worst S11, S22 (dB) | -17.55, -10.28 | -18.20, -9.33 |
+| Supply power (mW) | 8.88 | 8.88 |
+| function bench, wall time | 213 s | 1335 s |
+| Function, states within 11.25 deg and 2 dB | 8 of 8 | 2 of 8 |
+| Function, phase error (deg) | -1.3 to +3.3 | -14.6 to +14.5 |
 
-The extracted core costs 5.3 times the schematic's time in the states bench
-and 5.4 times in the function bench. An earlier states run on the extracted
-core of commit 7954420, with the 2.0 um drain bus, took 706 s and gave 10.21
-and 10.38 deg. The code table was searched on the schematic, and the cause of
-the larger phase error on the extracted core was not traced. The function
-bench passes only 3 of 8 states at slow_cold on the schematic too.
+The extracted core costs 5.2 times the schematic's time in the states bench
+and 6.3 times in the function bench. The code table was searched on the
+schematic's block cascade, and the cause of the larger phase error on the
+extracted core was not traced. The finger junctions of the stacks alone are
+known to move the slow_cold phase error on a finger-split schematic
+(`signoff/pending`, finger_junctions).
 
 Sign-off rewrites inner nets of a deck (`v(xcorea.xpi.n1)` becomes
 `v(xcorea.xpi_n1)`), but not device probes, and not the decks that a command
 bench writes itself. The benches below read named devices or nodes inside
 the core and break on the extracted netlist. `signoff sim CONFIG core
---corner typ` on the scratch copy was voided by the device probes of
-`bench/core.cir`, although it printed 0.551 for the real ratio, 1.011 for the
-imaginary one and -0.82 dB of pair gain. The other two were not run on the
-extracted core.
+--corner typ` on the scratch copy, on commit ab88596, was voided by the device
+probes of `bench/core.cir`, although it printed 0.551 for the real ratio,
+1.011 for the imaginary one and -0.82 dB of pair gain. The other two benches
+were not run on the extracted core.
 
 | Bench | Probe | On the extracted core | Proposed reading |
 |---|---|---|---|
@@ -211,7 +212,7 @@ extracted core.
 | `bench/core.cir` | `@n.xcorea.xdi.xu3a.xu.nsg13_lv_pmos[vdss]` | error, run voided | the same with a 4 um, 0.5 um PMOS finger between vdd and `aivtop`, its gate on `xcorea.xdi.g3` |
 | `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[ids]` (`stack_ma`) | error, run voided | `i(lchokeb)`, the fixture's own choke into `aib`, which carries the forward stack current |
 | `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[fug]` | error, run voided | `[fug]` of the M1 copy |
-| `bench/wakeup.cir` | `@n.xdut.xcore.xpi.xm1`, `xpq.xm1`, `xpi.xm4`, `xpq.xm4` `[ids]` | error, wake_up and power_down rows voided | the branch current of the feed coil at the stack's drain, `i(l.xdut.xmatchib.xlp.lcoil)` for M1 of the I pair and `xmatchia` for M4, `xmatchqb` and `xmatchqa` for the Q pair; this also carries the charging current of the port, so the 2 % band needs a check on the schematic first |
+| `bench/wakeup.cir` | `@n.xdut.xcore.xpi.xm1`, `xpq.xm1`, `xpi.xm4`, `xpq.xm4` `[ids]` | error expected, which voids the wake_up and power_down rows | the branch current of the feed coil at the stack's drain, `i(l.xdut.xmatchib.xlp.lcoil)` for M1 of the I pair and `xmatchia` for M4, `xmatchqb` and `xmatchqa` for the Q pair; this also carries the charging current of the port, so the 2 % band needs a check on the schematic first |
 | `bench/stability.py` | `xcore.xpi.n1`, `n2`, `n4`, `n5` and the same in `xpq` (impulse and decay nodes) | no error expected: each kick drives a new node held only by the 1 Tohm shunt, which gave a decay figure of 0 in a small deck, so the row would be judged on the four port nodes alone | use `xcore.xpi_n1` and the like when the core's netlist in `$SIGNOFF_NETLIST` holds that net, and exit non-zero when a node is found in neither form |
 
 ## 7 Not drawn yet
