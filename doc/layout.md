@@ -96,15 +96,16 @@ strips run the full finger height side by side, and Magic extracts about
 (n2) and 36 fF across M2. On the first drawn core, hand runs of the typical
 deck from signoff's run folder gave 0.752 with every wiring capacitor removed
 and 0.742 with only the twelve drain-to-source capacitors of the stacks
-removed. The first drawn core, without dampers, gave 0.444, 0.400 and 0.534.
+removed. The first drawn core, without dampers, gave 0.444 at typ, 0.400 at
+slow_cold and 0.534 at fast_hot.
 Each damper adds about 0.8 mS of the same conductance at both ports, which
 pulls the ratio towards 1.
 
 The drawing changes below were tried on scratch copies of the script of
 commit 7954420, each extracted and run at slow_cold with `signoff sim` on a
 copy of `signoff/core.toml` that points at the scratch GDS. The 0.6 um bus on
-Metal2 is kept. It passes the kit's DRC, and it adds about 6 ohm end to end along
-M3's 41 um bus, which the capacitance-only extraction leaves out.
+Metal2 is kept. It passes the kit's DRC, and it adds about 6 ohm end to end
+along M3's 41 um bus, which the capacitance-only extraction leaves out.
 
 | Drawing | M3 drain to source (fF) | slow_cold |
 |---|---|---|
