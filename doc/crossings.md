@@ -9,17 +9,17 @@ there once, outside CI. Every figure comes from the schematic, with no mismatch.
 
 ## 1 Runs
 
-The figures were made by `make crossings` on the circuits of commit 564b55d on 2026-12-22. It runs
+The figures were made by `make crossings` on the circuits of commit e8b439c on 2026-12-22. It runs
 `signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 2`
 once for each crossing. The crossings and their run times are listed below.
 
 | Crossing | Process, supply, temperature, passives | Run time (s) |
 |---|---|---|
-| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs | 144 |
-| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs | 90 |
-| ss_hot_wcs | ss, 1.08 V, 85 C, passives wcs | 117 |
-| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs | 109 |
-| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs | 111 |
+| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs | 190 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs | 125 |
+| ss_hot_wcs | ss, 1.08 V, 85 C, passives wcs | 144 |
+| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs | 132 |
+| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs | 127 |
 
 ## 2 Figures
 
@@ -32,17 +32,18 @@ marked here.
 
 | Bench | Figure | ss_cold_bcs | ff_hot_wcs | ss_hot_wcs | ff_cold_bcs | ff_low_hot_bcs |
 |---|---|---|---|---|---|---|
-| core | Least Vds - Vdsat of M1 to M3, full code (V) (`sat_margin_v`) | **-0.07**, missed budget >= +0.050 | **0.02324**, missed budget >= +0.050 | **-0.1083**, missed budget >= +0.050 | 0.05575 | **-0.1257**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M1, full code (V) (`margin1`) | **0.03372**, missed budget >= +0.050 | 0.05836 | **0.02268**, missed budget >= +0.050 | 0.05575 | **0.02**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M2, full code (V) (`margin2`) | **-0.07**, missed budget >= +0.050 | **0.02324**, missed budget >= +0.050 | **-0.1083**, missed budget >= +0.050 | 0.07907 | **-0.1257**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M3, full code (V) (`margin3`) | 0.6511 | 0.631 | 0.5996 | 0.6716 | 0.5453 |
-| core | Stack current, full code (mA) (`stack_ma`) | **2.99**, missed budget >= 3.4 (4 mA less 15 %) | 4.739 | **3.383**, missed budget >= 3.4 (4 mA less 15 %) | 4.323 | 4.972 |
-| core | M1 fT, full code (GHz) (`m1_ft_ghz`) | 22.91 | 26.98 | 22.84 | 27.28 | 27.06 |
-| core | Top gate, full code (V) (`vtop_v`) | 0.8799 | 0.9709 | 0.846 | 1.019 | 0.8027 |
-| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.8841 / 0.8841 | 0.8417 / 0.8417 | 1.048 / 1.048 | 0.7241 / 0.7241 | 1.1 / 1.1 |
-| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.107 / 1.107 | 1.116 / 1.116 | 1.12 / 1.12 | 1.097 / 1.097 | 1.121 / 1.121 |
-| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **-2.61 / -2.61**, missed at least 7.5, stretch | **0.8642 / 0.8642**, missed at least 7.5, stretch | **-2.521 / -2.521**, missed at least 7.5, stretch | **0.719 / 0.719**, missed at least 7.5, stretch | **-0.5064 / -0.5064**, missed at least 7.5, stretch |
-| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 36.12 | 36.85 | 38.09 | 34.81 | 36.2 |
+| core | Least Vds - Vdsat of M1 to M3, full code (V) (`sat_margin_v`) | **-0.0832**, missed budget >= +0.050 | **0.002075**, missed budget >= +0.050 | **-0.03051**, missed budget >= +0.050 | **-0.006581**, missed budget >= +0.050 | **-0.06395**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M1, full code (V) (`margin1`) | **-0.002629**, missed budget >= +0.050 | **0.002075**, missed budget >= +0.050 | **-0.003174**, missed budget >= +0.050 | **0.00972**, missed budget >= +0.050 | **-0.00781**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M2, full code (V) (`margin2`) | **-0.0832**, missed budget >= +0.050 | 0.05305 | **-0.03051**, missed budget >= +0.050 | **-0.006581**, missed budget >= +0.050 | **-0.06395**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M3, full code (V) (`margin3`) | 0.6189 | 0.6512 | 0.5498 | 0.713 | 0.4942 |
+| core | top_margin_v (`top_margin_v`) | 0.01946 | 0.1956 | 0.009482 | 0.1844 | 0.03145 |
+| core | Stack current, full code (mA) (`stack_ma`) | 5.036 | 4.912 | 3.544 | 7.276 | 5.825 |
+| core | M1 fT, full code (GHz) (`m1_ft_ghz`) | 29.64 | 26.47 | 22.91 | 35.42 | 28.77 |
+| core | Top gate, full code (V) (`vtop_v`) | 0.9194 | 0.9493 | 0.9036 | 0.9831 | 0.8649 |
+| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.9682 / 0.9682 | 0.8555 / 0.8555 | 0.9346 / 0.9346 | 0.8197 / 0.8197 | 1.007 / 1.007 |
+| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.079 / 1.079 | 1.103 / 1.103 | 1.108 / 1.108 | 1.064 / 1.064 | 1.104 / 1.104 |
+| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **0.729 / 0.729**, missed at least 7.5, stretch | **0.3986 / 0.3986**, missed at least 7.5, stretch | **-2.198 / -2.198**, missed at least 7.5, stretch | **3.718 / 3.718**, missed at least 7.5, stretch | **0.4649 / 0.4649**, missed at least 7.5, stretch |
+| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 36.19 | 35.51 | 36.72 | 33.62 | 35.5 |
 | bm | BM operating point as intended (1 is yes) (`bm_op_ok`) | 1 | 1 | 1 | 1 | 1 |
 | bm | BM S21, switches off (dB) (`bm_s21_off_db`) | -2.507 | -2.768 | -2.832 | -2.451 | -2.481 |
 | bm | BM S21, switches on (dB) (`bm_s21_on_db`) | -2.674 | -2.672 | -2.966 | -2.396 | -2.769 |
@@ -55,15 +56,15 @@ marked here.
 | bm | BM S11, worse sign (dB) (`bm_s11_db`) | -22.89 | -32.17 | -31.59 | -22.89 | -22.91 |
 | bm | BM sign error, worst in 13 to 15 GHz (deg) (`bm_sign_error_band_deg`) | 8.922 | 8.242 | 10.66 | 6.689 | 7.696 |
 | bm | BM S11, worst in 13 to 15 GHz (dB) (`bm_s11_band_db`) | -20.16 | -22.31 | -22.18 | -20.05 | -20.21 |
-| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.002989 | 0.004739 | 0.003382 | 0.004323 | 0.004971 |
-| startup | Stack current after a 1 us supply ramp (A) (`slow`) | 0.00299 | 0.004739 | 0.003382 | 0.004323 | 0.004971 |
-| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.00299 | 0.004748 | 0.003381 | 0.004313 | 0.004972 |
-| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 2.989 / 2.99 / 2.99 | 4.739 / 4.739 / 4.748 | 3.382 / 3.382 / 3.381 | 4.323 / 4.323 / 4.313 | 4.971 / 4.971 / 4.972 |
-| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | 2.144 / 1.951 | 1.896 / 1.877 | **5.142 / 3.66**, missed at most 4 | 3.544 / 3.217 | **3.966 / 4.096**, missed at most 4 |
-| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | 0.3398 / 0.3412 | 0.2596 / 0.2481 | 0.4605 / 0.4217 | 0.2792 / 0.2751 | 0.4282 / 0.4257 |
-| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | **-12.28 / -12.51**, missed at least -12 | -9.452 / -9.64 | **-12.49 / -12.65**, missed at least -12 | -9.137 / -9.41 | -10.06 / -10.33 |
-| states | Phase consistency (deg) (`phase_consistency_deg`) | 0.6083 | 2.136 | 2.051 | 0.6188 | 0.6602 |
-| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | -16.51 | -17.01 | -17.28 | -15.81 | -16.37 |
-| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | -10.13 | -9.592 | -10.53 | -8.856 | -9.506 |
-| states | Supply power, worst state (mW) (`power_mw`) | 7.387 | 14.17 | 8.406 | 12.95 | 12.29 |
-| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | 1 | 1 | 0 | 1 | 0 |
+| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.005035 | 0.004912 | 0.003543 | 0.007276 | 0.005824 |
+| startup | Stack current after a 1 us supply ramp (A) (`slow`) | 0.005035 | 0.004912 | 0.003544 | 0.007276 | 0.005824 |
+| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.005036 | 0.00491 | 0.003544 | 0.007278 | 0.005823 |
+| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 5.035 / 5.035 / 5.036 | 4.912 / 4.912 / 4.91 | 3.543 / 3.544 / 3.544 | 7.276 / 7.276 / 7.278 | 5.824 / 5.824 / 5.823 |
+| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | 1.715 / 1.833 | 2.408 / 1.632 | 3.11 / 1.888 | 1.862 / 1.641 | 1.778 / 1.834 |
+| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | 0.354 / 0.3562 | 0.278 / 0.2572 | 0.3431 / 0.2954 | 0.3589 / 0.3566 | 0.3381 / 0.3325 |
+| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | -9.026 / -9.217 | -9.781 / -9.946 | **-12.42 / -12.57**, missed at least -12 | -6.178 / -6.399 | -9.36 / -9.596 |
+| states | Phase consistency (deg) (`phase_consistency_deg`) | 0.3943 | 1.882 | 1.828 | 0.4408 | 0.5638 |
+| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | -16.23 | -17.42 | -17.38 | -15.71 | -16.36 |
+| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | -10.14 | -9.675 | -10.6 | -8.92 | -9.453 |
+| states | Supply power, worst state (mW) (`power_mw`) | 12.72 | 15.06 | 8.968 | 22.28 | 14.63 |
+| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | 1 | 1 | 1 | 1 | 1 |
