@@ -116,8 +116,11 @@ that covers it. Where a covering bench is not built yet, the case is listed in
    * - S2
      - The binding rows are not run on the extracted core.
      - Serious
-     - Needs the drawn core and its own configuration of kind analog.
-     - Not built yet (listed).
+     - The core is drawn (``layout/core.py``) and judged extracted in
+       ``signoff/core.toml`` of kind analog, with a planted layout fault.
+     - ``signoff run signoff/core.toml``: DRC, LVS and ``core_similarity``
+       on the extracted core. The channel's rows on the extracted core are
+       not switched on yet (listed as extracted_core).
    * - S3
      - No run sets passives against transistors, the worst case for
        headroom.

@@ -34,37 +34,43 @@ kit buffer cells.
 
 ## 2 Results
 
-The table below holds the figures of the channel on the schematic, from the
-whole `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of
-commit c9631ef (21.6 minutes on 8 cores).
-The code table has since been searched again on the block model's cascade,
-which moves every figure that depends on it. Its figures at the three corners
-are in section 5 of doc/code_table.md.
-Typical is tt, 1.2 V, 27 C. Slow and cold is ss, 1.08 V, -20 C with passives
-wcs. Fast and hot is ff, 1.32 V, 85 C with passives bcs. The core is drawn
-(`doc/layout.md`), but every figure here is still from the schematic. Two
-values are forward and backward.
+The table below holds the figures of the channel from the whole
+`signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of commit
+4bda395 (28.2 minutes on 8 cores). Every figure of that configuration is
+from the schematic. The core is drawn and signed off on its own (below), but
+the channel does not simulate the extracted core yet, which stands in
+`signoff/pending` as extracted_core. Typical is tt, 1.2 V, 27 C. Slow and cold
+is ss, 1.08 V, -20 C with passives wcs. Fast and hot is ff, 1.32 V, 85 C with
+passives bcs. Two values are forward and backward.
 
 | Figure | Limit | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|---|
-| RMS phase error at 14 GHz (deg) | 4 | 1.68 / 2.41 | 2.41 / 3.34 | 2.04 / 1.86 |
-| RMS gain error (dB) | 1.0 | 0.20 / 0.20 | 0.28 / 0.24 | 0.28 / 0.28 |
-| Phase consistency (deg) | 3 | 1.01 | 2.10 | 0.66 |
-| Mean gain (dB) | -12 | -10.47 / -10.69 | -14.01 / -14.18, missed | -7.96 / -8.24 |
-| Worst S11, 13 to 15 GHz (dB) | -7 | -16.97 | -17.83 | -15.93 |
-| Worst S22, 13 to 15 GHz (dB) | -7 | -9.44 | -10.03 | -9.16 |
-| Supply power, worst state (mW) | 20, typical | 10.39 | | |
-| Power-down current at 85 C (uA) | 10, stretch | 1.06 | 0.48 | 3.45 |
-| Wake-up from pd_req, worst of three states (ns) | 200 | 126 | 148 | 121 |
+| RMS phase error at 14 GHz (deg) | 4 | 0.99 / 0.96 | 1.99 / 1.18 | 1.32 / 1.21 |
+| RMS gain error (dB) | 1.0 | 0.27 / 0.26 | 0.30 / 0.26 | 0.32 / 0.32 |
+| Phase consistency (deg) | 3 | 0.85 | 1.63 | 0.56 |
+| Mean gain (dB) | -12 | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
+| Worst S11, 13 to 15 GHz (dB) | -7 | -16.89 | -17.55 | -16.15 |
+| Worst S22, 13 to 15 GHz (dB) | -7 | -9.56 | -10.28 | -9.20 |
+| Supply power, worst state (mW) | 20, typical | 13.94 | | |
+| Power-down current at 85 C (uA) | 10, stretch | 0.81 | 0.20 | 3.50 |
+| Wake-up from pd_req, worst of three states (ns) | 200 | 126 | 141 | 122 |
 | Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 |
-| Pair Re(Y22)/Re(Y11), Im(Y22)/Im(Y11) | 0.5 to 2 | 0.82, 1.11 | 0.76, 1.12 | 0.92, 1.11 |
-| Least mu, channel / each pair at its own ports | 1 | 1.004 / -0.38, missed | 1.004 / -0.25, missed | 1.005 / -0.31, missed |
-| Stack current after supply ramps (mA) | 2 | 3.80 | 2.34 | 6.02 |
-| Model against transistors (deg) | 1.0 | 0.11 / 0.16 | 0.03 / 0.17 | 0.06 / 0.03 |
-| Share of 40 mismatch samples within 4 deg | 0.9 | | 0.425, missed | |
-| Pair gain between its matches (dB) | budget +7.5 | -0.47 | -3.89 | +1.92 |
-| M1 fT at full code (GHz) | | 25.2 | 19.9 | 31.0 |
-| Least Vds - Vdsat at full code (mV) | budget +50 | -17 | -28 | -41 |
+| Pair Re(Y22)/Re(Y11), Im(Y22)/Im(Y11) | 0.5 to 2 | 0.86, 1.09 | 0.83, 1.09 | 0.93, 1.09 |
+| Least mu, channel / each pair at its own ports | 1 | 1.004 / 1.017 | 1.004 / 1.017 | 1.005 / 1.016 |
+| Stack current after supply ramps (mA) | 2 | 4.98 | 3.51 | 6.96 |
+| Model against transistors (deg) | 1.0 | 0.07 / 0.10 | 0.15 / 0.07 | 0.01 / 0.00 |
+| Share of 40 mismatch samples within 4 deg | 0.9 | | 0.65, missed | |
+| Section gain, match, pair and match (dB) | budget +7.5 (pair), +4.9 / +3.1 (section) | +1.04 | -0.99 | +2.27 |
+| M1 fT at full code (GHz) | | 28.5 | 24.3 | 32.3 |
+| Least Vds - Vdsat at full code (mV) | budget +50 | -5 | -36 | +4 |
+| Top gate under the DAC's saturation (mV) | budget +50 | +92 | +49 | +148 |
+
+The drawn core is judged in `signoff/core.toml` on its extracted netlist, in
+the same CI run: no DRC error, an LVS match of 98 devices and 41 ports, and
+Re(Y22)/Re(Y11) of a pair of 0.55, 0.52 and 0.62 at the three corners
+(`SIGNOFF PASS`). Its planted fault, one DAC unit placed on the wrong bit, is
+caught by LVS. On the extracted core that ratio sits near its 0.5 limit,
+because the drawn fingers couple each drain to its source (doc/layout.md).
 
 The sequencer's logic bench checked 25,106 cycles with no failure and no
 unknown output after reset. Its routed layout from the stock flow has 4.889 ns
@@ -73,11 +79,11 @@ of setup slack and 0.111 ns of hold slack over the slow and fast corners with a
 start-up path disabled, the sequencer's settle count skipped, a hybrid
 capacitor typed ten times too wide) are each caught by the row they aim at. Figures that
 miss a limit or a budget stand in `signoff/pending` with their best values,
-next to every part that is not built yet. The mean gain at slow and cold and
-the pair gain are the largest gaps.
+next to every part that is not built yet. The mismatch yield, the extracted
+core in the channel and the headroom of M2 are the largest gaps.
 
-The plots in `doc/figures/` come from the typical states run of the same
-sign-off: phase error and gain of the 64 states (`states.png`), the states
+The plots in `doc/figures/` come from a typical states run by `make` on the
+same circuits and code table (schematic): phase error and gain of the 64 states (`states.png`), the states
 in the complex plane (`constellation.png`) and the worst match over the band
 (`match.png`).
 
@@ -85,7 +91,7 @@ in the complex plane (`constellation.png`) and the worst match over the band
 
 | Command | What it does |
 |---|---|
-| `make` | runs the typical 64-state sweep and writes its plots to `doc/figures/` |
+| `make` | installs the Python packages of `requirements.txt` once, runs the typical 64-state sweep and writes its plots to `doc/figures/` |
 | `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
@@ -109,14 +115,14 @@ matplotlib (`requirements.txt`).
 ## 4 Run times
 
 These were measured on the 8-core machine that runs CI, one ngspice thread a
-run, in the same CI run. Earlier CI runs of the same circuits took 23.0 and, on a busier machine,
-28.7 minutes.
+run, in the CI run of commit 4bda395. It used 180 CPU-minutes, so a 2-core
+machine needs about 90 minutes.
 
 | Run | Time |
 |---|---|
-| states bench, one corner, 128 states | 2 min 1 s at typical, inside the CI run |
-| function bench, one corner | 3 min 38 s at typical, inside the CI run |
-| whole CI (`.ci/run`) | 1,295 s (21.6 min), of which 1,092 s in the spec check and 195 s in the planted faults |
+| states bench, one corner, 128 states | 2 min 43 s at typical, inside the CI run |
+| function bench, one corner | 3 min 12 s at typical, inside the CI run |
+| whole CI (`.ci/run`) | 1,691 s (28.2 min), of which 1,348 s in the channel's spec check, 302 s in its planted faults and 30 s in `signoff/core.toml` |
 
 The runs below were made by hand at slow_cold on commit fb3257a, one ngspice
 thread each, while the machine was shared with other jobs. The extracted core
