@@ -13,7 +13,7 @@ The targets are 64 points on a circle, with state k at the grid rotation plus k 
 1. On a grid of 48 rotations over one step and 40 radii from 0.15 to 0.95 of the largest gain, each state takes the combination nearest its target in both directions at once, in log-polar distance with 1 dB of gain counted as 4° of phase.
 2. The four best tables of the grid are refined on the score itself. Each state in turn is swapped for one of its 16 nearest combinations while the score falls, and the table with the least score is kept.
 
-The score is the sum of the squares of five figures: the forward and backward RMS phase errors, the forward and backward RMS gain errors at 4° per dB, and the phase consistency. Mean gain is not in the score, and is recorded with the other figures.
+The score is the sum of the squares of six figures: the forward and backward RMS phase errors, the forward and backward RMS gain errors at 4° per dB, the phase consistency, and the shortfall of the worse mean gain under -10.5 dB, also at 4° per dB. Slow and cold loses about 2 dB of mean gain against typical, and the mean gain is a row there. Without that term the grid's four best starts all lay on small circles, and the table lost 2.8 dB of mean gain to a table that the score itself rates better.
 
 ## 3 Check on the channel
 
@@ -54,16 +54,14 @@ The decks run one at a time, one ngspice thread each. The times below are elapse
 
 ## 5 Results
 
-The committed table was written by `make table` at typical on the schematic, on 2026-12-22, and committed in 172a6d9 (netlist digest fa4aa454...). The cascade figures at the other two corners come from `signoff sim signoff/blaps.toml table` with that table, and the channel figures there from the states bench (`signoff sim signoff/blaps.toml states --samples 0`). All are at 14 GHz, forward then backward.
+The committed table was written by `make table` at typical on the schematic, on 2026-12-22, and committed in 36b021d. The figures below come from the CI run of commit 4bda395 on the same circuits and table: the cascade from the `table` bench and the channel from the `states` bench. All are at 14 GHz, forward then backward.
 
 | Figure | Typical, cascade | Typical, channel | Slow and cold, cascade | Slow and cold, channel | Fast and hot, cascade | Fast and hot, channel |
 |---|---|---|---|---|---|---|
-| RMS phase error (deg) | 1.05 / 1.08 | 1.15 / 1.03 | 2.37 / 2.20 | 2.51 / 2.12 | 1.80 / 1.91 | 1.82 / 1.96 |
-| RMS gain error (dB) | 0.21 / 0.22 | 0.22 / 0.21 | 0.31 / 0.29 | 0.32 / 0.28 | 0.29 / 0.28 | 0.29 / 0.28 |
-| Mean gain (dB) | -10.43 / -10.65 | -10.43 / -10.65 | -13.98 / -14.15 | -13.98 / -14.15 | -7.93 / -8.20 | -7.93 / -8.20 |
-| Phase consistency (deg) | 0.97 | 0.97 | 2.12 | 2.14 | 0.83 | 0.75 |
+| RMS phase error (deg) | 0.93 / 1.07 | 0.99 / 0.96 | 1.84 / 1.25 | 1.99 / 1.18 | 1.34 / 1.22 | 1.32 / 1.21 |
+| Mean gain (dB) | -9.00 / -9.18 | -9.00 / -9.18 | not kept | -11.23 / -11.36 | not kept | -7.61 / -7.85 |
 
-The table searched on superposed path responses, which this one replaces, predicted 1.25° and 1.21° at typical, while the channel gave 1.68° and 2.41° with it, and 2.41° and 3.34° at slow and cold. The stretch row table_phase_rms is met at typical and at fast and hot, and missed at slow and cold (2.37° against 2.2°), where the amplitude law drifts away from the typical one.
+The typical cascade figures are those in the table's header. CI keeps the cascade's mean gain at the other corners in its logs only. The table searched on superposed path responses predicted 1.25° and 1.21° at typical, while the channel gave 1.68° and 2.41° with it on the first channel's circuits. The stretch row table_phase_rms is met at every corner (worst 1.84° at slow and cold).
 
 ## 6 Use
 
