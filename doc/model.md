@@ -67,18 +67,18 @@ The decks run one at a time, one ngspice thread each. The times below were measu
 
 ## 5 Results
 
-The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 138abe3, on the schematic with the committed code table. The run of commit c9631ef, whose circuits differ only in comments, gave the same figures.
+The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 4bda395, on the schematic with the committed code table.
 
 | Figure | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|
-| agreement, fwd / bwd (deg) | 0.11 / 0.16 | 0.03 / 0.17 | 0.06 / 0.03 |
-| model RMS phase error, fwd / bwd (deg) | 1.80 / 2.57 | 2.43 / 3.51 | 2.10 / 1.89 |
-| transistor RMS phase error, fwd / bwd (deg) | 1.68 / 2.41 | 2.41 / 3.34 | 2.04 / 1.86 |
-| model mean gain, fwd / bwd (dB) | -10.47 / -10.69 | -14.01 / -14.18 | -7.96 / -8.24 |
-| transistor mean gain, fwd / bwd (dB) | -10.47 / -10.69 | -14.01 / -14.18 | -7.96 / -8.24 |
-| state phase difference, fwd / bwd (deg) | 0.20 / 0.24 | 0.24 / 0.25 | 0.11 / 0.19 |
+| agreement, fwd / bwd (deg) | 0.07 / 0.10 | 0.15 / 0.07 | 0.01 / 0.00 |
+| model RMS phase error, fwd / bwd (deg) | 0.93 / 1.07 | 1.84 / 1.25 | 1.34 / 1.22 |
+| transistor RMS phase error, fwd / bwd (deg) | 0.99 / 0.96 | 1.99 / 1.18 | 1.32 / 1.21 |
+| model mean gain, fwd / bwd (dB) | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
+| transistor mean gain, fwd / bwd (dB) | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
+| state phase difference, fwd / bwd (deg) | 0.19 / 0.23 | 0.22 / 0.24 | 0.10 / 0.17 |
 
-At every corner the model reads 0.03 to 0.17 deg more RMS phase error than the transistors, and the mean gains agree within 0.003 dB. The agreement limit of 1.0 deg is met with a margin of more than 0.8 deg.
+The model and the transistors differ by 0.15 deg of RMS phase error at most, and their mean gains agree within 0.003 dB. The agreement limit of 1.0 deg is met with a margin of more than 0.8 deg.
 
 ## 6 Use
 
