@@ -67,7 +67,7 @@ xp1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ long, so the l
 xp2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ equal to xp1, equal branch currents
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1             $ unit
 xn2 pgate ngate rs  vss sg13_lv_nmos w=16u l=1u ng=4            $ four units, K = 4
-xr  rs vss vss rsil w=0.5u l=215u                          $ 2 kohm; +3100 ppm/K cancels the mobility's drift
+xr  rs vss vss rsil w=0.5u l=215u                          $ 3 kohm; +3100 ppm/K cancels the mobility's drift
 
 * start-up
 xsp su ngate vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1           $ weak pull-up, loses to xsn once ngate is up

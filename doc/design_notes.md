@@ -198,7 +198,7 @@ and of the core bench's operating point at every corner (schematic):
    of 27 uA there. Rejected.
 3. Constant-gm in weak inversion with long devices (90 um / 1 um): the PMOS
    mirror left saturation at the larger current. Rejected.
-4. Constant-gm in strong inversion with rsil (0.5 um x 215 um, 2 kohm).
+4. Constant-gm in strong inversion with rsil (0.5 um x 215 um, 3 kohm).
    rsil's +3100 ppm/K cancels the mobility's drift (at tt and 1.2 V the
    reference moves +3.5 % at -20 C and -0.8 % at 85 C), and only rsil's
    +-14 % spread is left.
