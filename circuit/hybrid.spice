@@ -19,33 +19,29 @@
 * Coupled coils
 * ------------------------------------------------------------------------------
 
-* 0.755 nH each. k = 0.75 assumes a broadside pair on the two top metals
-* and loses about 0.25 dB less than k = 0.707.
-xcoils  in  thru  cpl  iso  coil_pair  l1=0.755n  l2=0.755n  k=0.75
+* k = 0.75 assumes a broadside pair on the two top metals and loses about
+* 0.25 dB less than k = 0.707.
+xcoils  in  thru  cpl  iso  coil_pair  l1=0.755n  l2=0.755n  k=0.75   $ 0.755 nH each, refit with the Q = 10 loss
 
 * ------------------------------------------------------------------------------
 * Shunt caps, in and cpl end
 * ------------------------------------------------------------------------------
 
-* 54 fF each, even-mode load at the in end
-xcin    in    vss  cap_cmim  w=5.95u  l=5.95u
-xccpl   cpl   vss  cap_cmim  w=5.95u  l=5.95u
+xcin    in    vss  cap_cmim  w=5.95u  l=5.95u   $ 54 fF, even-mode load at the in end
+xccpl   cpl   vss  cap_cmim  w=5.95u  l=5.95u   $ 54 fF, the same at the cpl port
 
 * ------------------------------------------------------------------------------
 * Shunt caps, thru and iso end
 * ------------------------------------------------------------------------------
 
-* 42 fF each, lighter than the in end to balance the split with loss
-xcthru  thru  vss  cap_cmim  w=5.24u  l=5.24u
-xciso   iso   vss  cap_cmim  w=5.24u  l=5.24u
+xcthru  thru  vss  cap_cmim  w=5.24u  l=5.24u   $ 42 fF, lighter than the in end to balance the split with loss
+xciso   iso   vss  cap_cmim  w=5.24u  l=5.24u   $ 42 fF, the same at the iso port
 
 * ------------------------------------------------------------------------------
 * Coupling caps
 * ------------------------------------------------------------------------------
 
-* 122 fF, odd-mode load at the in end
-xcouplein   in    cpl  cap_cmim  w=8.97u   l=8.97u
-* 190 fF, heavier than the in end to hold 90 deg and isolation with loss
-xcoupleout  thru  iso  cap_cmim  w=11.20u  l=11.20u
+xcouplein   in    cpl  cap_cmim  w=8.97u   l=8.97u    $ 122 fF, odd-mode load at the in end
+xcoupleout  thru  iso  cap_cmim  w=11.20u  l=11.20u   $ 190 fF, holds 90 deg and isolation with loss
 
 .ends hybrid

@@ -16,21 +16,19 @@
 * Series coil
 * ------------------------------------------------------------------------------
 
-* 0.416 nH, on-state reactance near +j37 ohm, and tunes out the off-state
-* capacitance to place that state 180 deg away. About 0.5 deg per 10 pH.
-xls  port  sw  coil  l=0.416n
+* The coil also tunes out the off-state capacitance to place that state
+* 180 deg away, about 0.5 deg per 10 pH.
+xls  port  sw  coil  l=0.416n                     $ on-state reactance near +j37 ohm
 
 * ------------------------------------------------------------------------------
 * Across the switch
 * ------------------------------------------------------------------------------
 
-* 46 fF MIM cap, 40 % of the off-state capacitance. It makes the load follow
-* the MIM corner of the hybrid. With the switch alone the sign error moves by
-* about 4 deg between the wcs and bcs capacitor corners.
-xcp  sw  vss  cap_cmim  w=5.48u  l=5.48u
+* With the switch alone the sign error moves by about 4 deg between the wcs
+* and bcs capacitor corners, so part of the off-state capacitance is MIM and
+* follows the hybrid's MIM corner.
+xcp  sw  vss  cap_cmim  w=5.48u  l=5.48u          $ 46 fF, 40 % of the off-state capacitance
 
-* 4.2 kohm Rp, holds the drain at vss when the switch is off and trims the
-* off-state magnitude to that of the on state
-xrp  sw  vss  vss  rppd  w=0.5u  l=8.0u
+xrp  sw  vss  vss  rppd  w=0.5u  l=8.0u          $ 4.2 kohm Rp, holds the drain at vss off, equal loss both states
 
 .ends reflect

@@ -14,25 +14,21 @@
 * Quarter-wave branches
 * ------------------------------------------------------------------------------
 
-* 0.80 nH, 70.7 ohm at 14 GHz
-xbrancha  sum  a  coil  l=0.80n
-xbranchb  sum  b  coil  l=0.80n
+xbrancha  sum  a  coil  l=0.80n                      $ 70.7 ohm at 14 GHz
+xbranchb  sum  b  coil  l=0.80n                      $ the same, second branch
 
 * ------------------------------------------------------------------------------
 * Shunt caps
 * ------------------------------------------------------------------------------
 
-* 291 fF, both branch ends at the sum node
-xcsum  sum  vss  cap_cmim  w=13.88u  l=13.88u
-* 152 fF each, branch ends
-xca    a    vss  cap_cmim  w=10.00u  l=10.00u
-xcb    b    vss  cap_cmim  w=10.00u  l=10.00u
+xcsum  sum  vss  cap_cmim  w=13.88u  l=13.88u       $ 291 fF, both branch ends at the sum node
+xca    a    vss  cap_cmim  w=10.00u  l=10.00u       $ 152 fF, branch end
+xcb    b    vss  cap_cmim  w=10.00u  l=10.00u       $ 152 fF, branch end
 
 * ------------------------------------------------------------------------------
 * Isolation resistor
 * ------------------------------------------------------------------------------
 
-* 100 ohm, 0.3 squares of rppd plus its two heads
-xriso  a  b  vss  rppd  w=3u  l=0.9u
+xriso  a  b  vss  rppd  w=3u  l=0.9u                $ 100 ohm, 0.3 squares of rppd plus its two heads
 
 .ends wilkinson
