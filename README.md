@@ -36,7 +36,9 @@ kit buffer cells.
 
 The table below holds the figures of the channel from the whole
 `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of commit
-4bda395 (28.2 minutes on 8 cores). Every figure of that configuration is
+4bda395 (28.2 minutes on 8 cores). A second clean-clone run of 8bed6da, whose
+circuits differ only in comments, gave every figure the same in 27.4 minutes.
+Every figure of that configuration is
 from the schematic. The core is drawn and signed off on its own (below), but
 the channel does not simulate the extracted core yet, which stands in
 `signoff/pending` as extracted_core. Typical is tt, 1.2 V, 27 C. Slow and cold
