@@ -326,3 +326,18 @@ typ` on a copy whose `tran` line alone was changed, 12 min 35 s against
 by more than 0.0003 deg and no gain by more than 0.0001 dB, because the
 step control already takes shorter steps while the source is on. The 20 ps
 step is kept.
+
+## 23 Wake-up slowed by the larger DAC units
+
+With the 32u/0.5u DAC unit, the wakeup bench at slow and cold gave 253 to
+260 ns against the 200 ns limit (148 ns before), and the function bench
+passed 3 of 8 states there, because its first window opened before the
+stacks had settled. Saved waveforms of the first wake-up (hand runs of the
+wakeup deck) showed the gate line settled as before, in about 110 ns, while
+each DAC unit's current was still rising 300 ns after the release. Every
+bit switch passes the line to its unit gates with both of its devices near
+threshold at slow and cold, and the unit gates now carry twice the area.
+Switches four times wider brought the stack's settling to about 160 ns, and
+eight times wider (8 um NMOS, 16 um PMOS) to about 141 ns, which was kept.
+The wakeup bench then gave 141 ns and the function bench 8 of 8 at slow and
+cold (`signoff sim`, schematic).
