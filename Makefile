@@ -9,6 +9,7 @@ CONFIG  := signoff/blaps.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
 LAYOUT  := build/layout/core.gds
+FOLDED  := build/layout/core.folded.spice
 
 PACKAGES := build/packages.stamp
 SAMPLES ?= 40
@@ -16,7 +17,7 @@ SAMPLES ?= 40
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots table layout layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
+.PHONY: all packages sweep plots table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -33,7 +34,7 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
-sweep: $(PACKAGES)
+sweep: $(PACKAGES) $(FOLDED)
 	$(SIGNOFF) sim $(CONFIG) states --corner typ --samples 0
 
 plots: sweep $(PACKAGES)
@@ -41,7 +42,7 @@ plots: sweep $(PACKAGES)
 
 # Rewrites blaps/code_table.csv and .spice at typical. The bench exits non-zero
 # and leaves both files as they were when a run fails or a circuit changes.
-table: $(PACKAGES)
+table: $(PACKAGES) $(FOLDED)
 	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------
@@ -55,6 +56,14 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/core.py
 	$(KLAYOUT_RUN) layout/core.py -rd cells=core -rd out=build/layout
 
+# The channel simulates the project's own extraction: sign-off's Magic netlist
+# of the core with each device's fingers folded into one instance.
+folded: $(FOLDED)
+
+$(FOLDED): $(LAYOUT) layout/fold.py circuit/core.spice signoff/core.toml
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/fold.py build/extracted/core.spice circuit/core.spice core $@
+
 # Subcells and the isolated p-well test cell, for layout/cells.toml
 layout-cells: layout/core.py
 	$(KLAYOUT_RUN) layout/core.py -rd cells=core_pair,core_dac,iso_nmos -rd out=build/layout
@@ -67,14 +76,14 @@ layout-figure: $(LAYOUT) layout/picture.py
 # ------------------------------------------------------------------------------
 
 # The open items are printed whatever the verdicts, then a failing run fails the target.
-test: pytest sequencer layout
+test: pytest sequencer layout folded
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer layout
+signoff: sequencer layout folded
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -85,9 +94,11 @@ pending:
 # Runs outside CI
 # ------------------------------------------------------------------------------
 
-crossings:
+crossings: $(FOLDED)
 	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF)
 
-# A full run is 40 samples a group; SAMPLES=8 gives a shorter one.
-mismatch-shares:
-	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES)
+# A full run is 40 samples a group; SAMPLES=7 gives a shorter one. JOBS
+# ngspice runs go at once.
+JOBS ?= 8
+mismatch-shares: $(FOLDED)
+	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES) -j $(JOBS)

@@ -9,6 +9,7 @@ BM biphase modulator, both sign states, 12 to 16 GHz
 
 .include ../circuit/hybrid.spice
 .include ../circuit/reflect.spice
+.include ../circuit/core.spice
 
 .param vdd=1.2
 
@@ -26,12 +27,13 @@ vsign0  sign0  0  0
 xhybrid0   in0    thru0  cpl0  out0  0  hybrid
 xloadthru0 thru0  sw0t   0     reflect
 xloadcpl0  cpl0   sw0c   0     reflect
-* as and ad are left at 0, so the PDK model computes the junction areas
-xswthru0   sw0t   gate0t  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
-xswcpl0    sw0c   gate0c  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
-* gate feeds of 10 kohm, one for each switch as in the core
-xrgthru0   sign0  gate0t  0  rppd  w=0.5u  l=19.4u
-xrgcpl0    sign0  gate0c  0  rppd  w=0.5u  l=19.4u
+* The switches are the core's own BM switches, each with its 10 kohm gate
+* feed and, on the extracted core, the drawn wiring of its drain. Every other
+* pin of the core, its supply too, is tied to ground, so that only the
+* switches of the I half act.
+xcore0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ sw0t sw0c 0 0 sign0 0 0 0 core
 
 * ------------------------------------------------------------------------------
 * Sign 1, switches on
@@ -40,10 +42,13 @@ xrgcpl0    sign0  gate0c  0  rppd  w=0.5u  l=19.4u
 xhybrid1   in1    thru1  cpl1  out1  0  hybrid
 xloadthru1 thru1  sw1t   0     reflect
 xloadcpl1  cpl1   sw1c   0     reflect
-xswthru1   sw1t   gate1t  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
-xswcpl1    sw1c   gate1c  0  0  sg13_lv_nmos  w=154u  l=0.13u  ng=22
-xrgthru1   sign1  gate1t  0  rppd  w=0.5u  l=19.4u
-xrgcpl1    sign1  gate1c  0  rppd  w=0.5u  l=19.4u
+* The switches are the core's own BM switches, each with its 10 kohm gate
+* feed and, on the extracted core, the drawn wiring of its drain. Every other
+* pin of the core, its supply too, is tied to ground, so that only the
+* switches of the I half act.
+xcore1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ sw1t sw1c 0 0 sign1 0 0 0 core
 
 * ------------------------------------------------------------------------------
 * Ports
@@ -67,8 +72,8 @@ optran 1 1 1 0 0 0
 * The off gate must sit at 0 and the on gate at the supply, and every switch
 * drain at vss, or the S-parameters below describe no real state.
 op
-let gate_on_error  = abs(v(gate1t) - v(sign1)) + abs(v(gate1c) - v(sign1))
-let gate_off_error = abs(v(gate0t)) + abs(v(gate0c))
+let gate_on_error  = abs(v(xcore1.gia) - v(sign1)) + abs(v(xcore1.gib) - v(sign1))
+let gate_off_error = abs(v(xcore0.gia)) + abs(v(xcore0.gib))
 let drain_error    = abs(v(sw0t)) + abs(v(sw0c)) + abs(v(sw1t)) + abs(v(sw1c))
 let bm_op_ok = (v(sign1) gt 1.0) * (gate_on_error lt 10e-3) * (gate_off_error lt 10e-3) * (drain_error lt 1e-3)
 print bm_op_ok

@@ -16,8 +16,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from blaps import blocks, measure, model, spice, table  # noqa: E402
 
 BUILT_AT = "typ"
-SOURCES  = {"cascade": "block model cascade of schematic blocks",
-            "channel": "schematic transistor channel"}
+SOURCES  = {"cascade": "block model cascade, extracted core",
+            "channel": "transistor channel, extracted core"}
 
 
 def printed(figures, prefix):

@@ -101,9 +101,9 @@ op
 let vds1 = v(xcorea.xpi.n1)
 let vds2 = v(xcorea.xpi.n2) - v(xcorea.xpi.n1)
 let vds3 = v(aib) - v(xcorea.xpi.n2)
-let margin1 = vds1 - @n.xcorea.xpi.xm1.nsg13_lv_nmos[vdss]
-let margin2 = vds2 - @n.xcorea.xpi.xm2.nsg13_lv_nmos[vdss]
-let margin3 = vds3 - @n.xcorea.xpi.xm3.nsg13_lv_nmos[vdss]
+let margin1 = vds1 - @n.xcorea.xpi_xm1.nsg13_lv_nmos[vdss]
+let margin2 = vds2 - @n.xcorea.xpi_xm2.nsg13_lv_nmos[vdss]
+let margin3 = vds3 - @n.xcorea.xpi_xm3.nsg13_lv_nmos[vdss]
 let sat_margin_v = vecmin(margin1)
 if margin2 < sat_margin_v
   let sat_margin_v = margin2
@@ -111,9 +111,9 @@ end
 if margin3 < sat_margin_v
   let sat_margin_v = margin3
 end
-let top_margin_v = v(vdd) - v(aivtop) - @n.xcorea.xdi.xu3a.xu.nsg13_lv_pmos[vdss]
-let stack_ma = 1000 * @n.xcorea.xpi.xm1.nsg13_lv_nmos[ids]
-let m1_ft_ghz = 1e-9 * @n.xcorea.xpi.xm1.nsg13_lv_nmos[fug]
+let top_margin_v = v(vdd) - v(aivtop) - @n.xcorea.xdi_xu3a_xu.nsg13_lv_pmos[vdss]
+let stack_ma = 1000 * @n.xcorea.xpi_xm1.nsg13_lv_nmos[ids]
+let m1_ft_ghz = 1e-9 * @n.xcorea.xpi_xm1.nsg13_lv_nmos[fug]
 let vtop_v = v(aig3)
 print sat_margin_v margin1 margin2 margin3 top_margin_v stack_ma m1_ft_ghz vtop_v
 

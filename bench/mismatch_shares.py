@@ -16,17 +16,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "bench/shares.toml"
 CORNER = "slow_cold"
 
-# Runs in order: each group alone, then every group together, split and whole
+# Runs in order: each group alone, then every group together, folded and with
+# the core's fingers apart
 VARIANTS = (
-    ("stacks",       "Stacks, M1 to M6 of both pairs",                              "split"),
-    ("top_replicas", "Top-gate replicas",                                           "split"),
-    ("vg1_replica",  "Input-gate replica",                                          "split"),
-    ("dac",          "DAC units and bit switches",                                  "split"),
-    ("bias",         "Bias block: reference, gate-line master, mirrors, switches",  "whole, not drawn"),
-    ("bm_switches",  "BM switches",                                                 "split"),
+    ("stacks",       "Stacks, M1 to M6 of both pairs",                              "folded"),
+    ("top_replicas", "Top-gate replicas",                                           "folded"),
+    ("vg1_replica",  "Input-gate replica",                                          "folded"),
+    ("dac",          "DAC units and bit switches",                                  "folded"),
+    ("bias",         "Bias block: reference, gate-line master, mirrors, switches",  "schematic, not drawn"),
+    ("bm_switches",  "BM switches",                                                 "folded"),
     ("passives",     "MIM capacitors and resistors",                                "no fingers"),
-    ("all",          "Every group at once",                                         "core split"),
-    ("unsplit",      "Every group at once, schematic as written",                   "whole"),
+    ("all",          "Every group at once",                                         "folded"),
+    ("split",        "Every group at once, core fingers apart",                     "apart, as Magic drew them"),
 )
 
 FIGURE = re.compile(r"(?m)^phase_rms_deg\s*=\s*(\S+)")
@@ -98,7 +99,7 @@ def share(nominal, samples, direction):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "blaps", "signoff"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "bench", "blaps", "signoff", "layout"],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if not head:
         raise RunError("git could not name the commit")
@@ -120,19 +121,15 @@ def document(folder, requested):
         "# BLAPS mismatch shares",
         "",
         "The mismatch row of the specification is judged at slow and cold (ss, 1.08 V, -20 C,",
-        "passives wcs) on 40 fixed-seed samples. The kit draws dl and dw once for each",
-        "instance, so a core device written as one instance of many fingers carries far",
-        "more L and W spread than the drawn core, where every finger is its own device. The",
-        "runs below therefore use netlists whose core devices are split into single-finger",
-        "instances (`bench/split_fingers.py`), each with the junctions that the kit's model",
-        "gives one finger of the whole device. The bias block is not drawn and keeps its",
-        "instances whole. A group's own run splits that group alone.",
-        "",
-        "Note that a split netlist does not reproduce the nominal figure of the schematic",
-        "(column Nominal below). The model gives single-finger instances a few percent more",
-        "drain and source capacitance at 14 GHz than the same fingers inside one instance,",
-        "while their DC currents agree, and the phase error at slow and cold is sensitive to",
-        "it. Each share is therefore taken about the nominal run of its own netlist.",
+        "passives wcs) on 40 fixed-seed samples, on the channel with its core as drawn: the",
+        "extraction of the core with the fingers of each device folded into one instance",
+        "(`layout/fold.py`). The runs below use the same netlist. The kit draws dl and dw once",
+        "for each instance, so a folded device carries the L and W spread of one instance,",
+        "as on the schematic, and more than the drawn fingers would each alone. The last row",
+        "keeps the core's fingers apart, one instance a finger as Magic extracted them, and",
+        "shows how far the folded netlist overstates the spread; it is the comparison of the",
+        "extracted core's fingers with the folded instances. The bias block is not drawn and",
+        "keeps its schematic instances.",
         "",
         "In each run the kit's mismatch is switched on (`mm_ok=1`) in one group of devices",
         "and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error",
@@ -143,8 +140,8 @@ def document(folder, requested):
         "## 1 Runs",
         "",
         f"The figures were made by `make mismatch-shares SAMPLES={requested}` on commit {commit()}",
-        f"on {today}, from the schematic. Each group runs",
-        f"`signoff sim {CONFIG} states --corner {CORNER} --samples {requested} -j 2 -D group=NAME`,",
+        f"on {today}, on the extracted core. Each group runs",
+        f"`signoff sim {CONFIG} states --corner {CORNER} --samples {requested} -j N -D group=NAME`,",
         "which adds one nominal run to the samples and uses the same fixed seeds in every group.",
     ]
     if reduced:
@@ -179,8 +176,8 @@ def document(folder, requested):
         "",
         "## 3 Run times",
         "",
-        "The run times below were measured on the shared 8-core machine, two ngspice",
-        "processes at a time, one thread each. A sample's time is that of its own command,",
+        "The run times below were measured on the shared 8-core machine, as many ngspice",
+        "processes at a time as the run's -j, one thread each. A sample's time is that of its own command,",
         "from deck to figures.",
         "",
         "| Group | Wall time of the run (s) | Mean time a sample (s) |",
@@ -194,7 +191,7 @@ def document(folder, requested):
         "",
         f"Over every group a sample took {sum(seconds) / len(seconds):.0f} s on average, so the",
         f"full run of {len(VARIANTS)} groups of 40 samples and their nominal runs takes about",
-        f"{len(VARIANTS) * 41 * sum(seconds) / len(seconds) / 3600 / 2:.1f} hours on two cores.",
+        f"{len(VARIANTS) * 41 * sum(seconds) / len(seconds) / 3600 / 8:.1f} hours on eight cores.",
     ]
     return "\n".join(lines) + "\n"
 

@@ -14,8 +14,34 @@ from blaps import measure, spice, table  # noqa: E402
 
 PAIR_CODES = (1, 8, 15)
 SWEEP = "sp dec 40 1e8 5e10 0"
-DECAY_NODES = ("ia", "ib", "xcore.xpi.n1", "xcore.xpi.n2", "xcore.xpi.n4", "xcore.xpi.n5",
-               "qa", "qb", "xcore.xpq.n1", "xcore.xpq.n2", "xcore.xpq.n4", "xcore.xpq.n5")
+# The inner nodes are named as in the extracted core, where xpi/n1 is the flat
+# net xpi_n1. A kick on a name that the netlist lacks would drive a new node
+# held only by the 1 Tohm shunt, so every inner node is looked up first.
+DECAY_NODES = ("ia", "ib", "xcore.xpi_n1", "xcore.xpi_n2", "xcore.xpi_n4", "xcore.xpi_n5",
+               "qa", "qb", "xcore.xpq_n1", "xcore.xpq_n2", "xcore.xpq_n4", "xcore.xpq_n5")
+
+
+def netlist_names(netlist):
+    """Every word of a netlist and of the files that it includes."""
+    names, pending, seen = set(), [pathlib.Path(netlist)], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include":
+                pending.append((path.parent / words[1].strip("'\"")).resolve())
+            names.update(word.lower() for word in words)
+    return names
+
+
+def check_decay_nodes(netlist):
+    names = netlist_names(netlist)
+    missing = [node for node in DECAY_NODES if "." in node and node.split(".", 1)[1] not in names]
+    if missing:
+        raise spice.SimulationError(f"decay nodes not in the netlist: {', '.join(missing)}")
 
 
 def channel_deck(header, netlist, folder, vdd, rows):
@@ -121,6 +147,7 @@ def main():
                     least = min(least, measure.mu_min(matrix))
             pair_mu[pair] = least
 
+        check_decay_nodes(netlist)
         text = spice.run(decay_deck(header, netlist, vdd), folder, "decay")
         decays = spice.values(text, "decay")
         if len(decays) != 2 * len(PAIR_CODES) * len(DECAY_NODES):

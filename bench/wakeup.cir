@@ -95,11 +95,11 @@ rportb rfb 0 50
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.dline) i(vvdd) @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids]
+save v(vdd) v(xdut.dline) i(vvdd) @n.xdut.xcore.xpi_xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq_xm1.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xpi_xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xpq_xm4.nsg13_lv_nmos[ids]
 tran 50p 2800n 0 50p
-let stack_i = @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids]
-let stack_q = @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids]
+let stack_i = @n.xdut.xcore.xpi_xm1.nsg13_lv_nmos[ids]
+let stack_q = @n.xdut.xcore.xpq_xm1.nsg13_lv_nmos[ids]
 let line = v(xdut.dline)
 let vdd_level = vecmax(v(vdd))
 
@@ -133,8 +133,8 @@ while event lt 3
   let start = releases[event]
   let finish = start + 300n
   let window = (time gt start) * (time lt finish)
-  meas tran final_i find @n.xdut.xcore.xpi.xm1.nsg13_lv_nmos[ids] at=$&finish
-  meas tran final_q find @n.xdut.xcore.xpq.xm1.nsg13_lv_nmos[ids] at=$&finish
+  meas tran final_i find @n.xdut.xcore.xpi_xm1.nsg13_lv_nmos[ids] at=$&finish
+  meas tran final_q find @n.xdut.xcore.xpq_xm1.nsg13_lv_nmos[ids] at=$&finish
   meas tran final_line find v(xdut.dline) at=$&finish
   if event = 1
     let code1_i = final_i
@@ -159,10 +159,10 @@ while event lt 3
 end
 
 * direction change: new stacks' peak against their final current
-meas tran peak_i max @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
-meas tran peak_q max @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
-meas tran end_i find @n.xdut.xcore.xpi.xm4.nsg13_lv_nmos[ids] at=1790n
-meas tran end_q find @n.xdut.xcore.xpq.xm4.nsg13_lv_nmos[ids] at=1790n
+meas tran peak_i max @n.xdut.xcore.xpi_xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
+meas tran peak_q max @n.xdut.xcore.xpq_xm4.nsg13_lv_nmos[ids] from=1500n to=1790n
+meas tran end_i find @n.xdut.xcore.xpi_xm4.nsg13_lv_nmos[ids] at=1790n
+meas tran end_q find @n.xdut.xcore.xpq_xm4.nsg13_lv_nmos[ids] at=1790n
 let swap_peak_ratio = peak_i / end_i
 if peak_q / end_q gt swap_peak_ratio
   let swap_peak_ratio = peak_q / end_q

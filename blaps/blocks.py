@@ -22,13 +22,13 @@ CENTER   = "sp lin 1 14e9 14e9 0"
 
 BLOCKS = {
     "hybrid":    (("xhybrid", "xload", "xwhi", "xwhq"),             ("rfa", "hi", "hq")),
-    "section_i": (("xmatchia", "xmatchib", "xwia", "xwib", "xwbmi"), ("hi", "bmi")),
-    "section_q": (("xmatchqa", "xmatchqb", "xwqa", "xwqb", "xwbmq"), ("hq", "bmq")),
+    "section_i": (("xmatchia", "xmatchib", "xwbmi"),                 ("hi", "bmi")),
+    "section_q": (("xmatchqa", "xmatchqb", "xwbmq"),                 ("hq", "bmq")),
     "bm_i":      (("xbmi", "xreflectit", "xreflectic", "xwbmio"),   ("bmi", "bmio")),
     "bm_q":      (("xbmq", "xreflectqt", "xreflectqc", "xwbmqo"),   ("bmq", "bmqo")),
     "wilkinson": (("xwilkinson",),                                  ("rfb", "bmio", "bmqo")),
 }
-SHARED = ("xcore", "xbias", "xwvg1", "xwvcas", "xwdl", "xwitop", "xwqtop")
+SHARED = ("xcore", "xbias")
 OUTER  = ("rfa", "rfb")
 
 

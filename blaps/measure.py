@@ -228,15 +228,22 @@ def state_path(folder, direction, state):
     return os.path.join(folder, f"{direction}_{state:02d}.s2p")
 
 
-def read_channel(folder, states=STATES):
-    """Forward and backward networks of every state, in state order."""
+def read_channel(folder, states=STATES, band=True):
+    """Forward and backward networks of every state, in state order.
+
+    Without band, a file needs only its point at 14 GHz.
+    """
     if not isinstance(states, int) or not 2 <= states <= STATES:
         raise MeasureError(f"states must be 2 to {STATES}, not {states}")
     if not os.path.isdir(folder):
         raise MeasureError(f"{folder}: no such folder")
     forward, backward = (
-        [read_network(state_path(folder, direction, k)) for k in range(states)]
+        [read_network(state_path(folder, direction, k), band) for k in range(states)]
         for direction in DIRECTIONS)
+    if not band:
+        for network in forward + backward:
+            if _point(network.f, CENTER_HZ) is None:
+                raise MeasureError(f"{network.name}: no point at 14 GHz")
     return forward, backward
 
 
@@ -309,6 +316,16 @@ def channel_figures(folder, states=STATES):
     for name, value in figures.items():
         if math.isnan(value):
             raise MeasureError(f"{folder}: {name} is NaN")
+    return figures
+
+
+def center_figures(folder, states=STATES):
+    """Phase errors alone, from files that may hold 14 GHz only."""
+    forward, backward = read_channel(folder, states, band=False)
+    forward_gains, backward_gains = center_gains(forward, backward)
+    figures = collections.OrderedDict()
+    figures["phase_rms_deg_fwd"] = phase_rms_deg(forward_gains)
+    figures["phase_rms_deg_bwd"] = phase_rms_deg(backward_gains)
     return figures
 
 

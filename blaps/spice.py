@@ -24,12 +24,19 @@ class SimulationError(Exception):
     """An ngspice run that gives no valid result."""
 
 
+# The channel simulates the core as drawn: its layout script and the folding
+# of the extraction set the netlist as much as circuit/core.spice does.
+LAYOUT_SOURCES = (ROOT / "layout" / "core.py", ROOT / "layout" / "fold.py")
+
+
 def netlist_digest():
-    """sha256 over the channel's circuit files, in a fixed order."""
+    """sha256 over the channel's circuit files and the core's layout sources, in a fixed order."""
     digest = hashlib.sha256()
     for name in BLOCKS:
         path = CIRCUIT / f"{name}.spice"
         digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    for path in LAYOUT_SOURCES:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()
 
 

@@ -22,9 +22,11 @@ FIELDS = ("state", "code_i", "code_q", "sign_i", "sign_q")
 # One dB of gain error costs as much as this many degrees of phase error
 DEGREES_PER_DB = 4.0
 
-# Mean gain the table keeps at typical. Slow and cold loses about 1 dB, and
-# the search alone drifted to smaller circles that cost 2 dB of mean gain.
-MEAN_GAIN_DB = -10.5
+# Mean gain the table keeps at typical. Slow and cold loses about 2.4 dB
+# against typical on the extracted core, and -9.5 dB here left slow and cold
+# at -12.02 dB, so the floor is -9.0 dB; the search alone drifted to smaller
+# circles that cost 2 dB of mean gain.
+MEAN_GAIN_DB = -9.0
 
 
 # ------------------------------------------------------------------------------

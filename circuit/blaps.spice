@@ -4,9 +4,10 @@
 *
 * Forward is rfa to rfb. The leaf blocks (core, bias, hybrid, reflect, match,
 * wilkinson) are included by the deck, so that the sign-off tool can put its
-* own copies in their place. Wire loads are estimates with the kit's
-* cparasitic, 10 fF on each RF net between blocks and 20 fF on the long
-* bias lines.
+* own copies in their place. The channel is simulated with the drawn core's
+* extraction, which holds the wiring of the core's nets. The other wire loads
+* are estimates with the kit's cparasitic, 10 fF on each RF net between blocks
+* that are not drawn yet.
 
 .subckt blaps rfa rfb vdd vss pd dir
 + code_i3 code_i2 code_i1 code_i0 code_q3 code_q2 code_q1 code_q0 sign_i sign_q
@@ -66,13 +67,4 @@ xwbmi  bmi  vss cparasitic c=10f
 xwbmq  bmq  vss cparasitic c=10f
 xwbmio bmio vss cparasitic c=10f
 xwbmqo bmqo vss cparasitic c=10f
-xwia   ia   vss cparasitic c=10f
-xwib   ib   vss cparasitic c=10f
-xwqa   qa   vss cparasitic c=10f
-xwqb   qb   vss cparasitic c=10f
-xwvg1  vg1  vss cparasitic c=20f
-xwvcas vcas vss cparasitic c=20f
-xwdl   dline vss cparasitic c=20f
-xwitop ivtop vss cparasitic c=20f
-xwqtop qvtop vss cparasitic c=20f
 .ends blaps

@@ -27,7 +27,7 @@ xls  port  sw  coil  l=0.416n                     $ on-state reactance near +j37
 * With the switch alone the sign error moves by about 4 deg between the wcs
 * and bcs capacitor corners, so part of the off-state capacitance is MIM and
 * follows the hybrid's MIM corner.
-xcp  sw  vss  cap_cmim  w=5.48u  l=5.48u          $ 46 fF, 40 % of the off-state capacitance
+xcp  sw  vss  cap_cmim  w=4.06u  l=4.06u          $ 25 fF; with the drawn switch drain's 17 fF of wiring, 37 % of the off-state capacitance
 
 xrp  sw  vss  vss  rppd  w=0.5u  l=8.0u          $ 4.2 kohm Rp, holds the drain at vss off, equal loss both states
 

@@ -100,7 +100,10 @@ LINE = 0.4
 LINE_PITCH = 1.0
 SLOT = 2.8
 ROW_GAP = 1.8
-PORT_STEP = 2.0
+# The I and Q port lines run side by side on Metal5 under the row. At 2 um apart
+# they coupled 3.9 fF between the pairs, a path that the block cascade of the
+# code table cannot see; at 6 um it is 0.9 fF.
+PORT_STEP = 6.0
 PAIR_I = ("m1", "m2", "m3", "m4", "m5", "m6")
 PAIR_Q = PAIR_I
 

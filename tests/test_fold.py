@@ -1,0 +1,74 @@
+# ==============================================================================
+# test_fold.py          folding of the extracted core's fingers
+# ==============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import fold  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "fold"
+
+
+def folded_lines():
+    header, folded, named, kept = fold.fold(CASES / "extracted.spice", CASES / "schematic.spice", "cell")
+    return header, {line.split()[0]: line.split() for line in folded}, named, kept
+
+
+def test_fingers_become_one_instance_named_after_the_schematic():
+    _, folded, _, _ = folded_lines()
+    assert set(folded) == {"xh_xm1", "xm2", "xdummy1"}
+    words = folded["xh_xm1"]
+    assert words[1:6] == ["xh_n1", "g", "vss", "vss", "sg13_lv_nmos"]
+    assert "w=10u" in words and "ng=2" in words
+
+
+def test_a_turned_finger_gives_its_source_to_the_source():
+    _, folded, _, _ = folded_lines()
+    params = dict(word.split("=", 1) for word in folded["xh_xm1"] if "=" in word)
+    # X0 has its drain on xh_n1; X1 is turned, so its as joins the drain's ad
+    assert fold.value(params["ad"]) == pytest.approx(0.95e-12 + 0.95e-12)
+    assert fold.value(params["as"]) == pytest.approx(1.0e-12 + 0.5e-12)
+    assert fold.value(params["pd"]) == pytest.approx(5.38e-6 + 5.38e-6)
+    assert fold.value(params["ps"]) == pytest.approx(6e-6 + 3e-6)
+
+
+def test_capacitors_and_other_devices_are_kept():
+    _, _, _, kept = folded_lines()
+    assert "Cw0 a b 1.5e-15" in kept
+    assert any(line.startswith("X4 ") for line in kept)
+
+
+def test_fingers_apart_keep_their_own_sizes():
+    _, _, named, _ = folded_lines()
+    names = sorted(line.split()[0] for line in named)
+    assert names == ["xdummy1_f0", "xh_xm1_f0", "xh_xm1_f1", "xm2_f0"]
+
+
+def test_a_finger_that_no_schematic_device_has_fails(tmp_path):
+    text = (CASES / "extracted.spice").read_text().replace("X2 b g n1x", "X2 b g a")
+    broken = tmp_path / "extracted.spice"
+    broken.write_text(text)
+    with pytest.raises(fold.FoldError, match="matches no schematic device"):
+        fold.fold(broken, CASES / "schematic.spice", "cell")
+
+
+def test_a_missing_finger_fails(tmp_path):
+    lines = [line for line in (CASES / "extracted.spice").read_text().splitlines() if not line.startswith("X1 ")]
+    broken = tmp_path / "extracted.spice"
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fold.FoldError, match="fingers sum to 5.000 um"):
+        fold.fold(broken, CASES / "schematic.spice", "cell")
+
+
+def test_a_schematic_device_without_fingers_fails(tmp_path):
+    lines = [line for line in (CASES / "extracted.spice").read_text().splitlines() if not line.startswith("X2 ")]
+    broken = tmp_path / "extracted.spice"
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fold.FoldError, match="no fingers found for xm2"):
+        fold.fold(broken, CASES / "schematic.spice", "cell")

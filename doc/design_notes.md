@@ -341,3 +341,64 @@ Switches four times wider brought the stack's settling to about 160 ns, and
 eight times wider (8 um NMOS, 16 um PMOS) to about 141 ns, which was kept.
 The wakeup bench then gave 141 ns and the function bench 8 of 8 at slow and
 cold (`signoff sim`, schematic).
+
+## 24 The extracted core in the channel
+
+The channel was first run on sign-off's Magic netlist of the drawn core,
+which holds each finger as a device: at slow and cold the states bench took
+652 s against 126 s on the schematic and gave 9.8 deg (doc/layout.md section
+6). `layout/fold.py` now folds the fingers that share gate, bulk and their
+two diffusion nets into one instance, named after its schematic device, and
+keeps all of Magic's capacitors and resistors; sign-off's LVS matches it to
+the schematic. With no wiring capacitance at all, the folded netlist gives
+the schematic's figures to five digits (2.107 / 1.147 deg at slow and cold),
+so the folding itself moves nothing.
+
+With Magic's wiring it gave 8.47 / 7.82 deg at slow and cold (`signoff sim
+states`, folded extraction, the circuits of commit 5a42362 without the
+estimated wire loads on the core's nets). The phase errors held
+a term in the state angle of 11 deg, the mark of a sign that is not 180 deg.
+Runs with parts of the wiring removed found the cause (states at slow and
+cold, folded extraction):
+
+| Wiring kept | RMS phase error (deg) | Mean gain (dB) |
+|---|---|---|
+| none | 2.11 / 1.15 | -11.30 |
+| on the pair nets only | 3.11 / 2.14 | -12.35 |
+| all but the BM switch drains | 3.66 / 2.70 | -12.36 |
+| pair nets, BM switch drains and vss | 7.14 / 6.47 | -12.38 |
+| all | 8.47 / 7.82 | -12.29 |
+
+Each BM switch drain carries 16.8 fF of drawn wiring, and the reflect load
+was sized for the schematic's switch alone: the bm bench, which now uses the
+core's own switches, gave a sign error of 15.7 deg at typical. The MIM across
+the switch went from 5.48 um to 4.06 um a side (46 to 25 fF), which gave
+-0.03 deg at typical.
+
+The pair ports carry about 60 fF more than on the schematic, most of it the
+drain-to-source coupling of the finger strips (44 fF across M3 and M6, 36 fF
+across M2 and M5). The match was swept again on the core bench's section at
+typical: the shunt coil went from 0.24 to 0.225 nH and the series MIM from 14
+to 18 um a side, which gave the section +0.25 dB against -0.29 dB with the old
+match (schematic +1.04 dB). The I and Q port lines ran 2 um apart on Metal5
+and coupled 3.9 fF; the table searched on the block cascade then predicted
+0.98 / 1.00 deg and the channel gave 2.06 / 2.54 deg at typical. With 6 um
+between them (0.9 fF) the table's channel check gave 0.96 / 1.27 deg
+(`make table`). The table's mean-gain floor at typical was raised from -10.5
+to -9.5 dB, since slow and cold lies about 2.3 dB below typical on the
+extracted core.
+
+## 25 Source stepping in one mismatch sample
+
+With the channel on the extracted core, the first 40-sample states run at
+slow and cold voided sample 40: in six states, dynamic and then true gmin
+stepping failed, and ngspice went on to source stepping, which the benches
+refuse. Every operating point of the channel, on the schematic as on the
+extracted core, starts with dynamic gmin stepping, since Newton's method from
+zero does not converge in 300 iterations; the cause of that was not traced.
+Hand runs of that sample's deck: 1,000 iterations still needed source
+stepping in six states, 500 as well, and 100 fixed gmin steps in all of them;
+dynamic gmin steps of a factor of 3 or 2 in place of 10 (`gminfactor`)
+converged in every state without source stepping. The RMS phase error of the
+sample was 2.84916 / 1.86846 deg either way, so the solution is the same.
+`gminfactor=3` is now one of the channel's options.

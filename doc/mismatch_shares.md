@@ -3,19 +3,15 @@
 # BLAPS mismatch shares
 
 The mismatch row of the specification is judged at slow and cold (ss, 1.08 V, -20 C,
-passives wcs) on 40 fixed-seed samples. The kit draws dl and dw once for each
-instance, so a core device written as one instance of many fingers carries far
-more L and W spread than the drawn core, where every finger is its own device. The
-runs below therefore use netlists whose core devices are split into single-finger
-instances (`bench/split_fingers.py`), each with the junctions that the kit's model
-gives one finger of the whole device. The bias block is not drawn and keeps its
-instances whole. A group's own run splits that group alone.
-
-Note that a split netlist does not reproduce the nominal figure of the schematic
-(column Nominal below). The model gives single-finger instances a few percent more
-drain and source capacitance at 14 GHz than the same fingers inside one instance,
-while their DC currents agree, and the phase error at slow and cold is sensitive to
-it. Each share is therefore taken about the nominal run of its own netlist.
+passives wcs) on 40 fixed-seed samples, on the channel with its core as drawn: the
+extraction of the core with the fingers of each device folded into one instance
+(`layout/fold.py`). The runs below use the same netlist. The kit draws dl and dw once
+for each instance, so a folded device carries the L and W spread of one instance,
+as on the schematic, and more than the drawn fingers would each alone. The last row
+keeps the core's fingers apart, one instance a finger as Magic extracted them, and
+shows how far the folded netlist overstates the spread; it is the comparison of the
+extracted core's fingers with the folded instances. The bias block is not drawn and
+keeps its schematic instances.
 
 In each run the kit's mismatch is switched on (`mm_ok=1`) in one group of devices
 and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error
@@ -25,51 +21,51 @@ the nominal run of the same netlist.
 
 ## 1 Runs
 
-The figures were made by `make mismatch-shares SAMPLES=3` on commit 92d6159
-on 2026-12-22, from the schematic. Each group runs
-`signoff sim bench/shares.toml states --corner slow_cold --samples 3 -j 2 -D group=NAME`,
+The figures were made by `make mismatch-shares SAMPLES=7` on commit 5a42362 with local changes
+on 2026-12-22, on the extracted core. Each group runs
+`signoff sim bench/shares.toml states --corner slow_cold --samples 7 -j N -D group=NAME`,
 which adds one nominal run to the samples and uses the same fixed seeds in every group.
 
-This is a reduced run of 3 samples for each group, not the 40 of the
+This is a reduced run of 7 samples for each group, not the 40 of the
 specification's row, so every share below carries a wide statistical spread.
 `make mismatch-shares` runs the full 40 samples for each group.
 
 ## 2 Shares
 
-The shares at slow and cold from 3 samples are given below, with the nominal
+The shares at slow and cold from 7 samples are given below, with the nominal
 figure of each netlist and the worst sample. Two values are forward and backward.
 Fingers tells how the group's own devices are written in its run.
 
 | Group | Fingers | Nominal (deg) | Share (deg) | Worst sample (deg) | Samples within 4 deg |
 |---|---|---|---|---|---|
-| Stacks, M1 to M6 of both pairs | split | 3.91 / 4.66 | 0.06 / 0.07 | 3.98 / 4.77 | 0 of 3 |
-| Top-gate replicas | split | 2.41 / 3.34 | 0.73 / 1.11 | 3.63 / 5.23 | 2 of 3 |
-| Input-gate replica | split | 2.41 / 3.34 | 0.21 / 0.97 | 2.70 / 3.30 | 3 of 3 |
-| DAC units and bit switches | split | 2.41 / 3.34 | 0.01 / 0.10 | 2.42 / 3.52 | 3 of 3 |
-| Bias block: reference, gate-line master, mirrors, switches | whole, not drawn | 2.41 / 3.34 | 0.42 / 0.55 | 3.07 / 4.22 | 2 of 3 |
-| BM switches | split | 4.79 / 5.16 | 0.01 / 0.02 | 4.80 / 5.19 | 0 of 3 |
-| MIM capacitors and resistors | no fingers | 2.41 / 3.34 | 0.01 / 0.03 | 2.42 / 3.39 | 3 of 3 |
-| Every group at once | core split | 5.45 / 5.86 | 0.49 / 0.68 | 6.30 / 6.92 | 0 of 3 |
-| Every group at once, schematic as written | whole | 2.41 / 3.34 | 1.21 / 0.93 | 4.25 / 4.86 | 1 of 3 |
+| Stacks, M1 to M6 of both pairs | folded | 2.52 / 1.95 | 0.27 / 0.32 | 2.73 / 2.57 | 7 of 7 |
+| Top-gate replicas | folded | 2.52 / 1.95 | 0.90 / 0.77 | 4.61 / 3.74 | 6 of 7 |
+| Input-gate replica | folded | 2.52 / 1.95 | 0.51 / 0.50 | 3.78 / 3.21 | 7 of 7 |
+| DAC units and bit switches | folded | 2.52 / 1.95 | 0.06 / 0.04 | 2.60 / 1.99 | 7 of 7 |
+| Bias block: reference, gate-line master, mirrors, switches | schematic, not drawn | 2.52 / 1.95 | 0.25 / 0.20 | 2.96 / 2.28 | 7 of 7 |
+| BM switches | folded | 2.52 / 1.95 | 0.01 / 0.02 | 2.53 / 1.95 | 7 of 7 |
+| MIM capacitors and resistors | no fingers | 2.52 / 1.95 | 0.02 / 0.03 | 2.55 / 2.00 | 7 of 7 |
+| Every group at once | folded | 2.52 / 1.95 | 0.65 / 0.92 | 3.63 / 3.47 | 7 of 7 |
+| Every group at once, core fingers apart | apart, as Magic drew them | 2.41 / 2.04 | 0.69 / 0.74 | 4.01 / 3.87 | 6 of 7 |
 
 ## 3 Run times
 
-The run times below were measured on the shared 8-core machine, two ngspice
-processes at a time, one thread each. A sample's time is that of its own command,
+The run times below were measured on the shared 8-core machine, as many ngspice
+processes at a time as the run's -j, one thread each. A sample's time is that of its own command,
 from deck to figures.
 
 | Group | Wall time of the run (s) | Mean time a sample (s) |
 |---|---|---|
-| Stacks, M1 to M6 of both pairs | 464 | 234 |
-| Top-gate replicas | 147 | 70 |
-| Input-gate replica | 123 | 60 |
-| DAC units and bit switches | 149 | 72 |
-| Bias block: reference, gate-line master, mirrors, switches | 159 | 74 |
-| BM switches | 185 | 92 |
-| MIM capacitors and resistors | 140 | 70 |
-| Every group at once | 583 | 288 |
-| Every group at once, schematic as written | 145 | 71 |
+| Stacks, M1 to M6 of both pairs | 96 | 90 |
+| Top-gate replicas | 91 | 86 |
+| Input-gate replica | 102 | 95 |
+| DAC units and bit switches | 110 | 102 |
+| Bias block: reference, gate-line master, mirrors, switches | 96 | 88 |
+| BM switches | 89 | 85 |
+| MIM capacitors and resistors | 98 | 89 |
+| Every group at once | 99 | 85 |
+| Every group at once, core fingers apart | 390 | 380 |
 
-Over every group a sample took 115 s on average, so the
+Over every group a sample took 122 s on average, so the
 full run of 9 groups of 40 samples and their nominal runs takes about
-5.9 hours on two cores.
+1.6 hours on eight cores.

@@ -24,8 +24,8 @@ The blocks, their ports and their runs are listed below. All files hold 9 points
 | Block | Instances | Ports 1, 2, 3 | Runs | File |
 |---|---|---|---|---|
 | Input hybrid | xhybrid, xload, xwhi, xwhq | rfa, hi, hq | 1 | `hybrid.s3p` |
-| I section | xmatchia, I pair in xcore, xmatchib, xwia, xwib, xwbmi | hi, bmi | 16 codes, 2 directions | `section_i_<dir>_<code>.s2p` |
-| Q section | xmatchqa, Q pair in xcore, xmatchqb, xwqa, xwqb, xwbmq | hq, bmq | 16 codes, 2 directions | `section_q_<dir>_<code>.s2p` |
+| I section | xmatchia, I pair in xcore, xmatchib, xwbmi | hi, bmi | 16 codes, 2 directions | `section_i_<dir>_<code>.s2p` |
+| Q section | xmatchqa, Q pair in xcore, xmatchqb, xwbmq | hq, bmq | 16 codes, 2 directions | `section_q_<dir>_<code>.s2p` |
 | I BM | xbmi, xreflectit, xreflectic, xwbmio | bmi, bmio | 2 signs, 2 directions | `bm_i_<dir>_<sign>.s2p` |
 | Q BM | xbmq, xreflectqt, xreflectqc, xwbmqo | bmq, bmqo | 2 signs, 2 directions | `bm_q_<dir>_<sign>.s2p` |
 | Wilkinson | xwilkinson | rfb, bmio, bmqo | 1 | `wilkinson.s3p` |
