@@ -40,10 +40,17 @@ sweep: $(PACKAGES) $(FOLDED)
 plots: sweep $(PACKAGES)
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
-# Rewrites blaps/code_table.csv and .spice at typical. The bench exits non-zero
-# and leaves both files as they were when a run fails or a circuit changes.
+# Rewrites blaps/code_table.csv and .spice at typical, scored on the typical
+# and the slow and cold cascades. The bench exits non-zero and leaves both
+# files as they were when a run fails or a circuit changes.
+SLOW_CASCADE := build/table/slow_cold.npy
+
 table: $(PACKAGES) $(FOLDED)
-	BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
+	$(SIGNOFF) sim $(CONFIG) table --corner slow_cold
+	@mkdir -p $(dir $(SLOW_CASCADE))
+	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.npy $(SLOW_CASCADE)
+	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.digest $(SLOW_CASCADE:.npy=.digest)
+	BLAPS_SLOW_COMBINATIONS=$(abspath $(SLOW_CASCADE)) BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
 
 # ------------------------------------------------------------------------------
 # Core layout
@@ -94,11 +101,12 @@ pending:
 # Runs outside CI
 # ------------------------------------------------------------------------------
 
-crossings: $(FOLDED)
-	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF)
-
-# A full run is 40 samples a group; SAMPLES=7 gives a shorter one. JOBS
-# ngspice runs go at once.
+# JOBS ngspice runs go at once
 JOBS ?= 8
+
+crossings: $(FOLDED)
+	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF) -j $(JOBS)
+
+# A full run is 40 samples a group; SAMPLES=7 gives a shorter one
 mismatch-shares: $(FOLDED)
 	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES) -j $(JOBS)

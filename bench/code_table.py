@@ -16,8 +16,25 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from blaps import blocks, measure, model, spice, table  # noqa: E402
 
 BUILT_AT = "typ"
-SOURCES  = {"cascade": "block model cascade, extracted core",
-            "channel": "transistor channel, extracted core"}
+ALSO_AT  = "slow_cold"
+SOURCES  = {"cascade": f"block model cascade, extracted core, {BUILT_AT}",
+            "cascade_slow": f"block model cascade, extracted core, {ALSO_AT}",
+            "channel": f"transistor channel, extracted core, {BUILT_AT}"}
+
+
+def slow_cascade(digest):
+    """(forward, backward) of the slow and cold cascade that make table simulated first."""
+    path = os.environ.get("BLAPS_SLOW_COMBINATIONS")
+    if not path:
+        raise spice.SimulationError(f"BLAPS_SLOW_COMBINATIONS names no {ALSO_AT} cascade (make table)")
+    path = pathlib.Path(path)
+    saved = path.with_suffix(".digest")
+    if not path.is_file() or not saved.is_file():
+        raise spice.SimulationError(f"{path} or its digest is missing")
+    if saved.read_text().strip() != digest:
+        raise spice.SimulationError(f"{path} was simulated on other circuits")
+    forward, backward = np.load(path)
+    return forward, backward
 
 
 def printed(figures, prefix):
@@ -26,8 +43,10 @@ def printed(figures, prefix):
 
 def rebuild(header, netlist, folder, vdd, forward, backward, digest):
     """Search a table on the cascade, run it on the channel, then write it."""
-    found = table.search(forward, backward)
+    slow = slow_cascade(digest)
+    found = table.search(forward, backward, slow=slow)
     predicted = table.figures(found.rows, forward, backward)
+    predicted_slow = table.figures(found.rows, *slow)
     measured = table.gain_figures(*blocks.simulate_channel(header, netlist, vdd, found.rows, folder))
 
     # The files are written only for the circuits that were simulated, because
@@ -38,8 +57,8 @@ def rebuild(header, netlist, folder, vdd, forward, backward, digest):
     day = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     notes = [f"searched at {BUILT_AT} on {day}, grid rotation {found.rotation_deg:.3f} deg, "
              f"radius {found.radius:.4f}, 14 GHz"]
-    for source, figures in (("cascade", predicted), ("channel", measured)):
-        notes += [f"{source} {name} {value:.3f} ({SOURCES[source]}, {BUILT_AT})" for name, value in figures.items()]
+    for source, figures in (("cascade", predicted), ("cascade_slow", predicted_slow), ("channel", measured)):
+        notes += [f"{source} {name} {value:.3f} ({SOURCES[source]})" for name, value in figures.items()]
     table.write(found.rows, digest, notes)
     return measured
 
@@ -60,6 +79,7 @@ def main():
         found = blocks.simulate_blocks(header, netlist, vdd, folder)
         forward, backward = model.combinations(found, "fwd"), model.combinations(found, "bwd")
         np.save(folder / "combinations.npy", np.array([forward, backward]))
+        (folder / "combinations.digest").write_text(digest + "\n")
 
         lines = []
         if write:

@@ -172,7 +172,7 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "signoff", "bench/crossings.toml",
+        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "layout", "signoff", "bench/crossings.toml",
                                 "bench/core.cir", "bench/bm.cir", "bench/startup.cir", "bench/states.py"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
@@ -180,7 +180,7 @@ def commit():
     return head + (" with local changes" if dirty else "")
 
 
-def document(folder):
+def document(folder, cores):
     names = corners()
     runs = {corner: read_crossing(folder, corner) for corner in names}
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -192,12 +192,13 @@ def document(folder):
         "The locked corners move process, supply, temperature and passives together. The",
         "crossings below pull them apart within the ranges of the specification, and each",
         "block's shortest bench (core, bm, startup) and the channel's states bench are run",
-        "there once, outside CI. Every figure comes from the schematic, with no mismatch.",
+        "there once, outside CI. Every figure comes from the channel with its core as drawn",
+        "and extracted (`layout/fold.py`), the other blocks being schematics, with no mismatch.",
         "",
         "## 1 Runs",
         "",
         f"The figures were made by `make crossings` on the circuits of commit {commit()} on {today}. It runs",
-        "`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 2`",
+        f"`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j {cores}`",
         "once for each crossing. The crossings and their run times are listed below.",
         "",
         "| Crossing | Process, supply, temperature, passives | Run time (s) |",
@@ -264,7 +265,7 @@ def main():
     try:
         if not args.table_only:
             run(folder, args.signoff, args.cores)
-        text = document(folder)
+        text = document(folder, args.cores)
     except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -28,6 +28,13 @@ DEGREES_PER_DB = 4.0
 # circles that cost 2 dB of mean gain.
 MEAN_GAIN_DB = -9.0
 
+# The search also scores the slow and cold cascade, because a table tuned on
+# typical alone left twice typical's phase error there, which the mismatch
+# samples then add to. Its mean-gain floor is kept 0.3 dB above -12 dB.
+SLOW_GAIN_DB = -11.7
+SLOW_WEIGHT  = 2.0
+FLOOR_WEIGHT = 20.0
+
 
 # ------------------------------------------------------------------------------
 # Combinations
@@ -75,11 +82,29 @@ def figures(rows, forward, backward):
     return gain_figures(forward[indices], backward[indices])
 
 
-def _score(found):
-    shortfall = max(0.0, MEAN_GAIN_DB - min(found["gain_mean_db_fwd"], found["gain_mean_db_bwd"]))
+def _errors(found):
     return (found["phase_rms_deg_fwd"] ** 2 + found["phase_rms_deg_bwd"] ** 2
             + (DEGREES_PER_DB * found["gain_rms_db_fwd"]) ** 2 + (DEGREES_PER_DB * found["gain_rms_db_bwd"]) ** 2
-            + found["phase_consistency_deg"] ** 2 + (DEGREES_PER_DB * shortfall) ** 2)
+            + found["phase_consistency_deg"] ** 2)
+
+
+def _shortfall(found, floor):
+    return max(0.0, floor - min(found["gain_mean_db_fwd"], found["gain_mean_db_bwd"]))
+
+
+def _score(found):
+    return _errors(found) + (DEGREES_PER_DB * _shortfall(found, MEAN_GAIN_DB)) ** 2
+
+
+def _slow_score(found):
+    return SLOW_WEIGHT * _errors(found) + (FLOOR_WEIGHT * _shortfall(found, SLOW_GAIN_DB)) ** 2
+
+
+def _total(indices, forward, backward, slow):
+    score = _score(gain_figures(forward[indices], backward[indices]))
+    if slow is not None:
+        score += _slow_score(gain_figures(slow[0][indices], slow[1][indices]))
+    return score
 
 
 # ------------------------------------------------------------------------------
@@ -97,10 +122,10 @@ def _wrap(radians):
     return np.angle(np.exp(1j * radians))
 
 
-def _refine(indices, forward, backward, nearest):
+def _refine(indices, forward, backward, nearest, slow):
     """Swap single states for one of their nearest combinations while the score falls."""
     indices = list(indices)
-    best = _score(gain_figures(forward[indices], backward[indices]))
+    best = _total(indices, forward, backward, slow)
     improved = True
     while improved:
         improved = False
@@ -110,27 +135,35 @@ def _refine(indices, forward, backward, nearest):
                     continue
                 trial = indices.copy()
                 trial[state] = candidate
-                score = _score(gain_figures(forward[trial], backward[trial]))
+                score = _total(trial, forward, backward, slow)
                 if score < best - 1e-12:
                     indices, best, improved = trial, score, True
     return indices, best
 
 
-def search(forward, backward, rotations=48, radii=40, starts=4, candidates=16):
-    """The table with the least score, over one rotation and radius for both directions.
-
-    On a grid of rotation and radius every state takes the combination nearest
-    its target in both directions at once, in log-polar distance. The best
-    starts of that grid are then refined on the score itself. The backward
-    gains are first turned onto the forward ones by their mean phase and
-    scaled by their RMS ratio, since only phases relative to state 0 count.
-    """
+def _responses(forward, backward):
     forward = np.asarray(forward, dtype=complex)
     backward = np.asarray(backward, dtype=complex)
     if forward.shape != (CODES * 2 * CODES * 2,) or backward.shape != forward.shape:
         raise ValueError(f"responses of shape {forward.shape} and {backward.shape}")
     if not (np.all(np.isfinite(forward)) and np.all(np.isfinite(backward))):
         raise ValueError("responses hold a value that is not finite")
+    return forward, backward
+
+
+def search(forward, backward, slow=None, rotations=48, radii=40, starts=8, candidates=40):
+    """The table with the least score, over one rotation and radius for both directions.
+
+    On a grid of rotation and radius every state takes the combination nearest
+    its target in both directions at once, in log-polar distance. The best
+    starts of that grid are then refined on the score itself, which adds the
+    slow and cold score when slow holds that corner's (forward, backward). The
+    backward gains are first turned onto the forward ones by their mean phase
+    and scaled by their RMS ratio, since only phases relative to state 0 count.
+    """
+    forward, backward = _responses(forward, backward)
+    if slow is not None:
+        slow = _responses(*slow)
     usable = np.abs(forward) > 0
     turn = np.angle(np.sum(backward * np.conj(forward)))
     scale = np.sqrt(np.sum(np.abs(backward) ** 2) / np.sum(np.abs(forward) ** 2))
@@ -155,7 +188,7 @@ def search(forward, backward, rotations=48, radii=40, starts=4, candidates=16):
         phase = phase_costs(rotation)
         for radius in np.linspace(0.15, 0.95, radii) * reach:
             indices = np.argmin(phase + level_costs(radius), axis=1)
-            grid.append((_score(gain_figures(forward[indices], backward[indices])), rotation, radius))
+            grid.append((_total(indices, forward, backward, slow), rotation, radius))
     grid.sort(key=lambda entry: entry[0])
 
     # refinement
@@ -163,7 +196,7 @@ def search(forward, backward, rotations=48, radii=40, starts=4, candidates=16):
     for _, rotation, radius in grid[:starts]:
         cost = phase_costs(rotation) + level_costs(radius)
         nearest = np.argsort(cost, axis=1)[:, :candidates]
-        indices, score = _refine(np.argmin(cost, axis=1), forward, backward, nearest)
+        indices, score = _refine(np.argmin(cost, axis=1), forward, backward, nearest, slow)
         if best is None or score < best[0]:
             best = (score, indices, rotation, radius)
     _, indices, rotation, radius = best

@@ -42,8 +42,9 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - The amplitude law and its drift with corner break the quantisation
        budget while the table stays fixed at typical.
      - Moderate
-     - Top-gate steering; the table generator prints its error on each
-       corner's block model cascade.
+     - Top-gate steering; the table is searched on the typical and the
+       slow and cold cascades together (design note 27), and the table bench
+       prints its error on each corner's block model cascade.
      - ``table.table_phase_rms_deg`` at every corner;
        ``states.phase_rms_deg`` at fast and hot.
    * - R4

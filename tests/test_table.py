@@ -2,6 +2,9 @@
 # test_table.py         code table search and its files
 # ==============================================================================
 
+import importlib.util
+import pathlib
+
 import numpy as np
 import pytest
 import skrf
@@ -98,10 +101,14 @@ def responses(blocks):
     return model.combinations(blocks, "fwd"), model.combinations(blocks, "bwd")
 
 
+# a shorter refinement than the table's own search
+QUICK = {"starts": 4, "candidates": 16}
+
+
 @pytest.fixture(scope="module")
 def ideal():
     forward, backward = responses(ideal_blocks())
-    return forward, backward, table.search(forward, backward, rotations=12, radii=12)
+    return forward, backward, table.search(forward, backward, rotations=12, radii=12, **QUICK)
 
 
 # ------------------------------------------------------------------------------
@@ -147,7 +154,7 @@ def test_swapped_sign_in_a_row_is_caught(ideal):
 
 def test_sign_swapped_in_one_direction_is_caught():
     forward, backward = responses(ideal_blocks(swapped_sign=("i", "bwd")))
-    found = table.search(forward, backward, rotations=6, radii=6)
+    found = table.search(forward, backward, rotations=6, radii=6, **QUICK)
     figures = table.figures(found.rows, forward, backward)
     assert max(figures["phase_rms_deg_fwd"], figures["phase_rms_deg_bwd"], figures["phase_consistency_deg"]) > 20.0
 
@@ -156,7 +163,7 @@ def test_search_follows_a_quadrature_error(ideal):
     forward, backward, ideal_found = ideal
     forward, backward = responses(ideal_blocks(q_offset_deg=8.0))
     stale = table.figures(ideal_found.rows, forward, backward)
-    found = table.search(forward, backward, rotations=12, radii=12)
+    found = table.search(forward, backward, rotations=12, radii=12, **QUICK)
     fresh = table.figures(found.rows, forward, backward)
     assert stale["phase_rms_deg_fwd"] > 3.0
     assert fresh["phase_rms_deg_fwd"] < 1.5
@@ -171,3 +178,47 @@ def test_search_refuses_bad_responses(ideal):
     damaged[100] = np.nan
     with pytest.raises(ValueError):
         table.search(forward, damaged)
+
+
+def test_slow_cascade_pulls_the_table_towards_it(ideal):
+    forward, backward, ideal_found = ideal
+    slow = responses(ideal_blocks(q_offset_deg=6.0))
+    stale = table.figures(ideal_found.rows, *slow)
+    found = table.search(forward, backward, slow=slow, rotations=12, radii=12, **QUICK)
+    both = table.figures(found.rows, *slow)
+    assert both["phase_rms_deg_fwd"] < stale["phase_rms_deg_fwd"] - 1.0
+    assert table.figures(found.rows, forward, backward)["phase_rms_deg_fwd"] < 3.0
+
+
+def test_search_refuses_a_bad_slow_cascade(ideal):
+    forward, backward, _ = ideal
+    with pytest.raises(ValueError):
+        table.search(forward, backward, slow=(forward[:512], backward[:512]))
+
+
+# ------------------------------------------------------------------------------
+# Slow cascade handed to the table bench
+# ------------------------------------------------------------------------------
+
+def code_table_bench():
+    path = pathlib.Path(__file__).resolve().parent.parent / "bench" / "code_table.py"
+    spec = importlib.util.spec_from_file_location("code_table_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_slow_cascade_of_other_circuits_is_refused(ideal, tmp_path, monkeypatch):
+    forward, backward, _ = ideal
+    bench = code_table_bench()
+    path = tmp_path / "slow_cold.npy"
+    np.save(path, np.array([forward, backward]))
+    path.with_suffix(".digest").write_text("abc\n")
+    monkeypatch.setenv("BLAPS_SLOW_COMBINATIONS", str(path))
+    slow_forward, _ = bench.slow_cascade("abc")
+    assert slow_forward == pytest.approx(forward)
+    with pytest.raises(spice.SimulationError):
+        bench.slow_cascade("def")
+    monkeypatch.delenv("BLAPS_SLOW_COMBINATIONS")
+    with pytest.raises(spice.SimulationError):
+        bench.slow_cascade("abc")

@@ -402,3 +402,71 @@ dynamic gmin steps of a factor of 3 or 2 in place of 10 (`gminfactor`)
 converged in every state without source stepping. The RMS phase error of the
 sample was 2.84916 / 1.86846 deg either way, so the solution is the same.
 `gminfactor=3` is now one of the channel's options.
+
+## 26 Longer top-gate replicas
+
+The reduced mismatch-share run (doc/mismatch_shares.md) puts the top-gate
+replicas first. The kit draws a threshold spread of 3.9 mV um over the root of
+the gate area and a length spread of 2 nm for each instance, so a longer
+replica cuts both. The replica was drawn longer in a working copy, with the
+Q DAC's drop moved clear of the damper on the Q port spine, which the wider
+replica had shorted to qvtop (LVS found it). DRC and LVS were clean after
+that. The core bench at typical on the folded extraction gave the figures
+below.
+
+| Replica r1, r2, r3 | Stack current (mA) | vtop (V) | Least Vds - Vdsat (mV) | Section gain (dB) |
+|---|---|---|---|---|
+| 25, 40, 50 um at 0.13 um (drawn) | 4.98 | 0.951 | -5 | +0.26 |
+| 50, 80, 100 um at 0.26 um | 1.76 | 0.480 | -285 | -14.86 |
+| 25, 40, 50 um at 0.26 um | 3.70 | 0.618 | -230 | -5.86 |
+| 18.5, 29.6, 37 um at 0.26 um | 4.73 | 0.777 | -138 | -1.57 |
+
+At 0.26 um the sg13_lv NMOS passes far more current for its width and length
+than at 0.13 um, so the replica's copies of M1 and M2 no longer sit at the
+main stack's node voltages. With the full-code current brought back, vtop
+still fell by 0.17 V, M2 went 138 mV into triode and the section lost 1.8 dB,
+which slow and cold cannot spare (-11.85 dB against -12 dB). The replicas keep
+the main stack's length, and the change was not kept. A larger ratio at the
+same length (1:4) doubles the DAC current, which costs about 1.5 mW at
+typical, and the channel already takes 14.29 mW there on the extracted core
+against the plan's 14 mW.
+
+## 27 Code table scored at slow and cold
+
+With the table searched on the typical cascade alone, the CI run of commit
+5173ef4 gave 2.52 / 1.95 deg at slow and cold against 1.36 / 1.12 deg at
+typical, and 28 of 40 mismatch samples within 4 deg. The samples' saved
+responses were recombined offline with `blaps/measure.py`, each sample's
+per-state error taken as the nominal error plus its own offset from it. On
+typical's nominal error the same offsets would have left 38 of 40 within 4
+deg, and the offsets scaled by 0.7 on the slow and cold nominal error 36 of
+40. The nominal error at slow and cold was therefore the larger lever, and it
+costs no power.
+
+The search now adds the slow and cold cascade's score, at twice the weight of
+typical's, with its own mean-gain floor of -11.7 dB. The grid of rotation and
+radius still runs on typical, and the refinement starts from the 8 best grid
+points instead of 4, because 4 ended in a table of higher total score (36.7
+against 34.3 on the same responses). `make table` first runs the table bench
+at slow and cold and hands its combinations, with their netlist digest, to
+the typical run, which refuses them if the circuits differ.
+
+The runs below were made on the folded extraction with the new table: `make
+table` for typical, and `signoff sim signoff/blaps.toml states --corner
+slow_cold --samples 40 -j 8` for slow and cold (10 min 16 s on eight cores).
+
+| Figure | Table at typical alone (CI, 5173ef4) | Table scored at both |
+|---|---|---|
+| Cascade, typical (deg) | 1.02 / 1.08 | 1.27 / 1.67 |
+| Channel, typical (deg) | 1.36 / 1.12 | 1.14 / 1.30 |
+| Cascade, slow and cold (deg) | 1.97 / 1.57 | 1.14 / 1.15 |
+| Channel, slow and cold (deg) | 2.52 / 1.95 | 1.60 / 1.19 |
+| Mean gain, slow and cold (dB) | -11.75 / -11.85 | -11.70 / -11.79 |
+| Cascade, fast and hot (deg) | 1.64 / 1.83 | 2.46 / 2.67 |
+| Mismatch samples within 4 deg | 28 of 40 | 36 of 40 |
+
+The mismatch row is met with no sample to spare. The worst sample gave 5.56
+deg, and four samples fail forward and two backward. The fast and hot cascade
+now misses the project's stretch row of 2.2 deg. A fast and hot term at a
+weight of 0.3 held it at 1.95 / 2.17 deg but raised the slow and cold cascade
+to 1.52 / 1.27 deg, so it was left out.
