@@ -102,20 +102,24 @@ def corner_text(name):
 # ------------------------------------------------------------------------------
 
 def read_crossing(folder, corner):
-    """({bench: {figure: [values]}}, {figure: [(row, status, limit, stretch)]}, seconds)."""
+    """({bench: {figure: [values]}}, {figure: [(row, status, limit, stretch)]}, seconds, {bench: reason}).
+
+    A bench whose run failed has no figures and gives its reason instead.
+    """
     log = folder / f"{corner}.log"
     if not log.is_file():
         raise RunError(f"{log} is missing")
     text = log.read_text()
-    failed = FAILED.search(text)
-    if failed:
-        raise RunError(f"{log}: '{failed.group(0)}'")
 
-    figures = {}
+    figures, failures = {}, {}
     for bench in BENCHES:
         summary = [match for match in SUMMARY.finditer(text) if match.group(1) == bench and match.group(2) == corner]
         if len(summary) != 1:
             raise RunError(f"{log}: no figures of bench {bench}")
+        failed = FAILED.search(summary[0].group(3))
+        if failed:
+            failures[bench] = summary[0].group(3).split("; see ")[0]
+            continue
         names = [item.split("=", 1)[0].strip() for item in summary[0].group(3).split(", ")]
         run = folder / corner / "spec" / bench / corner
         output = run / ("command.log" if bench == "states" else "run.log")
@@ -137,7 +141,7 @@ def read_crossing(folder, corner):
             figure, stretch = rows[name]
             verdicts.setdefault(figure, []).append((name, status, limit, stretch))
     seconds = read_seconds(folder / f"{corner}.time")
-    return figures, verdicts, seconds
+    return figures, verdicts, seconds, failures
 
 
 def read_seconds(path):
@@ -172,7 +176,7 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "layout", "signoff", "bench/crossings.toml",
+        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "layout", "signoff/blaps.toml", "signoff/blaps.limits.toml", "bench/crossings.toml",
                                 "bench/core.cir", "bench/bm.cir", "bench/startup.cir", "bench/states.py"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
@@ -194,6 +198,8 @@ def document(folder, cores):
         "block's shortest bench (core, bm, startup) and the channel's states bench are run",
         "there once, outside CI. Every figure comes from the channel with its core as drawn",
         "and extracted (`layout/fold.py`), the other blocks being schematics, with no mismatch.",
+        "A bench that failed at a crossing is listed with its reason, and its figures are left",
+        "empty.",
         "",
         "## 1 Runs",
         "",
@@ -206,6 +212,12 @@ def document(folder, cores):
     ]
     for corner in names:
         lines.append(f"| {corner} | {corner_text(corner)} | {runs[corner][2]:.0f} |")
+
+    failed = [(corner, bench, reason) for corner in names for bench, reason in runs[corner][3].items()]
+    if failed:
+        lines += ["", "The runs below failed, each with the reason that the bench gave.", "",
+                  "| Crossing | Bench | Reason |", "|---|---|---|"]
+        lines += [f"| {corner} | {bench} | {reason.replace('|', '/')} |" for corner, bench, reason in failed]
 
     lines += [
         "",
@@ -222,11 +234,15 @@ def document(folder, cores):
         "|---|---|" + "---|" * len(names),
     ]
     for bench in BENCHES:
-        order = list(runs[names[0]][0][bench])
+        done = [runs[corner][0][bench] for corner in names if bench in runs[corner][0]]
+        order = list(done[0]) if done else []
         for name in order:
             cells = []
             for corner in names:
-                figures, verdicts, _ = runs[corner]
+                figures, verdicts, _, failures = runs[corner]
+                if bench in failures:
+                    cells.append("failed")
+                    continue
                 values = figures[bench].get(name)
                 cells.append(cell(bench, name, values, verdicts) if values else "")
             label = LABELS.get(name, name)
@@ -245,12 +261,10 @@ def run(folder, signoff, cores):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (folder / f"{corner}.time").write_text(f"{time.monotonic() - start:.0f}\n")
         (folder / f"{corner}.log").write_text(done.stdout + done.stderr)
-        # Exit code 1 also stands for a missed row, which is a result here, so
-        # a failed simulation is told by the log.
-        failed = FAILED.search(done.stdout + done.stderr)
-        if done.returncode not in (0, 1) or failed:
-            reason = failed.group(0) if failed else f"exit code {done.returncode}"
-            raise RunError(f"signoff sim at {corner}: {reason}; see {folder / corner}.log")
+        # Exit code 1 also stands for a missed row or a failed bench, which are
+        # results here and go into the document
+        if done.returncode not in (0, 1):
+            raise RunError(f"signoff sim at {corner}: exit code {done.returncode}; see {folder / corner}.log")
 
 
 def main():

@@ -21,7 +21,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot a states sweep folder")
     parser.add_argument("folder")
     parser.add_argument("output")
-    parser.add_argument("--label", default="schematic, typical (tt, 1.2 V, 27 C)")
+    parser.add_argument("--label", default="core extracted, typical (tt, 1.2 V, 27 C)")
     args = parser.parse_args()
     output = pathlib.Path(args.output)
     output.mkdir(parents=True, exist_ok=True)

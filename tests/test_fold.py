@@ -50,25 +50,17 @@ def test_fingers_apart_keep_their_own_sizes():
     assert names == ["xdummy1_f0", "xh_xm1_f0", "xh_xm1_f1", "xm2_f0"]
 
 
-def test_a_finger_that_no_schematic_device_has_fails(tmp_path):
-    text = (CASES / "extracted.spice").read_text().replace("X2 b g n1x", "X2 b g a")
+def without(prefix):
+    return lambda text: "\n".join(line for line in text.splitlines() if not line.startswith(prefix)) + "\n"
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("X2 b g n1x", "X2 b g a"), "matches no schematic device"),
+    (without("X1 "), "fingers sum to 5.000 um"),
+    (without("X2 "), "no fingers found for xm2"),
+], ids=["finger of no schematic device", "missing finger", "schematic device without fingers"])
+def test_a_damaged_extraction_fails(tmp_path, damage, message):
     broken = tmp_path / "extracted.spice"
-    broken.write_text(text)
-    with pytest.raises(fold.FoldError, match="matches no schematic device"):
-        fold.fold(broken, CASES / "schematic.spice", "cell")
-
-
-def test_a_missing_finger_fails(tmp_path):
-    lines = [line for line in (CASES / "extracted.spice").read_text().splitlines() if not line.startswith("X1 ")]
-    broken = tmp_path / "extracted.spice"
-    broken.write_text("\n".join(lines) + "\n")
-    with pytest.raises(fold.FoldError, match="fingers sum to 5.000 um"):
-        fold.fold(broken, CASES / "schematic.spice", "cell")
-
-
-def test_a_schematic_device_without_fingers_fails(tmp_path):
-    lines = [line for line in (CASES / "extracted.spice").read_text().splitlines() if not line.startswith("X2 ")]
-    broken = tmp_path / "extracted.spice"
-    broken.write_text("\n".join(lines) + "\n")
-    with pytest.raises(fold.FoldError, match="no fingers found for xm2"):
+    broken.write_text(damage((CASES / "extracted.spice").read_text()))
+    with pytest.raises(fold.FoldError, match=message):
         fold.fold(broken, CASES / "schematic.spice", "cell")

@@ -36,58 +36,72 @@ kit buffer cells.
 
 The table below holds the figures of the channel from the whole
 `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of commit
-4bda395 (28.2 minutes on 8 cores). A second clean-clone run of 8bed6da, whose
-circuits differ only in comments, gave every figure the same in 27.4 minutes.
-Every figure of that configuration is
-from the schematic. The core is drawn and signed off on its own (below), but
-the channel does not simulate the extracted core yet, which stands in
-`signoff/pending` as extracted_core. Typical is tt, 1.2 V, 27 C. Slow and cold
-is ss, 1.08 V, -20 C with passives wcs. Fast and hot is ff, 1.32 V, 85 C with
-passives bcs. Two values are forward and backward.
+550c3f3 (22.6 minutes on 8 cores), whose verdict was `SIGNOFF PASS` with 23 of
+23 rows met. Every bench of the channel simulates the drawn core: its
+capacitance-only extraction with the fingers of each device folded into one
+instance (`make folded`, doc/layout.md section 6). Bias, hybrid, reflect,
+match and wilkinson are schematics, and the sequencer runs as logic. Sign-off
+words the status of these rows as "met on the schematic" because the
+configuration also holds schematic blocks. Typical is tt, 1.2 V, 27 C. Slow
+and cold is ss, 1.08 V, -20 C with passives wcs. Fast and hot is ff, 1.32 V,
+85 C with passives bcs. Two values are forward and backward.
 
 | Figure | Limit | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|---|
-| RMS phase error at 14 GHz (deg) | 4 | 0.99 / 0.96 | 1.99 / 1.18 | 1.32 / 1.21 |
-| RMS gain error (dB) | 1.0 | 0.27 / 0.26 | 0.30 / 0.26 | 0.32 / 0.32 |
-| Phase consistency (deg) | 3 | 0.85 | 1.63 | 0.56 |
-| Mean gain (dB) | -12 | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
-| Worst S11, 13 to 15 GHz (dB) | -7 | -16.89 | -17.55 | -16.15 |
-| Worst S22, 13 to 15 GHz (dB) | -7 | -9.56 | -10.28 | -9.20 |
-| Supply power, worst state (mW) | 20, typical | 13.94 | | |
-| Power-down current at 85 C (uA) | 10, stretch | 0.81 | 0.20 | 3.50 |
-| Wake-up from pd_req, worst of three states (ns) | 200 | 126 | 141 | 122 |
+| RMS phase error at 14 GHz (deg) | 4 | 1.14 / 1.30 | 1.60 / 1.19 | 2.10 / 2.24 |
+| RMS gain error (dB) | 1.0 | 0.41 / 0.39 | 0.46 / 0.43 | 0.41 / 0.41 |
+| Phase consistency (deg) | 3 | 0.57 | 0.95 | 0.44 |
+| Mean gain (dB) | -12 | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.86 |
+| Worst S11, 13 to 15 GHz (dB) | -7 | -18.47 | -18.52 | -17.16 |
+| Worst S22, 13 to 15 GHz (dB) | -7 | -9.92 | -10.36 | -9.79 |
+| Supply power, worst state (mW) | 20, typical | 14.48 | | |
+| Power-down current at 85 C (uA) | 10, stretch | 0.79 | 0.21 | 3.46 |
+| Wake-up from pd_req, worst of three states (ns) | 200 | 127 | 144 | 123 |
 | Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 |
-| Pair Re(Y22)/Re(Y11), Im(Y22)/Im(Y11) | 0.5 to 2 | 0.86, 1.09 | 0.83, 1.09 | 0.93, 1.09 |
-| Least mu, channel / each pair at its own ports | 1 | 1.004 / 1.017 | 1.004 / 1.017 | 1.005 / 1.016 |
+| Pair Re(Y22)/Re(Y11), Im(Y22)/Im(Y11) | 0.5 to 2 | 0.56, 1.05 | 0.53, 1.05 | 0.64, 1.05 |
+| Least mu, channel / each pair at its own ports | 1 | 1.004 / 1.013 | 1.004 / 1.013 | 1.005 / 1.014 |
 | Stack current after supply ramps (mA) | 2 | 4.98 | 3.51 | 6.96 |
-| Model against transistors (deg) | 1.0 | 0.07 / 0.10 | 0.15 / 0.07 | 0.01 / 0.00 |
-| Share of 40 mismatch samples within 4 deg | 0.9 | | 0.65, missed | |
-| Section gain, match, pair and match (dB) | budget +7.5 (pair), +4.9 / +3.1 (section) | +1.04 | -0.99 | +2.27 |
+| Model against transistors (deg) | 1.0 | 0.13 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 |
+| Share of 40 mismatch samples within 4 deg | 0.9 | | 0.90 (36 of 40) | |
+| Code table on the block cascade (deg) | 2.2, stretch | 1.27 / 1.67 | 1.14 / 1.15 | 2.46 / 2.67, missed |
+| Section gain, match, pair and match (dB) | budget +7.5 (pair), +4.9 / +3.1 (section) | +0.26 | -1.97 | +1.73 |
 | M1 fT at full code (GHz) | | 28.5 | 24.3 | 32.3 |
 | Least Vds - Vdsat at full code (mV) | budget +50 | -5 | -36 | +4 |
 | Top gate under the DAC's saturation (mV) | budget +50 | +92 | +49 | +148 |
 
+The mismatch row is met with no sample to spare, after the code table was
+scored on the slow and cold cascade as well as the typical one (design note
+27). That moved the fast and hot cascade past the project's 2.2 deg stretch
+row, and the channel there still gives 2.10 / 2.24 deg against the 4 deg row.
+
 The drawn core is judged in `signoff/core.toml` on its extracted netlist, in
-the same CI run: no DRC error, an LVS match of 98 devices and 41 ports, and
-Re(Y22)/Re(Y11) of a pair of 0.55, 0.52 and 0.62 at the three corners
+the same CI run: no DRC error, an LVS match and the similarity row
 (`SIGNOFF PASS`). Its planted fault, one DAC unit placed on the wrong bit, is
-caught by LVS. On the extracted core that ratio sits near its 0.5 limit,
-because the drawn fingers couple each drain to its source (doc/layout.md).
+caught by LVS.
 
 The sequencer's logic bench checked 25,106 cycles with no failure and no
 unknown output after reset. Its routed layout from the stock flow has 4.889 ns
 of setup slack and 0.111 ns of hold slack over the slow and fast corners with a
 5 % derate, and no routing or antenna violation. The planted faults (the
 start-up path disabled, the sequencer's settle count skipped, a hybrid
-capacitor typed ten times too wide) are each caught by the row they aim at. Figures that
-miss a limit or a budget stand in `signoff/pending` with their best values,
-next to every part that is not built yet. The mismatch yield, the extracted
-core in the channel and the headroom of M2 are the largest gaps.
+capacitor typed ten times too wide) are each caught by the row they aim at.
+Budgets of the plan that are missed stand in `signoff/pending` with their best
+values, next to every part that is not built yet. The largest are the pair
+gain (-1.97 dB at slow and cold against +7.5 dB) and the headroom of M2
+(-36 mV against +50 mV).
 
 The plots in `doc/figures/` come from a typical states run by `make` on the
-same circuits and code table (schematic): phase error and gain of the 64 states (`states.png`), the states
-in the complex plane (`constellation.png`) and the worst match over the band
-(`match.png`).
+circuits and code table of commit 550c3f3, with the core extracted: phase
+error and gain of the 64 states (`states.png`), the states in the complex
+plane (`constellation.png`) and the worst match over the band (`match.png`).
+`core_layout.png` shows the drawn core (`make layout-figure`).
+
+Outside CI, `make crossings` pulled process, supply, temperature and passives
+apart at five crossings on the extracted core (doc/crossings.md). The phase
+row holds at four of them, the mean gain misses -12 dB at ss, 1.08 V, 85 C
+with passives wcs (-13.03 dB), and the states bench fails to converge at ss,
+1.08 V, -20 C with passives bcs (design note 28). Both are listed in
+`signoff/pending`.
 
 ## 3 Use
 
@@ -95,11 +109,12 @@ in the complex plane (`constellation.png`) and the worst match over the band
 |---|---|
 | `make` | installs the Python packages of `requirements.txt` once, runs the typical 64-state sweep and writes its plots to `doc/figures/` |
 | `make test` | the CI run: pytest, the core layout, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make table` | searches `blaps/code_table.csv` on the typical block cascade, checks it on the channel and rewrites it (doc/code_table.md) |
+| `make table` | searches `blaps/code_table.csv` on the typical and the slow and cold block cascades, checks it on the typical channel and rewrites it (doc/code_table.md) |
 | `make sequencer-smoke` | runs the sequencer alone in ngspice with kit buffers |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
-| `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md` (outside CI, about 10 minutes on two cores) |
-| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on finger-split netlists and writes `doc/mismatch_shares.md` (outside CI, about 6 hours on two cores; `SAMPLES=3` gives a 35-minute run) |
+| `make folded` | extracts the drawn core with sign-off and folds its fingers into `build/layout/core.folded.spice`, the core that the channel simulates |
+| `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md`, failed runs included (outside CI, 13 minutes on eight cores) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on the folded extraction, and once with the core's fingers apart, and writes `doc/mismatch_shares.md` (outside CI, about 1.6 hours on eight cores; `SAMPLES=7` gives a shorter run) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
@@ -116,25 +131,17 @@ matplotlib (`requirements.txt`).
 
 ## 4 Run times
 
-These were measured on the 8-core machine that runs CI, one ngspice thread a
-run, in the CI run of commit 4bda395. It used 180 CPU-minutes, so a 2-core
-machine needs about 90 minutes.
+These were measured on the 8-core machine, one ngspice thread a run, in the
+CI run of commit 550c3f3. It used 138 CPU-minutes, so a 2-core machine needs
+at least 69 minutes. The bench times run from the first file of a run folder
+to its last, with eight runs going at once.
 
 | Run | Time |
 |---|---|
-| states bench, one corner, 128 states | 2 min 43 s at typical, inside the CI run |
-| function bench, one corner | 3 min 12 s at typical, inside the CI run |
-| whole CI (`.ci/run`) | 1,691 s (28.2 min), of which 1,348 s in the channel's spec check, 302 s in its planted faults and 30 s in `signoff/core.toml` |
-
-The runs below were made by hand at slow_cold on commit fb3257a, one ngspice
-thread each, while the machine was shared with other jobs. The extracted core
-was simulated through a scratch copy of `signoff/blaps.toml` that gives the
-core its layout key (`doc/layout.md`, section 6).
-
-| Run | Schematic | Extracted core |
-|---|---|---|
-| states bench, slow_cold, 128 states | 126 s | 652 s |
-| function bench, slow_cold | 213 s | 1,335 s |
+| states bench, 128 states | 127 s at typical, 198 s at slow and cold, 135 s at fast and hot |
+| one mismatch sample of the states bench, 14 GHz only | 97 to 123 s |
+| function bench, one corner | 214 to 235 s |
+| whole CI (`.ci/run`) | 1,356 s (22.6 min), of which 1,018 s in the channel's spec check, 274 s in its planted faults and about 50 s in `signoff/core.toml` |
 
 ## 5 Files
 

@@ -5,21 +5,30 @@
 The locked corners move process, supply, temperature and passives together. The
 crossings below pull them apart within the ranges of the specification, and each
 block's shortest bench (core, bm, startup) and the channel's states bench are run
-there once, outside CI. Every figure comes from the schematic, with no mismatch.
+there once, outside CI. Every figure comes from the channel with its core as drawn
+and extracted (`layout/fold.py`), the other blocks being schematics, with no mismatch.
+A bench that failed at a crossing is listed with its reason, and its figures are left
+empty.
 
 ## 1 Runs
 
-The figures were made by `make crossings` on the circuits of commit e8b439c on 2026-12-22. It runs
-`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 2`
+The figures were made by `make crossings` on the circuits of commit 550c3f3 on 2026-12-22. It runs
+`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 8`
 once for each crossing. The crossings and their run times are listed below.
 
 | Crossing | Process, supply, temperature, passives | Run time (s) |
 |---|---|---|
-| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs | 190 |
-| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs | 125 |
-| ss_hot_wcs | ss, 1.08 V, 85 C, passives wcs | 144 |
-| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs | 132 |
-| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs | 127 |
+| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs | 261 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs | 150 |
+| ss_hot_wcs | ss, 1.08 V, 85 C, passives wcs | 131 |
+| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs | 144 |
+| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs | 114 |
+
+The runs below failed, each with the reason that the bench gave.
+
+| Crossing | Bench | Reason |
+|---|---|---|
+| ss_cold_bcs | states | the command of bench states exited with 1: states: ngspice: 'gmin stepping failed' |
 
 ## 2 Figures
 
@@ -40,31 +49,31 @@ marked here.
 | core | Stack current, full code (mA) (`stack_ma`) | 5.036 | 4.912 | 3.544 | 7.276 | 5.825 |
 | core | M1 fT, full code (GHz) (`m1_ft_ghz`) | 29.64 | 26.47 | 22.91 | 35.42 | 28.77 |
 | core | Top gate, full code (V) (`vtop_v`) | 0.9194 | 0.9493 | 0.9036 | 0.9831 | 0.8649 |
-| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.9682 / 0.9682 | 0.8555 / 0.8555 | 0.9346 / 0.9346 | 0.8197 / 0.8197 | 1.007 / 1.007 |
-| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.079 / 1.079 | 1.103 / 1.103 | 1.108 / 1.108 | 1.064 / 1.064 | 1.104 / 1.104 |
-| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **0.729 / 0.729**, missed at least 7.5, stretch | **0.3986 / 0.3986**, missed at least 7.5, stretch | **-2.198 / -2.198**, missed at least 7.5, stretch | **3.718 / 3.718**, missed at least 7.5, stretch | **0.4649 / 0.4649**, missed at least 7.5, stretch |
-| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 36.19 | 35.51 | 36.72 | 33.62 | 35.5 |
+| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.6938 / 0.694 | 0.5478 / 0.548 | 0.6168 / 0.617 | 0.5504 / 0.5505 | 0.7284 / 0.7286 |
+| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.043 / 1.039 | 1.063 / 1.058 | 1.073 / 1.068 | 1.023 / 1.019 | 1.062 / 1.058 |
+| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **0.1037 / 0.1063**, missed at least 7.5, stretch | **-0.4399 / -0.4356**, missed at least 7.5, stretch | **-3.292 / -3.287**, missed at least 7.5, stretch | **3.306 / 3.308**, missed at least 7.5, stretch | **-0.1337 / -0.1298**, missed at least 7.5, stretch |
+| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 28.69 | 27.24 | 23.75 | 29.19 | 27.73 |
 | bm | BM operating point as intended (1 is yes) (`bm_op_ok`) | 1 | 1 | 1 | 1 | 1 |
-| bm | BM S21, switches off (dB) (`bm_s21_off_db`) | -2.507 | -2.768 | -2.832 | -2.451 | -2.481 |
-| bm | BM S21, switches on (dB) (`bm_s21_on_db`) | -2.674 | -2.672 | -2.966 | -2.396 | -2.769 |
-| bm | BM S11, switches off (dB) (`bm_s11_off_db`) | -38.66 | -32.17 | -31.59 | -38.2 | -38.52 |
-| bm | BM S11, switches on (dB) (`bm_s11_on_db`) | -22.89 | -36.71 | -38.86 | -22.89 | -22.91 |
-| bm | BM offset from 180 deg (deg) (`bm_sign_offset_deg`) | 1.52 | -0.95 | 1.247 | -0.3877 | 0.4155 |
-| bm | BM sign error (deg) (`bm_sign_error_deg`) | 1.52 | 0.95 | 1.247 | 0.3877 | 0.4155 |
-| bm | BM loss, worse sign (dB) (`bm_loss_db`) | -2.674 | -2.768 | -2.966 | -2.451 | -2.769 |
-| bm | BM loss difference between signs (dB) (`bm_loss_diff_db`) | 0.1669 | 0.09562 | 0.1346 | 0.05487 | 0.2889 |
-| bm | BM S11, worse sign (dB) (`bm_s11_db`) | -22.89 | -32.17 | -31.59 | -22.89 | -22.91 |
-| bm | BM sign error, worst in 13 to 15 GHz (deg) (`bm_sign_error_band_deg`) | 8.922 | 8.242 | 10.66 | 6.689 | 7.696 |
-| bm | BM S11, worst in 13 to 15 GHz (dB) (`bm_s11_band_db`) | -20.16 | -22.31 | -22.18 | -20.05 | -20.21 |
-| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.005035 | 0.004912 | 0.003543 | 0.007276 | 0.005824 |
+| bm | BM S21, switches off (dB) (`bm_s21_off_db`) | -2.536 | -2.718 | -2.782 | -2.481 | -2.51 |
+| bm | BM S21, switches on (dB) (`bm_s21_on_db`) | -2.674 | -2.672 | -2.966 | -2.396 | -2.77 |
+| bm | BM S11, switches off (dB) (`bm_s11_off_db`) | -34.68 | -30.48 | -30.25 | -34.23 | -34.53 |
+| bm | BM S11, switches on (dB) (`bm_s11_on_db`) | -22.88 | -36.72 | -38.89 | -22.89 | -22.9 |
+| bm | BM offset from 180 deg (deg) (`bm_sign_offset_deg`) | 3.165 | -2.431 | -0.2538 | 1.266 | 2.034 |
+| bm | BM sign error (deg) (`bm_sign_error_deg`) | **3.165**, missed at most 3, stretch | 2.431 | 0.2538 | 1.266 | 2.034 |
+| bm | BM loss, worse sign (dB) (`bm_loss_db`) | -2.674 | -2.718 | -2.966 | -2.481 | -2.77 |
+| bm | BM loss difference between signs (dB) (`bm_loss_diff_db`) | 0.1378 | 0.04572 | 0.1842 | 0.08528 | 0.2597 |
+| bm | BM S11, worse sign (dB) (`bm_s11_db`) | -22.88 | -30.48 | -30.25 | -22.89 | -22.9 |
+| bm | BM sign error, worst in 13 to 15 GHz (deg) (`bm_sign_error_band_deg`) | 10.79 | 9.523 | 8.957 | 8.57 | 9.533 |
+| bm | BM S11, worst in 13 to 15 GHz (dB) (`bm_s11_band_db`) | -20.15 | -21.82 | -21.74 | -20.05 | -20.21 |
+| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.005036 | 0.004912 | 0.003544 | 0.007276 | 0.005824 |
 | startup | Stack current after a 1 us supply ramp (A) (`slow`) | 0.005035 | 0.004912 | 0.003544 | 0.007276 | 0.005824 |
-| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.005036 | 0.00491 | 0.003544 | 0.007278 | 0.005823 |
-| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 5.035 / 5.035 / 5.036 | 4.912 / 4.912 / 4.91 | 3.543 / 3.544 / 3.544 | 7.276 / 7.276 / 7.278 | 5.824 / 5.824 / 5.823 |
-| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | 1.715 / 1.833 | 2.408 / 1.632 | 3.11 / 1.888 | 1.862 / 1.641 | 1.778 / 1.834 |
-| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | 0.354 / 0.3562 | 0.278 / 0.2572 | 0.3431 / 0.2954 | 0.3589 / 0.3566 | 0.3381 / 0.3325 |
-| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | -9.026 / -9.217 | -9.781 / -9.946 | **-12.42 / -12.57**, missed at least -12 | -6.178 / -6.399 | -9.36 / -9.596 |
-| states | Phase consistency (deg) (`phase_consistency_deg`) | 0.3943 | 1.882 | 1.828 | 0.4408 | 0.5638 |
-| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | -16.23 | -17.42 | -17.38 | -15.71 | -16.36 |
-| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | -10.14 | -9.675 | -10.6 | -8.92 | -9.453 |
-| states | Supply power, worst state (mW) (`power_mw`) | 12.72 | 15.06 | 8.968 | 22.28 | 14.63 |
-| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | 1 | 1 | 1 | 1 | 1 |
+| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.005036 | 0.004913 | 0.003544 | 0.007277 | 0.005824 |
+| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 5.036 / 5.035 / 5.036 | 4.912 / 4.912 / 4.913 | 3.544 / 3.544 / 3.544 | 7.276 / 7.276 / 7.277 | 5.824 / 5.824 / 5.824 |
+| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | failed | 2.918 / 2.533 | 3.531 / 2.846 | 3.36 / 3.566 | 1.771 / 1.769 |
+| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | failed | 0.4445 / 0.4102 | 0.5585 / 0.5189 | 0.3724 / 0.3762 | 0.4741 / 0.4707 |
+| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | failed | -10.09 / -10.21 | **-13.03 / -13.13**, missed at least -12 | -6.055 / -6.237 | -9.527 / -9.722 |
+| states | Phase consistency (deg) (`phase_consistency_deg`) | failed | 1.164 | 1.102 | 0.4083 | 0.4333 |
+| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | failed | -18.63 | -18.71 | -16.63 | -17.34 |
+| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | failed | -9.943 | -10.62 | -9.479 | -10.07 |
+| states | Supply power, worst state (mW) (`power_mw`) | failed | 15.64 | 9.299 | 23.18 | 15.21 |
+| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | failed | 1 | 1 | 1 | 1 |

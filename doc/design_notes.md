@@ -386,7 +386,10 @@ and coupled 3.9 fF; the table searched on the block cascade then predicted
 between them (0.9 fF) the table's channel check gave 0.96 / 1.27 deg
 (`make table`). The table's mean-gain floor at typical was raised from -10.5
 to -9.5 dB, since slow and cold lies about 2.3 dB below typical on the
-extracted core.
+extracted core. With -9.5 dB the states bench at slow and cold still gave
+-12.015 / -11.92 dB, a miss of 0.015 dB (a run on the folded extraction
+before commit 5173ef4), so the floor went to -9.0 dB, which gave -11.75 /
+-11.85 dB in the CI run of commit 5173ef4.
 
 ## 25 Source stepping in one mismatch sample
 
@@ -470,3 +473,25 @@ deg, and four samples fail forward and two backward. The fast and hot cascade
 now misses the project's stretch row of 2.2 deg. A fast and hot term at a
 weight of 0.3 held it at 1.95 / 2.17 deg but raised the slow and cold cascade
 to 1.52 / 1.27 deg, so it was left out.
+
+## 28 Crossings on the extracted core
+
+`make crossings` on the circuits of commit 550c3f3 (doc/crossings.md) gave
+two failures that the schematic run of commit e8b439c did not have.
+
+At ss, 1.08 V, -20 C with passives bcs, the states bench failed: 26 of its
+operating points went through dynamic and true gmin stepping to source
+stepping, which the bench refuses. Hand runs of the same deck with
+`gminfactor=2` and `1.5` in place of 3 were stopped after 29 and 43 source
+steps. The cause was not traced. The core, bm and startup benches converged
+there, and the stack current is 5.04 mA with M2 83 mV inside triode.
+
+At ss, 1.08 V, 85 C with passives wcs, the mean gain is -13.03 / -13.13 dB
+against the row's -12 dB, and -12.42 / -12.57 dB on the schematic. The stack
+current there is 3.54 mA and the section gain -3.29 dB. Slow devices at 85 C
+with high-resistance passives give the least stack current of the crossings.
+The schematic run was made on other circuits and another code table, so the
+0.6 dB between them is not the wiring's alone.
+
+Neither is mended. Both stand in `signoff/pending` under crossings, with the
+other crossing figures.

@@ -27,7 +27,7 @@ The cells below are drawn, each a top cell of its own GDS.
 
 | Cell | Contents | Size (um) |
 |---|---|---|
-| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 270.4 x 263.7 |
+| `core` | both pairs, both top-gate replicas, the input-gate replica, both DACs, four BM switches and their rppd gate resistors, every port of `.subckt core` labelled | 270.4 x 279.7 |
 | `core_pair` | one staggered pair with its four bypass caps and two port dampers | 123.0 x 177.2 |
 | `core_dac` | 15 PMOS units of eight 4 um fingers and one shorted dummy on a 4 x 4 grid, and the four bit switches. Bits 1 to 3 share the grid's centroid, and bit 0 and the dummy take the two central places on one diagonal, half a pitch off it | 83.7 x 67.0 |
 | `iso_nmos` | one NMOS in the kit's isolbox, its p-well tied to its source (section 4) | 17.1 x 17.1 |
@@ -168,58 +168,55 @@ reported bit 2 at W = 160 um against 128 um and bit 3 at 224 um against
 
 ## 6 Extracted core in the channel
 
-The channel was run on the extracted core with a scratch copy of
-`signoff/blaps.toml` that gives the core its layout key (`[[cell]]` core,
-`layout = "build/layout/core.gds"`, `parasitics = "c"`). The estimated wire
-loads on the core's nets in `circuit/blaps.spice` were left in, so those nets
-carry both. The runs were made by hand at slow_cold on commit fb3257a, one
-ngspice thread each, on the 8-core machine while it was shared with other
-jobs, with `signoff sim CONFIG states --corner slow_cold --samples 0` and
-`signoff sim CONFIG function --corner slow_cold`. The table below compares
-them with the same runs of the schematic made the same way.
+`signoff/blaps.toml` gives the core its layout key, so every bench of the
+channel simulates the drawn core, and bias, hybrid, reflect, match and
+wilkinson stay schematics. The netlist that it simulates is
+`build/layout/core.folded.spice`, which `make folded` builds in two steps.
+`signoff extract signoff/core.toml core` writes Magic's capacitance-only
+extraction, which holds every finger as a device (1,163 MOS). `layout/fold.py`
+then folds the fingers that share gate, bulk and both diffusion nets into one
+instance, named after its schematic device (`xpi_xm1`, `xdi_xu3a_xu`, and
+`xdummyN` for the shorted DAC dummies). It keeps every capacitor and resistor
+that Magic extracted. The CI run of commit 5173ef4 folded the core into 57
+devices and kept 468 other elements. `tests/test_fold.py` checks the folding
+on a small case of its own, and that it fails on a finger of no schematic
+device, on a missing finger and on a schematic device without fingers. With `--fingers`, the script keeps the fingers
+apart under the same names, which the mismatch-share run uses.
 
-| Figure | Schematic | Extracted core |
+Folding moves nothing by itself. With the wiring capacitors removed, the
+folded netlist gave the schematic's figures to five digits at slow and cold
+(design note 24). The drawn wiring did move the channel, and three changes
+were made for it (design note 24). The reflect MIM across each BM switch went
+from 5.48 to 4.06 um a side, the match to 0.225 nH and an 18 um MIM, and the I
+and Q port lines to 6 um apart. The estimated wire loads on the core's nets
+left `circuit/blaps.spice`.
+
+Sign-off renames the inner nets of a deck to the flat names of the
+extraction (`xcorea.xpi.n1` becomes `xcorea.xpi_n1`), but leaves device
+probes and the decks that a command bench writes itself. The benches read
+the folded names. `bench/core.cir` probes `@n.xcorea.xpi_xm1.nsg13_lv_nmos`
+and the DAC unit `xdi_xu3a_xu`, `bench/wakeup.cir` the M1 and M4 of both
+pairs, and `bench/stability.py` kicks the flat inner nodes and exits with an
+error when one of them is missing from the netlist.
+
+The run times below come from the run folders of the CI run of commit
+5173ef4, on eight cores with eight runs at a time, each from its first file to
+its last. The schematic times were measured by hand on commit fb3257a.
+
+| Run | Schematic | Folded extraction |
 |---|---|---|
-| states bench, wall time | 126 s | 652 s |
-| RMS phase error (deg) | 1.18 / 1.99 | 9.52 / 9.81 |
-| RMS gain error (dB) | 0.26 / 0.30 | 0.98 / 0.99 |
-| Mean gain (dB) | -11.36 / -11.23 | -13.43 / -13.41 |
-| Phase consistency (deg) | 1.63 | 1.06 |
-| Worst S11, S22 (dB) | -17.55, -10.28 | -18.20, -9.33 |
-| Supply power (mW) | 8.88 | 8.88 |
-| function bench, wall time | 213 s | 1335 s |
-| Function, states within 11.25 deg and 2 dB | 8 of 8 | 2 of 8 |
-| Function, phase error (deg) | -1.3 to +3.3 | -14.6 to +14.5 |
+| states bench, slow_cold, 128 states | 126 s | 199 s |
+| function bench, slow_cold | 213 s | 194 s |
+| one mismatch sample of the states bench, 14 GHz only | | 111 s |
 
-The extracted core costs 5.2 times the schematic's time in the states bench
-and 6.3 times in the function bench. The code table was searched on the
-schematic's block cascade, and the cause of the larger phase error on the
-extracted core was not traced. The finger junctions of the stacks alone are
-known to move the slow_cold phase error on a finger-split schematic
-(`signoff/pending`, finger_junctions).
-
-Sign-off rewrites inner nets of a deck (`v(xcorea.xpi.n1)` becomes
-`v(xcorea.xpi_n1)`), but not device probes, and not the decks that a command
-bench writes itself. The benches below read named devices or nodes inside
-the core and break on the extracted netlist. `signoff sim CONFIG core
---corner typ` on the scratch copy, on commit ab88596, was voided by the device
-probes of `bench/core.cir`, although it printed 0.551 for the real ratio,
-1.011 for the imaginary one and -0.82 dB of pair gain. The other two benches
-were not run on the extracted core.
-
-| Bench | Probe | On the extracted core | Proposed reading |
-|---|---|---|---|
-| `bench/core.cir` | `@n.xcorea.xpi.xm1`, `xm2`, `xm3` `[vdss]` | error, run voided | one finger-sized copy of each device in the fixture (w = 5 um, l = 0.13 um, mm_ok = 0), its terminals driven from the extracted nets by controlled sources, and `[vdss]` read from the copy |
-| `bench/core.cir` | `@n.xcorea.xdi.xu3a.xu.nsg13_lv_pmos[vdss]` | error, run voided | the same with a 4 um, 0.5 um PMOS finger between vdd and `aivtop`, its gate on `xcorea.xdi.g3` |
-| `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[ids]` (`stack_ma`) | error, run voided | `i(lchokeb)`, the fixture's own choke into `aib`, which carries the forward stack current |
-| `bench/core.cir` | `@n.xcorea.xpi.xm1.nsg13_lv_nmos[fug]` | error, run voided | `[fug]` of the M1 copy |
-| `bench/wakeup.cir` | `@n.xdut.xcore.xpi.xm1`, `xpq.xm1`, `xpi.xm4`, `xpq.xm4` `[ids]` | error expected, which voids the wake_up and power_down rows | the branch current of the feed coil at the stack's drain, `i(l.xdut.xmatchib.xlp.lcoil)` for M1 of the I pair and `xmatchia` for M4, `xmatchqb` and `xmatchqa` for the Q pair; this also carries the charging current of the port, so the 2 % band needs a check on the schematic first |
-| `bench/stability.py` | `xcore.xpi.n1`, `n2`, `n4`, `n5` and the same in `xpq` (impulse and decay nodes) | no error expected: each kick drives a new node held only by the 1 Tohm shunt, which gave a decay figure of 0 in a small deck, so the row would be judged on the four port nodes alone | use `xcore.xpi_n1` and the like when the core's netlist in `$SIGNOFF_NETLIST` holds that net, and exit non-zero when a node is found in neither form |
+Magic's netlist with one device a finger took 652 s in the states bench and
+1,335 s in the function bench at slow and cold (commit fb3257a), which is why
+the channel uses the folded one.
 
 ## 7 Not drawn yet
 
-- `signoff/blaps.toml` still simulates the core's schematic. The extracted core
-  is used by `signoff/core.toml` alone.
 - Wire resistance, antennas, density fill and a LEF view are not checked.
 - The replica room in each backward half is left empty, and the two DACs are
   each in their own centroid, not interleaved.
+- The bias block is not drawn, so its devices keep their schematic instances
+  in the channel.

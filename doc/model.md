@@ -67,18 +67,18 @@ The decks run one at a time, one ngspice thread each. The times below were measu
 
 ## 5 Results
 
-The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 4bda395, on the schematic with the committed code table.
+The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 550c3f3, with the core as drawn and extracted (folded) in both the block decks and the transistor channel, and the committed code table.
 
 | Figure | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|
-| agreement, fwd / bwd (deg) | 0.07 / 0.10 | 0.15 / 0.07 | 0.01 / 0.00 |
-| model RMS phase error, fwd / bwd (deg) | 0.93 / 1.07 | 1.84 / 1.25 | 1.34 / 1.22 |
-| transistor RMS phase error, fwd / bwd (deg) | 0.99 / 0.96 | 1.99 / 1.18 | 1.32 / 1.21 |
-| model mean gain, fwd / bwd (dB) | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
-| transistor mean gain, fwd / bwd (dB) | -9.00 / -9.18 | -11.23 / -11.36 | -7.61 / -7.85 |
-| state phase difference, fwd / bwd (deg) | 0.19 / 0.23 | 0.22 / 0.24 | 0.10 / 0.17 |
+| agreement, fwd / bwd (deg) | 0.12 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 |
+| model RMS phase error, fwd / bwd (deg) | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 |
+| transistor RMS phase error, fwd / bwd (deg) | 1.14 / 1.30 | 1.60 / 1.19 | 2.10 / 2.24 |
+| model mean gain, fwd / bwd (dB) | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.87 |
+| transistor mean gain, fwd / bwd (dB) | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.86 |
+| state phase difference, fwd / bwd (deg) | 0.68 / 0.76 | 0.73 / 0.79 | 0.57 / 0.69 |
 
-The model and the transistors differ by 0.15 deg of RMS phase error at most, and their mean gains agree within 0.003 dB. The agreement limit of 1.0 deg is met with a margin of more than 0.8 deg.
+The model and the transistors differ by 0.46 deg of RMS phase error at most, and their mean gains agree within 0.003 dB, so the agreement limit of 1.0 deg is met with 0.54 deg to spare. On the schematic (CI run of commit 4bda395) the largest difference was 0.15 deg and the state phase difference 0.10 to 0.24 deg. The cause of the larger state phase difference on the extracted core was not traced. The model leaves out every coupling between the paths outside their RF ports (section 3), and the drawn core adds wiring between the I and Q pairs. The port lines alone coupled 3.9 fF before they were drawn 6 um apart (design note 24).
 
 ## 6 Use
 
