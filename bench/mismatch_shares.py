@@ -36,6 +36,7 @@ SAMPLE = re.compile(r"sample (\d+)")
 # The 14 GHz bench leaves the other states rows unmeasured on purpose, so only
 # a failed command counts here.
 FAILED = re.compile(r"exited with|had not finished|timed out|SIGNOFF ERROR", re.IGNORECASE)
+REASON = re.compile(r"ngspice: '[^']*'|exited with \d+|timed out")
 
 
 class RunError(Exception):
@@ -56,25 +57,31 @@ def run_variant(folder, variant, samples, signoff, cores):
     text = done.stdout + done.stderr
     (folder / f"{variant}.log").write_text(text)
 
-    # Exit code 1 also stands for a missed row, which is a result here, so
-    # a failed simulation is told by the log.
-    failed = FAILED.search(text)
-    if done.returncode not in (0, 1) or failed:
-        reason = failed.group(0) if failed else f"exit code {done.returncode}"
-        raise RunError(f"{variant}: {reason}; see {folder / variant}.log")
+    # Exit code 1 also stands for a missed row or a failed sample, which are
+    # results here; a failed nominal run is told when the figures are read.
+    if done.returncode not in (0, 1):
+        raise RunError(f"{variant}: exit code {done.returncode}; see {folder / variant}.log")
 
 
 def read_variant(folder, variant):
-    """(nominal (fwd, bwd), {sample: (fwd, bwd)}, [seconds a sample], wall seconds)."""
-    nominal, samples, seconds = None, {}, []
+    """(nominal (fwd, bwd), {sample: (fwd, bwd)}, [seconds a sample], wall seconds, {sample: reason}).
+
+    A sample that did not simulate gives its reason instead of figures, and
+    counts as a sample outside 4 deg.
+    """
+    nominal, samples, seconds, failed = None, {}, [], {}
     for header in sorted((folder / variant / "spec" / "states").glob("*/header.spice")) + \
             sorted((folder / variant / "spec" / "states").glob("*/*/header.spice")):
         title = header.read_text().splitlines()[0]
         log = (header.parent / "command.log").read_text()
         values = [float(value) for value in FIGURE.findall(log)]
+        found = SAMPLE.search(title)
+        if found and not values and FAILED.search((folder / f"{variant}.log").read_text()):
+            reason = REASON.search(log)
+            failed[int(found.group(1))] = reason.group(0) if reason else "no figures"
+            continue
         if len(values) != 2 or not all(math.isfinite(value) for value in values):
             raise RunError(f"{header.parent}: {len(values)} phase figures instead of 2")
-        found = SAMPLE.search(title)
         if found:
             samples[int(found.group(1))] = tuple(values)
             seconds += [float(value) for value in SECONDS.findall(log)]
@@ -85,7 +92,7 @@ def read_variant(folder, variant):
     if nominal is None or not samples:
         raise RunError(f"{folder / variant}: no nominal run or no samples")
     wall = float((folder / f"{variant}.time").read_text())
-    return nominal, samples, seconds, wall
+    return nominal, samples, seconds, wall, failed
 
 
 # ------------------------------------------------------------------------------
@@ -108,11 +115,11 @@ def commit():
 
 def document(folder, requested):
     results = {name: read_variant(folder, name) for name, _, _ in VARIANTS}
-    counts = {len(samples) for _, samples, _, _ in results.values()}
+    counts = {len(samples) + len(failed) for _, samples, _, _, failed in results.values()}
     if len(counts) != 1:
         raise RunError(f"variants hold different sample counts: {sorted(counts)}")
     count = counts.pop()
-    seconds = [value for _, _, times, _ in results.values() for value in times]
+    seconds = [value for _, _, times, _, _ in results.values() for value in times]
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     reduced = count < 40
     lines = [
@@ -135,7 +142,8 @@ def document(folder, requested):
         "and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error",
         "at 14 GHz over the 64 states of the committed code table, forward and backward. The",
         "share of a group is the RMS over its samples of the increase of that figure over",
-        "the nominal run of the same netlist.",
+        "the nominal run of the same netlist. A sample that did not simulate is left out of",
+        "the share and counts as outside 4 deg.",
         "",
         "## 1 Runs",
         "",
@@ -164,13 +172,20 @@ def document(folder, requested):
         "|---|---|---|---|---|---|",
     ]
     for name, label, fingers in VARIANTS:
-        nominal, samples, _, _ = results[name]
+        nominal, samples, _, _, failed = results[name]
         worst = [max(values[direction] for values in samples.values()) for direction in (0, 1)]
         within = sum(max(values) <= 4.0 for values in samples.values())
         lines.append(
             f"| {label} | {fingers} | {nominal[0]:.2f} / {nominal[1]:.2f} | "
             f"{share(nominal, samples, 0):.2f} / {share(nominal, samples, 1):.2f} | "
-            f"{worst[0]:.2f} / {worst[1]:.2f} | {within} of {len(samples)} |")
+            f"{worst[0]:.2f} / {worst[1]:.2f} | {within} of {len(samples) + len(failed)} |")
+
+    failures = [(label, sample, reason) for name, label, _ in VARIANTS
+                for sample, reason in sorted(results[name][4].items())]
+    if failures:
+        lines += ["", "The samples below did not simulate, each with the reason that the bench gave.", "",
+                  "| Group | Sample | Reason |", "|---|---|---|"]
+        lines += [f"| {label} | {sample} | {reason} |" for label, sample, reason in failures]
 
     lines += [
         "",
@@ -184,7 +199,7 @@ def document(folder, requested):
         "|---|---|---|",
     ]
     for name, label, _ in VARIANTS:
-        _, _, times, wall = results[name]
+        _, _, times, wall, _ = results[name]
         mean = sum(times) / len(times) if times else float("nan")
         lines.append(f"| {label} | {wall:.0f} | {mean:.0f} |")
     lines += [

@@ -101,7 +101,12 @@ apart at five crossings on the extracted core (doc/crossings.md). The phase
 row holds at four of them, the mean gain misses -12 dB at ss, 1.08 V, 85 C
 with passives wcs (-13.03 dB), and the states bench fails to converge at ss,
 1.08 V, -20 C with passives bcs (design note 28). Both are listed in
-`signoff/pending`.
+`signoff/pending`. The full mismatch-share run (doc/mismatch_shares.md, 40
+samples a group at slow and cold) puts the top-gate replicas first (1.26 /
+1.22 deg) and the input-gate replica second (0.82 / 0.79 deg). With the
+core's fingers apart, as Magic drew them, 40 of 40 samples lie within 4 deg,
+against 36 of 40 with the fingers folded, so the row's folded netlist
+overstates the spread.
 
 ## 3 Use
 
@@ -114,7 +119,7 @@ with passives wcs (-13.03 dB), and the states bench fails to converge at ss,
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
 | `make folded` | extracts the drawn core with sign-off and folds its fingers into `build/layout/core.folded.spice`, the core that the channel simulates |
 | `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md`, failed runs included (outside CI, 13 minutes on eight cores) |
-| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on the folded extraction, and once with the core's fingers apart, and writes `doc/mismatch_shares.md` (outside CI, about 1.6 hours on eight cores; `SAMPLES=7` gives a shorter run) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on the folded extraction, and once with the core's fingers apart, and writes `doc/mismatch_shares.md` (outside CI, 1.9 hours on eight cores; `SAMPLES=7` gives a shorter run) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of

@@ -469,7 +469,10 @@ slow_cold --samples 40 -j 8` for slow and cold (10 min 16 s on eight cores).
 | Mismatch samples within 4 deg | 28 of 40 | 36 of 40 |
 
 The mismatch row is met with no sample to spare. The worst sample gave 5.56
-deg, and four samples fail forward and two backward. The fast and hot cascade
+deg, and four samples fail forward and two backward. The full share run with
+this table (doc/mismatch_shares.md) puts the top-gate replicas at 1.26 / 1.22
+deg and the input-gate replica at 0.82 / 0.79 deg, and with the core's
+fingers apart 40 of 40 samples lie within 4 deg. The fast and hot cascade
 now misses the project's stretch row of 2.2 deg. A fast and hot term at a
 weight of 0.3 held it at 1.95 / 2.17 deg but raised the slow and cold cascade
 to 1.52 / 1.27 deg, so it was left out.
@@ -495,3 +498,15 @@ The schematic run was made on other circuits and another code table, so the
 
 Neither is mended. Both stand in `signoff/pending` under crossings, with the
 other crossing figures.
+
+## 29 Source stepping in a bias-mismatch sample
+
+In the full mismatch-share run with the table scored at slow and cold,
+sample 30 of the bias group (mismatch in the bias block alone) failed: its
+operating point went through dynamic and true gmin stepping to source
+stepping, which the sample bench refuses, as in design note 25. Sample 30
+of the channel's own 40-sample run, with mismatch in every device, converged
+in the CI run of commit 550c3f3. It is kept in doc/mismatch_shares.md as a failed sample that
+counts outside 4 deg, and `bench/mismatch_shares.py` now records such a
+sample and goes on to the next group instead of stopping the run. The cause
+was not traced.

@@ -17,36 +17,39 @@ In each run the kit's mismatch is switched on (`mm_ok=1`) in one group of device
 and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error
 at 14 GHz over the 64 states of the committed code table, forward and backward. The
 share of a group is the RMS over its samples of the increase of that figure over
-the nominal run of the same netlist.
+the nominal run of the same netlist. A sample that did not simulate is left out of
+the share and counts as outside 4 deg.
 
 ## 1 Runs
 
-The figures were made by `make mismatch-shares SAMPLES=7` on commit 5a42362 with local changes
+The figures were made by `make mismatch-shares SAMPLES=40` on commit 0b29051 with local changes
 on 2026-12-22, on the extracted core. Each group runs
-`signoff sim bench/shares.toml states --corner slow_cold --samples 7 -j N -D group=NAME`,
+`signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME`,
 which adds one nominal run to the samples and uses the same fixed seeds in every group.
-
-This is a reduced run of 7 samples for each group, not the 40 of the
-specification's row, so every share below carries a wide statistical spread.
-`make mismatch-shares` runs the full 40 samples for each group.
 
 ## 2 Shares
 
-The shares at slow and cold from 7 samples are given below, with the nominal
+The shares at slow and cold from 40 samples are given below, with the nominal
 figure of each netlist and the worst sample. Two values are forward and backward.
 Fingers tells how the group's own devices are written in its run.
 
 | Group | Fingers | Nominal (deg) | Share (deg) | Worst sample (deg) | Samples within 4 deg |
 |---|---|---|---|---|---|
-| Stacks, M1 to M6 of both pairs | folded | 2.52 / 1.95 | 0.27 / 0.32 | 2.73 / 2.57 | 7 of 7 |
-| Top-gate replicas | folded | 2.52 / 1.95 | 0.90 / 0.77 | 4.61 / 3.74 | 6 of 7 |
-| Input-gate replica | folded | 2.52 / 1.95 | 0.51 / 0.50 | 3.78 / 3.21 | 7 of 7 |
-| DAC units and bit switches | folded | 2.52 / 1.95 | 0.06 / 0.04 | 2.60 / 1.99 | 7 of 7 |
-| Bias block: reference, gate-line master, mirrors, switches | schematic, not drawn | 2.52 / 1.95 | 0.25 / 0.20 | 2.96 / 2.28 | 7 of 7 |
-| BM switches | folded | 2.52 / 1.95 | 0.01 / 0.02 | 2.53 / 1.95 | 7 of 7 |
-| MIM capacitors and resistors | no fingers | 2.52 / 1.95 | 0.02 / 0.03 | 2.55 / 2.00 | 7 of 7 |
-| Every group at once | folded | 2.52 / 1.95 | 0.65 / 0.92 | 3.63 / 3.47 | 7 of 7 |
-| Every group at once, core fingers apart | apart, as Magic drew them | 2.41 / 2.04 | 0.69 / 0.74 | 4.01 / 3.87 | 6 of 7 |
+| Stacks, M1 to M6 of both pairs | folded | 1.60 / 1.19 | 0.36 / 0.36 | 2.87 / 2.53 | 40 of 40 |
+| Top-gate replicas | folded | 1.60 / 1.19 | 1.26 / 1.22 | 5.21 / 4.30 | 36 of 40 |
+| Input-gate replica | folded | 1.60 / 1.19 | 0.82 / 0.79 | 4.54 / 4.09 | 38 of 40 |
+| DAC units and bit switches | folded | 1.60 / 1.19 | 0.07 / 0.02 | 1.76 / 1.23 | 40 of 40 |
+| Bias block: reference, gate-line master, mirrors, switches | schematic, not drawn | 1.60 / 1.19 | 0.20 / 0.15 | 2.09 / 1.63 | 39 of 40 |
+| BM switches | folded | 1.60 / 1.19 | 0.01 / 0.01 | 1.62 / 1.19 | 40 of 40 |
+| MIM capacitors and resistors | no fingers | 1.60 / 1.19 | 0.03 / 0.02 | 1.67 / 1.26 | 40 of 40 |
+| Every group at once | folded | 1.60 / 1.19 | 1.53 / 1.60 | 5.56 / 4.53 | 36 of 40 |
+| Every group at once, core fingers apart | apart, as Magic drew them | 2.09 / 1.91 | 0.60 / 0.56 | 3.86 / 3.64 | 40 of 40 |
+
+The samples below did not simulate, each with the reason that the bench gave.
+
+| Group | Sample | Reason |
+|---|---|---|
+| Bias block: reference, gate-line master, mirrors, switches | 30 | ngspice: 'gmin stepping failed' |
 
 ## 3 Run times
 
@@ -56,16 +59,16 @@ from deck to figures.
 
 | Group | Wall time of the run (s) | Mean time a sample (s) |
 |---|---|---|
-| Stacks, M1 to M6 of both pairs | 96 | 90 |
-| Top-gate replicas | 91 | 86 |
-| Input-gate replica | 102 | 95 |
-| DAC units and bit switches | 110 | 102 |
-| Bias block: reference, gate-line master, mirrors, switches | 96 | 88 |
-| BM switches | 89 | 85 |
-| MIM capacitors and resistors | 98 | 89 |
-| Every group at once | 99 | 85 |
-| Every group at once, core fingers apart | 390 | 380 |
+| Stacks, M1 to M6 of both pairs | 574 | 93 |
+| Top-gate replicas | 550 | 90 |
+| Input-gate replica | 554 | 90 |
+| DAC units and bit switches | 566 | 93 |
+| Bias block: reference, gate-line master, mirrors, switches | 523 | 85 |
+| BM switches | 503 | 84 |
+| MIM capacitors and resistors | 515 | 86 |
+| Every group at once | 575 | 97 |
+| Every group at once, core fingers apart | 2478 | 424 |
 
-Over every group a sample took 122 s on average, so the
+Over every group a sample took 127 s on average, so the
 full run of 9 groups of 40 samples and their nominal runs takes about
 1.6 hours on eight cores.
