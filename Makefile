@@ -17,7 +17,7 @@ SAMPLES ?= 40
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
+.PHONY: all packages sweep plots table phase-lut sequencer-pd layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -51,6 +51,20 @@ table: $(PACKAGES) $(FOLDED)
 	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.npy $(SLOW_CASCADE)
 	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.digest $(SLOW_CASCADE:.npy=.digest)
 	BLAPS_SLOW_COMBINATIONS=$(abspath $(SLOW_CASCADE)) BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
+
+# ------------------------------------------------------------------------------
+# Sequencer files generated from the table and the flow
+# ------------------------------------------------------------------------------
+
+# rtl/phase_lut.sv from blaps/code_table.csv, rerun after `make table`
+phase-lut: $(PACKAGES)
+	$(PYTHON) -m blaps.lut
+
+# bench/sequencer_pd.spice from a flow run in build/flow. The script refuses
+# to run while rtl/ or flow/ hold uncommitted changes, so that the include
+# names the commit it came from.
+sequencer-pd:
+	$(PYTHON) flow/run.py --include bench/sequencer_pd.spice
 
 # ------------------------------------------------------------------------------
 # Core layout

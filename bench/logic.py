@@ -3,6 +3,7 @@
 # logic.py              sequencer logic and reset benches in Icarus
 # ==============================================================================
 
+import csv
 import os
 import pathlib
 import re
@@ -14,7 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED   = 2718
 CYCLES = 25000
 
-SOURCES = ["rtl/sequencer.sv"]
+SOURCES = ["rtl/sequencer.sv", "rtl/phase_lut.sv"]
+TABLE   = ROOT / "blaps" / "code_table.csv"
+WORDS   = 64
 BENCHES = {"sequencer_bench": "tests/logic/sequencer_bench.sv",
            "reset_bench":     "tests/logic/reset_bench.sv"}
 REPORT  = 20
@@ -62,6 +65,37 @@ def clock_gate(folder):
 
 
 # ------------------------------------------------------------------------------
+# Code table for the reference model
+# ------------------------------------------------------------------------------
+
+# The model reads the code table itself, as a memory file of 10-bit entries
+# {sign_i, sign_q, code_i, code_q}, so that a wrong look-up table in the RTL
+# shows up as a difference against the model.
+def table_file(folder, source=TABLE):
+    try:
+        lines = pathlib.Path(source).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {source}: {error}")
+    rows = list(csv.DictReader(line for line in lines if line and not line.startswith("#")))
+    words = []
+    for state, row in enumerate(rows):
+        try:
+            values = [int(row[name]) for name in ("state", "sign_i", "sign_q", "code_i", "code_q")]
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"{source}: row {state} is not a code table row: {row}") from None
+        number, sign_i, sign_q, code_i, code_q = values
+        if number != state or sign_i not in (0, 1) or sign_q not in (0, 1) \
+                or not 0 <= code_i < 16 or not 0 <= code_q < 16:
+            raise BenchError(f"{source}: row {state} is out of order or out of range: {row}")
+        words.append(sign_i << 9 | sign_q << 8 | code_i << 4 | code_q)
+    if len(words) != WORDS:
+        raise BenchError(f"{source} holds {len(words)} states, not {WORDS}")
+    path = folder / "phase_table.hex"
+    path.write_text("".join(f"{word:03x}\n" for word in words))
+    return path
+
+
+# ------------------------------------------------------------------------------
 # Build and run
 # ------------------------------------------------------------------------------
 
@@ -101,10 +135,11 @@ def main():
     try:
         folder.mkdir(parents=True, exist_ok=True)
         cells = [clock_gate(folder), kit_cells() / "sg13g2_udp.v"]
+        table = table_file(folder)
         images = {name: build(name, bench, folder, cells) for name, bench in BENCHES.items()}
 
         logic = simulate("sequencer_bench", images["sequencer_bench"], folder,
-                         [f"+seed={SEED}", f"+cycles={CYCLES}"], "bench")
+                         [f"+seed={SEED}", f"+cycles={CYCLES}", f"+table={table.name}"], "bench")
         reset = simulate("reset_bench", images["reset_bench"], folder, [], "reset")
 
         failures = count(logic, "bench_failures") + count(reset, "reset_wrong")

@@ -14,7 +14,8 @@ export DESIGN_NAME        = sequencer
 export DESIGN_NICKNAME    = sequencer
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = $(SEQUENCER_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES      = $(SEQUENCER_ROOT)/rtl/sequencer.sv \
+                            $(SEQUENCER_ROOT)/rtl/phase_lut.sv
 export SDC_FILE           = $(SEQUENCER_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

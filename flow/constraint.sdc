@@ -42,7 +42,7 @@ set_false_path -from [get_ports pd_req] \
 set_false_path -from [get_ports dir_req] \
                -to   [get_pins {dir_meta*/D}]
 
-# The word bits are asynchronous and enter two-flop synchronisers at
-# word_meta. A word is taken only when two samples agree.
-set_false_path -from [get_ports {code_i_req* code_q_req* sign_i_req sign_q_req}] \
-               -to   [get_pins {word_meta*/D}]
+# The phase bits are asynchronous and enter two-flop synchronisers at
+# phase_meta. A word is taken only when two samples agree.
+set_false_path -from [get_ports {phase*}] \
+               -to   [get_pins {phase_meta*/D}]

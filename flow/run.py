@@ -3,6 +3,8 @@
 # run.py                sequencer through the stock flow, with figures
 # ==============================================================================
 
+import argparse
+import hashlib
 import math
 import os
 import pathlib
@@ -22,6 +24,13 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+
+# The slow corner is the kit's only hot Liberty (125 C)
+HOT = "slow"
+
+# Files whose digest the power-down include carries
+SOURCES = sorted((ROOT / "rtl").glob("*.sv")) + [CONFIG, SDC]
+INCLUDE_COMMAND = "make sequencer-pd"
 
 # ------------------------------------------------------------------------------
 # Run-time scripts for the flow
@@ -59,6 +68,21 @@ foreach corner {{slow fast}} {{
   puts "figure hold $corner [sta::worst_slack -min -scene $corner]"
 }}
 puts "figure antenna [check_antennas -report_file {antenna_report}]"
+
+# Power-down: clk runs at its 100 MHz, pd_req and rst_n are held high and
+# every other input low, and the clock gate's enable is held low, which stops
+# gclk. The enable is set on the cell's pin because OpenSTA takes a gated
+# clock's activity from it and not from the state of pd.
+foreach port [all_inputs -no_clocks] {{
+  set duty [expr {{[get_name $port] in {{pd_req rst_n}} ? 1 : 0}}]
+  set_power_activity -input_ports $port -activity 0 -duty $duty
+}}
+set_power_activity -pins [get_pins clock_gate/GATE] -activity 0 -duty 0
+foreach corner {{slow fast}} {{
+  sta::redirect_file_begin [file join {work} power_down_$corner.rpt]
+  report_power -scene $corner -digits 4
+  sta::redirect_file_end
+}}
 """
 
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
@@ -98,6 +122,8 @@ def prepare(work):
     # Start from nothing so that make never reuses a stale stage
     for name in FLOW_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
+    for corner in CORNERS:
+        (work / f"power_down_{corner}.rpt").unlink(missing_ok=True)
     (work / "tracks.tcl").write_text(TRACKS)
     (work / "fastroute.tcl").write_text(FASTROUTE)
 
@@ -137,7 +163,8 @@ def timing(work, env, results):
         odb=tcl_path(required(results / "6_final.odb")),
         spef=tcl_path(required(results / "6_final.spef")),
         sdc=tcl_path(required(SDC)),
-        antenna_report=tcl_path(work / "final_antennas.log")))
+        antenna_report=tcl_path(work / "final_antennas.log"),
+        work=tcl_path(work)))
     command = ["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(script)]
     text = run(command, work / "final_timing.log", env, work)
 
@@ -156,6 +183,115 @@ def timing(work, env, results):
     setup = min(found[("setup", corner)] for corner in CORNERS)
     hold = min(found[("hold", corner)] for corner in CORNERS)
     return setup, hold, int(antenna[0])
+
+
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+def power_totals(path):
+    """Internal, switching, leakage and total power (W) of report_power's Total row."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read power report {path}: {error}") from None
+    rows = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", text, re.M)
+    if len(rows) != 1:
+        raise BenchError(f"no single Total row in power report {path}")
+    internal, switching, leakage, total = (number(value, f"power in {path}") for value in rows[0])
+    if min(internal, switching, leakage) < 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise BenchError(f"power report {path}: parts {rows[0][:3]} do not add up to {rows[0][3]}")
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+
+
+def liberty_voltage(path):
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"no single nom_voltage in {path}")
+    voltage = number(found[0], f"nom_voltage of {path}")
+    if voltage <= 0:
+        raise BenchError(f"nom_voltage of {path} is {voltage}")
+    return voltage
+
+
+def power_down(work, env):
+    """Power-down currents in uA: leakage, dynamic and total at the hot corner, total at the fast one."""
+    library = pathlib.Path(env["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
+    currents = {}
+    for corner, liberty in CORNERS.items():
+        power = power_totals(work / f"power_down_{corner}.rpt")
+        scale = 1e6 / liberty_voltage(library / liberty)
+        currents[corner] = {"leakage": power["leakage"] * scale,
+                            "dynamic": (power["internal"] + power["switching"]) * scale,
+                            "total": power["total"] * scale}
+    return currents
+
+
+# ------------------------------------------------------------------------------
+# Power-down include for the wakeup bench
+# ------------------------------------------------------------------------------
+
+def sources_digest(paths=None):
+    """SHA-256 over each file's path from the root, a zero byte and its contents."""
+    digest = hashlib.sha256()
+    for path in paths or SOURCES:
+        path = pathlib.Path(path)
+        digest.update(str(path.relative_to(ROOT)).encode() + b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def committed_sources():
+    """The commit that holds the flow's sources; refuses uncommitted changes."""
+    names = [str(path.relative_to(ROOT)) for path in SOURCES]
+    status = subprocess.run(["git", "status", "--porcelain", "--"] + names, cwd=ROOT,
+                            capture_output=True, text=True)
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if status.returncode != 0 or head.returncode != 0:
+        raise BenchError(f"git cannot name the commit: {status.stderr.strip()} {head.stderr.strip()}")
+    if status.stdout.strip():
+        raise BenchError("uncommitted changes in the flow's sources:\n" + status.stdout.rstrip())
+    return head.stdout.strip()
+
+
+def include_text(currents, commit, digest):
+    hot = currents[HOT]
+    names = " ".join(str(path.relative_to(ROOT)) for path in SOURCES)
+    lines = [
+        f"* Generated by `{INCLUDE_COMMAND}` (python3 flow/run.py --include) on commit {commit}; do not edit.",
+        f"* Liberty corner {CORNERS[HOT]}, the kit's only hot corner",
+        f"* sources sha256 {digest}",
+        f"* sources {names}",
+        "* " + "=" * 78,
+        "* sequencer_pd.spice    sequencer current in power-down, from the flow",
+        "* " + "=" * 78,
+        "*",
+        f"* leakage {hot['leakage']:.3f} uA, clock and flip-flops {hot['dynamic']:.3f} uA at 125 C;",
+        f"* {currents['fast']['total']:.3f} uA in all on {CORNERS['fast']}",
+        "",
+        f".param sequencer_pd_ua={hot['total']:.3f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_include(path):
+    """(digest, sequencer_pd_ua) of a power-down include; raises BenchError on a damaged file."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    digests = re.findall(r"^\* sources sha256 ([0-9a-f]{64})$", text, re.M)
+    values = re.findall(r"^\.param sequencer_pd_ua=(\S+)$", text, re.M)
+    if not text.startswith(f"* Generated by `{INCLUDE_COMMAND}`") or len(digests) != 1 or len(values) != 1:
+        raise BenchError(f"{path} is not a power-down include written by {INCLUDE_COMMAND}")
+    value = number(values[0], f"sequencer_pd_ua in {path}")
+    if value < 0:
+        raise BenchError(f"sequencer_pd_ua in {path} is {value}")
+    return digests[0], value
 
 
 def route_violations(reports):
@@ -177,15 +313,28 @@ def number(text, what):
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="runs the sequencer through the stock flow")
+    parser.add_argument("--include", type=pathlib.Path,
+                        help="also write the power-down include for the wakeup bench here")
+    options = parser.parse_args(argv)
+
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     env = flow_environment(work)
     stage = f"{PLATFORM}/{DESIGN}/base"
     try:
+        if options.include:
+            commit = committed_sources()
+            digest = sources_digest()
         prepare(work)
         run_flow(work, env)
         setup, hold, antennas = timing(work, env, work / "results" / stage)
         drc = route_violations(work / "reports" / stage)
+        currents = power_down(work, env)
+        if options.include:
+            if sources_digest() != digest:
+                raise BenchError("the flow's sources changed during the run")
+            options.include.write_text(include_text(currents, commit, digest))
     except (BenchError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -193,6 +342,10 @@ def main():
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"violations = {drc + antennas}")
+    print(f"pd_leakage_ua = {currents[HOT]['leakage']:.3f}")
+    print(f"pd_dynamic_ua = {currents[HOT]['dynamic']:.3f}")
+    print(f"pd_current_ua = {currents[HOT]['total']:.3f}")
+    print(f"pd_current_fast_ua = {currents['fast']['total']:.3f}")
     return 0
 
 

@@ -20,6 +20,7 @@ SEQUENCER_UDP       := $(SEQUENCER_KIT_CELLS)/verilog/sg13g2_udp.v
 SEQUENCER_GATE      := build/rtl/sg13g2_lgcp_1.v
 SEQUENCER_VVP       := build/rtl/sequencer.vvp
 SEQUENCER_RUN       := build/cosim
+SEQUENCER_SOURCES   := rtl/sequencer.sv rtl/phase_lut.sv
 
 IVERILOG ?= iverilog
 YOSYS    ?= yosys
@@ -44,7 +45,7 @@ $(SEQUENCER_GATE): $(SEQUENCER_KIT_CELLS)/verilog/sg13g2_stdcell.v
 	grep -q '^endmodule' $@.tmp
 	mv $@.tmp $@
 
-$(SEQUENCER_VVP): rtl/sequencer.sv $(SEQUENCER_GATE) $(SEQUENCER_UDP)
+$(SEQUENCER_VVP): $(SEQUENCER_SOURCES) $(SEQUENCER_GATE) $(SEQUENCER_UDP)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s sequencer -o $@ $^
 
@@ -52,10 +53,10 @@ $(SEQUENCER_VVP): rtl/sequencer.sv $(SEQUENCER_GATE) $(SEQUENCER_UDP)
 # Synthesis check
 # -----------------------------------------------------------------------------
 
-sequencer-synth: rtl/sequencer.sv
+sequencer-synth: $(SEQUENCER_SOURCES)
 	@mkdir -p build/rtl
 	$(YOSYS) -q -l build/rtl/sequencer_synth.log \
-	    -p "read_liberty -lib $(SEQUENCER_LIBERTY); read_slang $<; synth -top sequencer; check -assert; stat"
+	    -p "read_liberty -lib $(SEQUENCER_LIBERTY); read_slang $^; synth -top sequencer; check -assert; stat"
 
 # -----------------------------------------------------------------------------
 # Smoke run in ngspice

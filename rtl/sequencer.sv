@@ -13,10 +13,7 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       pd_req,
     input  logic       dir_req,
-    input  logic [3:0] code_i_req,
-    input  logic [3:0] code_q_req,
-    input  logic       sign_i_req,
-    input  logic       sign_q_req,
+    input  logic [5:0] phase,
     output logic       pd,
     output logic       dir,
     output logic [3:0] code_i,
@@ -87,34 +84,39 @@ module sequencer #(
     // -------------------------------------------------------------------------
 
     logic       dir_meta, dir_sync;
-    logic [9:0] word_meta, word_sync, word_last;
+    logic [5:0] phase_meta, phase_sync, phase_last;
     logic       target_dir;
-    logic [9:0] target_word;
+    logic [5:0] target_phase;
     logic       next_dir;
-    logic [9:0] next_word;
+    logic [5:0] next_phase;
 
-    assign next_dir  = dir_sync;
-    assign next_word = (word_sync == word_last) ? word_sync : target_word;
+    assign next_dir   = dir_sync;
+    assign next_phase = (phase_sync == phase_last) ? phase_sync : target_phase;
 
     always_ff @(posedge gclk or negedge rst_sync_n)
         if (!rst_sync_n) begin
-            {dir_sync, dir_meta}              <= 2'b00;
-            {word_last, word_sync, word_meta} <= '0;
-            target_dir                        <= 1'b0;
-            target_word                       <= '0;
+            {dir_sync, dir_meta}                 <= 2'b00;
+            {phase_last, phase_sync, phase_meta} <= '0;
+            target_dir                           <= 1'b0;
+            target_phase                         <= '0;
         end else begin
-            {dir_sync, dir_meta}              <= {dir_meta, dir_req};
-            {word_last, word_sync, word_meta} <= {word_sync, word_meta,
-                                                  sign_i_req, sign_q_req, code_i_req, code_q_req};
-            target_dir                        <= next_dir;
-            target_word                       <= next_word;
+            {dir_sync, dir_meta}                 <= {dir_meta, dir_req};
+            {phase_last, phase_sync, phase_meta} <= {phase_sync, phase_meta, phase};
+            target_dir                           <= next_dir;
+            target_phase                         <= next_phase;
         end
 
-    // Target codes and signs
+    // Target codes and signs, one table for both directions
     logic       goal_sign_i, goal_sign_q;
     logic [3:0] goal_code_i, goal_code_q;
 
-    assign {goal_sign_i, goal_sign_q, goal_code_i, goal_code_q} = next_word;
+    phase_lut table_entry (
+        .phase  (next_phase),
+        .sign_i (goal_sign_i),
+        .sign_q (goal_sign_q),
+        .code_i (goal_code_i),
+        .code_q (goal_code_q)
+    );
 
     // -------------------------------------------------------------------------
     // Ramp step

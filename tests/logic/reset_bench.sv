@@ -32,7 +32,7 @@ module reset_bench;
     logic        clk = 1'b0;
     logic        rst_n [DEVICES];
     logic        pd_req, dir_req;
-    logic [9:0]  word_req;
+    logic [5:0]  phase_req;
     logic [12:0] outputs [DEVICES];
 
     always #5 clk = ~clk;
@@ -43,10 +43,7 @@ module reset_bench;
             .rst_n      (rst_n[index]),
             .pd_req     (pd_req),
             .dir_req    (dir_req),
-            .code_i_req (word_req[7:4]),
-            .code_q_req (word_req[3:0]),
-            .sign_i_req (word_req[9]),
-            .sign_q_req (word_req[8]),
+            .phase      (phase_req),
             .pd         (outputs[index][12]),
             .dir        (outputs[index][11]),
             .code_i     (outputs[index][10:7]),
@@ -97,11 +94,11 @@ module reset_bench;
     // -------------------------------------------------------------------------
 
     initial begin
-        rst_n[0] = 1'b0;
-        rst_n[2] = 1'b1;
-        pd_req   = 1'b1;
-        dir_req  = 1'b1;
-        word_req = 10'h2a5;
+        rst_n[0]  = 1'b0;
+        rst_n[2]  = 1'b1;
+        pd_req    = 1'b1;
+        dir_req   = 1'b1;
+        phase_req = 6'h25;
 
         // Asserted edges before the first clock edge
         #2.3;
@@ -128,8 +125,8 @@ module reset_bench;
         pd_req = 1'b0;
         repeat (30) @(negedge clk);
         #2.7;
-        dir_req  = 1'b0;
-        word_req = 10'h15a;
+        dir_req   = 1'b0;
+        phase_req = 6'h1a;
         repeat (ACTIVE_CYCLES - 34) @(negedge clk);
 
         // Asserted again while active

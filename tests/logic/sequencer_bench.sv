@@ -22,11 +22,12 @@ module sequencer_bench;
     localparam int SKEW_PS       = 8000;
     localparam int WORD_GAP_PS   = 11000;
     localparam int EDGE_PS       = 5000;
+    localparam int WORDS         = 64;
 
     localparam int KINDS = 4;
     localparam int BINS  = 6;
 
-    // Signal numbers in a stimulus plan (0 to 9 are the word bits)
+    // Signal numbers in a stimulus plan (0 to 5 are the phase bits)
     localparam int PIN_DIR   = 10;
     localparam int PIN_PD    = 11;
     localparam int PIN_RESET = 12;
@@ -37,7 +38,7 @@ module sequencer_bench;
 
     logic       clk = 1'b0;
     logic       rst_n, pd_req, dir_req;
-    logic [9:0] word_req;
+    logic [5:0] phase_req;
     logic       pd, dir, sign_i, sign_q, ready;
     logic [3:0] code_i, code_q;
     logic [9:0] applied;
@@ -55,10 +56,7 @@ module sequencer_bench;
         .rst_n      (rst_n),
         .pd_req     (pd_req),
         .dir_req    (dir_req),
-        .code_i_req (word_req[7:4]),
-        .code_q_req (word_req[3:0]),
-        .sign_i_req (word_req[9]),
-        .sign_q_req (word_req[8]),
+        .phase      (phase_req),
         .pd         (pd),
         .dir        (dir),
         .code_i     (code_i),
@@ -83,7 +81,7 @@ module sequencer_bench;
     string       kind_name [KINDS] = '{"word", "dir", "pd", "reset"};
     string       bin_name  [BINS]  = '{"hold", "swap", "ramp_down", "ramp_up", "settle", "ready"};
 
-    logic [9:0]  intended [HISTORY];
+    logic [5:0]  intended [HISTORY];
     int          intended_next = 0;
     real         word_free     = 0.0;
 
@@ -93,12 +91,12 @@ module sequencer_bench;
             $display("FAIL %0.3f ns, cycle %0d: %s", $realtime, cycles, what);
     endtask
 
-    task automatic remember_word(input logic [9:0] value);
+    task automatic remember_word(input logic [5:0] value);
         intended[intended_next] = value;
         intended_next = (intended_next + 1) % HISTORY;
     endtask
 
-    function automatic logic was_intended(input logic [9:0] value);
+    function automatic logic was_intended(input logic [5:0] value);
         for (int index = 0; index < HISTORY; index++)
             if (intended[index] === value) return 1'b1;
         return 1'b0;
@@ -112,15 +110,22 @@ module sequencer_bench;
     // Reference model
     // -------------------------------------------------------------------------
 
-    // Phases of the bias sequence, with the wait counted up from zero
-    typedef enum int {P_OFF, P_HOLD, P_SWAP, P_RAMP, P_SETTLE, P_READY} phase_t;
+    // Code table entries {sign_i, sign_q, code_i, code_q}, read from the file
+    // that bench/logic.py writes from blaps/code_table.csv, so that the model
+    // never sees the generated look-up table
+    logic [9:0] entry [WORDS];
+    int         checked [2][WORDS];
 
-    phase_t     phase;
+    // Stages of the bias sequence, with the wait counted up from zero
+    typedef enum int {S_OFF, S_HOLD, S_SWAP, S_RAMP, S_SETTLE, S_READY} stage_t;
+
+    stage_t     stage;
     int         waited, wait_length;
     logic       in_reset;
     logic [1:0] reset_pipe, pd_pipe, dir_pipe;
-    logic [9:0] word_first, word_second, word_third;
+    logic [5:0] word_first, word_second, word_third;
     logic       target_dir;
+    logic [5:0] target_phase;
     logic [9:0] target_word;
     logic       model_pd, model_dir, model_ready;
     logic [9:0] model_word;
@@ -135,12 +140,12 @@ module sequencer_bench;
     endfunction
 
     function automatic int bin_of();
-        case (phase)
-            P_HOLD:   return 0;
-            P_SWAP:   return 1;
-            P_RAMP:   return (model_dir != target_dir) ? 2 : 3;
-            P_SETTLE: return 4;
-            P_READY:  return 5;
+        case (stage)
+            S_HOLD:   return 0;
+            S_SWAP:   return 1;
+            S_RAMP:   return (model_dir != target_dir) ? 2 : 3;
+            S_SETTLE: return 4;
+            S_READY:  return 5;
             default:  return -1;
         endcase
     endfunction
@@ -152,7 +157,7 @@ module sequencer_bench;
     endtask
 
     task automatic model_clear();
-        phase       = P_OFF;
+        stage       = S_OFF;
         waited      = 0;
         wait_length = 0;
         pd_pipe     = 2'b11;
@@ -160,8 +165,9 @@ module sequencer_bench;
         word_first  = '0;
         word_second = '0;
         word_third  = '0;
-        target_dir  = 1'b0;
-        target_word = '0;
+        target_dir   = 1'b0;
+        target_phase = '0;
+        target_word  = entry[0];
         model_pd    = 1'b1;
         model_dir   = 1'b0;
         model_word  = '0;
@@ -169,8 +175,8 @@ module sequencer_bench;
         pd_seen     = 1'b1;
     endtask
 
-    task automatic start_wait(input phase_t next, input int length);
-        phase       = next;
+    task automatic start_wait(input stage_t next, input int length);
+        stage       = next;
         waited      = 0;
         wait_length = length;
     endtask
@@ -182,11 +188,11 @@ module sequencer_bench;
         if (model_dir != target_dir) begin
             if (model_word[7:0] == 8'd0) begin
                 model_dir = target_dir;
-                start_wait(P_SWAP, SWAP_CYCLES);
+                start_wait(S_SWAP, SWAP_CYCLES);
             end else begin
                 model_word[7:4] = toward(model_word[7:4], 4'd0);
                 model_word[3:0] = toward(model_word[3:0], 4'd0);
-                phase           = P_RAMP;
+                stage           = S_RAMP;
             end
         end else begin
             goal_i     = target_word[7:4];
@@ -194,49 +200,50 @@ module sequencer_bench;
             step_i     = toward(model_word[7:4], goal_i);
             step_q     = toward(model_word[3:0], goal_q);
             model_word = {target_word[9:8], step_i, step_q};
-            if (step_i == goal_i && step_q == goal_q) start_wait(P_SETTLE, SETTLE_CYCLES);
-            else                                      phase = P_RAMP;
+            if (step_i == goal_i && step_q == goal_q) start_wait(S_SETTLE, SETTLE_CYCLES);
+            else                                      stage = S_RAMP;
         end
     endtask
 
     task automatic model_edge();
         logic       next_dir;
-        logic [9:0] next_word;
+        logic [5:0] next_phase;
 
         // Target as it stands after this edge
-        next_dir  = dir_pipe[1];
-        next_word = (word_second == word_third) ? word_second : target_word;
+        next_dir   = dir_pipe[1];
+        next_phase = (word_second == word_third) ? word_second : target_phase;
 
-        if (next_word != target_word) begin
+        if (next_phase != target_phase) begin
             record(0);
-            if (checking && !was_intended(next_word))
-                fail($sformatf("model captured %03h, never presented whole", next_word));
+            if (checking && !was_intended(next_phase))
+                fail($sformatf("model captured phase %0d, never presented whole", next_phase));
         end
         if (next_dir != target_dir) record(1);
-        if (pd_seen && phase != P_OFF) record(2);
+        if (pd_seen && stage != S_OFF) record(2);
 
         dir_pipe    = {dir_pipe[0], dir_req};
         word_third  = word_second;
         word_second = word_first;
-        word_first  = word_req;
-        target_dir  = next_dir;
-        target_word = next_word;
+        word_first  = phase_req;
+        target_dir   = next_dir;
+        target_phase = next_phase;
+        target_word  = entry[next_phase];
 
         // Sequence
         if (pd_seen) begin
-            phase      = P_OFF;
+            stage      = S_OFF;
             model_word = '0;
         end else begin
-            case (phase)
-                P_OFF: begin
+            case (stage)
+                S_OFF: begin
                     model_dir = target_dir;
-                    start_wait(P_HOLD, HOLD_CYCLES);
+                    start_wait(S_HOLD, HOLD_CYCLES);
                 end
 
-                P_HOLD, P_SWAP: begin
+                S_HOLD, S_SWAP: begin
                     if (model_dir != target_dir) begin
                         model_dir = target_dir;
-                        start_wait(phase, (phase == P_SWAP || SWAP_CYCLES > HOLD_CYCLES)
+                        start_wait(stage, (stage == S_SWAP || SWAP_CYCLES > HOLD_CYCLES)
                                           ? SWAP_CYCLES : HOLD_CYCLES);
                     end else if (waited + 1 < wait_length) begin
                         waited++;
@@ -245,24 +252,24 @@ module sequencer_bench;
                     end
                 end
 
-                P_RAMP: ramp_step();
+                S_RAMP: ramp_step();
 
-                P_SETTLE, P_READY: begin
+                S_SETTLE, S_READY: begin
                     if (model_dir != target_dir) begin
                         ramp_step();
                     end else if (model_word != target_word) begin
                         model_word = target_word;
-                        start_wait(P_SETTLE, SETTLE_CYCLES);
-                    end else if (phase == P_SETTLE) begin
+                        start_wait(S_SETTLE, SETTLE_CYCLES);
+                    end else if (stage == S_SETTLE) begin
                         if (waited + 1 < wait_length) waited++;
-                        else                          phase = P_READY;
+                        else                          stage = S_READY;
                     end
                 end
             endcase
         end
 
-        model_pd    = (phase == P_OFF);
-        model_ready = (phase == P_READY);
+        model_pd    = (stage == S_OFF);
+        model_ready = (stage == S_READY);
     endtask
 
     // Every input is sampled with its value before the edge. The clock gate
@@ -314,9 +321,9 @@ module sequencer_bench;
         if ({pd, dir, applied, ready} !== {model_pd, model_dir, model_word, model_ready})
             fail($sformatf("outputs pd %b dir %b word %03h ready %b, model pd %b dir %b word %03h ready %b",
                            pd, dir, applied, ready, model_pd, model_dir, model_word, model_ready));
-        if ({dut.target_dir, dut.target_word} !== {target_dir, target_word})
-            fail($sformatf("target registers %b %03h, model %b %03h",
-                           dut.target_dir, dut.target_word, target_dir, target_word));
+        if ({dut.target_dir, dut.target_phase} !== {target_dir, target_phase})
+            fail($sformatf("target registers dir %b phase %0d, model dir %b phase %0d",
+                           dut.target_dir, dut.target_phase, target_dir, target_phase));
 
         // Ready invariant
         if ({pd, dir, applied} !== {last_pd, last_dir, last_applied}
@@ -329,11 +336,14 @@ module sequencer_bench;
             if (dir !== target_dir)
                 fail($sformatf("ready with dir %b, synchronised request %b", dir, target_dir));
             if (applied !== target_word)
-                fail($sformatf("ready with word %03h, target %03h", applied, target_word));
+                fail($sformatf("ready with word %03h, table entry %03h of phase %0d", applied,
+                               target_word, target_phase));
+            else if (dir === target_dir && pd === 1'b0)
+                checked[target_dir][target_phase]++;
             if (since_change < SETTLE_CYCLES)
                 fail($sformatf("ready %0d cycles after a change", since_change));
-            if (!was_intended(applied))
-                fail($sformatf("ready with word %03h, never presented whole", applied));
+            if (!was_intended(target_phase))
+                fail($sformatf("ready with phase %0d, never presented whole", target_phase));
         end
 
         // Power-down and reset
@@ -394,7 +404,7 @@ module sequencer_bench;
             PIN_DIR:   dir_req  = value;
             PIN_PD:    pd_req   = value;
             PIN_RESET: rst_n    = value;
-            default:   word_req[pin] = value;
+            default:   phase_req[pin] = value;
         endcase
         last_change = cycles;
     endtask
@@ -433,15 +443,15 @@ module sequencer_bench;
 
     // Skewed word change: each changed bit at its own time within the skew.
     // Order 1 moves the low bits first, order 2 the high bits first.
-    task automatic plan_word(input real at, input logic [9:0] from, input logic [9:0] value,
+    task automatic plan_word(input real at, input logic [5:0] from, input logic [5:0] value,
                              input int skew_ps, input int order, output real done);
         int changed, rank;
         real bit_at;
         changed = 0;
-        for (int index = 0; index < 10; index++) changed += (from[index] != value[index]);
+        for (int index = 0; index < 6; index++) changed += (from[index] != value[index]);
         rank = 0;
         done = at;
-        for (int index = 0; index < 10; index++) begin
+        for (int index = 0; index < 6; index++) begin
             int position;
             if (from[index] == value[index]) continue;
             position = (order == 2) ? changed - 1 - rank : rank;
@@ -456,10 +466,10 @@ module sequencer_bench;
         remember_word(value);
     endtask
 
-    task automatic set_word(input logic [9:0] value, input int skew_ps, input int order);
+    task automatic set_word(input logic [5:0] value, input int skew_ps, input int order);
         real start, done;
         start = $realtime;
-        plan_word(0.0, word_req, value, skew_ps, order, done);
+        plan_word(0.0, phase_req, value, skew_ps, order, done);
         plan_play();
         word_free = start + done + WORD_GAP_PS / 1000.0;
     endtask
@@ -468,17 +478,18 @@ module sequencer_bench;
         repeat (count) @(negedge clk);
     endtask
 
-    // Directed expectation: ready with the given word and direction in time
-    task automatic expect_ready(input logic [9:0] word, input logic direction, input string name);
+    // Directed expectation: ready with the table entry of the given phase
+    // word and the given direction in time
+    task automatic expect_ready(input logic [5:0] word, input logic direction, input string name);
         int count;
         count = 0;
-        while ({ready, pd, dir, applied} !== {1'b1, 1'b0, direction, word} && count < LIVE_CYCLES) begin
+        while ({ready, pd, dir, applied} !== {1'b1, 1'b0, direction, entry[word]} && count < LIVE_CYCLES) begin
             @(negedge clk);
             count++;
         end
         if (count == LIVE_CYCLES)
-            fail($sformatf("%s: ready %b word %03h dir %b pd %b, expected word %03h dir %b",
-                           name, ready, applied, dir, pd, word, direction));
+            fail($sformatf("%s: ready %b word %03h dir %b pd %b, expected phase %0d (%03h) dir %b",
+                           name, ready, applied, dir, pd, word, entry[word], direction));
         cycles_of(2);
     endtask
 
@@ -486,15 +497,15 @@ module sequencer_bench;
     // Random stimulus
     // -------------------------------------------------------------------------
 
-    function automatic logic [9:0] next_word(input logic [9:0] word);
+    function automatic logic [5:0] next_word(input logic [5:0] word);
         int choice;
         choice = draw(0, 99);
-        if (choice < 35) return 10'(draw(0, 1023));
-        if (choice < 50) return word + 10'd1;
-        if (choice < 60) return word - 10'd1;
-        if (choice < 70) return word ^ (10'd1 << draw(8, 9));
-        if (choice < 85) return {2'(draw(0, 3)), draw(0, 1) ? 4'd15 : 4'd0, draw(0, 1) ? 4'd15 : 4'd0};
-        return word ^ (10'd1 << draw(0, 7));
+        if (choice < 40) return 6'(draw(0, WORDS - 1));
+        if (choice < 55) return word + 6'd1;
+        if (choice < 65) return word - 6'd1;
+        if (choice < 75) return word ^ (6'd1 << draw(4, 5));
+        if (choice < 85) return word ^ 6'd32;
+        return word ^ (6'd1 << draw(0, 5));
     endfunction
 
     function automatic real gap_ns();
@@ -509,7 +520,7 @@ module sequencer_bench;
     // The first change is of the given kind unless that is negative.
     task automatic burst(input int events, input int first_kind);
         real        at, start_time, dir_free, pd_free, reset_free, done;
-        logic [9:0] word;
+        logic [5:0] word;
         logic       direction, power_down;
         int         choice;
 
@@ -518,7 +529,7 @@ module sequencer_bench;
         dir_free   = 0.0;
         pd_free    = 0.0;
         reset_free = 0.0;
-        word       = word_req;
+        word       = phase_req;
         direction  = dir_req;
         power_down = pd_req;
 
@@ -535,7 +546,7 @@ module sequencer_bench;
             // A word change starts at least WORD_GAP_PS after the last bit of
             // the one before, so a partial word is never sampled twice running.
             if (choice < 48) begin
-                logic [9:0] value;
+                logic [5:0] value;
                 real        start;
                 value = next_word(word);
                 start = (start_time + at > word_free) ? at : word_free - start_time;
@@ -575,10 +586,10 @@ module sequencer_bench;
         plan_play();
     endtask
 
-    // Provokes a phase of the model with a wake-up or a direction change,
+    // Provokes a stage of the model with a wake-up or a direction change,
     // waits for it, then starts a short burst inside it with a chosen first
     // change
-    task automatic wait_phase(input int bin, input int limit);
+    task automatic wait_stage(input int bin, input int limit);
         int count;
         count = 0;
         while (bin_of() != bin && count < limit) begin
@@ -599,12 +610,12 @@ module sequencer_bench;
             cycles_of(draw(3, 6));
             drive(PIN_PD, 1'b0);
         end else if (bin <= 3) begin
-            wait_phase(5, LIVE_CYCLES);
+            wait_stage(5, LIVE_CYCLES);
             #(draw(100, 4900) / 1000.0);
             drive(PIN_DIR, !dir_req);
         end
 
-        wait_phase(bin, LIVE_CYCLES);
+        wait_stage(bin, LIVE_CYCLES);
         #(draw(100, 4900) / 1000.0);
         burst(draw(1, 3), draw(0, 3));
     endtask
@@ -613,17 +624,17 @@ module sequencer_bench;
     // Directed cases
     // -------------------------------------------------------------------------
 
-    localparam logic [9:0] WORD_A = {2'b01, 4'd15, 4'd6};
-    localparam logic [9:0] WORD_B = {2'b10, 4'd3, 4'd12};
-    localparam logic [9:0] WORD_C = {2'b11, 4'd9, 4'd15};
-    localparam logic [9:0] WORD_31 = 10'd31;
-    localparam logic [9:0] WORD_32 = 10'd32;
+    localparam logic [5:0] WORD_A  = 6'd12;
+    localparam logic [5:0] WORD_B  = 6'd41;
+    localparam logic [5:0] WORD_C  = 6'd54;
+    localparam logic [5:0] WORD_31 = 6'd31;
+    localparam logic [5:0] WORD_32 = 6'd32;
 
     task automatic start_up();
-        rst_n    = 1'b1;
-        pd_req   = 1'b1;
-        dir_req  = 1'b0;
-        word_req = '0;
+        rst_n     = 1'b1;
+        pd_req    = 1'b1;
+        dir_req   = 1'b0;
+        phase_req = '0;
         remember_word('0);
         model_clear();
         in_reset = 1'b0;
@@ -701,8 +712,8 @@ module sequencer_bench;
         set_word(WORD_31, 2000, 0);
         expect_ready(WORD_31, 1'b1, "word 31");
 
-        watch_first  = WORD_31;
-        watch_second = WORD_32;
+        watch_first  = entry[WORD_31];
+        watch_second = entry[WORD_32];
         watch_active = 1'b1;
         for (int trial = 0; trial < 4; trial++) begin
             @(posedge clk);
@@ -717,15 +728,42 @@ module sequencer_bench;
         watch_active = 1'b0;
     endtask
 
+    // Every phase word in each direction, checked at ready. Forward steps
+    // up by one through every carry, backward jumps by 37.
+    task automatic sweep_words();
+        for (int direction = 0; direction < 2; direction++) begin
+            if (dir_req !== direction[0]) begin
+                #(draw(100, 4900) / 1000.0);
+                drive(PIN_DIR, direction[0]);
+            end
+            for (int step = 0; step < WORDS; step++) begin
+                logic [5:0] value;
+                value = (direction == 0) ? 6'(step) : 6'(step * 37 + 5);
+                #(draw(100, 4900) / 1000.0);
+                set_word(value, draw(0, SKEW_PS), draw(0, 2));
+                expect_ready(value, direction[0], direction ? "backward sweep" : "forward sweep");
+            end
+        end
+    endtask
+
     // -------------------------------------------------------------------------
     // Run
     // -------------------------------------------------------------------------
 
     initial begin
-        int planned, choice;
+        int    planned, choice;
+        string table_file;
 
         if (!$value$plusargs("seed=%d", rng)) $fatal(1, "no +seed given");
         if (!$value$plusargs("cycles=%d", planned)) planned = 25000;
+        if (!$value$plusargs("table=%s", table_file)) $fatal(1, "no +table given");
+        for (int word = 0; word < WORDS; word++) entry[word] = 'x;
+        $readmemh(table_file, entry);
+        for (int word = 0; word < WORDS; word++) begin
+            if ($isunknown(entry[word])) $fatal(1, "table %s has no entry for phase %0d", table_file, word);
+            checked[0][word] = 0;
+            checked[1][word] = 0;
+        end
         plan_count = 0;
         for (int index = 0; index < HISTORY; index++) intended[index] = 'x;
 
@@ -734,6 +772,7 @@ module sequencer_bench;
         withdraw_dir();
         pulse_during_ramp();
         carry_word();
+        sweep_words();
         $display("directed cases done at cycle %0d with %0d failures", cycles, failures);
 
         while (cycles < planned) begin
@@ -746,7 +785,7 @@ module sequencer_bench;
         // Inputs held for the last liveness window
         cycles_of(LIVE_CYCLES + 2);
 
-        $display("coverage, target changes seen by the logic in each phase");
+        $display("coverage, target changes seen by the logic in each stage");
         for (int kind = 0; kind < KINDS; kind++) begin
             string line;
             line = $sformatf("  %-6s", kind_name[kind]);
@@ -759,6 +798,15 @@ module sequencer_bench;
             $display("%s", line);
         end
         $display("liveness windows %0d", windows);
+
+        for (int direction = 0; direction < 2; direction++) begin
+            int seen;
+            seen = 0;
+            for (int word = 0; word < WORDS; word++)
+                if (checked[direction][word] > 0) seen++;
+                else fail($sformatf("coverage: phase %0d never checked at ready, dir %0d", word, direction));
+            $display("phase words checked at ready, dir %0d: %0d of %0d", direction, seen, WORDS);
+        end
         if (windows < MIN_WINDOWS) fail($sformatf("coverage: %0d liveness windows", windows));
 
         $display("bench_failures = %0d", failures);
