@@ -26,23 +26,15 @@
 .include ../circuit/match.spice
 .include ../circuit/wilkinson.spice
 .include ../circuit/blaps.spice
-.include ../blaps/code_table.spice
 .param vdd=1.2
 
 * ------------------------------------------------------------------------------
 * States and timing
 * ------------------------------------------------------------------------------
 
-* slots 0 to 3 forward (states 0, 11, 27, 46), 4 to 7 backward (states 0, 19, 38, 57)
-.param slot0_ci={table_ci_0} slot0_cq={table_cq_0} slot0_si={table_si_0} slot0_sq={table_sq_0}
-.param slot1_ci={table_ci_11} slot1_cq={table_cq_11} slot1_si={table_si_11} slot1_sq={table_sq_11}
-.param slot2_ci={table_ci_27} slot2_cq={table_cq_27} slot2_si={table_si_27} slot2_sq={table_sq_27}
-.param slot3_ci={table_ci_46} slot3_cq={table_cq_46} slot3_si={table_si_46} slot3_sq={table_sq_46}
-.param slot4_ci={table_ci_0} slot4_cq={table_cq_0} slot4_si={table_si_0} slot4_sq={table_sq_0}
-.param slot5_ci={table_ci_19} slot5_cq={table_cq_19} slot5_si={table_si_19} slot5_sq={table_sq_19}
-.param slot6_ci={table_ci_38} slot6_cq={table_cq_38} slot6_si={table_si_38} slot6_sq={table_sq_38}
-.param slot7_ci={table_ci_57} slot7_cq={table_cq_57} slot7_si={table_si_57} slot7_sq={table_sq_57}
-.func bitv(code, bit) {vdd*(floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1)))}
+* slots 0 to 3 forward, 4 to 7 backward, each a phase word
+.param slot0=0 slot1=11 slot2=27 slot3=46 slot4=0 slot5=19 slot6=38 slot7=57
+.func bitv(word, bit) {vdd*(floor(word/pow(2, bit)) - 2*floor(word/pow(2, bit + 1)))}
 .param edge=50p amplitude=0.1 frequency=14e9
 
 * ------------------------------------------------------------------------------
@@ -55,97 +47,62 @@ rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
 vpdr pd_req 0 pwl(0 {vdd} 65.1n {vdd} 65.15n 0)
 vdirr dir_req 0 pwl(0 0 550.1n 0 550.15n {vdd})
-vci3 code_i_req3 0 pwl(0 {bitv(slot0_ci,3)}
-+ 250.1n {bitv(slot0_ci,3)} 250.15n {bitv(slot1_ci,3)}
-+ 350.1n {bitv(slot1_ci,3)} 350.15n {bitv(slot2_ci,3)}
-+ 450.1n {bitv(slot2_ci,3)} 450.15n {bitv(slot3_ci,3)}
-+ 585.1n {bitv(slot3_ci,3)} 585.15n {bitv(slot4_ci,3)}
-+ 810.1n {bitv(slot4_ci,3)} 810.15n {bitv(slot5_ci,3)}
-+ 910.1n {bitv(slot5_ci,3)} 910.15n {bitv(slot6_ci,3)}
-+ 1010.1n {bitv(slot6_ci,3)} 1010.15n {bitv(slot7_ci,3)})
-vci2 code_i_req2 0 pwl(0 {bitv(slot0_ci,2)}
-+ 250.1n {bitv(slot0_ci,2)} 250.15n {bitv(slot1_ci,2)}
-+ 350.1n {bitv(slot1_ci,2)} 350.15n {bitv(slot2_ci,2)}
-+ 450.1n {bitv(slot2_ci,2)} 450.15n {bitv(slot3_ci,2)}
-+ 585.1n {bitv(slot3_ci,2)} 585.15n {bitv(slot4_ci,2)}
-+ 810.1n {bitv(slot4_ci,2)} 810.15n {bitv(slot5_ci,2)}
-+ 910.1n {bitv(slot5_ci,2)} 910.15n {bitv(slot6_ci,2)}
-+ 1010.1n {bitv(slot6_ci,2)} 1010.15n {bitv(slot7_ci,2)})
-vci1 code_i_req1 0 pwl(0 {bitv(slot0_ci,1)}
-+ 250.1n {bitv(slot0_ci,1)} 250.15n {bitv(slot1_ci,1)}
-+ 350.1n {bitv(slot1_ci,1)} 350.15n {bitv(slot2_ci,1)}
-+ 450.1n {bitv(slot2_ci,1)} 450.15n {bitv(slot3_ci,1)}
-+ 585.1n {bitv(slot3_ci,1)} 585.15n {bitv(slot4_ci,1)}
-+ 810.1n {bitv(slot4_ci,1)} 810.15n {bitv(slot5_ci,1)}
-+ 910.1n {bitv(slot5_ci,1)} 910.15n {bitv(slot6_ci,1)}
-+ 1010.1n {bitv(slot6_ci,1)} 1010.15n {bitv(slot7_ci,1)})
-vci0 code_i_req0 0 pwl(0 {bitv(slot0_ci,0)}
-+ 250.1n {bitv(slot0_ci,0)} 250.15n {bitv(slot1_ci,0)}
-+ 350.1n {bitv(slot1_ci,0)} 350.15n {bitv(slot2_ci,0)}
-+ 450.1n {bitv(slot2_ci,0)} 450.15n {bitv(slot3_ci,0)}
-+ 585.1n {bitv(slot3_ci,0)} 585.15n {bitv(slot4_ci,0)}
-+ 810.1n {bitv(slot4_ci,0)} 810.15n {bitv(slot5_ci,0)}
-+ 910.1n {bitv(slot5_ci,0)} 910.15n {bitv(slot6_ci,0)}
-+ 1010.1n {bitv(slot6_ci,0)} 1010.15n {bitv(slot7_ci,0)})
-vcq3 code_q_req3 0 pwl(0 {bitv(slot0_cq,3)}
-+ 250.1n {bitv(slot0_cq,3)} 250.15n {bitv(slot1_cq,3)}
-+ 350.1n {bitv(slot1_cq,3)} 350.15n {bitv(slot2_cq,3)}
-+ 450.1n {bitv(slot2_cq,3)} 450.15n {bitv(slot3_cq,3)}
-+ 585.1n {bitv(slot3_cq,3)} 585.15n {bitv(slot4_cq,3)}
-+ 810.1n {bitv(slot4_cq,3)} 810.15n {bitv(slot5_cq,3)}
-+ 910.1n {bitv(slot5_cq,3)} 910.15n {bitv(slot6_cq,3)}
-+ 1010.1n {bitv(slot6_cq,3)} 1010.15n {bitv(slot7_cq,3)})
-vcq2 code_q_req2 0 pwl(0 {bitv(slot0_cq,2)}
-+ 250.1n {bitv(slot0_cq,2)} 250.15n {bitv(slot1_cq,2)}
-+ 350.1n {bitv(slot1_cq,2)} 350.15n {bitv(slot2_cq,2)}
-+ 450.1n {bitv(slot2_cq,2)} 450.15n {bitv(slot3_cq,2)}
-+ 585.1n {bitv(slot3_cq,2)} 585.15n {bitv(slot4_cq,2)}
-+ 810.1n {bitv(slot4_cq,2)} 810.15n {bitv(slot5_cq,2)}
-+ 910.1n {bitv(slot5_cq,2)} 910.15n {bitv(slot6_cq,2)}
-+ 1010.1n {bitv(slot6_cq,2)} 1010.15n {bitv(slot7_cq,2)})
-vcq1 code_q_req1 0 pwl(0 {bitv(slot0_cq,1)}
-+ 250.1n {bitv(slot0_cq,1)} 250.15n {bitv(slot1_cq,1)}
-+ 350.1n {bitv(slot1_cq,1)} 350.15n {bitv(slot2_cq,1)}
-+ 450.1n {bitv(slot2_cq,1)} 450.15n {bitv(slot3_cq,1)}
-+ 585.1n {bitv(slot3_cq,1)} 585.15n {bitv(slot4_cq,1)}
-+ 810.1n {bitv(slot4_cq,1)} 810.15n {bitv(slot5_cq,1)}
-+ 910.1n {bitv(slot5_cq,1)} 910.15n {bitv(slot6_cq,1)}
-+ 1010.1n {bitv(slot6_cq,1)} 1010.15n {bitv(slot7_cq,1)})
-vcq0 code_q_req0 0 pwl(0 {bitv(slot0_cq,0)}
-+ 250.1n {bitv(slot0_cq,0)} 250.15n {bitv(slot1_cq,0)}
-+ 350.1n {bitv(slot1_cq,0)} 350.15n {bitv(slot2_cq,0)}
-+ 450.1n {bitv(slot2_cq,0)} 450.15n {bitv(slot3_cq,0)}
-+ 585.1n {bitv(slot3_cq,0)} 585.15n {bitv(slot4_cq,0)}
-+ 810.1n {bitv(slot4_cq,0)} 810.15n {bitv(slot5_cq,0)}
-+ 910.1n {bitv(slot5_cq,0)} 910.15n {bitv(slot6_cq,0)}
-+ 1010.1n {bitv(slot6_cq,0)} 1010.15n {bitv(slot7_cq,0)})
-vsi sign_i_req 0 pwl(0 {vdd*slot0_si}
-+ 250.1n {vdd*slot0_si} 250.15n {vdd*slot1_si}
-+ 350.1n {vdd*slot1_si} 350.15n {vdd*slot2_si}
-+ 450.1n {vdd*slot2_si} 450.15n {vdd*slot3_si}
-+ 585.1n {vdd*slot3_si} 585.15n {vdd*slot4_si}
-+ 810.1n {vdd*slot4_si} 810.15n {vdd*slot5_si}
-+ 910.1n {vdd*slot5_si} 910.15n {vdd*slot6_si}
-+ 1010.1n {vdd*slot6_si} 1010.15n {vdd*slot7_si})
-vsq sign_q_req 0 pwl(0 {vdd*slot0_sq}
-+ 250.1n {vdd*slot0_sq} 250.15n {vdd*slot1_sq}
-+ 350.1n {vdd*slot1_sq} 350.15n {vdd*slot2_sq}
-+ 450.1n {vdd*slot2_sq} 450.15n {vdd*slot3_sq}
-+ 585.1n {vdd*slot3_sq} 585.15n {vdd*slot4_sq}
-+ 810.1n {vdd*slot4_sq} 810.15n {vdd*slot5_sq}
-+ 910.1n {vdd*slot5_sq} 910.15n {vdd*slot6_sq}
-+ 1010.1n {vdd*slot6_sq} 1010.15n {vdd*slot7_sq})
+vph5 phase5 0 pwl(0 {bitv(slot0,5)}
++ 250.1n {bitv(slot0,5)} 250.15n {bitv(slot1,5)}
++ 350.1n {bitv(slot1,5)} 350.15n {bitv(slot2,5)}
++ 450.1n {bitv(slot2,5)} 450.15n {bitv(slot3,5)}
++ 585.1n {bitv(slot3,5)} 585.15n {bitv(slot4,5)}
++ 810.1n {bitv(slot4,5)} 810.15n {bitv(slot5,5)}
++ 910.1n {bitv(slot5,5)} 910.15n {bitv(slot6,5)}
++ 1010.1n {bitv(slot6,5)} 1010.15n {bitv(slot7,5)})
+vph4 phase4 0 pwl(0 {bitv(slot0,4)}
++ 250.1n {bitv(slot0,4)} 250.15n {bitv(slot1,4)}
++ 350.1n {bitv(slot1,4)} 350.15n {bitv(slot2,4)}
++ 450.1n {bitv(slot2,4)} 450.15n {bitv(slot3,4)}
++ 585.1n {bitv(slot3,4)} 585.15n {bitv(slot4,4)}
++ 810.1n {bitv(slot4,4)} 810.15n {bitv(slot5,4)}
++ 910.1n {bitv(slot5,4)} 910.15n {bitv(slot6,4)}
++ 1010.1n {bitv(slot6,4)} 1010.15n {bitv(slot7,4)})
+vph3 phase3 0 pwl(0 {bitv(slot0,3)}
++ 250.1n {bitv(slot0,3)} 250.15n {bitv(slot1,3)}
++ 350.1n {bitv(slot1,3)} 350.15n {bitv(slot2,3)}
++ 450.1n {bitv(slot2,3)} 450.15n {bitv(slot3,3)}
++ 585.1n {bitv(slot3,3)} 585.15n {bitv(slot4,3)}
++ 810.1n {bitv(slot4,3)} 810.15n {bitv(slot5,3)}
++ 910.1n {bitv(slot5,3)} 910.15n {bitv(slot6,3)}
++ 1010.1n {bitv(slot6,3)} 1010.15n {bitv(slot7,3)})
+vph2 phase2 0 pwl(0 {bitv(slot0,2)}
++ 250.1n {bitv(slot0,2)} 250.15n {bitv(slot1,2)}
++ 350.1n {bitv(slot1,2)} 350.15n {bitv(slot2,2)}
++ 450.1n {bitv(slot2,2)} 450.15n {bitv(slot3,2)}
++ 585.1n {bitv(slot3,2)} 585.15n {bitv(slot4,2)}
++ 810.1n {bitv(slot4,2)} 810.15n {bitv(slot5,2)}
++ 910.1n {bitv(slot5,2)} 910.15n {bitv(slot6,2)}
++ 1010.1n {bitv(slot6,2)} 1010.15n {bitv(slot7,2)})
+vph1 phase1 0 pwl(0 {bitv(slot0,1)}
++ 250.1n {bitv(slot0,1)} 250.15n {bitv(slot1,1)}
++ 350.1n {bitv(slot1,1)} 350.15n {bitv(slot2,1)}
++ 450.1n {bitv(slot2,1)} 450.15n {bitv(slot3,1)}
++ 585.1n {bitv(slot3,1)} 585.15n {bitv(slot4,1)}
++ 810.1n {bitv(slot4,1)} 810.15n {bitv(slot5,1)}
++ 910.1n {bitv(slot5,1)} 910.15n {bitv(slot6,1)}
++ 1010.1n {bitv(slot6,1)} 1010.15n {bitv(slot7,1)})
+vph0 phase0 0 pwl(0 {bitv(slot0,0)}
++ 250.1n {bitv(slot0,0)} 250.15n {bitv(slot1,0)}
++ 350.1n {bitv(slot1,0)} 350.15n {bitv(slot2,0)}
++ 450.1n {bitv(slot2,0)} 450.15n {bitv(slot3,0)}
++ 585.1n {bitv(slot3,0)} 585.15n {bitv(slot4,0)}
++ 810.1n {bitv(slot4,0)} 810.15n {bitv(slot5,0)}
++ 910.1n {bitv(slot5,0)} 910.15n {bitv(slot6,0)}
++ 1010.1n {bitv(slot6,0)} 1010.15n {bitv(slot7,0)})
 
 * ------------------------------------------------------------------------------
 * Sequencer and pin buffers
 * ------------------------------------------------------------------------------
 
-ain [clk rst_n pd_req dir_req code_i_req3 code_i_req2 code_i_req1 code_i_req0
-+ code_q_req3 code_q_req2 code_q_req1 code_q_req0 sign_i_req sign_q_req]
-+ [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
-+ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req] input_bridge
-aseq [d_clk d_rst_n d_pd_req d_dir_req d_ci_req3 d_ci_req2 d_ci_req1 d_ci_req0
-+ d_cq_req3 d_cq_req2 d_cq_req1 d_cq_req0 d_si_req d_sq_req]
+ain [clk rst_n pd_req dir_req phase5 phase4 phase3 phase2 phase1 phase0]
++ [d_clk d_rst_n d_pd_req d_dir_req d_phase5 d_phase4 d_phase3 d_phase2 d_phase1 d_phase0] input_bridge
+aseq [d_clk d_rst_n d_pd_req d_dir_req d_phase5 d_phase4 d_phase3 d_phase2 d_phase1 d_phase0]
 + [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready] sequencer
 aout [d_pd d_dir d_ci3 d_ci2 d_ci1 d_ci0 d_cq3 d_cq2 d_cq1 d_cq0 d_si d_sq d_ready]
 + [a_pd a_dir a_ci3 a_ci2 a_ci1 a_ci0 a_cq3 a_cq2 a_cq1 a_cq0 a_si a_sq a_ready] output_bridge

@@ -13,6 +13,7 @@ Sequencer smoke test in d_cosim with kit output buffers
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
+.include ../../blaps/code_table.spice
 
 * -----------------------------------------------------------------------------
 * Timing
@@ -20,7 +21,8 @@ Sequencer smoke test in d_cosim with kit output buffers
 
 * Clock edges start at 5 ns + k * 10 ns. The wake-up is released 0.1 ns after
 * the edge at 65 ns and the first word is checked at t_woken. The second word
-* arrives while the codes ramp down, with code_q 3 ns behind the other bits.
+* arrives while the codes ramp down, with phase1 and phase0 3 ns behind the
+* other bits.
 .param edge     = 50p
 .param t_reset  = 22n
 .param t_wake   = 65.1n
@@ -42,41 +44,37 @@ Rclk    clk_src clk     50
 * Requests
 * -----------------------------------------------------------------------------
 
-* Word 1 is code_i 15, code_q 6, sign_q set. Word 2 is code_i 3, code_q 12,
-* sign_i set.
+* Phase word 39 (100111) first, then phase word 24 (011000), so every bit
+* changes. The expected codes and signs are the table's.
+.param expect_ci_wake  = {table_ci_39}
+.param expect_cq_wake  = {table_cq_39}
+.param expect_ci_final = {table_ci_24}
+.param expect_cq_final = {table_cq_24}
+.param expect_si_final = {table_si_24}
+.param expect_sq_final = {table_sq_24}
+
 Vrst    rst_n       0   pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
 Vpd     pd_req      0   pwl(0 {vdd} {t_wake} {vdd} {t_wake + edge} 0)
 Vdir    dir_req     0   pwl(0 0 {t_dir} 0 {t_dir + edge} {vdd})
 
-Vci3    code_i_req3 0   pwl(0 {vdd} {t_word} {vdd} {t_word + edge} 0)
-Vci2    code_i_req2 0   pwl(0 {vdd} {t_word} {vdd} {t_word + edge} 0)
-Vci1    code_i_req1 0   {vdd}
-Vci0    code_i_req0 0   {vdd}
-Vcq3    code_q_req3 0   pwl(0 0 {t_word + t_skew} 0 {t_word + t_skew + edge} {vdd})
-Vcq2    code_q_req2 0   {vdd}
-Vcq1    code_q_req1 0   pwl(0 {vdd} {t_word + t_skew} {vdd} {t_word + t_skew + edge} 0)
-Vcq0    code_q_req0 0   0
-Vsi     sign_i_req  0   pwl(0 0 {t_word} 0 {t_word + edge} {vdd})
-Vsq     sign_q_req  0   pwl(0 {vdd} {t_word} {vdd} {t_word + edge} 0)
+Vph5    phase5      0   pwl(0 {vdd} {t_word} {vdd} {t_word + edge} 0)
+Vph4    phase4      0   pwl(0 0 {t_word} 0 {t_word + edge} {vdd})
+Vph3    phase3      0   pwl(0 0 {t_word} 0 {t_word + edge} {vdd})
+Vph2    phase2      0   pwl(0 {vdd} {t_word} {vdd} {t_word + edge} 0)
+Vph1    phase1      0   pwl(0 {vdd} {t_word + t_skew} {vdd} {t_word + t_skew + edge} 0)
+Vph0    phase0      0   pwl(0 {vdd} {t_word + t_skew} {vdd} {t_word + t_skew + edge} 0)
 
 * -----------------------------------------------------------------------------
 * Sequencer
 * -----------------------------------------------------------------------------
 
 * Port order follows the module, inputs then outputs, vectors MSB first
-Ain [clk rst_n pd_req dir_req
-+    code_i_req3 code_i_req2 code_i_req1 code_i_req0
-+    code_q_req3 code_q_req2 code_q_req1 code_q_req0
-+    sign_i_req sign_q_req]
+Ain [clk rst_n pd_req dir_req phase5 phase4 phase3 phase2 phase1 phase0]
 +   [d_clk d_rst_n d_pd_req d_dir_req
-+    d_code_i_req3 d_code_i_req2 d_code_i_req1 d_code_i_req0
-+    d_code_q_req3 d_code_q_req2 d_code_q_req1 d_code_q_req0
-+    d_sign_i_req d_sign_q_req] input_bridge
++    d_phase5 d_phase4 d_phase3 d_phase2 d_phase1 d_phase0] input_bridge
 
 Aseq [d_clk d_rst_n d_pd_req d_dir_req
-+     d_code_i_req3 d_code_i_req2 d_code_i_req1 d_code_i_req0
-+     d_code_q_req3 d_code_q_req2 d_code_q_req1 d_code_q_req0
-+     d_sign_i_req d_sign_q_req]
++     d_phase5 d_phase4 d_phase3 d_phase2 d_phase1 d_phase0]
 +    [d_pd d_dir d_code_i3 d_code_i2 d_code_i1 d_code_i0
 +     d_code_q3 d_code_q2 d_code_q1 d_code_q0 d_sign_i d_sign_q d_ready] sequencer
 
@@ -134,9 +132,10 @@ Xready  a_ready   ready   vdd   output_pin
 .meas tran dir_final    find par('v(dir) / vdd') at={t_final}
 
 .meas tran smoke_ok param='(wake_ns > 100) * (wake_ns < 200) * (swap_ns < 200)
-+   * (abs(code_i_wake - 15) < 0.1) * (abs(code_q_wake - 6) < 0.1)
-+   * (abs(code_i_final - 3) < 0.1) * (abs(code_q_final - 12) < 0.1)
-+   * (sign_i_final > 0.9) * (sign_q_final < 0.1) * (dir_final > 0.9)'
++   * (abs(code_i_wake - expect_ci_wake) < 0.1) * (abs(code_q_wake - expect_cq_wake) < 0.1)
++   * (abs(code_i_final - expect_ci_final) < 0.1) * (abs(code_q_final - expect_cq_final) < 0.1)
++   * (abs(sign_i_final - expect_si_final) < 0.1) * (abs(sign_q_final - expect_sq_final) < 0.1)
++   * (dir_final > 0.9)'
 
 .tran 50p {t_final + 10n}
 

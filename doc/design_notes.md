@@ -510,3 +510,22 @@ in the CI run of commit 550c3f3. It is kept in doc/mismatch_shares.md as a faile
 counts outside 4 deg, and `bench/mismatch_shares.py` now records such a
 sample and goes on to the next group instead of stopping the run. The cause
 was not traced.
+
+## 30 Sequencer power-down current from the ungated clock
+
+The plan gave the gated sequencer 3 uA of the 10 uA power-down budget. The
+flow's power report of commit e7f3423 (`make sequencer-pd`, routed layout,
+slow Liberty at 1.08 V and 125 C) gives 94.1 uA with clk running at 100 MHz
+and gclk stopped, of which 0.42 uA is leakage. The clock gate stops only the
+gated part. The clk tree in front of the gate (11 buffers, most of them
+delay buffers that clock-tree synthesis added to balance clk against gclk),
+the four synchroniser flip-flops of rst_n and pd_req and the gate itself
+still switch every cycle, and they draw almost all of it. The four
+flip-flops and the gate alone come to about 20 uW, 19 uA at 1.08 V, so no
+balancing of the tree brings a free-running 100 MHz clock within 3 uA.
+
+Not mended. The levers are a clk that the system stops in power-down, or a
+wake-up path that needs no free-running flip-flop, either of which changes
+the sequencer's specification (Sequencer, section 8) and is left to a
+review. The row sequencer_power_down prints the figure, and wakeup.pd_ua
+now includes it.

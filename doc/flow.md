@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The sequencer (rtl/sequencer.sv, top module `sequencer`) is taken from RTL to a routed layout by the stock OpenROAD flow scripts on the ihp-sg13g2 platform. The settings are in flow/config.mk and the timing constraints in flow/constraint.sdc. The bench flow/run.py runs the flow from the project root, times the routed design at the slow and fast corners and prints three figures. The RTL is read by the slang front end, and the kit's clock-gate cell sg13g2_lgcp_1 stays as instantiated.
+The sequencer (rtl/sequencer.sv with its phase look-up table rtl/phase_lut.sv, top module `sequencer`) is taken from RTL to a routed layout by the stock OpenROAD flow scripts on the ihp-sg13g2 platform. The settings are in flow/config.mk and the timing constraints in flow/constraint.sdc. The bench flow/run.py runs the flow from the project root, times the routed design at the slow and fast corners, estimates its power in power-down and prints seven figures. The RTL is read by the slang front end, and the kit's clock-gate cell sg13g2_lgcp_1 stays as instantiated.
 
 The bench works in $SIGNOFF_DIR when that is set, and in build/flow otherwise. It deletes the flow's own folders there first, so that every run starts from synthesis. Nothing is written under $FLOW_HOME or elsewhere in the repository.
 
@@ -39,7 +39,7 @@ All inputs are asynchronous to clk. The paths below are false paths, each into t
 | rst_n | reset pins of rst_meta, rst_sync_n | asserted without a clock, released through the reset synchroniser |
 | pd_req | D of pd_meta, GATE of clock_gate | sampled by pd_meta, and a late gclk pulse is harmless while pd_sync is high |
 | dir_req | D of dir_meta | two-flop synchroniser |
-| code_i_req, code_q_req, sign_i_req, sign_q_req | D of word_meta | two-flop synchronisers, a word is taken only when two samples agree |
+| phase | D of phase_meta | two-flop synchronisers, a word is taken only when two samples agree |
 
 The path from pd to the GATE pin of the clock gate is timed as a clock-gating check. Removal and recovery from rst_sync_n to the gated registers are timed across the clk and gclk trees.
 
@@ -47,18 +47,35 @@ The path from pd to the GATE pin of the clock gate is timed as a clock-gating ch
 
 After the flow, the bench loads 6_final.odb in OpenROAD with both Liberty corners, reads the SDC, applies the derate, propagates the clocks and reads the flow's extracted parasitics (6_final.spef) at both corners. The worst slack of each kind over both corners is printed. Violations are the entries of the detailed router's final DRC report plus the nets that check_antennas finds on the final design.
 
-The figures below were printed by `python3 flow/run.py` with $SIGNOFF_DIR set to a folder under /tmp, on 2 cores.
+The figures below were printed by `make sequencer-pd` (`python3 flow/run.py --include bench/sequencer_pd.spice`, working in build/flow) on commit e7f3423, on 2 cores.
 
 | Figure | Slow | Fast | Printed | Unit |
 |---|---|---|---|---|
-| setup_slack_ns | 4.889 | 7.224 | 4.889 | ns |
-| hold_slack_ns | 0.265 | 0.111 | 0.111 | ns |
+| setup_slack_ns | 4.982 | 7.267 | 4.982 | ns |
+| hold_slack_ns | 0.254 | 0.107 | 0.107 | ns |
 | violations | | | 0 | |
 
-The worst setup path ends at the code_q registers, and the worst hold path runs from word_meta to word_sync at the fast corner. The routed block has 68 flip-flops, 32 clock buffers and 8589 µm² of cells, 45 % of the core.
+The routed block has 52 flip-flops, 24 clock buffers and 7726 µm² of cells, 41 % of the core. A first run of the same sources, before they were committed, gave the same slacks and violations. A run took about 2.5 minutes, of which detailed routing took 1 min 46 s.
 
-Two runs in different folders gave the same database at every stage and the same figures. A run took 3 min 43 s and 3 min 57 s, of which detailed routing took about 2 min.
+## 5 Power in power-down
 
-## 5 Limits of the bench
+After timing, the bench sets the activities of power-down and writes report_power for each corner into power_down_slow.rpt and power_down_fast.rpt in the work folder. clk keeps its 100 MHz waveform from the SDC. pd_req and rst_n are held high and every other input low, with no transitions. The enable pin of the clock gate is held low, which stops gclk, so the gated flip-flops and the clock tree behind the gate carry no activity. The enable is set on the cell's pin because OpenSTA derives a gated clock's activity from the enable's own activity, and it cannot know that pd is held high in power-down.
 
-The router's own DRC is counted, not the kit's KLayout deck, and no LVS is run. Both corners use the one extraction that the flow writes. The bench exits with a non-zero code and prints no figure when the flow fails, a report or database is missing, or a figure cannot be parsed.
+The bench reads the Total row of each report and divides each power by the nom_voltage of its Liberty file. It prints the figures below, with pd_current_ua held to the plan's budget of 3 µA by the project's stretch row sequencer_power_down.
+
+| Figure | Corner | Meaning | Value | Unit |
+|---|---|---|---|---|
+| pd_leakage_ua | slow, 1.08 V, 125 °C | leakage power over 1.08 V | 0.424 | µA |
+| pd_dynamic_ua | slow, 1.08 V, 125 °C | internal and switching power over 1.08 V | 93.670 | µA |
+| pd_current_ua | slow, 1.08 V, 125 °C | their sum | 94.093 | µA |
+| pd_current_fast_ua | fast, 1.32 V, -40 °C | total power over 1.32 V | 121.939 | µA |
+
+The slow Liberty is the kit's only hot one. At 125 °C it is hotter than the 85 °C of the channel's power-down row, so its leakage is an upper bound on the leakage at 85 °C for the slow process. It is not a bound for the fast process, and its dynamic part at 1.08 V is lower than at the 1.32 V of the fast and hot corner, as the fast Liberty's 121.9 µA shows. The figures were printed by the run of section 4.
+
+Nearly all of the current is the clk tree in front of the gate and the flip-flops that keep running. In the slow report the 11 buffers of the clk tree (its root and the delay buffers that balance it against gclk) draw 6.6 to 8.3 µW each, the four synchroniser flip-flops of rst_n and pd_req 4.4 to 5.3 µW each, and the gate itself 1.3 µW. The gated flip-flops draw about 0.05 µW each.
+
+The wakeup bench adds the slow corner's pd_current_ua to the channel's transistor current through bench/sequencer_pd.spice, which `make sequencer-pd` writes after a flow run. Its first lines give the command, the commit, the Liberty corner and the SHA-256 of rtl/*.sv, flow/config.mk and flow/constraint.sdc. The script refuses to write it while any of those files holds uncommitted changes, and tests/test_flow_power.py fails when the digest no longer matches them.
+
+## 6 Limits of the bench
+
+The router's own DRC is counted, not the kit's KLayout deck, and no LVS is run. Both corners use the one extraction that the flow writes. The power is OpenSTA's estimate from Liberty tables and set activities, not a simulation. The bench exits with a non-zero code and prints no figure when the flow fails, a report or database is missing, or a figure cannot be parsed, including a power report without one Total row whose parts add up to its total, or a Liberty file without one nom_voltage.

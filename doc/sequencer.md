@@ -2,14 +2,14 @@
 
 ## 1 Design
 
-The sequencer drives the bias block of the channel. It takes a target word (codes and signs) and a direction request, and moves the DAC codes, the sign bits and the direction so that no stack conducts while its feeds are swapped. It raises ready once the applied state matches the target and has had time to settle. The module is `sequencer` in rtl/sequencer.sv, written in synthesisable SystemVerilog with `timescale 1ns/1ps`.
+The sequencer drives the bias block of the channel. It takes a 6-bit phase word and a direction request, looks up the DAC codes and sign bits of the word in the code table, and moves the codes, the signs and the direction so that no stack conducts while its feeds are swapped. It raises ready once the applied state matches the target and has had time to settle. The module is `sequencer` in rtl/sequencer.sv, with the look-up table `phase_lut` in rtl/phase_lut.sv, both in synthesisable SystemVerilog with `timescale 1ns/1ps`.
 
 The logic runs from clk, 100 MHz from the bench. All inputs are asynchronous to clk. Two clock domains share clk. The reset and pd_req synchronisers run on clk itself. Everything else runs on gclk, the output of the kit's clock-gate cell sg13g2_lgcp_1, which stops while the channel is powered down.
 
 The behaviour is an invariant that is evaluated at every edge of gclk, in every state. Ready is high only when all of the following hold:
 
 1. dir equals the synchronised direction request.
-2. code_i, code_q, sign_i and sign_q equal the captured target word.
+2. code_i, code_q, sign_i and sign_q equal the table entry of the captured phase word.
 3. The settle count has run since the last change of any output or of the target.
 
 A change of target during a ramp restarts the ramp towards the new target, and a change of direction during a wait restarts the wait. A new word that arrives during a wait is taken by the ramp that follows.
@@ -24,10 +24,7 @@ The ports are listed below in declaration order, which is also the order of the 
 | rst_n | input | 1 | reset, active low, asynchronous |
 | pd_req | input | 1 | power-down request, 1 powers down |
 | dir_req | input | 1 | direction request, 0 forward, 1 backward |
-| code_i_req | input | 4 | target I code |
-| code_q_req | input | 4 | target Q code |
-| sign_i_req | input | 1 | target I sign |
-| sign_q_req | input | 1 | target Q sign |
+| phase | input | 6 | phase word, state 0 to 63 in steps of 5.625 deg |
 | pd | output | 1 | power-down to the bias block |
 | dir | output | 1 | applied direction |
 | code_i | output | 4 | applied I DAC code |
@@ -70,6 +67,8 @@ The state logic evaluates these rules at every gclk edge, highest priority first
 3. A ramp step moves each code by at most 4 towards its goal. The goal is 0 while dir differs from the request. Otherwise it is the target, and the target signs are applied with the first step. dir changes one cycle after both codes reach 0, and the swap wait follows.
 4. In SETTLE or READY, a direction change starts a ramp down. A new word with the same direction is applied at once, codes and signs together, and restarts the settle count.
 
+Here the target is the table entry of the captured phase word (section 7), and a new word is a new entry.
+
 ## 5 Timing
 
 The sequences below are counted in clk edges after the request pin changes, for a change just after an edge. The figures assume the default counts and a full-scale target of 15 on one code.
@@ -84,7 +83,7 @@ The sequences below are counted in clk edges after the request pin changes, for 
 | | dir changes | 7 |
 | | first step up | 11 |
 | | ready rises | 18 |
-| New word while ready | codes and signs applied, ready falls | 4 |
+| New phase word while ready | codes and signs applied, ready falls | 4 |
 | | ready rises | 8 |
 | Power-down (pd_req rises) | pd rises, codes to 0, ready falls | 3 |
 
@@ -94,13 +93,28 @@ A wake-up therefore reaches ready 150 ns after pd_req at 100 MHz, and sooner whe
 
 rst_n reaches the logic through a two-stage reset synchroniser. It asserts asynchronously and releases two clk edges after rst_n rises. pd_req and dir_req each pass two flip-flops.
 
-The ten word bits (sign_i_req, sign_q_req, code_i_req, code_q_req) pass two flip-flops and a third stage that holds the previous sample. The word is captured into target_word only when the last two samples agree, so a word caught in the middle of a multi-bit change is never taken. The skew between bits of one word change must be less than one clock period (10 ns).
+The six phase bits pass two flip-flops (phase_meta, phase_sync) and a third stage that holds the previous sample (phase_last). The word is captured into target_phase only when the last two samples agree, so a word caught in the middle of a multi-bit change (31 to 32, for example) is never taken. The skew between bits of one word change must be less than one clock period (10 ns).
 
-The target is held in two registers, target_word and target_dir (the synchronised dir_req, one edge later). The state logic decides each edge from the value that these registers are about to take, so ready, dir, codes and signs agree with the target registers in the same cycle and never one cycle late. A logic bench should check the invariant against target_word and target_dir.
+The target is held in two registers, target_phase and target_dir (the synchronised dir_req, one edge later). The look-up table is read combinationally from the value that target_phase is about to take, so the goal codes and signs are re-evaluated every cycle, in every state. The state logic decides each edge from the value that the target registers are about to take, so ready, dir, codes and signs agree with the target registers in the same cycle and never one cycle late. A logic bench should check the invariant against target_phase, target_dir and its own copy of the table.
 
 When rst_n is low from time zero, Icarus sees no falling edge, and the outputs stay unknown until the first rising edge of clk applies the reset through the synchroniser.
 
-## 7 Clock gating
+## 7 Phase look-up table
+
+The module phase_lut maps a phase word to one entry of the code table, {sign_i, sign_q, code_i, code_q}, as a 64-way case statement with no clock. One table serves both directions, so dir does not enter it. The file rtl/phase_lut.sv is generated from blaps/code_table.csv by `make phase-lut` (python3 -m blaps.lut), must not be edited, and carries in its first lines the command, the table's path and the table's SHA-256. The test tests/test_phase_lut.py fails when the committed file differs from one generated from the committed table, so `make phase-lut` must follow every `make table`.
+
+The entries below are four of the 64, shown as an example of the mapping.
+
+| Phase word | code_i | code_q | sign_i | sign_q |
+|---|---|---|---|---|
+| 0 | 14 | 9 | 1 | 0 |
+| 12 | 15 | 13 | 1 | 1 |
+| 20 | 0 | 15 | 1 | 1 |
+| 21 | 1 | 15 | 0 | 1 |
+
+A sign bit of 1 inverts its path. These entries were generated from the table of commit e7f3423 and change with every `make table`.
+
+## 8 Clock gating
 
 The enable of the clock gate is
 
@@ -112,7 +126,9 @@ The latch in sg13g2_lgcp_1 is open while clk is low, so a change of pd, which fo
 
 The path from pd_req to the gate's enable is asynchronous and must be excluded from timing in the flow. Removal and hold between the free-running and the gated flip-flops rely on clock-tree balancing of clk and gclk.
 
-## 8 Co-simulation
+Note that the gate stops gclk only. The clk tree up to the gate, the gate itself and the four free-running flip-flops still switch at 100 MHz in power-down, and they draw nearly all of the sequencer's power-down current (Sequencer layout flow, section 5).
+
+## 9 Co-simulation
 
 The sequencer runs inside ngspice through the d_cosim code model with Icarus. Its port vectors follow the module's declaration order, inputs first and then outputs, and each bus is listed MSB first. The smoke deck bench/cosim/sequencer_smoke.cir uses the models below.
 
@@ -126,21 +142,21 @@ The make rules are in rtl/Makefile.inc, which the top Makefile includes. Their o
 
 | Target | Output | Action |
 |---|---|---|
-| sequencer | build/rtl/sequencer.vvp | extracts sg13g2_lgcp_1 from the kit's Verilog and compiles with iverilog -g2012 |
-| sequencer-synth | build/rtl/sequencer_synth.log | reads the design with read_slang, the kit cells as Liberty black boxes, and runs synth and check |
+| sequencer | build/rtl/sequencer.vvp | extracts sg13g2_lgcp_1 from the kit's Verilog and compiles it with rtl/sequencer.sv and rtl/phase_lut.sv (iverilog -g2012) |
+| sequencer-synth | build/rtl/sequencer_synth.log | reads both files with read_slang, the kit cells as Liberty black boxes, and runs synth and check |
 | sequencer-smoke | build/cosim/sequencer_smoke.log | runs the smoke deck at typical and fails unless smoke_ok is 1 |
 
-## 9 Smoke run
+## 10 Smoke run
 
-The smoke deck resets the sequencer, releases pd_req 0.1 ns after a clock edge and waits for ready with the word code_i 15, code_q 6, sign_q set. It then requests the backward direction and gives the word code_i 3, code_q 12, sign_i set while the codes ramp down, with the code_q bits 3 ns behind the others. The figures below were printed by `make sequencer-smoke` at typical (tt, 1.2 V, 27 °C).
+The smoke deck resets the sequencer, releases pd_req 0.1 ns after a clock edge and waits for ready with phase word 39. It then requests the backward direction and gives phase word 24 while the codes ramp down, with phase1 and phase0 3 ns behind the other bits, so every bit changes. The deck reads the expected codes and signs of both words from blaps/code_table.spice. The figures below were printed by `make sequencer-smoke` at typical (tt, 1.2 V, 27 °C) on the sources of commit e7f3423 with the phase-word decks of the commit that follows it.
 
 | Figure | Value | Unit |
 |---|---|---|
 | wake_ns, pd_req release to ready | 150.2 | ns |
-| swap_ns, dir_req to ready with the new word | 162.0 | ns |
-| code_i_wake, code_q_wake | 15, 6 | |
-| code_i_final, code_q_final | 3, 12 | |
-| sign_i_final, sign_q_final, dir_final | 1, 0, 1 | |
+| swap_ns, dir_req to ready with the new word | 172.0 | ns |
+| code_i_wake, code_q_wake (phase 39) | 15, 6 | |
+| code_i_final, code_q_final (phase 24) | 7, 15 | |
+| sign_i_final, sign_q_final, dir_final | 0, 1, 1 | |
 | smoke_ok | 1 | |
 
-The deck takes about 8 s on one thread.
+The swap takes four ramp steps up to code 15 after the swap wait. The deck takes about 5 s on one thread.
