@@ -41,8 +41,9 @@ plots: sweep $(PACKAGES)
 	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
 
 # Rewrites blaps/code_table.csv and .spice at typical, scored on the typical
-# and the slow and cold cascades. The bench exits non-zero and leaves both
-# files as they were when a run fails or a circuit changes.
+# and the slow and cold cascades, then the sequencer's look-up table. The
+# bench exits non-zero and leaves both files as they were when a run fails or
+# a circuit changes.
 SLOW_CASCADE := build/table/slow_cold.npy
 
 table: $(PACKAGES) $(FOLDED)
@@ -51,12 +52,14 @@ table: $(PACKAGES) $(FOLDED)
 	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.npy $(SLOW_CASCADE)
 	cp build/signoff/blaps.sim.table/spec/table/slow_cold/combinations.digest $(SLOW_CASCADE:.npy=.digest)
 	BLAPS_SLOW_COMBINATIONS=$(abspath $(SLOW_CASCADE)) BLAPS_WRITE_TABLE=1 $(SIGNOFF) sim $(CONFIG) table --corner typ
+	$(PYTHON) -m blaps.lut
 
 # ------------------------------------------------------------------------------
 # Sequencer files generated from the table and the flow
 # ------------------------------------------------------------------------------
 
-# rtl/phase_lut.sv from blaps/code_table.csv, rerun after `make table`
+# rtl/phase_lut.sv from blaps/code_table.csv. A new look-up table also makes
+# bench/sequencer_pd.spice stale, so `make sequencer-pd` follows its commit.
 phase-lut: $(PACKAGES)
 	$(PYTHON) -m blaps.lut
 

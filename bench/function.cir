@@ -11,7 +11,8 @@
 * state passes within 11.25 deg and 2 dB, and only if both of its measures
 * ran and its gain is at least -14 dB, so a dead path or the wrong direction
 * fails. A failed meas keeps its old value in ngspice, so each window clears
-* its results first. The first backward word is given
+* its results first. Each state is given as its phase word, which the
+* sequencer looks up in its own table. The first backward word is given
 * while the codes ramp down for the direction change. Each window opens 90 ns
 * after its word changes, once ready has risen.
 

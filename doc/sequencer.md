@@ -101,7 +101,7 @@ When rst_n is low from time zero, Icarus sees no falling edge, and the outputs s
 
 ## 7 Phase look-up table
 
-The module phase_lut maps a phase word to one entry of the code table, {sign_i, sign_q, code_i, code_q}, as a 64-way case statement with no clock. One table serves both directions, so dir does not enter it. The file rtl/phase_lut.sv is generated from blaps/code_table.csv by `make phase-lut` (python3 -m blaps.lut), must not be edited, and carries in its first lines the command, the table's path and the table's SHA-256. The test tests/test_phase_lut.py fails when the committed file differs from one generated from the committed table, so `make phase-lut` must follow every `make table`.
+The module phase_lut maps a phase word to one entry of the code table, {sign_i, sign_q, code_i, code_q}, as a 64-way case statement with no clock. One table serves both directions, so dir does not enter it. The file rtl/phase_lut.sv is generated from blaps/code_table.csv by `make phase-lut` (python3 -m blaps.lut), must not be edited, and carries in its first lines the command, the table's path and the table's SHA-256. `make table` regenerates it after writing a new table. The test tests/test_phase_lut.py fails when the committed file differs from one generated from the committed table, and tests/test_flow_power.py fails until `make sequencer-pd` has been rerun on the new file's commit.
 
 The entries below are four of the 64, shown as an example of the mapping.
 
