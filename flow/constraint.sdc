@@ -34,7 +34,8 @@ set_false_path -from [get_ports rst_n] \
 
 # pd_req is asynchronous to clk. It is sampled by pd_meta, and it opens the
 # clock gate directly, where a late or short first pulse is harmless because
-# pd_sync is still high for two edges.
+# pd_sync is still high for two edges and pd_meta is a synchroniser's first
+# stage.
 set_false_path -from [get_ports pd_req] \
                -to   [get_pins {pd_meta*/D clock_gate/GATE}]
 

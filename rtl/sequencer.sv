@@ -48,36 +48,38 @@ module sequencer #(
     endfunction
 
     // -------------------------------------------------------------------------
-    // Free-running synchronisers
-    // -------------------------------------------------------------------------
-
-    logic rst_meta, rst_sync_n;
-    logic pd_meta, pd_sync;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
-        else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
-
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) {pd_sync, pd_meta} <= 2'b11;
-        else             {pd_sync, pd_meta} <= {pd_meta, pd_req};
-
-    // -------------------------------------------------------------------------
     // Clock gate
     // -------------------------------------------------------------------------
 
-    // The raw pd_req opens the gate so that the gated synchronisers are
-    // flushed while pd_sync is still high. A late or short first pulse is
-    // harmless because OFF is a fixed point while pd_sync is high.
+    // Every flip-flop runs on gclk, so that only the gate sees clk in
+    // power-down. The raw pd_req opens the gate so that the gated
+    // synchronisers are flushed while pd_sync is still high. A late or short
+    // first pulse is harmless because OFF is a fixed point while pd_sync is
+    // high. The gate stays open until both synchronisers hold 1, so that a
+    // stopped synchroniser holds what a free-running one would.
     logic gclk, gate_enable;
+    logic rst_meta, rst_sync_n;
+    logic pd_meta, pd_sync;
 
-    assign gate_enable = !pd_req || !pd;
+    assign gate_enable = !pd_req || !pd || !pd_meta || !pd_sync || !rst_sync_n;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gclk),
         .CLK  (clk),
         .GATE (gate_enable)
     );
+
+    // -------------------------------------------------------------------------
+    // Reset and power-down synchronisers
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
+        else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
+
+    always_ff @(posedge gclk or negedge rst_sync_n)
+        if (!rst_sync_n) {pd_sync, pd_meta} <= 2'b11;
+        else             {pd_sync, pd_meta} <= {pd_meta, pd_req};
 
     // -------------------------------------------------------------------------
     // Target capture

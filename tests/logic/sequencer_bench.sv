@@ -273,7 +273,9 @@ module sequencer_bench;
     endtask
 
     // Every input is sampled with its value before the edge. The clock gate
-    // passes an edge when pd_req is low or pd is low.
+    // passes an edge when pd_req is low, pd is low, or a pd_req synchroniser
+    // stage holds 0. The synchronisers are stepped at every edge, which is
+    // what a stopped synchroniser holding 1 amounts to.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             if (!in_reset) record(3);
@@ -284,7 +286,7 @@ module sequencer_bench;
             logic released, enabled, pd_sample;
             in_reset   = 1'b0;
             released   = reset_pipe[1];
-            enabled    = !pd_req || !model_pd;
+            enabled    = !pd_req || !model_pd || pd_pipe != 2'b11;
             pd_sample  = pd_req;
             reset_pipe = {reset_pipe[0], 1'b1};
             if (!released) begin
