@@ -515,17 +515,19 @@ was not traced.
 
 The plan gave the gated sequencer 3 uA of the 10 uA power-down budget. The
 flow's power report of commit e7f3423 (`make sequencer-pd`, routed layout,
-slow Liberty at 1.08 V and 125 C) gives 94.1 uA with clk running at 100 MHz
-and gclk stopped, of which 0.42 uA is leakage. The clock gate stops only the
-gated part. The clk tree in front of the gate (11 buffers, most of them
+slow Liberty at 1.08 V and 125 C) gave 94.1 uA with clk running at 100 MHz
+and gclk stopped, of which 0.42 uA was leakage. The clock gate stopped only
+the gated part. The clk tree in front of the gate (11 buffers, most of them
 delay buffers that clock-tree synthesis added to balance clk against gclk),
-the four synchroniser flip-flops of rst_n and pd_req and the gate itself
-still switch every cycle, and they draw almost all of it. The four
-flip-flops and the gate alone come to about 20 uW, 19 uA at 1.08 V, so no
-balancing of the tree brings a free-running 100 MHz clock within 3 uA.
+the four flip-flops of the rst_n and pd_req synchronisers and the gate
+itself still switched every cycle, and drew almost all of it.
 
-Not mended. The levers are a clk that the system stops in power-down, or a
-wake-up path that needs no free-running flip-flop, either of which changes
-the sequencer's specification (Sequencer, section 8) and is left to a
-review. The row sequencer_power_down prints the figure, and wakeup.pd_ua
-now includes it.
+The synchronisers now run on gclk too, and the gate stays open until both
+hold 1 as well as pd_req and pd (Sequencer, section 8), which gives
+1.66 uA in the same report on commit 8d0ff00. Two other forms were tried on
+copies first. Gating the synchronisers with an enable of pd_req, pd and
+the reset synchroniser alone left pd_meta holding a sampled low pulse of
+pd_req while gclk was stopped, so a later wake-up began one edge early from
+a stale sample. The logic bench counted 145 failures against its model. A second gate for the synchronisers alone met
+the model, but clock-tree synthesis put four buffers in front of the two
+gates, about 30 uW with both gates closed.

@@ -47,32 +47,32 @@ The path from pd to the GATE pin of the clock gate is timed as a clock-gating ch
 
 After the flow, the bench loads 6_final.odb in OpenROAD with both Liberty corners, reads the SDC, applies the derate, propagates the clocks and reads the flow's extracted parasitics (6_final.spef) at both corners. The worst slack of each kind over both corners is printed. Violations are the entries of the detailed router's final DRC report plus the nets that check_antennas finds on the final design.
 
-The figures below were printed by `make sequencer-pd` (`python3 flow/run.py --include bench/sequencer_pd.spice`, working in build/flow) on commit e7f3423, on 2 cores.
+The figures below were printed by `make sequencer-pd` (`python3 flow/run.py --include bench/sequencer_pd.spice`, working in build/flow) on commit 8d0ff00, on 2 cores, in 1 min 43 s, of which detailed routing took 59 s.
 
 | Figure | Slow | Fast | Printed | Unit |
 |---|---|---|---|---|
-| setup_slack_ns | 4.982 | 7.267 | 4.982 | ns |
-| hold_slack_ns | 0.254 | 0.107 | 0.107 | ns |
+| setup_slack_ns | 4.831 | 7.380 | 4.831 | ns |
+| hold_slack_ns | 0.262 | 0.110 | 0.110 | ns |
 | violations | | | 0 | |
 
-The routed block has 52 flip-flops, 24 clock buffers and 7726 µm² of cells, 41 % of the core. A first run of the same sources, before they were committed, gave the same slacks and violations. A run took about 2.5 minutes, of which detailed routing took 1 min 46 s.
+The routed block has 52 flip-flops, 11 clock buffers, 4 clock inverters and 7735 µm² of cells, 41 % of the core.
 
 ## 5 Power in power-down
 
-After timing, the bench sets the activities of power-down and writes report_power for each corner into power_down_slow.rpt and power_down_fast.rpt in the work folder. clk keeps its 100 MHz waveform from the SDC. pd_req and rst_n are held high and every other input low, with no transitions. The enable pin of the clock gate is held low, which stops gclk, so the gated flip-flops and the clock tree behind the gate carry no activity. The enable is set on the cell's pin because OpenSTA derives a gated clock's activity from the enable's own activity, and it cannot know that pd is held high in power-down.
+After timing, the bench sets the activities of power-down and writes report_power for each corner into power_down_slow.rpt and power_down_fast.rpt in the work folder. clk keeps its 100 MHz waveform from the SDC. pd_req and rst_n are held high and every other input low, with no transitions. The enable pin of the clock gate is held low, which stops gclk, so every flip-flop and the clock tree behind the gate carry no activity. The enable is set on the cell's pin because OpenSTA derives a gated clock's activity from the enable's own activity, and it cannot know that pd and both synchronisers hold 1 in power-down.
 
 The bench reads the Total row of each report and divides each power by the nom_voltage of its Liberty file. It prints the figures below, with pd_current_ua held to the plan's budget of 3 µA by the project's stretch row sequencer_power_down.
 
 | Figure | Corner | Meaning | Value | Unit |
 |---|---|---|---|---|
-| pd_leakage_ua | slow, 1.08 V, 125 °C | leakage power over 1.08 V | 0.424 | µA |
-| pd_dynamic_ua | slow, 1.08 V, 125 °C | internal and switching power over 1.08 V | 93.670 | µA |
-| pd_current_ua | slow, 1.08 V, 125 °C | their sum | 94.093 | µA |
-| pd_current_fast_ua | fast, 1.32 V, -40 °C | total power over 1.32 V | 121.939 | µA |
+| pd_leakage_ua | slow, 1.08 V, 125 °C | leakage power over 1.08 V | 0.412 | µA |
+| pd_dynamic_ua | slow, 1.08 V, 125 °C | internal and switching power over 1.08 V | 1.250 | µA |
+| pd_current_ua | slow, 1.08 V, 125 °C | their sum | 1.662 | µA |
+| pd_current_fast_ua | fast, 1.32 V, -40 °C | total power over 1.32 V | 1.683 | µA |
 
-The slow Liberty is the kit's only hot one. At 125 °C it is hotter than the 85 °C of the channel's power-down row, so its leakage is an upper bound on the leakage at 85 °C for the slow process. It is not a bound for the fast process, and its dynamic part at 1.08 V is lower than at the 1.32 V of the fast and hot corner, as the fast Liberty's 121.9 µA shows. The figures were printed by the run of section 4.
+The slow Liberty is the kit's only hot one. At 125 °C it is hotter than the 85 °C of the channel's power-down row, so its leakage is an upper bound on the leakage at 85 °C for the slow process. It is not a bound for the fast process, and its dynamic part at 1.08 V is lower than at the 1.32 V of the fast and hot corner. The fast Liberty, at 1.32 V but -40 °C, gives 1.683 µA. The figures were printed by the run of section 4.
 
-Nearly all of the current is the clk tree in front of the gate and the flip-flops that keep running. In the slow report the 11 buffers of the clk tree (its root and the delay buffers that balance it against gclk) draw 6.6 to 8.3 µW each, the four synchroniser flip-flops of rst_n and pd_req 4.4 to 5.3 µW each, and the gate itself 1.3 µW. The gated flip-flops draw about 0.05 µW each.
+Of the 1.35 µW of dynamic power in the slow report, the clock gate's own internal power is 1.24 µW and the switching of the clk net 0.01 µW. With the reset and pd_req synchronisers on a free-running clk, the same report gave 94.1 µA on commit e7f3423, almost all of it in the clk tree and those four flip-flops (design note 30).
 
 The wakeup bench adds the slow corner's pd_current_ua to the channel's transistor current through bench/sequencer_pd.spice, which `make sequencer-pd` writes after a flow run. Its first lines give the command, the commit, the Liberty corner and the SHA-256 of rtl/*.sv, flow/config.mk and flow/constraint.sdc. The script refuses to write it while any of those files holds uncommitted changes, and tests/test_flow_power.py fails when the digest no longer matches them.
 

@@ -14,7 +14,7 @@ The random stimulus is drawn from a fixed seed (2718) that is passed as `+seed`,
 
 The model is written from the sequencer specification (Sequencer, sections 4 to 8), not from the RTL. It has its own reset synchroniser, pd_req synchroniser and clock gate, the gated dir and phase synchronisers, and the target capture, which takes a phase word only when two successive synchronised samples agree. Its target word is the table entry of the captured phase word. The bias sequence is kept as a stage (off, hold, swap, ramp, settle, ready) with a wait counted up from zero.
 
-Every input is taken at the rising clk edge with its value before the edge. An edge reaches the gated part when pd_req or pd was low before it. The stimulus never changes an input on a clock edge (a change that would fall on one is moved by 1 ps), so the model and the device always sample the same value.
+Every input is taken at the rising clk edge with its value before the edge. An edge reaches the gated part when, before it, pd_req or pd was low or either pd_req synchroniser stage held 0. The model steps its reset and pd_req synchronisers at every clk edge, which gives the same values as the design's synchronisers on gclk, since the gate stops only when they hold 1 and pd_req is high. The stimulus never changes an input on a clock edge (a change that would fall on one is moved by 1 ps), so the model and the device always sample the same value.
 
 ## 3 Checks
 
@@ -48,7 +48,7 @@ The directed cases come first. They are listed below.
 
 Random stimulus follows until 25,000 cycles have been checked. It mixes held periods of 45 to 80 cycles, bursts of 1 to 10 changes on every input, and bursts aimed at one stage of the model, which is provoked first by a wake-up or a direction change. A new phase word is random, one up or down, or one or more bits flipped. Each phase bit changes at its own time within up to 8 ns. A word change starts at least 11 ns after the last bit of the one before, so the whole-word rule of section 3 holds for the design.
 
-The log lists how often each kind of target change reached the logic in each stage. In the run of section 6 the phase word changed the target 368 times in hold, 49 in swap, 54 in the ramp down, 67 in the ramp up, 118 in settle and 286 in ready.
+The log lists how often each kind of target change reached the logic in each stage. In the run of section 6 the phase word changed the target 381 times in hold, 49 in swap, 54 in the ramp down, 67 in the ramp up, 118 in settle and 286 in ready.
 
 ## 5 Reset test
 
@@ -56,7 +56,7 @@ Three sequencers run side by side with known inputs. The first has rst_n low fro
 
 ## 6 Figures
 
-The figures printed by bench/logic.py are listed below. They come from `signoff sim signoff/blaps.toml logic --corner typ` on commit e7f3423 (1.5 s).
+The figures printed by bench/logic.py are listed below. They come from `signoff sim signoff/blaps.toml logic --corner typ` on commit 8d0ff00 (1.5 s).
 
 | Figure | Meaning | Value |
 |---|---|---|
@@ -68,6 +68,6 @@ All 64 phase words passed the ready check in each direction. The script exits no
 
 ## 7 Planted fault
 
-tests/faults/ready_early.patch removes the settle count, so ready rises at the first edge after the codes and signs reach the target. Applied with `patch -p1` to a copy of commit e7f3423, it made bench/logic.py print failures = 4694.
+tests/faults/ready_early.patch removes the settle count, so ready rises at the first edge after the codes and signs reach the target. Applied with `patch -p1` to a copy of commit 8d0ff00, it made bench/logic.py print failures = 4694.
 
 A wrong look-up table is caught by the model too. On a copy of the same commit with the entry of phase word 33 changed by hand in rtl/phase_lut.sv (code_q 7 to 6), bench/logic.py printed failures = 219, and the coverage check found phase 33 never passing the ready check in either direction. That case is not a planted fault of the sign-off configuration.

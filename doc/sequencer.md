@@ -4,7 +4,7 @@
 
 The sequencer drives the bias block of the channel. It takes a 6-bit phase word and a direction request, looks up the DAC codes and sign bits of the word in the code table, and moves the codes, the signs and the direction so that no stack conducts while its feeds are swapped. It raises ready once the applied state matches the target and has had time to settle. The module is `sequencer` in rtl/sequencer.sv, with the look-up table `phase_lut` in rtl/phase_lut.sv, both in synthesisable SystemVerilog with `timescale 1ns/1ps`.
 
-The logic runs from clk, 100 MHz from the bench. All inputs are asynchronous to clk. Two clock domains share clk. The reset and pd_req synchronisers run on clk itself. Everything else runs on gclk, the output of the kit's clock-gate cell sg13g2_lgcp_1, which stops while the channel is powered down.
+The logic runs from clk, 100 MHz from the bench. All inputs are asynchronous to clk. Every flip-flop runs on gclk, the output of the kit's clock-gate cell sg13g2_lgcp_1, which stops while the channel is powered down, so that only the gate cell sees clk then.
 
 The behaviour is an invariant that is evaluated at every edge of gclk, in every state. Ready is high only when all of the following hold:
 
@@ -97,7 +97,7 @@ The six phase bits pass two flip-flops (phase_meta, phase_sync) and a third stag
 
 The target is held in two registers, target_phase and target_dir (the synchronised dir_req, one edge later). The look-up table is read combinationally from the value that target_phase is about to take, so the goal codes and signs are re-evaluated every cycle, in every state. The state logic decides each edge from the value that the target registers are about to take, so ready, dir, codes and signs agree with the target registers in the same cycle and never one cycle late. A logic bench should check the invariant against target_phase, target_dir and its own copy of the table.
 
-When rst_n is low from time zero, Icarus sees no falling edge, and the outputs stay unknown until the first rising edge of clk applies the reset through the synchroniser.
+When rst_n is low from time zero, Icarus sees no falling edge, and the outputs stay unknown until the first rising edge of clk applies the reset through the synchroniser. That edge passes the gate in simulation because the gate's enable is still unknown, and Verilog counts a change from 0 to x on gclk as a rising edge.
 
 ## 7 Phase look-up table
 
@@ -118,15 +118,15 @@ A sign bit of 1 inverts its path. These entries were generated from the table of
 
 The enable of the clock gate is
 
-    gate_enable = !pd_req | !pd
+    gate_enable = !pd_req | !pd | !pd_meta | !pd_sync | !rst_sync_n
 
-so gclk runs whenever the channel is active (pd low) or a wake-up is requested (pd_req low). It stops only when pd is set and pd_req is still high, and pd_req's release restarts it without any clock of its own. There is no state in which pd_req is low and gclk is stopped.
+so gclk runs whenever the channel is active (pd low) or a wake-up is requested (pd_req low). It stops only when pd is set, pd_req is still high, and both synchronisers (section 6) hold 1. An edge of a free-running clk would then change none of those four flip-flops, so a stopped synchroniser holds exactly what a free-running one would. pd_req's release restarts gclk without any clock of its own. There is no state in which pd_req is low and gclk is stopped. An asserted reset opens the gate through rst_sync_n, so the reset is released two clk edges after rst_n rises, whatever pd_req does.
 
-The latch in sg13g2_lgcp_1 is open while clk is low, so a change of pd, which follows a rising edge, cannot shorten a gclk pulse. pd_req is asynchronous and can reach the latch as it closes, which may give a late or short first gclk pulse. This is harmless because pd_sync is still high for two more edges. OFF is then a fixed point of the state logic, and every other gated register is either a synchroniser stage or is not read before pd_sync falls. Those two edges also flush the gated dir and word synchronisers, so the wake-up starts from fresh samples.
+The synchroniser terms add edges that a gate on pd_req and pd alone would not pass. Those edges come after pd_meta has sampled a low pulse of pd_req while the channel is powered down. The pulse then reaches the state logic, which leaves OFF for one cycle (pd low, codes 0, ready low) and returns to OFF when pd_sync is high again.
 
-The path from pd_req to the gate's enable is asynchronous and must be excluded from timing in the flow. Removal and hold between the free-running and the gated flip-flops rely on clock-tree balancing of clk and gclk.
+The latch in sg13g2_lgcp_1 is open while clk is low, so a change of pd or of a synchroniser stage, which follows a rising edge, cannot shorten a gclk pulse. pd_req is asynchronous and can reach the latch as it closes, which may give a late or short first gclk pulse. This is harmless. pd_sync is still high for two more edges, and OFF is then a fixed point of the state logic. The only flip-flop whose input differs from its output at that pulse is pd_meta, the first stage of its synchroniser. Every other register either is a synchroniser stage or is not read before pd_sync falls. Those two edges also flush the gated dir and phase synchronisers, so the wake-up starts from fresh samples.
 
-Note that the gate stops gclk only. The clk tree up to the gate, the gate itself and the four free-running flip-flops still switch at 100 MHz in power-down, and they draw nearly all of the sequencer's power-down current (Sequencer layout flow, section 5).
+The path from pd_req to the gate's enable is asynchronous and must be excluded from timing in the flow. The gate brings the sequencer's power-down current, with clk running, from 94.1 µA with free-running synchronisers to the figure of Sequencer layout flow, section 5 (design note 30).
 
 ## 9 Co-simulation
 
