@@ -41,7 +41,7 @@ All inputs are asynchronous to clk. The paths below are false paths, each into t
 | dir_req | D of dir_meta | two-flop synchroniser |
 | phase | D of phase_meta | two-flop synchronisers, a word is taken only when two samples agree |
 
-The path from pd to the GATE pin of the clock gate is timed as a clock-gating check. Removal and recovery from rst_sync_n to the gated registers are timed across the clk and gclk trees.
+The paths from pd, pd_meta, pd_sync and rst_sync_n to the GATE pin of the clock gate are timed as clock-gating checks. Removal and recovery from rst_sync_n to the other registers are timed on the gclk tree, which clocks every flip-flop.
 
 ## 4 Figures
 
