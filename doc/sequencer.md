@@ -148,7 +148,7 @@ The make rules are in rtl/Makefile.inc, which the top Makefile includes. Their o
 
 ## 10 Smoke run
 
-The smoke deck resets the sequencer, releases pd_req 0.1 ns after a clock edge and waits for ready with phase word 39. It then requests the backward direction and gives phase word 24 while the codes ramp down, with phase1 and phase0 3 ns behind the other bits, so every bit changes. The deck reads the expected codes and signs of both words from blaps/code_table.spice. The figures below were printed by `make sequencer-smoke` at typical (tt, 1.2 V, 27 °C) on the sources of commit e7f3423 with the phase-word decks of the commit that follows it.
+The smoke deck resets the sequencer, releases pd_req 0.1 ns after a clock edge and waits for ready with phase word 39. It then requests the backward direction and gives phase word 24 while the codes ramp down, with phase1 and phase0 3 ns behind the other bits, so every bit changes. The deck reads the expected codes and signs of both words from blaps/code_table.spice. The figures below were printed by `make sequencer-smoke` at typical (tt, 1.2 V, 27 °C) on commit 8d0ff00, and were the same before the synchronisers moved onto gclk.
 
 | Figure | Value | Unit |
 |---|---|---|
