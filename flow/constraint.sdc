@@ -34,7 +34,8 @@ set_false_path -from [get_ports rst_n] \
 
 # pd_req is asynchronous to clk. It is sampled by pd_meta, and it opens the
 # clock gate directly, where a late or short first pulse is harmless because
-# pd_sync is still high for two edges.
+# pd_sync is still high for two edges and pd_meta is a synchroniser's first
+# stage.
 set_false_path -from [get_ports pd_req] \
                -to   [get_pins {pd_meta*/D clock_gate/GATE}]
 
@@ -42,7 +43,7 @@ set_false_path -from [get_ports pd_req] \
 set_false_path -from [get_ports dir_req] \
                -to   [get_pins {dir_meta*/D}]
 
-# The word bits are asynchronous and enter two-flop synchronisers at
-# word_meta. A word is taken only when two samples agree.
-set_false_path -from [get_ports {code_i_req* code_q_req* sign_i_req sign_q_req}] \
-               -to   [get_pins {word_meta*/D}]
+# The phase bits are asynchronous and enter two-flop synchronisers at
+# phase_meta. A word is taken only when two samples agree.
+set_false_path -from [get_ports {phase*}] \
+               -to   [get_pins {phase_meta*/D}]
