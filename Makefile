@@ -10,6 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP   := build/signoff/blaps.sim.states/spec/states/typ
 LAYOUT  := build/layout/core.gds
 FOLDED  := build/layout/core.folded.spice
+WAKEUP  := build/signoff/blaps.sim.wakeup/spec/wakeup/typ
+COMMIT  := $(or $(shell git describe --always --dirty 2>/dev/null),unknown commit)
+CORNER  := typ (tt, 1.2 V, 27 C), core extracted, commit $(COMMIT)
 
 PACKAGES := build/packages.stamp
 SAMPLES ?= 40
@@ -17,7 +20,7 @@ SAMPLES ?= 40
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
+.PHONY: all packages sweep plots datasheet-figures table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
 
 include rtl/Makefile.inc
 
@@ -38,7 +41,12 @@ sweep: $(PACKAGES) $(FOLDED)
 	$(SIGNOFF) sim $(CONFIG) states --corner typ --samples 0
 
 plots: sweep $(PACKAGES)
-	$(PYTHON) bench/plots.py $(SWEEP) doc/figures
+	$(PYTHON) bench/plots.py states $(SWEEP) doc/figures --label "states bench at $(CORNER)"
+
+# The wake-up plot reads the waveforms that bench/wakeup.cir writes with wrdata
+datasheet-figures: plots sequencer
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner typ
+	$(PYTHON) bench/plots.py wakeup $(WAKEUP)/wakeup_waveforms.txt doc/figures --label "wakeup bench at $(CORNER)"
 
 # Rewrites blaps/code_table.csv and .spice at typical, scored on the typical
 # and the slow and cold cascades. The bench exits non-zero and leaves both

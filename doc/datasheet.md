@@ -1,0 +1,454 @@
+# BLAPS datasheet
+
+BLAPS is a switch-less, bi-directional 6-bit vector-sum active phase shifter
+for 13 to 15 GHz. It is one element channel of a Ku-band phased-array
+transceiver, built in IHP SG13G2 with sg13_lv MOS devices, and runs from one
+supply of 1.08 to 1.32 V over -20 to 85 C. The channel passes a signal between
+two 50 ohm ports, rfa and rfb, in either direction and sets its phase in 64
+steps of 5.625 deg from a 6-bit phase word.
+
+## 1 Description
+
+The signal is split into I and Q by a transformer quadrature hybrid. Each path
+is a staggered pair of three-stack cores between two matches, followed by a
+reflection-type biphase modulator (BM), and a lumped Wilkinson combines the
+two paths. In a staggered pair the gate of one stack ties to the drain of the
+other, so the pair looks the same from both ports and the bias alone picks the
+direction. No switch is placed in series with the RF path.
+
+The amplitude of each path is set by steering the top gate of its active stack
+from a 1:8 replica, which is fed by a 4-bit binary-weighted current DAC. The
+input gate sits at a fixed bias from its own replica, and code 0 pulls the top
+gate to ground. The BM sets the sign of each path. A phase state is therefore
+a row (code_i, code_q, sign_i, sign_q) of the code table `blaps/code_table.csv`.
+
+The specification asks for a code table built once at typical and used at
+every corner. The table of this IP is searched on the block model's cascades
+at typical and at slow and cold together, with the slow and cold score at
+twice the weight (design note 27), and is then used unchanged at every corner
+and in every mismatch sample, since the channel has no trim.
+
+The sequencer, clocked at 100 MHz, takes the phase word, the direction request
+and the power-down request, looks the state up in the phase table
+`rtl/phase_lut.sv` (generated from `blaps/code_table.csv`), and moves the DAC
+codes, the signs and the direction so that no stack conducts while its feeds
+are swapped. It raises ready once the applied state matches the request and
+has settled.
+
+The block diagram is given below.
+
+```
+   forward (dir = 0) --->                                  <--- backward (dir = 1)
+rfa -[hybrid]-thru-[match]-[pair I]-[match]-[BM I]--+
+        | |                                          +-[wilkinson]- rfb
+      50 ohm cpl---[match]-[pair Q]-[match]-[BM Q]--+
+                       | feeds, stacked gates, BM gates
+        [bias: reference and start-up, vg1, vcas, DAC gate line, direction and power-down switching]
+                       | pd, dir, code_i[3:0], code_q[3:0], sign_i, sign_q
+        [sequencer, 100 MHz, gated clock, phase table]  <-  phase[5:0], dir_req, pd_req, rst_n
+```
+
+The blocks are listed below with their state of design.
+
+| Block | Source | Drawn |
+|---|---|---|
+| core: both staggered pairs, their replicas, both DACs, four BM switches | `circuit/core.spice` | yes, I and Q in common centroid (`layout/core.py`), 270.4 x 279.7 um |
+| bias: reference with start-up, gate biases, direction and power-down switching | `circuit/bias.spice` | no |
+| hybrid, reflect, match, wilkinson | `circuit/*.spice` | no |
+| coils | `circuit/coil.spice` | lumped models with Q = 10 at 14 GHz, since the PDK has no inductor model |
+| sequencer | `rtl/sequencer.sv`, `rtl/phase_lut.sv` | routed by the stock OpenROAD flow (`flow/`) |
+
+Note that the coils, the passive blocks and the bias block are schematics. A
+user who draws them must simulate the channel again on their extraction.
+
+## 2 Pins
+
+The pins of the IP, channel and sequencer together, are listed below. Digital
+pins are CMOS levels on vdd.
+
+| Pin | Type | Direction | Function |
+|---|---|---|---|
+| rfa | RF | in / out | 50 ohm port, input when forward |
+| rfb | RF | in / out | 50 ohm port, output when forward |
+| vdd | supply | | 1.08 to 1.32 V |
+| vss | ground | | |
+| clk | digital | in | 100 MHz clock of the sequencer |
+| rst_n | digital | in | reset, active low, asserted asynchronously |
+| pd_req | digital | in | 1 requests power-down |
+| dir_req | digital | in | 0 forward (rfa to rfb), 1 backward |
+| phase[5:0] | digital | in | phase state k, which sets k x 5.625 deg |
+| ready | digital | out | the applied state matches the request and has settled |
+
+The channel subcircuit `blaps` (`circuit/blaps.spice`) has the pins below,
+which the sequencer drives. In the testbenches each one is driven through a
+kit sg13g2_buf_1.
+
+| Pin | Function |
+|---|---|
+| rfa, rfb, vdd, vss | as above |
+| pd | power-down, active high |
+| dir | applied direction, 0 forward |
+| code_i3 to code_i0, code_q3 to code_q0 | DAC codes of the I and Q paths |
+| sign_i, sign_q | BM state, 1 inverts the path |
+
+## 3 Operating conditions
+
+The IP is specified over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Frequency | 13 | 14 | 15 | GHz |
+| Port impedance | | 50 | | ohm |
+| Clock clk | | 100 | | MHz |
+| Skew between the bits of one phase word change | | | 10 | ns |
+
+The figures of section 4 are simulated at the three corners below. Passives
+are the kit's resistor and capacitor corners, wcs being the high-resistance,
+high-capacitance side.
+
+| Corner | Process | vdd (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| typ | tt | 1.2 | 27 | typ |
+| slow_cold | ss | 1.08 | -20 | wcs |
+| fast_hot | ff | 1.32 | 85 | bcs |
+
+Other crossings of process, supply, temperature and passives inside these
+ranges were run once outside CI, and two of them break a row (section 4.4).
+
+## 4 Electrical characteristics
+
+### 4.1 Runs
+
+Every figure names the run that made it by one of the keys below. The runs on
+commit 0b5a7c0 used the same circuits, code table, layout and sequencer as
+commit 550c3f3, since no file in `circuit/`, `blaps/`, `layout/` or `rtl/`
+changed between them.
+
+| Key | Run | Commit |
+|---|---|---|
+| CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met, 22.6 minutes on 8 cores | 550c3f3 |
+| sweep | `make sweep`, which runs `signoff sim signoff/blaps.toml states --corner typ --samples 0` | 0b5a7c0 |
+| wakeup | `signoff sim signoff/blaps.toml wakeup --corner typ`, with a `wrdata` of the waveforms added to `bench/wakeup.cir` after its `tran` and no change to its measures | 0b5a7c0 |
+| bm-stability | `signoff sim signoff/blaps.toml bm stability --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/extra` | 0b5a7c0 |
+| crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
+| shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md) | 0b29051 |
+
+The last column of each table says what was simulated. Extracted core means
+the channel with its core as drawn, extracted with capacitance only and folded
+to one instance a device (doc/layout.md), the bias and passive blocks as
+schematics, and the sequencer as RTL in d_cosim where the bench uses it. Model
+means the block model's cascade of block S-parameters (doc/model.md).
+
+### 4.2 Specification rows
+
+The rows of the specification are given below with the figure at each corner.
+Two values are forward and backward. The margin is taken at the worst corner
+against the limit.
+
+| Figure | Limit | typ | slow_cold | fast_hot | Worst corner | Margin | Run | Simulated |
+|---|---|---|---|---|---|---|---|---|
+| RMS phase error at 14 GHz (deg) | <= 4 | 1.14 / 1.30 | 1.60 / 1.19 | 2.10 / 2.24 | fast_hot | 1.76 | CI | extracted core |
+| RMS phase error at typical (deg), stretch | <= 2.8 | 1.14 / 1.30 | | | typ | 1.50 | CI | extracted core |
+| Share of 40 mismatch samples within 4 deg | >= 0.9 | | 0.90 (36 of 40) | | slow_cold | 0 | CI | extracted core |
+| RMS gain error at 14 GHz (dB) | <= 1.0 | 0.41 / 0.39 | 0.46 / 0.43 | 0.41 / 0.41 | slow_cold | 0.54 | CI | extracted core |
+| Phase consistency (deg) | <= 3 | 0.57 | 0.95 | 0.44 | slow_cold | 2.05 | CI | extracted core |
+| Mean gain at 14 GHz (dB) | >= -12 | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.86 | slow_cold | 0.21 | CI | extracted core |
+| Worst S11, 13 to 15 GHz (dB) | <= -7 | -18.47 | -18.52 | -17.16 | fast_hot | 10.16 | CI | extracted core |
+| Worst S22, 13 to 15 GHz (dB) | <= -7 | -9.92 | -10.36 | -9.79 | fast_hot | 2.79 | CI | extracted core |
+| Supply power, worst state (mW) | <= 20 at typ | 14.48 | | | typ | 5.52 | CI | extracted core |
+| Power-down current at 85 C, channel (uA), stretch | <= 10 | 0.79 | 0.21 | 3.46 | fast_hot | 6.54 | CI | extracted core |
+| Power-down current at 85 C, with the sequencer (uA), stretch | <= 10 | pending run | pending run | pending run | | | | extracted core and flow estimate |
+| Wake-up from pd_req, worst of three states (ns) | <= 200 | 127 | 144 | 123 | slow_cold | 56 | CI | extracted core |
+| Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 | every corner | 0 | CI | extracted core |
+| Pair Re(Y22)/Re(Y11) | 0.5 to 2 | 0.56 | 0.53 | 0.64 | slow_cold | 0.03 | CI | extracted core |
+| Pair Im(Y22)/Im(Y11) | 0.5 to 2 | 1.05 | 1.05 | 1.05 | every corner | 0.55 | CI | extracted core |
+| Least mu, 0.1 to 50 GHz, channel / each pair | >= 1 | 1.004 / 1.013 | 1.004 / 1.013 | 1.005 / 1.014 | typ, slow_cold | 0.004 | CI | extracted core |
+| Stack current after supply ramps (mA) | >= 2 | 4.98 | 3.51 | 6.96 | slow_cold | 1.51 | CI | extracted core |
+| Model against transistors, RMS phase error (deg) | <= 1.0 | 0.13 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 | slow_cold | 0.54 | CI | model and extracted core |
+
+The power-down row holds the transistor current of the channel alone. The
+sequencer's own power-down current will be added as an estimate from the
+OpenROAD flow's power report, which is not a transistor simulation.
+
+The drawn core is also judged on its own in `signoff/core.toml` in the same CI
+run: no DRC error, an LVS match and the similarity row on the extracted
+netlist, verdict `SIGNOFF PASS`.
+
+### 4.3 Sequencer rows
+
+The rows of the sequencer are listed below. Each has one corner, since the
+logic bench has no process corner and the flow times its own slow and fast
+Liberty corners in one run.
+
+| Figure | Limit | Value | Margin | Run | Simulated |
+|---|---|---|---|---|---|
+| Logic bench failures | 0 | 0 | | CI | RTL (Icarus) |
+| Cycles checked against the reference model | >= 10,000 | 25,106 | 15,106 | CI | RTL (Icarus) |
+| Unknown outputs after reset | 0 | 0 | | CI | RTL (Icarus) |
+| Setup slack, slow and fast, 5 % derate, 100 MHz (ns) | >= 0 | 4.889 | 4.889 | CI | routed layout (OpenROAD) |
+| Hold slack, slow and fast, 5 % derate (ns) | >= 0 | 0.111 | 0.111 | CI | routed layout (OpenROAD) |
+| Routing and antenna violations | 0 | 0 | | CI | routed layout (OpenROAD) |
+
+These figures were made on the sequencer of commit 550c3f3, which took the
+codes and signs as inputs. The sequencer with the phase word and its table
+will replace them after its CI run.
+
+### 4.4 Project rows and budgets
+
+The project holds its own rows and the budgets of its design plan. Stretch
+rows are printed and gate nothing. They are given below.
+
+| Figure | Limit | typ | slow_cold | fast_hot | Worst corner | Margin | Run | Simulated |
+|---|---|---|---|---|---|---|---|---|
+| Code table on the block cascade (deg), stretch | <= 2.2 | 1.27 / 1.67 | 1.14 / 1.15 | 2.46 / 2.67 | fast_hot | -0.47, missed | CI | model |
+| BM sign error at 14 GHz (deg), stretch | <= 3 | 0.03 | 1.53 | 2.24 | fast_hot | 0.76 | bm-stability | extracted core |
+| BM sign error, worst in 13 to 15 GHz (deg) | | 8.13 | 8.78 | 9.71 | fast_hot | | bm-stability | extracted core |
+| Internal decay, late over early swing | <= 0.5 | 0.0006 | 0.0012 | 0.0061 | fast_hot | 0.494 | bm-stability | extracted core |
+| Section gain, match, pair and match (dB), stretch | >= 4.9 at typ, >= 3.1 at slow_cold | +0.26 | -1.97 | +1.73 | slow_cold | -5.07, missed | CI | extracted core |
+| Pair gain between its matches (dB), stretch | >= 7.5 | +0.26 | -1.97 | +1.73 | slow_cold | -9.47, missed | CI | extracted core |
+| M1 fT at full code (GHz) | | 28.5 | 24.3 | 32.3 | | | CI | extracted core |
+| Least Vds - Vdsat at full code (mV), budget | >= +50 | -5 | -36 | +4 | slow_cold | -86, missed | CI | extracted core |
+| Top gate under the DAC's saturation (mV), budget | >= +50 | +92 | +49 | +148 | slow_cold | -1, missed | CI | extracted core |
+
+The runs outside CI below pull process, supply, temperature and passives
+apart. Every other crossing of `make crossings` met the phase row (worst
+3.57 deg at ff, 1.32 V, -20 C, passives bcs) and the mean gain row.
+
+| Crossing | Figure | Row | Run | Simulated |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C, passives wcs | mean gain -13.03 / -13.13 dB | -12 dB, missed | crossings | extracted core |
+| ss, 1.08 V, -20 C, passives bcs | no figure, 26 operating points of the states bench need source stepping, which the bench refuses | not measured | crossings | extracted core |
+
+The full mismatch-share run at slow_cold puts the top-gate replicas first
+(1.26 / 1.22 deg of the 1.53 / 1.60 deg share of every group at once) and the
+input-gate replica second (0.82 / 0.79 deg) (shares). With the core's fingers
+kept apart, as Magic drew them, 40 of 40 samples lie within 4 deg, so the
+folded netlist of the mismatch row overstates the spread.
+
+### 4.5 Model records
+
+The block model gives the records below over the band, which are too long for
+a transistor run in CI.
+
+| Figure | Value | Run | Simulated |
+|---|---|---|---|
+| RMS phase error over 13 to 15 GHz, each direction | pending run | | model |
+| Input 1 dB compression point, each state | pending run | | model |
+
+## 5 Sequencer interface and timing
+
+### 5.1 Ports
+
+The ports of the module `sequencer` are listed below in declaration order,
+which is also the order of the d_cosim port vectors.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz clock |
+| rst_n | input | 1 | reset, active low, asserted asynchronously |
+| pd_req | input | 1 | power-down request, 1 powers down |
+| dir_req | input | 1 | direction request, 0 forward, 1 backward |
+| phase | input | 6 | phase state k, k x 5.625 deg |
+| pd | output | 1 | power-down to the bias block |
+| dir | output | 1 | applied direction |
+| code_i | output | 4 | applied I DAC code |
+| code_q | output | 4 | applied Q DAC code |
+| sign_i | output | 1 | applied I sign |
+| sign_q | output | 1 | applied Q sign |
+| ready | output | 1 | applied state matches the request and has settled |
+
+Every input is asynchronous to clk. rst_n passes a two-stage reset
+synchroniser and releases two clk edges after it rises. pd_req and dir_req
+each pass two flip-flops. The phase word passes two flip-flops and a third
+stage that holds the previous sample, and it is captured only when the last
+two samples agree, so a word caught in the middle of a multi-bit change is
+never taken. The skew between the bits of one word change must therefore be
+less than one clock period. The captured state is looked up in
+`rtl/phase_lut.sv`, which is generated from `blaps/code_table.csv` and must be
+generated again whenever the table is rebuilt.
+
+Every output is a flip-flop. After reset, pd is 1 and every other output is 0.
+The logic below the synchronisers runs on a clock gated by the kit cell
+sg13g2_lgcp_1, which stops while the channel is powered down.
+
+### 5.2 Behaviour
+
+Ready is high only when all of the following hold:
+
+1. dir equals the synchronised direction request.
+2. The codes and signs equal the table row of the captured phase word.
+3. The settle count has run since the last change of any output or of the
+   request.
+
+A new request during a ramp restarts the ramp towards it, and a change of
+direction during a wait restarts the wait. A direction change ramps both codes
+to 0 in steps of at most 4 codes a cycle, changes dir, waits, and ramps up
+again. A new word in the same direction while ready is applied at once, codes
+and signs together. pd_req powers the channel down at once, from any state,
+without a ramp.
+
+The counts are module parameters, with the defaults below.
+
+| Parameter | Default (cycles) | Function |
+|---|---|---|
+| HOLD_CYCLES | 5 | codes held at 0 after pd falls, for the reference and the DAC gate line |
+| SWAP_CYCLES | 4 | codes held at 0 after dir changes, for the feeds to swap |
+| SETTLE_CYCLES | 4 | from the last change of codes or signs to ready |
+
+### 5.3 Timing
+
+The sequences below are counted in clk edges after a request pin changes just
+after an edge, with the default counts and a full-scale target of 15 on one
+code. They are those of the sequencer's specification (doc/sequencer.md
+section 5) for the code-and-sign interface of commit 550c3f3. The counts of
+the phase-word sequencer are marked as pending until its logic bench has run.
+
+| Sequence | Output change | Edge, commit 550c3f3 | Edge, phase word |
+|---|---|---|---|
+| Wake-up (pd_req falls) | pd falls, codes held at 0 | 3 | pending run |
+| | first ramp step | 8 | pending run |
+| | last ramp step | 11 | pending run |
+| | ready rises | 15 | pending run |
+| Direction change (dir_req toggles) | ready falls, first step down | 3 | pending run |
+| | dir changes | 7 | pending run |
+| | first step up | 11 | pending run |
+| | ready rises | 18 | pending run |
+| New word while ready | codes and signs applied, ready falls | 4 | pending run |
+| | ready rises | 8 | pending run |
+| Power-down (pd_req rises) | pd rises, codes to 0, ready falls | 3 | pending run |
+
+At 100 MHz a wake-up therefore reaches ready 150 ns after pd_req, and sooner
+when the target needs fewer steps. The wakeup run shows ready 150 ns after
+each of its three releases at typ (figure 4).
+
+## 6 Power-down and wake-up
+
+When pd is high, the reference, the DACs and every stacked gate are stopped,
+and both feeds of each pair are turned to vdd, so no feed switch has vdd
+across it and no stack conducts. The sequencer's clock is gated off. Releasing
+pd_req restarts the gated clock without a clock of its own, passes the
+synchroniser, releases pd, starts the reference and moves the input feeds to
+their bias. The sequencer holds the codes at 0 for HOLD_CYCLES, ramps them to
+the target in at most four steps, waits SETTLE_CYCLES and raises ready.
+
+Wake-up is timed from pd_req, released 0.1 ns after a rising clock edge, until
+both stacks' currents stay within 2 % of their value 300 ns after the release.
+A stack at code 0 counts as settled below 2 % of its code-1 current. The
+figures of each state at typ are given below.
+
+| State after release | Wake-up (ns) | DAC gate line settled (ns) | I stack (mA) | Q stack (mA) | Run | Simulated |
+|---|---|---|---|---|---|---|
+| code_i 15, code_q 15 | 126.66 | 112.99 | 4.983 | 4.983 | wakeup | extracted core |
+| code_i 1, code_q 14 | 119.66 | 111.03 | 0.685 | 4.846 | wakeup | extracted core |
+| code_i 0, code_q 15 | 122.16 | 111.56 | 0.00002 | 4.983 | wakeup | extracted core |
+
+The same run gave the power-down figures below. The direction change that
+follows the wake-ups is made with both codes at 0, and the newly active stacks
+show no current peak above their final value.
+
+| Figure | typ at 27 C | typ at 85 C | Run | Simulated |
+|---|---|---|---|---|
+| Power-down supply current, channel (uA) | 0.161 | 0.792 | wakeup | extracted core |
+| Power-down current settled, after pd_req rises (ns) | 700 | 400 | wakeup | extracted core |
+| Peak over final current of the new stacks after a direction change | 1.000 | 1.000 | wakeup | extracted core |
+| Sequencer power-down current, flow estimate (uA) | pending run | pending run | | flow power report |
+
+Note that the power-down current settles slowly, because the feed bypasses and
+the gate lines discharge slowly at low temperature. The power-down row is
+therefore read at the first 100 ns step where the current moved by less than
+5 % over the step before, 400 to 700 ns after pd_req rises at typ.
+
+## 7 Design review
+
+The plan was reviewed before design work against concrete failing cases. The
+table below condenses doc/design_review.rst, with the test or run that covers
+each case. Rows that stay open are repeated in section 9.
+
+| Id | Failing case | Severity | Fix | Test or run |
+|---|---|---|---|---|
+| R1 | Mean gain misses -12 dB at slow_cold with Q = 10 coils | serious | budgets drawn from the Q = 10 bounds, pair gain printed first | `core.pair_gain_db`, `core.m1_ft_ghz`, `states.gain_mean_db` at slow_cold (met with 0.21 dB), pair gain still open |
+| R2 | Input-gate steering slows wake-up, and a direction change starts a stack at full current | serious | top-gate steering, fixed input-gate bias, swap with codes at 0 | wakeup bench in a code-1 state, `wakeup.swap_peak_ratio` |
+| R3 | Amplitude law and its drift with corner break the table's budget | moderate | top-gate steering, table searched on typ and slow_cold cascades | `table.table_phase_rms_deg` at every corner (fast_hot open), `states.phase_rms_deg` at fast_hot |
+| R4 | Phase budget closes for too few mismatch samples | serious | deterministic terms 2.2 deg at slow_cold, mismatch 1.2 deg at 1 sigma | states bench with 40 samples at slow_cold (36 of 40), `bm.bm_sign_error_deg` |
+| R5 | Sequencer raises ready with a stale word | serious | invariant checked every cycle, word captured on two equal samples, reset synchroniser | logic bench, 25,106 cycles, function bench with a word during the swap |
+| R6 | Wake-up figure could start late or compare against zero current | moderate | timed from pd_req after a clock edge, three states, code 0 judged against code 1 | wakeup bench, planted fault no_startup on `start_up` |
+| R7 | DAC gate line settles too slowly | moderate | 8-unit master diode at 0.27 mA | `wakeup.line_settle_ns` |
+| R8 | Feed switch leaks at fast_hot, sequencer clock runs in power-down | moderate | both feeds to vdd, stacked gates low, gated clock | `wakeup.pd_ua` at 85 C, the flow's power estimate still open |
+| R9 | Unstable internal mode hidden by the hybrid | moderate | mu of each pair at its own ports, impulse at internal nodes | `stability.mu_min`, `stability.decay_ratio` |
+| R10 | One ngspice process a state | moderate | one process loops over 128 states | run times of the CI run |
+| R11 | Leaking feed switch bends low codes at 85 C | minor | removed by top-gate steering and feeds at vdd in power-down | `states.phase_rms_deg` at fast_hot |
+| S1 | M1 in triode at full code at slow_cold | serious | 1:7.7 input-gate replica, full code capped by M1 | `core.sat_margin_v`, M2 margin still open |
+| S2 | Binding rows not run on the extracted core | serious | core drawn and judged extracted | `signoff/core.toml` (DRC, LVS, similarity), every channel bench on the extracted core |
+| S3 | Passives against transistors not run | moderate | crossings with passives bcs and wcs | `make crossings`, two crossings still open |
+| R12 | Bias point does not fit in 1.08 V | serious | headroom sum written out, DAC unit Vdsat halved | `core.sat_margin_v`, `core.top_margin_v`, crossings, M2 margin still open |
+| R13 | Stiffer gate line cannot give each pair mu >= 1 | serious | rppd and MIM damper at each pair port | `stability.mu_min` for channel and pairs, `wakeup.wake_ns` |
+| R14 | Extracted core breaks CI's time budget | serious | timed before the switch, fingers folded | CI time, 22.6 minutes on 8 cores |
+| R15 | Current band equals rppd's spread | serious | constant-gm reference on rsil | `core.stack_ma`, `startup.icore_ma`, `states.power_mw`, the 29.5 % fall still open |
+| R16 | Mismatch judged per finger but analysed per instance | moderate | share run with fingers as drawn | `make mismatch-shares` (doc/mismatch_shares.md) |
+
+Planted faults are patches that sign-off applies to a copy. Each must fail the
+row named below, and each was caught in the CI run of commit 550c3f3 except
+where a pending run is marked.
+
+| Fault | Slip | Row it must fail | Run |
+|---|---|---|---|
+| no_startup | start-up path of the reference disabled | `start_up` | CI |
+| ready_early | settle count of the sequencer skipped | `logic_failures` | CI |
+| hybrid_decimal | hybrid coupling capacitor typed ten times too wide | `phase_rms` | CI |
+| dac_plan | one DAC unit of the drawn core placed on the wrong bit | LVS of `signoff/core.toml` | CI |
+| second circuit fault | aimed at the model | `model_agreement` | pending run |
+
+## 8 Curves
+
+Figure 1 gives the phase error and gain of the 64 states at 14 GHz in both
+directions (sweep run, typ, extracted core).
+
+![Phase error and gain of the 64 states](figures/states.png)
+
+Figure 2 gives the 64 states in the complex plane, each direction turned to
+its state 0 (sweep run, typ, extracted core).
+
+![States in the complex plane](figures/constellation.png)
+
+Figure 3 gives |S11| and |S22| over 13 to 15 GHz for every state in both
+directions, with the worst of each direction and the -7 dB limit (sweep run,
+typ, extracted core, 9 points over the band). The worst values, -18.47 dB and
+-9.92 dB, are the typ figures of section 4.2.
+
+![Match over the band](figures/match.png)
+
+Figure 4 gives the supply current, the current of M1 in the I and Q stacks,
+pd_req and ready over the wakeup run at typ. The dashed lines mark the three
+releases of pd_req. After the direction change at 1500 ns the backward
+stacks carry the current, so the M1 currents fall to zero while the supply
+current stays.
+
+![Wake-up waveforms](figures/wakeup.png)
+
+Figure 5, the model's RMS phase error against frequency
+(`figures/model_band.png`), is a pending run.
+
+Figure 6 shows the drawn core (`make layout-figure`).
+
+![Core layout](figures/core_layout.png)
+
+## 9 Open items
+
+The items below stand in `signoff/pending`, each with its best figure and the
+run that made it.
+
+| Item | Best figure | Target | Run |
+|---|---|---|---|
+| phase_lut | the sequencer of commit 550c3f3 takes codes and signs, the phase table is not in it | phase word through `rtl/phase_lut.sv` | |
+| datasheet | this document, with figures of the CI run of commit 550c3f3 | figures of the final CI run | CI |
+| crossings | mean gain -13.03 / -13.13 dB at ss, 1.08 V, 85 C, passives wcs, states bench not converged at ss, 1.08 V, -20 C, passives bcs, M2 31 to 83 mV in triode at three crossings, BM sign error 3.17 deg at ss, 1.08 V, -20 C, passives bcs | every row at every crossing | crossings |
+| shares_convergence | sample 30 of the bias group needs source stepping and counts outside 4 deg (39 of 40 within) | every sample simulated | shares |
+| sequencer_power | power-down row holds the channel alone | channel plus the flow's estimate of the gated sequencer | CI |
+| pair_gain | -1.97 dB at slow_cold | +7.5 dB, section +4.9 dB at typ and +3.1 dB at slow_cold | CI |
+| sat_margin | least Vds - Vdsat -36 mV on M2 at slow_cold | +50 mV | CI |
+| stack_current | 4.98 mA at typ, 3.51 mA at slow_cold, a fall of 29.5 % | at most 15 % fall, 4 mA at typ | CI |
+| top_gate_margin | 49 mV at slow_cold | +50 mV | CI |
+| power_budget | 14.48 mW at typ | plan's 14 mW (the specification's 20 mW is met) | CI |
+| table_fast_hot | 2.46 / 2.67 deg on the fast_hot cascade | 2.2 deg, stretch | CI |
