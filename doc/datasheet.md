@@ -102,7 +102,7 @@ The IP is specified over the conditions below.
 | Frequency | 13 | 14 | 15 | GHz |
 | Port impedance | | 50 | | ohm |
 | Clock clk | | 100 | | MHz |
-| Skew between the bits of one phase word change | | | 10 | ns |
+| Skew between the bits of one phase word change, less than one clock period | | | 10 | ns |
 
 The figures of section 4 are simulated at the three corners below. Passives
 are the kit's resistor and capacitor corners, wcs being the high-resistance,
@@ -135,6 +135,8 @@ changed between them.
 | crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md) | 0b29051 |
 
+The sweep, wakeup and bm-stability runs gave the same typ figures of the
+states, wakeup and stability benches as the CI run, to the digits given here.
 The last column of each table says what was simulated. Extracted core means
 the channel with its core as drawn, extracted with capacitance only and folded
 to one instance a device (doc/layout.md), the bias and passive blocks as
@@ -206,8 +208,7 @@ rows are printed and gate nothing. They are given below.
 | BM sign error at 14 GHz (deg), stretch | <= 3 | 0.03 | 1.53 | 2.24 | fast_hot | 0.76 | bm-stability | extracted core |
 | BM sign error, worst in 13 to 15 GHz (deg) | | 8.13 | 8.78 | 9.71 | fast_hot | | bm-stability | extracted core |
 | Internal decay, late over early swing | <= 0.5 | 0.0006 | 0.0012 | 0.0061 | fast_hot | 0.494 | bm-stability | extracted core |
-| Section gain, match, pair and match (dB), stretch | >= 4.9 at typ, >= 3.1 at slow_cold | +0.26 | -1.97 | +1.73 | slow_cold | -5.07, missed | CI | extracted core |
-| Pair gain between its matches (dB), stretch | >= 7.5 | +0.26 | -1.97 | +1.73 | slow_cold | -9.47, missed | CI | extracted core |
+| Section gain, match, pair and match at full code (dB), stretch | >= 4.9 at typ and >= 3.1 at slow_cold (section), >= 7.5 (pair budget) | +0.26 | -1.97 | +1.73 | slow_cold | -5.07 (section), -9.47 (pair), missed | CI | extracted core |
 | M1 fT at full code (GHz) | | 28.5 | 24.3 | 32.3 | | | CI | extracted core |
 | Least Vds - Vdsat at full code (mV), budget | >= +50 | -5 | -36 | +4 | slow_cold | -86, missed | CI | extracted core |
 | Top gate under the DAC's saturation (mV), budget | >= +50 | +92 | +49 | +148 | slow_cold | -1, missed | CI | extracted core |
@@ -270,8 +271,9 @@ less than one clock period. The captured state is looked up in
 generated again whenever the table is rebuilt.
 
 Every output is a flip-flop. After reset, pd is 1 and every other output is 0.
-The logic below the synchronisers runs on a clock gated by the kit cell
-sg13g2_lgcp_1, which stops while the channel is powered down.
+Apart from the reset and pd_req synchronisers, the logic runs on a clock
+gated by the kit cell sg13g2_lgcp_1, which stops while the channel is powered
+down.
 
 ### 5.2 Behaviour
 
@@ -369,11 +371,11 @@ each case. Rows that stay open are repeated in section 9.
 | Id | Failing case | Severity | Fix | Test or run |
 |---|---|---|---|---|
 | R1 | Mean gain misses -12 dB at slow_cold with Q = 10 coils | serious | budgets drawn from the Q = 10 bounds, pair gain printed first | `core.pair_gain_db`, `core.m1_ft_ghz`, `states.gain_mean_db` at slow_cold (met with 0.21 dB), pair gain still open |
-| R2 | Input-gate steering slows wake-up, and a direction change starts a stack at full current | serious | top-gate steering, fixed input-gate bias, swap with codes at 0 | wakeup bench in a code-1 state, `wakeup.swap_peak_ratio` |
+| R2 | Input-gate steering leaves the feed bypass charged by the DAC current alone, and a direction change starts the new stack above full current | serious | top-gate steering, fixed input-gate bias, swap with codes at 0 | wakeup bench in a code-1 state, `wakeup.swap_peak_ratio` |
 | R3 | Amplitude law and its drift with corner break the table's budget | moderate | top-gate steering, table searched on typ and slow_cold cascades | `table.table_phase_rms_deg` at every corner (fast_hot open), `states.phase_rms_deg` at fast_hot |
 | R4 | Phase budget closes for too few mismatch samples | serious | deterministic terms 2.2 deg at slow_cold, mismatch 1.2 deg at 1 sigma | states bench with 40 samples at slow_cold (36 of 40), `bm.bm_sign_error_deg` |
 | R5 | Sequencer raises ready with a stale word | serious | invariant checked every cycle, word captured on two equal samples, reset synchroniser | logic bench, 25,106 cycles, function bench with a word during the swap |
-| R6 | Wake-up figure could start late or compare against zero current | moderate | timed from pd_req after a clock edge, three states, code 0 judged against code 1 | wakeup bench, planted fault no_startup on `start_up` |
+| R6 | Wake-up figure could start late or compare against zero current | moderate | timed from pd_req after a clock edge, three states, code 0 judged against code 1 | wakeup bench, power-down pulse of the startup bench, planted fault no_startup on `start_up` |
 | R7 | DAC gate line settles too slowly | moderate | 8-unit master diode at 0.27 mA | `wakeup.line_settle_ns` |
 | R8 | Feed switch leaks at fast_hot, sequencer clock runs in power-down | moderate | both feeds to vdd, stacked gates low, gated clock | `wakeup.pd_ua` at 85 C, the flow's power estimate still open |
 | R9 | Unstable internal mode hidden by the hybrid | moderate | mu of each pair at its own ports, impulse at internal nodes | `stability.mu_min`, `stability.decay_ratio` |
