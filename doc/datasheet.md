@@ -122,14 +122,14 @@ ranges were run once outside CI, and two of them break a row (section 4.4).
 ### 4.1 Runs
 
 Every figure names the run that made it by one of the keys below. The runs on
-commit 0b5a7c0 used the same circuits, code table, layout and sequencer as
-commit 550c3f3, since no file in `circuit/`, `blaps/`, `layout/` or `rtl/`
-changed between them.
+commits 0b5a7c0 and 073708e used the same circuits, code table, layout and
+sequencer as commit 550c3f3, since no file in `circuit/`, `blaps/`, `layout/`
+or `rtl/` changed between them.
 
 | Key | Run | Commit |
 |---|---|---|
 | CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met, 22.6 minutes on 8 cores | 550c3f3 |
-| sweep | `make sweep`, which runs `signoff sim signoff/blaps.toml states --corner typ --samples 0` | 0b5a7c0 |
+| sweep | `make plots`, which runs `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 073708e |
 | wakeup | `signoff sim signoff/blaps.toml wakeup --corner typ`, with a `wrdata` of the waveforms added to `bench/wakeup.cir` after its `tran` and no change to its measures | 0b5a7c0 |
 | bm-stability | `signoff sim signoff/blaps.toml bm stability --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/extra` | 0b5a7c0 |
 | crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
