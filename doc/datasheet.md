@@ -25,8 +25,8 @@ a row (code_i, code_q, sign_i, sign_q) of the code table `blaps/code_table.csv`.
 The specification asks for a code table built once at typical and used at
 every corner. The table of this IP is searched on the block model's cascades
 at typical and at slow and cold together, with the slow and cold score at
-twice the weight (design note 27), and is then used unchanged at every corner
-and in every mismatch sample, since the channel has no trim.
+twice the weight (design note 27), and is then used unchanged at all corners
+and in all mismatch samples, since the channel has no trim.
 
 The sequencer, clocked at 100 MHz, takes the phase word, the direction request
 and the power-down request, looks the state up in the phase table
@@ -121,7 +121,7 @@ ranges were run once outside CI, and two of them break a row (section 4.4).
 
 ### 4.1 Runs
 
-Every figure names the run that made it by one of the keys below. The runs on
+Each figure names the run that made it by one of the keys below. The runs on
 commits 0b5a7c0 and 073708e used the same circuits, code table, layout and
 sequencer as commit 550c3f3, since no file in `circuit/`, `blaps/`, `layout/`
 or `rtl/` changed between them.
@@ -130,7 +130,7 @@ or `rtl/` changed between them.
 |---|---|---|
 | CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met, 22.6 minutes on 8 cores | 550c3f3 |
 | sweep | `make plots`, which runs `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 073708e |
-| wakeup | `signoff sim signoff/blaps.toml wakeup --corner typ`, with a `wrdata` of the waveforms added to `bench/wakeup.cir` after its `tran` and no change to its measures | 0b5a7c0 |
+| wakeup | `signoff sim signoff/blaps.toml wakeup --corner typ`, with v(pd_req) and v(ready) added to the `save` line of `bench/wakeup.cir` and a `wrdata` of the waveforms after its `tran`, no measure changed | 0b5a7c0 |
 | bm-stability | `signoff sim signoff/blaps.toml bm stability --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/extra` | 0b5a7c0 |
 | crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md) | 0b29051 |
@@ -163,25 +163,25 @@ against the limit.
 | Power-down current at 85 C, channel (uA), stretch | <= 10 | 0.79 | 0.21 | 3.46 | fast_hot | 6.54 | CI | extracted core |
 | Power-down current at 85 C, with the sequencer (uA), stretch | <= 10 | pending run | pending run | pending run | | | | extracted core and flow estimate |
 | Wake-up from pd_req, worst of three states (ns) | <= 200 | 127 | 144 | 123 | slow_cold | 56 | CI | extracted core |
-| Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 | every corner | 0 | CI | extracted core |
+| Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 | all | 0 | CI | extracted core |
 | Pair Re(Y22)/Re(Y11) | 0.5 to 2 | 0.56 | 0.53 | 0.64 | slow_cold | 0.03 | CI | extracted core |
-| Pair Im(Y22)/Im(Y11) | 0.5 to 2 | 1.05 | 1.05 | 1.05 | every corner | 0.55 | CI | extracted core |
+| Pair Im(Y22)/Im(Y11) | 0.5 to 2 | 1.05 | 1.05 | 1.05 | all | 0.55 | CI | extracted core |
 | Least mu, 0.1 to 50 GHz, channel / each pair | >= 1 | 1.004 / 1.013 | 1.004 / 1.013 | 1.005 / 1.014 | typ, slow_cold | 0.004 | CI | extracted core |
 | Stack current after supply ramps (mA) | >= 2 | 4.98 | 3.51 | 6.96 | slow_cold | 1.51 | CI | extracted core |
 | Model against transistors, RMS phase error (deg) | <= 1.0 | 0.13 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 | slow_cold | 0.54 | CI | model and extracted core |
 
 The power-down row holds the transistor current of the channel alone. The
-sequencer's own power-down current will be added as an estimate from the
+sequencer's power-down current will be added as an estimate from the
 OpenROAD flow's power report, which is not a transistor simulation.
 
-The drawn core is also judged on its own in `signoff/core.toml` in the same CI
+The drawn core is also judged alone in `signoff/core.toml` in the same CI
 run: no DRC error, an LVS match and the similarity row on the extracted
 netlist, verdict `SIGNOFF PASS`.
 
 ### 4.3 Sequencer rows
 
 The rows of the sequencer are listed below. Each has one corner, since the
-logic bench has no process corner and the flow times its own slow and fast
+logic bench has no process corner and the flow times the slow and fast
 Liberty corners in one run.
 
 | Figure | Limit | Value | Margin | Run | Simulated |
@@ -199,7 +199,7 @@ will replace them after its CI run.
 
 ### 4.4 Project rows and budgets
 
-The project holds its own rows and the budgets of its design plan. Stretch
+The project adds rows and budgets of its design plan to the specification. Stretch
 rows are printed and gate nothing. They are given below.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Worst corner | Margin | Run | Simulated |
@@ -214,7 +214,7 @@ rows are printed and gate nothing. They are given below.
 | Top gate under the DAC's saturation (mV), budget | >= +50 | +92 | +49 | +148 | slow_cold | -1, missed | CI | extracted core |
 
 The runs outside CI below pull process, supply, temperature and passives
-apart. Every other crossing of `make crossings` met the phase row (worst
+apart. The other three crossings of `make crossings` met the phase row (worst
 3.57 deg at ff, 1.32 V, -20 C, passives bcs) and the mean gain row.
 
 | Crossing | Figure | Row | Run | Simulated |
@@ -260,7 +260,7 @@ which is also the order of the d_cosim port vectors.
 | sign_q | output | 1 | applied Q sign |
 | ready | output | 1 | applied state matches the request and has settled |
 
-Every input is asynchronous to clk. rst_n passes a two-stage reset
+All inputs are asynchronous to clk. rst_n passes a two-stage reset
 synchroniser and releases two clk edges after it rises. pd_req and dir_req
 each pass two flip-flops. The phase word passes two flip-flops and a third
 stage that holds the previous sample, and it is captured only when the last
@@ -270,7 +270,7 @@ less than one clock period. The captured state is looked up in
 `rtl/phase_lut.sv`, which is generated from `blaps/code_table.csv` and must be
 generated again whenever the table is rebuilt.
 
-Every output is a flip-flop. After reset, pd is 1 and every other output is 0.
+All outputs are flip-flops. After reset, pd is 1 and the other outputs are 0.
 Apart from the reset and pd_req synchronisers, the logic runs on a clock
 gated by the kit cell sg13g2_lgcp_1, which stops while the channel is powered
 down.
@@ -446,7 +446,7 @@ run that made it.
 | phase_lut | the sequencer of commit 550c3f3 takes codes and signs, the phase table is not in it | phase word through `rtl/phase_lut.sv` | |
 | datasheet | this document, with figures of the CI run of commit 550c3f3 | figures of the final CI run | CI |
 | crossings | mean gain -13.03 / -13.13 dB at ss, 1.08 V, 85 C, passives wcs, states bench not converged at ss, 1.08 V, -20 C, passives bcs, M2 31 to 83 mV in triode at three crossings, BM sign error 3.17 deg at ss, 1.08 V, -20 C, passives bcs | every row at every crossing | crossings |
-| shares_convergence | sample 30 of the bias group needs source stepping and counts outside 4 deg (39 of 40 within) | every sample simulated | shares |
+| shares_convergence | sample 30 of the bias group needs source stepping and counts outside 4 deg (39 of 40 within) | all samples simulated | shares |
 | sequencer_power | power-down row holds the channel alone | channel plus the flow's estimate of the gated sequencer | CI |
 | pair_gain | -1.97 dB at slow_cold | +7.5 dB, section +4.9 dB at typ and +3.1 dB at slow_cold | CI |
 | sat_margin | least Vds - Vdsat -36 mV on M2 at slow_cold | +50 mV | CI |
