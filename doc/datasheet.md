@@ -230,12 +230,12 @@ folded netlist of the mismatch row overstates the spread.
 
 ### 4.5 Model records
 
-The block model gives the records below over the band, which are too long for
-a transistor run in CI.
+The block model gives the records below, which are too long for a transistor
+run in CI. They are kept in doc/model_records.md.
 
 | Figure | Value | Run | Simulated |
 |---|---|---|---|
-| RMS phase error over 13 to 15 GHz, each direction | pending run | | model |
+| RMS error over 13 to 15 GHz, each direction | pending run | | model |
 | Input 1 dB compression point, each state | pending run | | model |
 
 ## 5 Sequencer interface and timing
