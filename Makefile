@@ -17,7 +17,7 @@ SAMPLES ?= 40
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares
+.PHONY: all packages sweep plots table layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares model-band model-compression
 
 include rtl/Makefile.inc
 
@@ -110,3 +110,12 @@ crossings: $(FOLDED)
 # A full run is 40 samples a group; SAMPLES=7 gives a shorter one
 mismatch-shares: $(FOLDED)
 	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES) -j $(JOBS)
+
+# Block model over the band at every corner: doc/model_band.md and its plot
+model-band: $(FOLDED)
+	$(PYTHON) bench/model_records.py band --signoff $(SIGNOFF) -j $(JOBS)
+
+# Section transients and the states' compression points at every corner:
+# doc/model_compression.md (about 40 minutes with three cores)
+model-compression: $(FOLDED)
+	$(PYTHON) bench/model_records.py compression --signoff $(SIGNOFF) -j $(JOBS)

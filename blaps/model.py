@@ -178,6 +178,20 @@ def states(blocks, rows):
     return forward, backward
 
 
+def band_errors(gains):
+    """RMS phase and gain error at every frequency, from gains of shape (states, points).
+
+    At each frequency state 0 is the phase reference and the mean gain over
+    the states the gain reference.
+    """
+    gains = np.asarray(gains, dtype=complex)
+    if gains.ndim != 2 or gains.shape[1] != FREQUENCIES_HZ.size:
+        raise ModelError(f"gains of shape {gains.shape}, not (states, {FREQUENCIES_HZ.size})")
+    phase = np.array([measure.phase_rms_deg(gains[:, point]) for point in range(gains.shape[1])])
+    gain = np.array([measure.gain_rms_db(gains[:, point]) for point in range(gains.shape[1])])
+    return phase, gain
+
+
 def center_gains(blocks, rows):
     """Forward S21 and backward S12 of every row at 14 GHz."""
     forward, backward = states(blocks, rows)

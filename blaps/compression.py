@@ -1,0 +1,325 @@
+# ==============================================================================
+# compression.py        large-signal section gain and state compression
+# ==============================================================================
+
+import json
+import math
+import pathlib
+
+import numpy as np
+
+from . import model
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+FREQUENCY_HZ  = 14e9
+REFERENCE_OHM = 50.0
+GAINS_FILE    = "section_gains.json"
+
+# Available power at the section's driven port. The first level is the
+# small-signal reference of every run.
+LEVELS_DBM = (-30.0, -18.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0)
+
+# Channel input levels searched for the compression point
+SEARCH_STEP_DB = 0.1
+ITERATIONS     = 50
+CONVERGED      = 1e-9      # relative change of a section's drive
+
+
+class CompressionError(Exception):
+    """Data that cannot give a compression figure."""
+
+
+def db(value):
+    return 20.0 * math.log10(abs(value))
+
+
+def incident_volts(level_dbm):
+    """Peak incident wave in volts for an available power in dBm."""
+    return math.sqrt(2.0 * REFERENCE_OHM * 1e-3 * 10.0 ** (level_dbm / 10.0))
+
+
+def level_dbm(incident):
+    """Available power in dBm of a peak incident wave in volts."""
+    return 10.0 * np.log10(np.square(np.abs(incident)) / (2.0 * REFERENCE_OHM * 1e-3))
+
+
+def run_name(path, direction, code, number):
+    return f"{path}_{direction}_{code:02d}_{number}"
+
+
+def table_codes(rows):
+    """Codes of each path that the code table uses, code 0 left out.
+
+    A path at code 0 has its top gate on ground and carries no current, so it
+    is taken as linear.
+    """
+    return {path: sorted({row[f"code_{path}"] for row in rows} - {0}) for path in model.PATHS}
+
+
+# ------------------------------------------------------------------------------
+# Fundamental of one transient
+# ------------------------------------------------------------------------------
+
+POINTS_PER_CYCLE = 64
+
+
+def phasor(time, values, frequency_hz, start, stop):
+    """Complex amplitude of the fundamental over whole cycles from start to stop."""
+    cycles = round((stop - start) * frequency_hz)
+    if cycles < 1 or abs(cycles - (stop - start) * frequency_hz) > 1e-6:
+        raise CompressionError(f"window of {stop - start:g} s is not whole cycles of {frequency_hz:g} Hz")
+    if time[0] > start * (1 + 1e-9) or time[-1] < stop * (1 - 1e-9):
+        raise CompressionError(f"waves cover {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    count = cycles * POINTS_PER_CYCLE
+    grid = start + (stop - start) * np.arange(count) / count
+    sampled = np.interp(grid, time, values)
+    return 2.0 / count * np.sum(sampled * np.exp(-2j * np.pi * frequency_hz * grid))
+
+
+def read_gain(path, direction, window):
+    """Large-signal gain b_out / a_in of one run, from its wrdata file.
+
+    The source column is the open-circuit voltage behind 50 ohm, so the
+    incident wave is half of it.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CompressionError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    names = [name.lower() for name in lines[0].split()] if lines else []
+    expected = ["time", "v(source1)", "v(source2)", "v(port1)", "v(port2)"]
+    if names != expected:
+        raise CompressionError(f"{path}: columns {names} are not {expected}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise CompressionError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(expected) or data.shape[0] < 10:
+        raise CompressionError(f"{path}: table of shape {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise CompressionError(f"{path}: times do not rise or values are not finite")
+
+    stop = data[-1, 0]
+    start = stop - window
+    source, port_out = (1, 4) if direction == "fwd" else (2, 3)
+    incident = phasor(data[:, 0], data[:, source], FREQUENCY_HZ, start, stop) / 2.0
+    if abs(incident) == 0:
+        raise CompressionError(f"{path}: no drive at the input port")
+    return complex(phasor(data[:, 0], data[:, port_out], FREQUENCY_HZ, start, stop) / incident)
+
+
+# ------------------------------------------------------------------------------
+# Gain tables
+# ------------------------------------------------------------------------------
+
+def write_gains(path, gains):
+    records = [{"path": key[0], "direction": key[1], "code": key[2], "levels_dbm": list(LEVELS_DBM),
+                "gain_real": [value.real for value in values], "gain_imag": [value.imag for value in values]}
+               for key, values in sorted(gains.items())]
+    pathlib.Path(path).write_text(json.dumps(records, indent=1) + "\n")
+
+
+def read_gains(path):
+    """{(path, direction, code): (levels in dBm, complex gains)} of one run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CompressionError(f"{path}: missing")
+    try:
+        records = json.loads(path.read_text())
+        gains = {}
+        for record in records:
+            levels = np.array(record["levels_dbm"], dtype=float)
+            values = np.array(record["gain_real"], dtype=float) + 1j * np.array(record["gain_imag"], dtype=float)
+            gains[record["path"], record["direction"], int(record["code"])] = check_curve(levels, values)
+    except (ValueError, KeyError, TypeError) as error:
+        raise CompressionError(f"{path}: {error}") from None
+    return gains
+
+
+def check_curve(levels, values):
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if levels.ndim != 1 or levels.size < 2 or values.shape != levels.shape:
+        raise CompressionError(f"{levels.size} levels and {values.size} gains")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise CompressionError("levels or gains that are not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise CompressionError("levels do not rise")
+    if np.any(values == 0):
+        raise CompressionError("a gain of zero")
+    return levels, values
+
+
+def compression_factor(curve, level):
+    """Large-signal over small-signal gain at an available power in dBm.
+
+    Magnitude in dB and phase are interpolated linearly against level. Below
+    the first level the section is linear, and above the last there is no
+    data, which gives NaN.
+    """
+    levels, values = curve
+    if level <= levels[0]:
+        return 1.0 + 0j
+    if level > levels[-1]:
+        return complex("nan")
+    relative = values / values[0]
+    magnitude = np.interp(level, levels, 20.0 * np.log10(np.abs(relative)))
+    phase = np.interp(level, levels, np.unwrap(np.angle(relative)))
+    return 10.0 ** (magnitude / 20.0) * np.exp(1j * phase)
+
+
+# ------------------------------------------------------------------------------
+# Wave solution of the channel at one frequency
+# ------------------------------------------------------------------------------
+# Every block is an S-matrix and every joint sends each block's outgoing wave
+# into the other block. The incident waves a of all ports solve
+# (I - P S) a = e, where S is block-diagonal, P maps outgoing waves onto the
+# ports they enter and e holds the waves fed into the open ports.
+
+def solve(matrices, joints, fed):
+    """Incident and outgoing waves of every port.
+
+    matrices is a list of square S-matrices, joints a list of
+    ((block, port), (block, port)) pairs and fed a dict {(block, port): wave}
+    of open ports. Returns two dicts {(block, port): wave}.
+    """
+    ports = [(block, port) for block, matrix in enumerate(matrices) for port in range(len(matrix))]
+    index = {key: number for number, key in enumerate(ports)}
+    size = len(ports)
+    scattering = np.zeros((size, size), dtype=complex)
+    for block, matrix in enumerate(matrices):
+        matrix = np.asarray(matrix, dtype=complex)
+        if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1]:
+            raise CompressionError(f"block {block}: S-matrix of shape {matrix.shape}")
+        first = index[block, 0]
+        scattering[first:first + len(matrix), first:first + len(matrix)] = matrix
+
+    joining = np.zeros((size, size))
+    joined = set()
+    for one, other in joints:
+        if one in joined or other in joined or one not in index or other not in index:
+            raise CompressionError(f"joint {one} to {other} is not between two free ports")
+        joined |= {one, other}
+        joining[index[one], index[other]] = 1.0
+        joining[index[other], index[one]] = 1.0
+    feed = np.zeros(size, dtype=complex)
+    for key, wave in fed.items():
+        if key in joined or key not in index:
+            raise CompressionError(f"fed port {key} is not an open port")
+        feed[index[key]] = wave
+
+    incident = np.linalg.solve(np.eye(size) - joining @ scattering, feed)
+    outgoing = scattering @ incident
+    return ({key: incident[index[key]] for key in ports}, {key: outgoing[index[key]] for key in ports})
+
+
+# Block order and joints of the channel
+HYBRID, SECTION_I, BM_I, SECTION_Q, BM_Q, WILKINSON = range(6)
+JOINTS = (((HYBRID, 1), (SECTION_I, 0)), ((SECTION_I, 1), (BM_I, 0)), ((BM_I, 1), (WILKINSON, 1)),
+          ((HYBRID, 2), (SECTION_Q, 0)), ((SECTION_Q, 1), (BM_Q, 0)), ((BM_Q, 1), (WILKINSON, 2)))
+SECTIONS = {"i": SECTION_I, "q": SECTION_Q}
+
+
+def center_point():
+    point = int(np.argmin(np.abs(model.FREQUENCIES_HZ - FREQUENCY_HZ)))
+    if abs(model.FREQUENCIES_HZ[point] - FREQUENCY_HZ) > model.TOLERANCE * FREQUENCY_HZ:
+        raise CompressionError("the model's grid has no point at 14 GHz")
+    return point
+
+
+def state_matrices(blocks, direction, row):
+    """Small-signal S-matrices of one state at 14 GHz, in block order."""
+    point = center_point()
+    return [blocks.hybrid.s[point],
+            blocks.sections["i", direction, row["code_i"]].s[point],
+            blocks.bms["i", direction, row["sign_i"]].s[point],
+            blocks.sections["q", direction, row["code_q"]].s[point],
+            blocks.bms["q", direction, row["sign_q"]].s[point],
+            blocks.wilkinson.s[point]]
+
+
+def state_gain(matrices, direction, incident, curves):
+    """Channel gain of one state at one input wave, with each section compressed.
+
+    curves maps a path to its section's curve, or to None for a linear one.
+    Returns (gain, drive levels of the sections in dBm), and NaN as gain
+    when a section is driven past its last simulated level.
+    """
+    entry, leaving = ((HYBRID, 0), (WILKINSON, 0)) if direction == "fwd" else ((WILKINSON, 0), (HYBRID, 0))
+    driven, through = ((0, (1, 0)) if direction == "fwd" else (1, (0, 1)))
+    factors = {path: 1.0 + 0j for path in model.PATHS}
+    drive = {path: 0.0 for path in model.PATHS}
+    for _ in range(ITERATIONS):
+        present = [np.array(matrix, dtype=complex) for matrix in matrices]
+        for path, factor in factors.items():
+            present[SECTIONS[path]][through] *= factor
+        waves, outgoing = solve(present, JOINTS, {entry: incident})
+        previous = drive
+        drive = {path: float(level_dbm(waves[SECTIONS[path], driven])) for path in model.PATHS}
+        factors = {path: (1.0 + 0j if curves.get(path) is None else compression_factor(curves[path], drive[path]))
+                   for path in model.PATHS}
+        if any(np.isnan(factor) for factor in factors.values()):
+            return complex("nan"), drive
+        if all(abs(drive[path] - previous[path]) < CONVERGED for path in model.PATHS):
+            return complex(outgoing[leaving] / incident), drive
+    raise CompressionError(f"section drives did not settle in {ITERATIONS} iterations")
+
+
+# ------------------------------------------------------------------------------
+# Compression point
+# ------------------------------------------------------------------------------
+
+def compression_point(levels, gains_db, drop_db=1.0):
+    """Input level where the gain first falls drop_db under its first value.
+
+    levels rise, in dBm. Returns (level, True) at a crossing, interpolated
+    linearly, or (last level, False) when the gain stays within drop_db,
+    which makes the last level a lower bound.
+    """
+    levels = np.asarray(levels, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or gains_db.shape != levels.shape:
+        raise CompressionError(f"{levels.size} levels and {gains_db.size} gains")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains_db))):
+        raise CompressionError("levels or gains that are not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise CompressionError("levels do not rise")
+    if drop_db <= 0:
+        raise CompressionError(f"a drop of {drop_db} dB")
+    falls = gains_db[0] - gains_db
+    below = np.nonzero(falls >= drop_db)[0]
+    if below.size == 0:
+        return float(levels[-1]), False
+    after = below[0]
+    before = after - 1
+    share = (drop_db - falls[before]) / (falls[after] - falls[before])
+    return float(levels[before] + share * (levels[after] - levels[before])), True
+
+
+def state_compression(blocks, direction, row, curves, start_dbm=-40.0, stop_dbm=20.0):
+    """Input compression point of one state, with the gain curve it came from.
+
+    Returns (level, found, levels, gains in dB); found is False when a section
+    runs past its last simulated level before the gain has fallen 1 dB, and
+    level is then the last input level that the sections' data covered.
+    """
+    matrices = state_matrices(blocks, direction, row)
+    used = {path: curves.get((path, direction, row[f"code_{path}"])) for path in model.PATHS}
+    for path in model.PATHS:
+        if row[f"code_{path}"] != 0 and used[path] is None:
+            raise CompressionError(f"no section curve for {path} {direction} code {row[f'code_{path}']}")
+    levels, gains = [], []
+    for level in np.arange(start_dbm, stop_dbm + SEARCH_STEP_DB / 2, SEARCH_STEP_DB):
+        gain, _ = state_gain(matrices, direction, incident_volts(level), used)
+        if np.isnan(gain):
+            break
+        levels.append(level)
+        gains.append(db(gain))
+    if len(levels) < 2:
+        raise CompressionError(f"state {row.get('state', '?')} {direction}: sections are past their data at "
+                               f"{start_dbm:g} dBm")
+    point, found = compression_point(levels, gains)
+    return point, found, np.array(levels), np.array(gains)
