@@ -170,6 +170,21 @@ def band_figures(blocks, rows):
     return figures
 
 
+def held_figures(blocks, rows):
+    """Band figures with one kind of block held at its 14 GHz S-parameters."""
+    point = compression.center_point()
+    held = {}
+    for name in ("hybrid", "sections", "bms", "wilkinson"):
+        copy = model.Blocks(hybrid=blocks.hybrid.copy(), wilkinson=blocks.wilkinson.copy(),
+                            sections={key: block.copy() for key, block in blocks.sections.items()},
+                            bms={key: block.copy() for key, block in blocks.bms.items()})
+        chosen = getattr(copy, name)
+        for block in (chosen.values() if isinstance(chosen, dict) else [chosen]):
+            block.s[:] = block.s[point][np.newaxis]
+        held[name] = band_figures(copy, rows)
+    return held
+
+
 def band_plot(results, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -190,7 +205,7 @@ def band_plot(results, path):
     phase_axis.legend(fontsize=7)
     figure.suptitle("Block model, 64 states", fontsize=10)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=80)
     pyplot.close(figure)
 
 
@@ -198,13 +213,14 @@ def band_document(folder, output, plot):
     record = read_record(folder)
     rows, _ = table.read()
     blocks_by_corner = corner_blocks(corner_runs(folder, "model"))
-    results, failures = {}, []
+    results, held, failures = {}, {}, []
     for corner, (blocks, reason) in blocks_by_corner.items():
         if reason:
             failures.append((corner, "model", reason))
             continue
         try:
             results[corner] = band_figures(blocks, rows)
+            held[corner] = held_figures(blocks, rows)
         except (measure.MeasureError, model.ModelError) as error:
             failures.append((corner, "band", str(error)))
     if results:
@@ -232,7 +248,7 @@ def band_document(folder, output, plot):
     number = 2
     for title, index, unit in (("RMS phase error", 0, "deg"), ("RMS gain error", 1, "dB")):
         lines += ["", f"## {number} {title}", "",
-                  f"The table below gives the {title.lower()} in {unit}, forward / backward.", "",
+                  f"The table below gives the {title[:3]} {title[4:]} in {unit}, forward / backward.", "",
                   "| Frequency (GHz) | " + " | ".join(CORNER_TEXT.get(c, c) for c in results) + " |",
                   "|---|" + "---|" * len(results)]
         for point, frequency in enumerate(model.FREQUENCIES_HZ):
@@ -241,6 +257,21 @@ def band_document(folder, output, plot):
             lines.append(f"| {frequency / 1e9:.2f} | " + " | ".join(cells) + " |")
         number += 1
     lines += ["", f"`{plot}` shows both figures against frequency."]
+    names = {"hybrid": "Input hybrid", "sections": "Sections", "bms": "BMs", "wilkinson": "Wilkinson"}
+    edges = (0, model.FREQUENCIES_HZ.size - 1)
+    lines += ["", f"## {number} Blocks held at 14 GHz", "",
+              "The table below gives the RMS phase error in deg, forward / backward, at the band's edges",
+              "when one kind of block is given its 14 GHz S-parameters at every frequency, the others",
+              "keeping their own.", "",
+              "| Held | " + " | ".join(f"{CORNER_TEXT.get(c, c)}, {model.FREQUENCIES_HZ[e] / 1e9:g} GHz"
+                                      for c in held for e in edges) + " |",
+              "|---|" + "---|" * (2 * len(held))]
+    for name, label in [("none", "None")] + list(names.items()):
+        cells = []
+        for corner in held:
+            figures = results[corner] if name == "none" else held[corner][name]
+            cells += [f"{figures['fwd'][0][e]:.2f} / {figures['bwd'][0][e]:.2f}" for e in edges]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines += ["", "The corners are " + "; ".join(f"{c} ({corner_description(c)})" for c in corners()) + "."]
     (ROOT / output).write_text("\n".join(lines) + "\n")
     return 0 if results else 1

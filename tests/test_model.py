@@ -224,3 +224,52 @@ def test_damaged_wrdata_table_is_refused(tmp_path):
         blocks.read_table(path, 2)
     with pytest.raises(spice.SimulationError):
         blocks.read_table(path, 3)
+
+
+# ------------------------------------------------------------------------------
+# Errors over the band
+# ------------------------------------------------------------------------------
+
+def ideal_band(states=64):
+    # every state on its target, with a delay common to all states
+    steps = np.arange(states)[:, np.newaxis] * 360.0 / states
+    delay = np.arange(model.FREQUENCIES_HZ.size)[np.newaxis, :] * -25.0
+    return 0.3 * np.exp(1j * np.radians(steps + delay))
+
+
+def test_band_errors_of_ideal_states_are_zero():
+    phase, gain = model.band_errors(ideal_band())
+    assert phase == pytest.approx(np.zeros(model.FREQUENCIES_HZ.size), abs=1e-9)
+    assert gain == pytest.approx(np.zeros(model.FREQUENCIES_HZ.size), abs=1e-9)
+
+
+def test_band_errors_give_known_answers_at_their_own_point():
+    # State 5 off by 8 deg at the fourth point gives 8 / sqrt(64) = 1 deg
+    # there. State 9 up by 2 dB at the sixth point gives the RMS of its
+    # error against the mean of that point.
+    gains = ideal_band()
+    gains[5, 3] *= np.exp(1j * np.radians(8.0))
+    gains[9, 5] *= 10 ** (2.0 / 20)
+    phase, gain = model.band_errors(gains)
+    assert phase[3] == pytest.approx(1.0, rel=1e-9)
+    assert np.delete(phase, 3) == pytest.approx(np.zeros(8), abs=1e-9)
+    expected = math.sqrt(((2.0 - 2.0 / 64) ** 2 + 63 * (2.0 / 64) ** 2) / 64)
+    assert gain[5] == pytest.approx(expected, rel=1e-9)
+    assert np.delete(gain, 5) == pytest.approx(np.zeros(8), abs=1e-9)
+
+
+def test_band_errors_take_state_zero_as_reference():
+    # Turning state 0 alone by 8 deg moves every other state against it
+    gains = ideal_band()
+    gains[0, 2] *= np.exp(1j * np.radians(8.0))
+    phase, _ = model.band_errors(gains)
+    assert phase[2] == pytest.approx(8.0 * math.sqrt(63 / 64), rel=1e-9)
+
+
+def test_band_errors_refuse_damaged_gains():
+    with pytest.raises(model.ModelError):
+        model.band_errors(ideal_band()[:, :8])
+    gains = ideal_band()
+    gains[7, 4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model.band_errors(gains)
