@@ -510,3 +510,19 @@ in the CI run of commit 550c3f3. It is kept in doc/mismatch_shares.md as a faile
 counts outside 4 deg, and `bench/mismatch_shares.py` now records such a
 sample and goes on to the next group instead of stopping the run. The cause
 was not traced.
+
+## 33 Phase error at the edges of the band
+
+The block model over the band (`make model-band`, doc/model_band.md, runs of
+commit 9ba70c9) gives an RMS phase error of 1.1 to 2.7 deg at 14 GHz but 3.7
+to 4.8 deg at 13 GHz and 5.8 to 7.0 deg at 15 GHz over the three corners. The
+specification binds the phase error at 14 GHz alone, so no row fails. With the
+BMs held at their 14 GHz S-parameters the error at 15 GHz falls to 1.2 to 1.7
+deg at every corner, and at 13 GHz to 1.4 to 3.3 deg at typical and at slow
+and cold, while holding the hybrid, the sections or the Wilkinson moves it by
+at most 1 deg. The BM's own change of phase across the band is therefore the
+cause at 15 GHz and most of it at 13 GHz. At fast and hot the 13 GHz error
+rises from 4.42 / 3.95 to 5.11 / 5.10 deg with the BMs held, so there the BM
+partly offsets another block. The model's figures were not checked against
+the transistor channel away from 14 GHz. The fix is a BM whose response
+changes less across the band, which is not made yet.

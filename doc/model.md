@@ -86,5 +86,49 @@ The model and the transistors differ by 0.46 deg of RMS phase error at most, and
 |---|---|
 | `signoff sim signoff/blaps.toml model --corner typ` | runs the bench at one corner |
 | `python3 -m pytest tests/test_model.py` | checks the cascade on ideal blocks with known answers, and the refusal of damaged files |
+| `make model-band` | runs the bench at every corner and writes the band record (section 7) |
+| `make model-compression` | runs the bench and the section transients at every corner and writes the compression record (section 7) |
+| `python3 -m pytest tests/test_compression.py` | checks the section gain reading, the wave solution and the compression point on known answers, and the refusal of damaged input |
 
 The block files of the last run are kept in the `blocks` folder of the bench's run folder, and can be read with `blaps.model.read_blocks`. The 14 GHz gains of both sides are kept beside it in `gains.npy`, indexed by side (model, transistor), direction and state.
+
+## 7 Records outside CI
+
+Two records are made from the model outside CI, since their runs are too long for it. Each is a make target that runs the model bench at every corner of `signoff/blaps.toml` and writes a generated document, which names its commands, its commit and the corner of every figure, and lists every failed run with its reason. Every figure of both records comes from the model, on the folded extraction of the core and the schematics of the other blocks, with no mismatch.
+
+### 7.1 Band
+
+`make model-band` writes doc/model_band.md and `doc/figures/model_band.png`. The 64 states of the code table are cascaded at each of the 9 frequencies of the block files, as in section 1. At each frequency the phase error of state k is its phase against state 0 at that frequency less k × 5.625°, and the gain error is its gain against the mean of the 64 gains there. The record also gives the error at 13 and 15 GHz with one kind of block held at its 14 GHz S-parameters, which names the block that sets it. The transistor channel is not run away from 14 GHz, so what section 3 neglects is neglected at every frequency, and the agreement of section 5 is shown at 14 GHz alone.
+
+The model gives 3.7 to 4.8° at 13 GHz and 5.8 to 7.0° at 15 GHz over the corners, against 1.1 to 2.7° at 14 GHz, and the BMs set most of it (design note 33). The RMS gain error stays within 0.38 to 0.71 dB over the band.
+
+### 7.2 Compression
+
+`make model-compression` writes doc/model_compression.md, the input 1 dB compression point of each state at 14 GHz in both directions. The section is taken as the only block whose active devices carry signal current. The hybrid and the Wilkinson are passive, and the BM switches are either fully on or off with their gates behind 10 kΩ, so the BM switches, the hybrid and the Wilkinson are taken as linear, with the S-parameters of their block files.
+
+Each section (match, pair, match) is simulated in transient at 14 GHz by `bench/compression.py`, a command bench of `bench/records.toml`, in the same cut of the channel as its block deck. Both ports sit behind 50 Ω, and the input port is driven by a sine that rises over 0.3 ns. One ngspice process a section runs every code of the table, in both directions, at 8 levels of available power from -30 to +3 dBm, changing codes and levels with `alter`. The gain is the fundamental of the output wave over the incident wave, taken over the last 0.5 ns (7 cycles) of a 1.5 ns run with a 1 ps step and Gear integration. A path at code 0 carries no current and is taken as linear.
+
+The state is then composed at one input level at a time. Each section's transmission in the driven direction (S21 forward, S12 backward) is multiplied by the ratio of its large-signal gain to its gain at -30 dBm, interpolated in dB and in phase against the section's drive. The drive is the incident wave at the section's input in a wave solution of the whole state (hybrid, both paths, BMs and Wilkinson, every reflection kept), iterated until both drives settle. The input level rises in steps of 0.1 dB from -40 dBm, and the compression point is the level where the state's gain has fallen 1 dB under its value at -40 dBm, interpolated between steps. When a section is driven past +3 dBm first, the state is recorded as a bound. The transient gain at -30 dBm differs from the block file's S21 or S12 by up to 0.04 dB and 1.5°, which cancels in the ratio. At full code the section has lost about 0.01 dB at -30 dBm, judged from the 0.1 dB it loses at -18 dBm.
+
+The composition neglects the harmonics that a section sends into its BM and the Wilkinson, any change of the section's port reflections and reverse gain with level, and every coupling between the paths outside their RF ports, as in section 3. Each section was simulated with the other path at code 0 and undriven, so a shift of the shared bias lines with the other path's drive is left out too.
+
+The compression points lie from -6.8 to -3.0 dBm forward and from -3.9 to -0.2 dBm backward over the states and corners, with no state left as a bound. Going backward the signal passes a BM, with its loss of 2.5 to 2.8 dB at 14 GHz (block files of the band run), before it reaches a section, which puts the backward points about 2.8 dB higher. Among states of similar codes the point spreads by about 2 dB with the signs. A section's phase moves with its drive by its own amount at each code, at +3 dBm by about +17° at full code and -23° at code 1 at typical, and whether this turns the I and Q contributions towards or away from each other depends on sign_i and sign_q.
+
+Both records were made by runs of 2026-12-22. The band run took 187 s with two cores. The compression run took 1,769 s with three cores, one a corner, of which the section transients took 28 to 29 minutes a corner for 416 runs (about 4 s each), and the model bench about 2 minutes.
+
+## 8 Planted fault
+
+`tests/faults/feed_bypass.patch` types both feed bypass capacitors of the match a thousand times too small (w=1.2u l=1.2u in place of 38u, about 2 fF in place of 2.2 pF). The input feeds of the I and Q pairs then meet at vg1 through their feed switches with no bypass at either feed, so the paths couple outside their RF ports, which the model does not hold (section 3). It is a `[[fault]]` entry of `signoff/blaps.toml` that must fail model_agreement.
+
+The table below gives the bench's figures with and without the fault, forward / backward, from `signoff sim signoff/blaps.toml model --corner C` on commit 73a4455, the fault applied with `patch -p1` to a copy of the tree.
+
+| Figure | Typical | Slow and cold | Fast and hot |
+|---|---|---|---|
+| agreement, no fault (deg) | 0.12 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 |
+| agreement, fault (deg) | **1.97** / 0.19 | 0.21 / 0.23 | **2.55** / 0.99 |
+| state phase difference, no fault (deg) | 0.68 / 0.76 | 0.73 / 0.79 | 0.57 / 0.69 |
+| state phase difference, fault (deg) | 3.78 / 0.32 | 4.21 / 0.46 | 2.91 / 1.49 |
+| transistor RMS phase error, fault (deg) | 4.99 / 2.27 | 3.91 / 2.43 | 6.07 / 3.09 |
+| transistor mean gain, fault (dB) | -22.57 / -22.55 | -26.01 / -26.06 | -20.10 / -19.96 |
+
+The row fails at typical and at fast and hot. The bench completed at every corner, in 93 to 133 s a corner with the fault. At slow and cold the states differ by 4.21° RMS forward, but the model's and the transistors' RMS errors happen to lie within 0.21° of each other, so agreement_deg, a difference of two RMS values, does not show it there. The fault also takes 12 to 14 dB off the transistor channel's mean gain in this bench, far under the specification's -12 dB, but the states bench was not run with the fault.
