@@ -61,9 +61,9 @@ def commit():
     return head, [line[3:] for line in changed]
 
 
-def simulate(config, bench, out, signoff, cores):
+def simulate(config, benches, out, signoff, cores):
     """One signoff sim over every corner; its command, exit code and time."""
-    command = [signoff, "sim", config, bench, "--corner", ",".join(corners()), "-j", str(cores),
+    command = [signoff, "sim", config, *benches, "--corner", ",".join(corners()), "-j", str(cores),
                "--out", out]
     print(" ".join(command), flush=True)
     start = time.monotonic()
@@ -78,9 +78,10 @@ def run(kind, folder, signoff, cores):
     record = {"kind": kind, "commit": head, "changed": changed,
               "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               "runs": {}}
-    record["runs"]["model"] = simulate(CONFIG, "model", f"{folder}/model", signoff, cores)
+    record["runs"]["model"] = simulate(CONFIG, ["model"], f"{folder}/model", signoff, cores)
     if kind == "compression":
-        record["runs"]["compression"] = simulate(RECORDS, "compression", f"{folder}/compression", signoff, cores)
+        record["runs"]["compression"] = simulate(RECORDS, ["compression", "channel_compression"],
+                                                 f"{folder}/compression", signoff, cores)
     (ROOT / folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -91,9 +92,10 @@ def read_record(folder):
     return json.loads(path.read_text())
 
 
-def corner_runs(folder, bench):
-    """{corner: (run folder, None) or (None, reason)} of one signoff sim."""
-    log = ROOT / folder / bench / "sim.log"
+def corner_runs(folder, bench, sim=None):
+    """{corner: (run folder, None) or (None, reason)} of one bench of a signoff sim."""
+    sim = sim or bench
+    log = ROOT / folder / sim / "sim.log"
     if not log.is_file():
         raise RecordError(f"{log} is missing")
     text = log.read_text()
@@ -101,7 +103,7 @@ def corner_runs(folder, bench):
     for corner in corners():
         lines = [match.group(3) for match in SUMMARY.finditer(text)
                  if match.group(1) == bench and match.group(2) == corner]
-        run_folder = ROOT / folder / bench / "spec" / bench / corner
+        run_folder = ROOT / folder / sim / "spec" / bench / corner
         if len(lines) != 1:
             found[corner] = (None, "no figures in the sim log")
         elif FAILED.search(lines[0]):
@@ -297,12 +299,32 @@ def small_signal_lines(blocks_by_corner, curves_by_corner):
     return lines
 
 
+def channel_check(blocks, rows, curves, channel):
+    """(state, direction, transistor point, model point at the same levels, model point) rows."""
+    found = []
+    for row in rows:
+        if row["state"] not in compression.CHECK_STATES:
+            continue
+        for direction in model.DIRECTIONS:
+            if (row["state"], direction) not in channel:
+                raise compression.CompressionError(f"no channel run of state {row['state']} {direction}")
+            levels, measured = channel[row["state"], direction]
+            composed = compression.state_curve(blocks, direction, row, curves, levels)
+            covered = ~np.isnan(composed)
+            transistor = compression.compression_point(levels, 20 * np.log10(np.abs(measured)))
+            same = compression.compression_point(levels[covered], 20 * np.log10(np.abs(composed[covered])))
+            fine = compression.state_compression(blocks, direction, row, curves)[:2]
+            found.append((row["state"], direction, transistor, same, fine))
+    return found
+
+
 def compression_document(folder, output):
     record = read_record(folder)
     rows, _ = table.read()
     blocks_by_corner = corner_blocks(corner_runs(folder, "model"))
     section_runs = corner_runs(folder, "compression")
-    curves_by_corner, results, failures = {}, {}, []
+    channel_runs = corner_runs(folder, "channel_compression", "compression")
+    curves_by_corner, results, failures, checks = {}, {}, [], {}
     for corner in corners():
         blocks, reason = blocks_by_corner[corner]
         if reason:
@@ -324,6 +346,16 @@ def compression_document(folder, output):
                                            for row in rows] for direction in model.DIRECTIONS}
         except (compression.CompressionError, model.ModelError) as error:
             failures.append((corner, "composition", str(error)))
+            continue
+        run_folder, reason = channel_runs[corner]
+        if reason:
+            failures.append((corner, "channel_compression", reason))
+            continue
+        try:
+            checks[corner] = channel_check(blocks, rows, curves_by_corner[corner],
+                                           compression.read_gains(run_folder / compression.CHANNEL_FILE))
+        except (compression.CompressionError, model.ModelError) as error:
+            failures.append((corner, "channel_compression", str(error)))
 
     lines, state = header(record, "bench/model_records.py compression", "model-compression")
     levels = ", ".join(f"{level:g}" for level in compression.LEVELS_DBM)
@@ -355,7 +387,23 @@ def compression_document(folder, output):
     lines += small_signal_lines(blocks_by_corner, {c: v for c, v in curves_by_corner.items()
                                                    if blocks_by_corner[c][0] is not None})
 
-    lines += ["", "## 3 Summary", "",
+    def text(entry):
+        return f"{entry[0]:.2f}" if entry[1] else f"> {entry[0]:.2f}"
+
+    lines += ["", "## 3 Check on the whole channel", "",
+              "The channel_compression bench runs the transistor channel itself in states "
+              + ", ".join(str(state) for state in compression.CHECK_STATES) + ", at the same levels",
+              "and in the same way as the sections, with the levels now at the channel's input port. The",
+              "table below gives its compression point in dBm against the model's, composed at the",
+              "same levels and in steps of 0.1 dB. Points from the levels alone are interpolated",
+              "between 3 dB steps.", "",
+              "| Corner | State | Direction | Transistors | Model, same levels | Model, 0.1 dB steps |",
+              "|---|---|---|---|---|---|"]
+    for corner, entries in checks.items():
+        for state, direction, transistor, same, fine in entries:
+            lines.append(f"| {corner} | {state} | {direction} | {text(transistor)} | {text(same)} | {text(fine)} |")
+
+    lines += ["", "## 4 Summary", "",
               "The table below gives the least, median and largest compression point over the 64",
               "states, in dBm, and the number of states that are bounds.", "",
               "| Corner | Direction | Least | Median | Largest | Bounds |", "|---|---|---|---|---|---|"]
@@ -366,13 +414,10 @@ def compression_document(folder, output):
             lines.append(f"| {corner} | {direction} | {points.min():.2f} | {np.median(points):.2f} | "
                          f"{points.max():.2f} | {bounds} |")
 
-    lines += ["", "## 4 States", "",
+    lines += ["", "## 5 States", "",
               "The table below gives the compression point of every state in dBm, forward / backward.", "",
               "| State | code_i, code_q | " + " | ".join(CORNER_TEXT.get(c, c) for c in results) + " |",
               "|---|---|" + "---|" * len(results)]
-
-    def text(entry):
-        return f"{entry[0]:.2f}" if entry[1] else f"> {entry[0]:.2f}"
 
     for number, row in enumerate(rows):
         cells = [f"{text(results[c]['fwd'][number])} / {text(results[c]['bwd'][number])}" for c in results]

@@ -17,6 +17,11 @@ from . import model
 FREQUENCY_HZ  = 14e9
 REFERENCE_OHM = 50.0
 GAINS_FILE    = "section_gains.json"
+CHANNEL_FILE  = "channel_gains.json"
+
+# States that the channel bench runs whole, to check the composition: one
+# path alone, both near full code with either sign relation, and a low code
+CHECK_STATES = (0, 4, 9, 24)
 
 # Available power at the section's driven port. The first level is the
 # small-signal reference of every run.
@@ -50,6 +55,10 @@ def run_name(path, direction, code, number):
     return f"{path}_{direction}_{code:02d}_{number}"
 
 
+def state_run_name(state, direction, number):
+    return f"state_{direction}_{state:02d}_{number}"
+
+
 def table_codes(rows):
     """Codes of each path that the code table uses, code 0 left out.
 
@@ -79,18 +88,18 @@ def phasor(time, values, frequency_hz, start, stop):
     return 2.0 / count * np.sum(sampled * np.exp(-2j * np.pi * frequency_hz * grid))
 
 
-def read_gain(path, direction, window):
+def read_gain(path, direction, window, ports=("port1", "port2")):
     """Large-signal gain b_out / a_in of one run, from its wrdata file.
 
     The source column is the open-circuit voltage behind 50 ohm, so the
-    incident wave is half of it.
+    incident wave is half of it. ports names the nets of ports 1 and 2.
     """
     path = pathlib.Path(path)
     if not path.is_file():
         raise CompressionError(f"{path}: missing")
     lines = path.read_text().splitlines()
     names = [name.lower() for name in lines[0].split()] if lines else []
-    expected = ["time", "v(source1)", "v(source2)", "v(port1)", "v(port2)"]
+    expected = ["time", "v(source1)", "v(source2)"] + [f"v({port})" for port in ports]
     if names != expected:
         raise CompressionError(f"{path}: columns {names} are not {expected}")
     try:
@@ -116,14 +125,15 @@ def read_gain(path, direction, window):
 # ------------------------------------------------------------------------------
 
 def write_gains(path, gains):
-    records = [{"path": key[0], "direction": key[1], "code": key[2], "levels_dbm": list(LEVELS_DBM),
+    """Gains keyed by (path, direction, code), or by (state, direction) for the channel."""
+    records = [{"key": list(key), "levels_dbm": list(LEVELS_DBM),
                 "gain_real": [value.real for value in values], "gain_imag": [value.imag for value in values]}
                for key, values in sorted(gains.items())]
     pathlib.Path(path).write_text(json.dumps(records, indent=1) + "\n")
 
 
 def read_gains(path):
-    """{(path, direction, code): (levels in dBm, complex gains)} of one run."""
+    """{key: (levels in dBm, complex gains)} of one run, keys as written."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise CompressionError(f"{path}: missing")
@@ -133,7 +143,7 @@ def read_gains(path):
         for record in records:
             levels = np.array(record["levels_dbm"], dtype=float)
             values = np.array(record["gain_real"], dtype=float) + 1j * np.array(record["gain_imag"], dtype=float)
-            gains[record["path"], record["direction"], int(record["code"])] = check_curve(levels, values)
+            gains[tuple(record["key"])] = check_curve(levels, values)
     except (ValueError, KeyError, TypeError) as error:
         raise CompressionError(f"{path}: {error}") from None
     return gains
@@ -299,6 +309,25 @@ def compression_point(levels, gains_db, drop_db=1.0):
     return float(levels[before] + share * (levels[after] - levels[before])), True
 
 
+def state_curve(blocks, direction, row, curves, levels):
+    """Complex channel gain of one state at each input level in dBm.
+
+    A level past the sections' data gives NaN, as do all levels above it.
+    """
+    matrices = state_matrices(blocks, direction, row)
+    used = {path: curves.get((path, direction, row[f"code_{path}"])) for path in model.PATHS}
+    for path in model.PATHS:
+        if row[f"code_{path}"] != 0 and used[path] is None:
+            raise CompressionError(f"no section curve for {path} {direction} code {row[f'code_{path}']}")
+    gains = np.full(len(levels), complex("nan"))
+    for number, level in enumerate(levels):
+        gain, _ = state_gain(matrices, direction, incident_volts(level), used)
+        if np.isnan(gain):
+            break
+        gains[number] = gain
+    return gains
+
+
 def state_compression(blocks, direction, row, curves, start_dbm=-40.0, stop_dbm=20.0):
     """Input compression point of one state, with the gain curve it came from.
 
@@ -306,20 +335,12 @@ def state_compression(blocks, direction, row, curves, start_dbm=-40.0, stop_dbm=
     runs past its last simulated level before the gain has fallen 1 dB, and
     level is then the last input level that the sections' data covered.
     """
-    matrices = state_matrices(blocks, direction, row)
-    used = {path: curves.get((path, direction, row[f"code_{path}"])) for path in model.PATHS}
-    for path in model.PATHS:
-        if row[f"code_{path}"] != 0 and used[path] is None:
-            raise CompressionError(f"no section curve for {path} {direction} code {row[f'code_{path}']}")
-    levels, gains = [], []
-    for level in np.arange(start_dbm, stop_dbm + SEARCH_STEP_DB / 2, SEARCH_STEP_DB):
-        gain, _ = state_gain(matrices, direction, incident_volts(level), used)
-        if np.isnan(gain):
-            break
-        levels.append(level)
-        gains.append(db(gain))
-    if len(levels) < 2:
+    levels = np.arange(start_dbm, stop_dbm + SEARCH_STEP_DB / 2, SEARCH_STEP_DB)
+    gains = state_curve(blocks, direction, row, curves, levels)
+    covered = ~np.isnan(gains)
+    if covered.sum() < 2:
         raise CompressionError(f"state {row.get('state', '?')} {direction}: sections are past their data at "
                                f"{start_dbm:g} dBm")
+    levels, gains = levels[covered], 20.0 * np.log10(np.abs(gains[covered]))
     point, found = compression_point(levels, gains)
-    return point, found, np.array(levels), np.array(gains)
+    return point, found, levels, gains
