@@ -61,8 +61,12 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - Serious
      - The sequencer keeps an invariant every cycle, captures a word on two
        equal samples and resets through a synchroniser.
-     - Function bench gives the first backward word during the swap. The
-       randomised logic bench is not built yet (listed).
+     - Logic bench: the invariant against a reference model every cycle
+       under random asynchronous word changes in every ramp and wait, and
+       all 64 phase words at ready in both directions against the bench's
+       own copy of the code table; planted fault ``ready_early`` on
+       ``logic_failures``. Function bench gives the first backward word
+       during the swap.
    * - R6
      - The wake-up figure could start late or compare against a zero final
        current.
@@ -83,8 +87,11 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - Moderate
      - Both feeds of each pair go to vdd in power-down, every stacked gate is
        pulled low, and the sequencer's clock passes a kit clock-gate cell.
-     - ``wakeup.pd_ua`` at 85 C. The flow's power estimate of the gated
-       sequencer is not built yet (listed).
+     - ``wakeup.pd_ua`` at 85 C, which adds the flow's power-down estimate
+       of the gated sequencer (``flow.pd_current_ua``) to the channel's
+       transistor current. The first estimate was 94 uA from the ungated
+       clock tree, so the reset and ``pd_req`` synchronisers moved onto the
+       gated clock (design note 30).
    * - R9
      - An unstable internal mode is hidden from the channel's mu by the
        hybrid's load.
@@ -120,8 +127,8 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - The core is drawn (``layout/core.py``) and judged extracted in
        ``signoff/core.toml`` of kind analog, with a planted layout fault.
      - ``signoff run signoff/core.toml``: DRC, LVS and ``core_similarity``
-       on the extracted core. The channel's rows on the extracted core are
-       not switched on yet (listed as extracted_core).
+       on the extracted core. Every bench of ``signoff/blaps.toml``
+       simulates the extracted core (folded, ``make folded``).
    * - S3
      - No run sets passives against transistors, the worst case for
        headroom.
