@@ -19,8 +19,8 @@ REFERENCE_OHM = 50.0
 GAINS_FILE    = "section_gains.json"
 CHANNEL_FILE  = "channel_gains.json"
 
-# States that the channel bench runs whole, to check the composition: one
-# path alone, both near full code with either sign relation, and a low code
+# States that the channel bench runs whole, to check the composition: both
+# paths near full code with unequal and equal signs, I alone, and a mid code
 CHECK_STATES = (0, 4, 9, 24)
 
 # Available power at the section's driven port. The first level is the

@@ -104,23 +104,25 @@ The model gives 3.7 to 4.8° at 13 GHz and 5.8 to 7.0° at 15 GHz over the corne
 
 ### 7.2 Compression
 
-`make model-compression` writes doc/model_compression.md, the input 1 dB compression point of each state at 14 GHz in both directions. The section is taken as the only block whose active devices carry signal current. The hybrid and the Wilkinson are passive, and the BM switches are either fully on or off with their gates behind 10 kΩ, so the BM switches, the hybrid and the Wilkinson are taken as linear, with the S-parameters of their block files.
+`make model-compression` writes doc/model_compression.md, the input 1 dB compression point of each state at 14 GHz in both directions. The pairs of the sections are the only devices that amplify the signal, and they are the only part taken as nonlinear. The hybrid and the Wilkinson are passive, and the BM switches are either fully on or off with their gates behind 10 kΩ, so the BM switches, the hybrid and the Wilkinson are taken as linear, with the S-parameters of their block files.
 
 Each section (match, pair, match) is simulated in transient at 14 GHz by `bench/compression.py`, a command bench of `bench/records.toml`, in the same cut of the channel as its block deck. Both ports sit behind 50 Ω, and the input port is driven by a sine that rises over 0.3 ns. One ngspice process a section runs every code of the table, in both directions, at 8 levels of available power from -30 to +3 dBm, changing codes and levels with `alter`. The gain is the fundamental of the output wave over the incident wave, taken over the last 0.5 ns (7 cycles) of a 1.5 ns run with a 1 ps step and Gear integration. A path at code 0 carries no current and is taken as linear.
 
 The state is then composed at one input level at a time. Each section's transmission in the driven direction (S21 forward, S12 backward) is multiplied by the ratio of its large-signal gain to its gain at -30 dBm, interpolated in dB and in phase against the section's drive. The drive is the incident wave at the section's input in a wave solution of the whole state (hybrid, both paths, BMs and Wilkinson, every reflection kept), iterated until both drives settle. The input level rises in steps of 0.1 dB from -40 dBm, and the compression point is the level where the state's gain has fallen 1 dB under its value at -40 dBm, interpolated between steps. When a section is driven past +3 dBm first, the state is recorded as a bound. The transient gain at -30 dBm differs from the block file's S21 or S12 by up to 0.04 dB and 1.5°, which cancels in the ratio. At full code the section has lost about 0.01 dB at -30 dBm, judged from the 0.1 dB it loses at -18 dBm.
 
+The channel_compression bench of `bench/records.toml` checks the composition. It runs the transistor channel itself in four states: 0 (codes 14 and 9, signs unequal), 4 (the I path alone), 9 (codes 15 and 9, signs equal) and 24 (codes 7 and 15) in the same way, at the same levels, and the record compares its compression points with the model's. At the same levels they agree within 0.3 dB at every corner, and the spread of about 2 dB between states 0 and 9, which differ mainly in their signs, is the same on the transistors.
+
 The composition neglects the harmonics that a section sends into its BM and the Wilkinson, any change of the section's port reflections and reverse gain with level, and every coupling between the paths outside their RF ports, as in section 3. Each section was simulated with the other path at code 0 and undriven, so a shift of the shared bias lines with the other path's drive is left out too.
 
 The compression points lie from -6.8 to -3.0 dBm forward and from -3.9 to -0.2 dBm backward over the states and corners, with no state left as a bound. Going backward the signal passes a BM, with its loss of 2.5 to 2.8 dB at 14 GHz (block files of the band run), before it reaches a section, which puts the backward points about 2.8 dB higher. Among states of similar codes the point spreads by about 2 dB with the signs. A section's phase moves with its drive by its own amount at each code, at +3 dBm by about +17° at full code and -23° at code 1 at typical, and whether this turns the I and Q contributions towards or away from each other depends on sign_i and sign_q.
 
-Both records were made by runs of 2026-12-22. The band run took 187 s with two cores. The compression run took 1,769 s with three cores, one a corner, of which the section transients took 28 to 29 minutes a corner for 416 runs (about 4 s each), and the model bench about 2 minutes.
+The band run of 2026-12-22 took 187 s with two cores. The compression run, started the same day with three cores, took 2,358 s: the model bench about 2 minutes, the section transients 31 to 34 minutes a corner for 416 runs (4.5 to 4.9 s each), and the channel check 5 to 6 minutes a corner for 64 runs.
 
 ## 8 Planted fault
 
 `tests/faults/feed_bypass.patch` types both feed bypass capacitors of the match a thousand times too small (w=1.2u l=1.2u in place of 38u, about 2 fF in place of 2.2 pF). The input feeds of the I and Q pairs then meet at vg1 through their feed switches with no bypass at either feed, so the paths couple outside their RF ports, which the model does not hold (section 3). It is a `[[fault]]` entry of `signoff/blaps.toml` that must fail model_agreement.
 
-The table below gives the bench's figures with and without the fault, forward / backward, from `signoff sim signoff/blaps.toml model --corner C` on commit 73a4455, the fault applied with `patch -p1` to a copy of the tree.
+The table below gives the bench's figures with and without the fault, forward / backward, on the folded extraction of the core. Those without the fault come from the model bench runs of the band record (commit 9ba70c9). Those with it come from `signoff sim signoff/blaps.toml model --corner C`, one corner at a time, on a copy of commit 73a4455 with the patch applied by `patch -p1`. The circuits are the same in both commits.
 
 | Figure | Typical | Slow and cold | Fast and hot |
 |---|---|---|---|
@@ -131,4 +133,6 @@ The table below gives the bench's figures with and without the fault, forward / 
 | transistor RMS phase error, fault (deg) | 4.99 / 2.27 | 3.91 / 2.43 | 6.07 / 3.09 |
 | transistor mean gain, fault (dB) | -22.57 / -22.55 | -26.01 / -26.06 | -20.10 / -19.96 |
 
-The row fails at typical and at fast and hot. The bench completed at every corner, in 93 to 133 s a corner with the fault. At slow and cold the states differ by 4.21° RMS forward, but the model's and the transistors' RMS errors happen to lie within 0.21° of each other, so agreement_deg, a difference of two RMS values, does not show it there. The fault also takes 12 to 14 dB off the transistor channel's mean gain in this bench, far under the specification's -12 dB, but the states bench was not run with the fault.
+A capacitor a thousand times too small on vcas (xcc of the bias, w=0.63u l=0.63u in place of 20u) was also tried in the same way. vcas reaches the pairs only through the stacked-gate switches and their 1 pF bypasses, and agreement stayed at 0.13 / 0.36° at typical, so it was not kept.
+
+With the feed bypass fault the row fails at typical and at fast and hot. The bench completed at every corner, in 93 to 133 s a corner with the fault. At slow and cold the states differ by 4.21° RMS forward, but the model's and the transistors' RMS errors happen to lie within 0.21° of each other, so agreement_deg, a difference of two RMS values, does not show it there. The fault also takes 12 to 14 dB off the transistor channel's mean gain in this bench, far under the specification's -12 dB, but the states bench was not run with the fault.

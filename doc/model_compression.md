@@ -13,14 +13,14 @@ state's gain had fallen 1 dB.
 
 ## 1 Runs
 
-The runs were started on 2026-12-22 23:01 UTC on commit 73a4455, with no uncommitted change in circuit, blaps, bench, layout, signoff. The block files come from
+The runs were started on 2026-12-22 23:47 UTC on commit 8e86051, with no uncommitted change in circuit, blaps, bench, layout, signoff. The block files come from
 the model bench and the section gains from the compression bench of `bench/records.toml`,
 at each corner of `signoff/blaps.toml`, run by the commands below.
 
 | Command | Exit code | Run time (s) |
 |---|---|---|
-| `signoff sim signoff/blaps.toml model --corner typ,slow_cold,fast_hot -j 3 --out build/records/compression/model` | 0 | 131 |
-| `signoff sim bench/records.toml compression --corner typ,slow_cold,fast_hot -j 3 --out build/records/compression/compression` | 0 | 1769 |
+| `signoff sim signoff/blaps.toml model --corner typ,slow_cold,fast_hot -j 3 --out build/records/compression/model` | 0 | 137 |
+| `signoff sim bench/records.toml compression channel_compression --corner typ,slow_cold,fast_hot -j 3 --out build/records/compression/compression` | 0 | 2358 |
 
 Every run of every corner completed.
 
@@ -36,7 +36,42 @@ the ratio of large-signal to first-level gain enters the composition.
 | slow_cold | 0.034 | 1.50 |
 | fast_hot | 0.039 | 1.47 |
 
-## 3 Summary
+## 3 Check on the whole channel
+
+The channel_compression bench runs the transistor channel itself in states 0, 4, 9, 24, at the same levels
+and in the same way as the sections, with the levels now at the channel's input port. The
+table below gives its compression point in dBm against the model's, composed at the
+same levels and in steps of 0.1 dB. Points from the levels alone are interpolated
+between 3 dB steps.
+
+| Corner | State | Direction | Transistors | Model, same levels | Model, 0.1 dB steps |
+|---|---|---|---|---|---|
+| typ | 0 | fwd | -5.90 | -6.01 | -6.01 |
+| typ | 0 | bwd | -3.33 | -3.32 | -3.29 |
+| typ | 4 | fwd | -4.91 | -4.81 | -4.60 |
+| typ | 4 | bwd | -2.33 | -2.11 | -1.98 |
+| typ | 9 | fwd | -3.87 | -3.99 | -3.88 |
+| typ | 9 | bwd | -1.14 | -1.16 | -1.07 |
+| typ | 24 | fwd | -3.77 | -3.98 | -3.88 |
+| typ | 24 | bwd | -1.14 | -1.17 | -1.09 |
+| slow_cold | 0 | fwd | -6.65 | -6.76 | -6.64 |
+| slow_cold | 0 | bwd | -3.80 | -3.87 | -3.75 |
+| slow_cold | 4 | fwd | -5.09 | -4.87 | -4.60 |
+| slow_cold | 4 | bwd | -2.37 | -2.07 | -1.86 |
+| slow_cold | 9 | fwd | -3.32 | -3.46 | -3.40 |
+| slow_cold | 9 | bwd | -0.51 | -0.47 | -0.41 |
+| slow_cold | 24 | fwd | -3.32 | -3.53 | -3.47 |
+| slow_cold | 24 | bwd | -0.35 | -0.37 | -0.33 |
+| fast_hot | 0 | fwd | -5.26 | -5.41 | -5.20 |
+| fast_hot | 0 | bwd | -2.65 | -2.59 | -2.47 |
+| fast_hot | 4 | fwd | -4.67 | -4.66 | -4.52 |
+| fast_hot | 4 | bwd | -1.98 | -1.83 | -1.73 |
+| fast_hot | 9 | fwd | -4.00 | -4.12 | -4.03 |
+| fast_hot | 9 | bwd | -1.15 | -1.22 | -1.13 |
+| fast_hot | 24 | fwd | -3.71 | -3.88 | -3.79 |
+| fast_hot | 24 | bwd | -1.19 | -1.25 | -1.20 |
+
+## 4 Summary
 
 The table below gives the least, median and largest compression point over the 64
 states, in dBm, and the number of states that are bounds.
@@ -50,7 +85,7 @@ states, in dBm, and the number of states that are bounds.
 | fast_hot | fwd | -5.21 | -4.52 | -3.69 | 0 |
 | fast_hot | bwd | -2.67 | -1.89 | -0.88 | 0 |
 
-## 4 States
+## 5 States
 
 The table below gives the compression point of every state in dBm, forward / backward.
 
