@@ -121,22 +121,22 @@ ranges were run once outside CI, and two of them break a row (section 4.4).
 
 ### 4.1 Runs
 
-Each figure names the run that made it by one of the keys below. The runs on
-commits 0b5a7c0 and 073708e used the same circuits, code table, layout and
-sequencer as commit 550c3f3, since no file in `circuit/`, `blaps/`, `layout/`
-or `rtl/` changed between them.
+Each figure names the run that made it by one of the keys below.
 
 | Key | Run | Commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met, 22.6 minutes on 8 cores | 550c3f3 |
-| sweep | `make plots`, which runs `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 073708e |
-| wakeup | `signoff sim signoff/blaps.toml wakeup --corner typ`, with v(pd_req) and v(ready) added to the `save` line of `bench/wakeup.cir` and a `wrdata` of the waveforms after its `tran`, no measure changed | 0b5a7c0 |
-| bm-stability | `signoff sim signoff/blaps.toml bm stability --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/extra` | 0b5a7c0 |
+| CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met and 4 of 4 planted faults caught, 26.7 minutes on 8 cores | f4ea4b7 |
+| sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | FIGCOMMIT |
+| flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice` | 8d0ff00 |
+| smoke | `make sequencer-smoke`, the sequencer alone in ngspice with kit buffers | 8d0ff00 |
+| band | `make model-band` (doc/model_band.md) | 9ba70c9 |
+| compression | `make model-compression` (doc/model_compression.md) | 8e86051 |
+| wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | FIGCOMMIT |
 | crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md) | 0b29051 |
 
-The sweep, wakeup and bm-stability runs gave the same typ figures of the
-states, wakeup and stability benches as the CI run, to the digits given here.
+The sweep and wakeup runs are made on the circuits, table and sequencer of
+the CI run, for the plots of section 8.
 The last column of each table says what was simulated. Extracted core means
 the channel with its core as drawn, extracted with capacitance only and folded
 to one instance a device (doc/layout.md), the bias and passive blocks as
@@ -160,19 +160,27 @@ against the limit.
 | Worst S11, 13 to 15 GHz (dB) | <= -7 | -18.47 | -18.52 | -17.16 | fast_hot | 10.16 | CI | extracted core |
 | Worst S22, 13 to 15 GHz (dB) | <= -7 | -9.92 | -10.36 | -9.79 | fast_hot | 2.79 | CI | extracted core |
 | Supply power, worst state (mW) | <= 20 at typ | 14.48 | | | typ | 5.52 | CI | extracted core |
-| Power-down current at 85 C, channel (uA), stretch | <= 10 | 0.79 | 0.21 | 3.46 | fast_hot | 6.54 | CI | extracted core |
-| Power-down current at 85 C, with the sequencer (uA), stretch | <= 10 | pending run | pending run | pending run | | | | extracted core and flow estimate |
-| Wake-up from pd_req, worst of three states (ns) | <= 200 | 127 | 144 | 123 | slow_cold | 56 | CI | extracted core |
+| Power-down current at 85 C, channel and sequencer (uA), stretch | <= 10 | 2.46 | 1.86 | 5.13 | fast_hot | 4.87 | CI | extracted core, and the flow's estimate for the sequencer |
+| of which the channel's transistors (uA) | | 0.79 | 0.20 | 3.47 | fast_hot | | CI | extracted core |
+| of which the sequencer in power-down (uA) | | 1.66 | 1.66 | 1.66 | | | flow | flow's power report, slow 1.08 V 125 C Liberty |
+| Wake-up from pd_req, worst of three states (ns) | <= 200 | 124 | 143 | 121 | slow_cold | 57 | CI | extracted core and sequencer RTL |
 | Function, states within 11.25 deg and 2 dB | 8 of 8 | 8 | 8 | 8 | all | 0 | CI | extracted core |
 | Pair Re(Y22)/Re(Y11) | 0.5 to 2 | 0.56 | 0.53 | 0.64 | slow_cold | 0.03 | CI | extracted core |
 | Pair Im(Y22)/Im(Y11) | 0.5 to 2 | 1.05 | 1.05 | 1.05 | all | 0.55 | CI | extracted core |
-| Least mu, 0.1 to 50 GHz, channel / each pair | >= 1 | 1.004 / 1.013 | 1.004 / 1.013 | 1.005 / 1.014 | typ, slow_cold | 0.004 | CI | extracted core |
+| Least mu, 0.1 to 50 GHz, channel / each pair | >= 1 | 1.004 / 1.013 | 1.004 / 1.012 | 1.005 / 1.014 | typ, slow_cold | 0.004 | CI | extracted core |
 | Stack current after supply ramps (mA) | >= 2 | 4.98 | 3.51 | 6.96 | slow_cold | 1.51 | CI | extracted core |
-| Model against transistors, RMS phase error (deg) | <= 1.0 | 0.13 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 | slow_cold | 0.54 | CI | model and extracted core |
+| Model against transistors, RMS phase error (deg) | <= 1.0 | 0.12 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 | slow_cold | 0.54 | CI | model and extracted core |
 
-The power-down row holds the transistor current of the channel alone. The
-sequencer's power-down current will be added as an estimate from the
-OpenROAD flow's power report, which is not a transistor simulation.
+The power-down row adds two parts. The channel's part is the transistor
+current of the wakeup bench at 85 C. The sequencer's part is an estimate, not
+a transistor simulation: the stock flow's power report for the routed
+sequencer in power-down, with clk running at 100 MHz and gclk stopped (0.41 uA
+of leakage and 1.25 uA from the clock gate's input and its clock tree). It is
+taken on the kit's slow 1.08 V, 125 C Liberty, the only hot one, which bounds
+the leakage at 85 C from above. The fast 1.32 V, -40 C Liberty gives 1.68 uA.
+The wakeup bench reads it from `bench/sequencer_pd.spice`, which
+`make sequencer-pd` writes, and a test fails when that file is older than the
+sequencer's sources.
 
 The drawn core is also judged alone in `signoff/core.toml` in the same CI
 run: no DRC error, an LVS match and the similarity row on the extracted
@@ -187,15 +195,18 @@ Liberty corners in one run.
 | Figure | Limit | Value | Margin | Run | Simulated |
 |---|---|---|---|---|---|
 | Logic bench failures | 0 | 0 | | CI | RTL (Icarus) |
-| Cycles checked against the reference model | >= 10,000 | 25,106 | 15,106 | CI | RTL (Icarus) |
+| Cycles checked against the reference model | >= 10,000 | 25,061 | 15,061 | CI | RTL (Icarus) |
+| Phase words checked at ready, each direction | 64 | 64 | | CI | RTL (Icarus) |
 | Unknown outputs after reset | 0 | 0 | | CI | RTL (Icarus) |
-| Setup slack, slow and fast, 5 % derate, 100 MHz (ns) | >= 0 | 4.889 | 4.889 | CI | routed layout (OpenROAD) |
-| Hold slack, slow and fast, 5 % derate (ns) | >= 0 | 0.111 | 0.111 | CI | routed layout (OpenROAD) |
+| Setup slack, slow and fast, 5 % derate, 100 MHz (ns) | >= 0 | 4.831 | 4.831 | CI | routed layout (OpenROAD) |
+| Hold slack, slow and fast, 5 % derate (ns) | >= 0 | 0.110 | 0.110 | CI | routed layout (OpenROAD) |
 | Routing and antenna violations | 0 | 0 | | CI | routed layout (OpenROAD) |
+| Current in power-down, clk running, project stretch row (uA) | <= 3 | 1.66 | 1.34 | CI | routed layout, flow's power report |
 
-These figures were made on the sequencer of commit 550c3f3, which took the
-codes and signs as inputs. The sequencer with the phase word and its table
-will replace them after its CI run.
+These figures were made on the sequencer with its phase table. The logic
+bench fails when any phase word is not checked at ready in either direction,
+and its reference model reads the code table itself, so a wrong entry of the
+generated table is caught.
 
 ### 4.4 Project rows and budgets
 
@@ -204,10 +215,10 @@ rows are printed and gate nothing. They are given below.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Worst corner | Margin | Run | Simulated |
 |---|---|---|---|---|---|---|---|---|
-| Code table on the block cascade (deg), stretch | <= 2.2 | 1.27 / 1.67 | 1.14 / 1.15 | 2.46 / 2.67 | fast_hot | -0.47, missed | CI | model |
-| BM sign error at 14 GHz (deg), stretch | <= 3 | 0.03 | 1.53 | 2.24 | fast_hot | 0.76 | bm-stability | extracted core |
-| BM sign error, worst in 13 to 15 GHz (deg) | | 8.13 | 8.78 | 9.71 | fast_hot | | bm-stability | extracted core |
-| Internal decay, late over early swing | <= 0.5 | 0.0006 | 0.0012 | 0.0061 | fast_hot | 0.494 | bm-stability | extracted core |
+| Code table on the block cascade (deg), stretch | <= 2.2 | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 | fast_hot | -0.47, missed | CI | model |
+| BM sign error at 14 GHz (deg), stretch | <= 3 | 0.03 | 1.53 | 2.24 | fast_hot | 0.76 | CI | extracted core |
+| BM sign error, worst in 13 to 15 GHz (deg) | | 8.13 | 8.78 | 9.71 | fast_hot | | CI | extracted core |
+| Internal decay, late over early swing | <= 0.5 | 0.0006 | 0.0012 | 0.0061 | fast_hot | 0.494 | CI | extracted core |
 | Section gain, match, pair and match at full code (dB), stretch | >= 4.9 at typ and >= 3.1 at slow_cold (section), >= 7.5 (pair budget) | +0.26 | -1.97 | +1.73 | slow_cold | -5.07 (section), -9.47 (pair), missed | CI | extracted core |
 | M1 fT at full code (GHz) | | 28.5 | 24.3 | 32.3 | | | CI | extracted core |
 | Least Vds - Vdsat at full code (mV), budget | >= +50 | -5 | -36 | +4 | slow_cold | -86, missed | CI | extracted core |
@@ -231,12 +242,40 @@ folded netlist of the mismatch row overstates the spread.
 ### 4.5 Model records
 
 The block model gives the records below, which are too long for a transistor
-run in CI. They are kept in doc/model_records.md.
+run in CI. They come from the model's cascade of block S-parameters, simulated
+at each corner on the extracted core and the schematic blocks. The band record
+is doc/model_band.md (`make model-band`, runs of commit 9ba70c9) and the
+compression record is doc/model_compression.md (`make model-compression`, runs
+of commit 8e86051). No row of the specification binds either figure.
 
-| Figure | Value | Run | Simulated |
-|---|---|---|---|
-| RMS error over 13 to 15 GHz, each direction | pending run | | model |
-| Input 1 dB compression point, each state | pending run | | model |
+The RMS errors over the band are given below, forward / backward. At each
+frequency state 0 is the phase reference and the mean of the 64 gains the gain
+reference.
+
+| Figure | typ | slow_cold | fast_hot | Simulated |
+|---|---|---|---|---|
+| RMS phase error at 13 GHz (deg) | 3.99 / 3.68 | 4.81 / 4.32 | 4.42 / 3.95 | model |
+| RMS phase error at 14 GHz (deg) | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 | model |
+| RMS phase error at 15 GHz (deg) | 6.12 / 5.82 | 6.96 / 6.39 | 5.75 / 5.83 | model |
+| RMS gain error, worst from 13 to 15 GHz (dB) | 0.66 / 0.63 | 0.71 / 0.68 | 0.62 / 0.62 | model |
+
+The phase error rises toward both edges of the band, because the BM's sign
+error grows away from 14 GHz (8 to 10 deg at the edges, bm bench). With the
+BMs given their 14 GHz S-parameters at every frequency, the model gives 1.2 to
+1.7 deg at 15 GHz (design note 33). A user who needs the phase accuracy of
+14 GHz over the whole band must therefore expect about 4 to 7 deg at its
+edges.
+
+The input 1 dB compression point at 14 GHz is given below in dBm of
+available power at the input port, as the least, median and largest over the
+64 states. The section (match, pair, match) is simulated in transient at eight
+input levels and the other blocks are taken as linear. On the transistor
+channel, four states run the same way agree with the model within 0.3 dB.
+
+| Direction | typ | slow_cold | fast_hot | Simulated |
+|---|---|---|---|---|
+| Forward, least / median / largest | -6.10 / -4.89 / -3.59 | -6.78 / -5.01 / -3.03 | -5.21 / -4.52 / -3.69 | model |
+| Backward, least / median / largest | -3.45 / -2.04 / -0.82 | -3.93 / -2.02 / -0.17 | -2.67 / -1.89 / -0.88 | model |
 
 ## 5 Sequencer interface and timing
 
@@ -271,9 +310,13 @@ less than one clock period. The captured state is looked up in
 generated again whenever the table is rebuilt.
 
 All outputs are flip-flops. After reset, pd is 1 and the other outputs are 0.
-Apart from the reset and pd_req synchronisers, the logic runs on a clock
-gated by the kit cell sg13g2_lgcp_1, which stops while the channel is powered
-down.
+Every flip-flop, the synchronisers included, runs on gclk, the output of the
+kit clock-gate cell sg13g2_lgcp_1. The gate stops gclk only while pd is set,
+pd_req is high and both the reset and pd_req synchronisers hold 1, and the
+release of pd_req opens it again without a clock edge of its own
+(doc/sequencer.md section 8). A low pulse of pd_req that is sampled while the
+channel is powered down leaves the power-down state for one cycle, with the
+codes at 0 and ready low.
 
 ### 5.2 Behaviour
 
@@ -303,27 +346,27 @@ The counts are module parameters, with the defaults below.
 
 The sequences below are counted in clk edges after a request pin changes just
 after an edge, with the default counts and a full-scale target of 15 on one
-code. They are those of the sequencer's specification (doc/sequencer.md
-section 5) for the code-and-sign interface of commit 550c3f3. The counts of
-the phase-word sequencer are marked as pending until its logic bench has run.
+code (doc/sequencer.md section 5).
 
-| Sequence | Output change | Edge, commit 550c3f3 | Edge, phase word |
-|---|---|---|---|
-| Wake-up (pd_req falls) | pd falls, codes held at 0 | 3 | pending run |
-| | first ramp step | 8 | pending run |
-| | last ramp step | 11 | pending run |
-| | ready rises | 15 | pending run |
-| Direction change (dir_req toggles) | ready falls, first step down | 3 | pending run |
-| | dir changes | 7 | pending run |
-| | first step up | 11 | pending run |
-| | ready rises | 18 | pending run |
-| New word while ready | codes and signs applied, ready falls | 4 | pending run |
-| | ready rises | 8 | pending run |
-| Power-down (pd_req rises) | pd rises, codes to 0, ready falls | 3 | pending run |
+| Sequence | Output change | Edge |
+|---|---|---|
+| Wake-up (pd_req falls) | pd falls, codes held at 0 | 3 |
+| | first ramp step | 8 |
+| | last ramp step | 11 |
+| | ready rises | 15 |
+| Direction change (dir_req toggles) | ready falls, first step down | 3 |
+| | dir changes | 7 |
+| | first step up | 11 |
+| | ready rises | 18 |
+| New phase word while ready | codes and signs applied, ready falls | 4 |
+| | ready rises | 8 |
+| Power-down (pd_req rises) | pd rises, codes to 0, ready falls | 3 |
 
 At 100 MHz a wake-up therefore reaches ready 150 ns after pd_req, and sooner
-when the target needs fewer steps. The wakeup run shows ready 150 ns after
-each of its three releases at typ (figure 4).
+when the target needs fewer steps. The smoke run of the sequencer alone
+(`make sequencer-smoke`, typ, commit 8d0ff00) gave ready 150.2 ns after the
+release of pd_req with phase word 39, and 172.0 ns after a direction change
+with phase word 24 given during the ramp down.
 
 ## 6 Power-down and wake-up
 
@@ -338,29 +381,35 @@ the target in at most four steps, waits SETTLE_CYCLES and raises ready.
 Wake-up is timed from pd_req, released 0.1 ns after a rising clock edge, until
 both stacks' currents stay within 2 % of their value 300 ns after the release.
 A stack at code 0 counts as settled below 2 % of its code-1 current. The
-figures of each state at typ are given below.
+wakeup bench drives three phase words through the sequencer, and the figures
+of each at typ are given below.
 
-| State after release | Wake-up (ns) | DAC gate line settled (ns) | I stack (mA) | Q stack (mA) | Run | Simulated |
-|---|---|---|---|---|---|---|
-| code_i 15, code_q 15 | 126.66 | 112.99 | 4.983 | 4.983 | wakeup | extracted core |
-| code_i 1, code_q 14 | 119.66 | 111.03 | 0.685 | 4.846 | wakeup | extracted core |
-| code_i 0, code_q 15 | 122.16 | 111.56 | 0.00002 | 4.983 | wakeup | extracted core |
+| Phase word after release | code_i, code_q | Wake-up (ns) | DAC gate line settled (ns) | I stack (mA) | Q stack (mA) | Run | Simulated |
+|---|---|---|---|---|---|---|---|
+| 12 | 15, 13 | 124.01 | 112.09 | 4.983 | 4.627 | CI | extracted core and sequencer RTL |
+| 21 | 1, 15 | 122.16 | 111.56 | 0.685 | 4.983 | CI | extracted core and sequencer RTL |
+| 20 | 0, 15 | 122.16 | 111.56 | 0.00002 | 4.983 | CI | extracted core and sequencer RTL |
 
-The same run gave the power-down figures below. The direction change that
-follows the wake-ups is made with both codes at 0, and the newly active stacks
-show no current peak above their final value.
+The worst wake-up over the three words is 124 ns at typ, 143 ns at slow_cold
+and 121 ns at fast_hot (section 4.2). The same runs gave the power-down
+figures below. The direction change that follows the wake-ups is made with
+both codes at 0, and the newly active stacks show no current peak above their
+final value.
 
-| Figure | typ at 27 C | typ at 85 C | Run | Simulated |
-|---|---|---|---|---|
-| Power-down supply current, channel (uA) | 0.161 | 0.792 | wakeup | extracted core |
-| Power-down current settled, after pd_req rises (ns) | 700 | 400 | wakeup | extracted core |
-| Peak over final current of the new stacks after a direction change | 1.000 | 1.000 | wakeup | extracted core |
-| Sequencer power-down current, flow estimate (uA) | pending run | pending run | | flow power report |
+| Figure | typ at 27 C | typ at 85 C | fast_hot at 85 C | Run | Simulated |
+|---|---|---|---|---|---|
+| Power-down supply current, channel (uA) | 0.162 | 0.794 | 3.466 | CI | extracted core |
+| Sequencer power-down current, flow estimate (uA) | 1.662 | 1.662 | 1.662 | flow | flow's power report |
+| Power-down current, channel and sequencer (uA) | 1.824 | 2.456 | 5.128 | CI | both |
+| Power-down current settled, after pd_req rises (ns) | 700 | 400 | | CI | extracted core |
+| Peak over final current of the new stacks after a direction change | 1.000 | 1.000 | | CI | extracted core |
 
 Note that the power-down current settles slowly, because the feed bypasses and
-the gate lines discharge slowly at low temperature. The power-down row is
+the gate lines discharge slowly at low temperature. The power-down figure is
 therefore read at the first 100 ns step where the current moved by less than
-5 % over the step before, 400 to 700 ns after pd_req rises at typ.
+5 % over the step before, 400 to 700 ns after pd_req rises at typ. At slow_cold
+and -20 C it has not settled within the 1 us that the bench leaves, so the
+bench prints no power-down figure there. The row is judged at 85 C only.
 
 ## 7 Design review
 
@@ -374,10 +423,10 @@ each case. Rows that stay open are repeated in section 9.
 | R2 | Input-gate steering leaves the feed bypass charged by the DAC current alone, and a direction change starts the new stack above full current | serious | top-gate steering, fixed input-gate bias, swap with codes at 0 | wakeup bench in a code-1 state, `wakeup.swap_peak_ratio` |
 | R3 | Amplitude law and its drift with corner break the table's budget | moderate | top-gate steering, table searched on typ and slow_cold cascades | `table.table_phase_rms_deg` at every corner (fast_hot open), `states.phase_rms_deg` at fast_hot |
 | R4 | Phase budget closes for too few mismatch samples | serious | deterministic terms 2.2 deg at slow_cold, mismatch 1.2 deg at 1 sigma | states bench with 40 samples at slow_cold (36 of 40), `bm.bm_sign_error_deg` |
-| R5 | Sequencer raises ready with a stale word | serious | invariant checked every cycle, word captured on two equal samples, reset synchroniser | logic bench, 25,106 cycles, function bench with a word during the swap |
+| R5 | Sequencer raises ready with a stale word | serious | invariant checked every cycle, word captured on two equal samples, reset synchroniser | logic bench, with every phase word at ready in both directions against the bench's own copy of the table; function bench with a word during the swap |
 | R6 | Wake-up figure could start late or compare against zero current | moderate | timed from pd_req after a clock edge, three states, code 0 judged against code 1 | wakeup bench, power-down pulse of the startup bench, planted fault no_startup on `start_up` |
 | R7 | DAC gate line settles too slowly | moderate | 8-unit master diode at 0.27 mA | `wakeup.line_settle_ns` |
-| R8 | Feed switch leaks at fast_hot, sequencer clock runs in power-down | moderate | both feeds to vdd, stacked gates low, gated clock | `wakeup.pd_ua` at 85 C, the flow's power estimate still open |
+| R8 | Feed switch leaks at fast_hot, sequencer clock runs in power-down | moderate | both feeds to vdd, stacked gates low, gated clock with the synchronisers behind the gate (design note 30) | `wakeup.pd_ua` at 85 C with the flow's estimate of the sequencer, `flow.pd_current_ua` |
 | R9 | Unstable internal mode hidden by the hybrid | moderate | mu of each pair at its own ports, impulse at internal nodes | `stability.mu_min`, `stability.decay_ratio` |
 | R10 | One ngspice process a state | moderate | one process loops over 128 states | run times of the CI run |
 | R11 | Leaking feed switch bends low codes at 85 C | minor | removed by top-gate steering and feeds at vdd in power-down | `states.phase_rms_deg` at fast_hot |
@@ -391,8 +440,7 @@ each case. Rows that stay open are repeated in section 9.
 | R16 | Mismatch judged per finger but analysed per instance | moderate | share run with fingers as drawn | `make mismatch-shares` (doc/mismatch_shares.md) |
 
 Planted faults are patches that sign-off applies to a copy. Each must fail the
-row named below, and each was caught in the CI run of commit 550c3f3 except
-where a pending run is marked.
+row named below, and each was caught in the CI run of commit f4ea4b7.
 
 | Fault | Slip | Row it must fail | Run |
 |---|---|---|---|
@@ -400,7 +448,7 @@ where a pending run is marked.
 | ready_early | settle count of the sequencer skipped | `logic_failures` | CI |
 | hybrid_decimal | hybrid coupling capacitor typed ten times too wide | `phase_rms` | CI |
 | dac_plan | one DAC unit of the drawn core placed on the wrong bit | LVS of `signoff/core.toml` | CI |
-| second circuit fault | aimed at the model | `model_agreement` | pending run |
+| feed_bypass | both feed bypass capacitors of the match typed a thousand times too small, so the I and Q feeds couple through vg1 outside the RF ports | `model_agreement` | CI |
 
 ## 8 Curves
 
@@ -429,8 +477,11 @@ current stays.
 
 ![Wake-up waveforms](figures/wakeup.png)
 
-Figure 5, the model's RMS phase error against frequency
-(`figures/model_band.png`), is a pending run.
+Figure 5 gives the model's RMS phase and gain error against frequency, in
+both directions at every corner (`make model-band`, runs of commit 9ba70c9,
+model).
+
+![RMS error against frequency](figures/model_band.png)
 
 Figure 6 shows the drawn core (`make layout-figure`).
 
@@ -439,15 +490,16 @@ Figure 6 shows the drawn core (`make layout-figure`).
 ## 9 Open items
 
 The items below stand in `signoff/pending`, each with its best figure and the
-run that made it.
+run that made it. None of them is a row of the specification: they are the
+crossings run outside CI, one sample of the mismatch-share run, and budgets of
+the design plan. Every row of the specification is met at its three corners.
+The figures named CI were the same in the CI runs of commits 550c3f3 and
+f4ea4b7.
 
 | Item | Best figure | Target | Run |
 |---|---|---|---|
-| phase_lut | the sequencer of commit 550c3f3 takes codes and signs, the phase table is not in it | phase word through `rtl/phase_lut.sv` | |
-| datasheet | this document, with figures of the CI run of commit 550c3f3 | figures of the final CI run | CI |
 | crossings | mean gain -13.03 / -13.13 dB at ss, 1.08 V, 85 C, passives wcs, states bench not converged at ss, 1.08 V, -20 C, passives bcs, M2 31 to 83 mV in triode at three crossings, BM sign error 3.17 deg at ss, 1.08 V, -20 C, passives bcs | every row at every crossing | crossings |
 | shares_convergence | sample 30 of the bias group needs source stepping and counts outside 4 deg (39 of 40 within) | all samples simulated | shares |
-| sequencer_power | power-down row holds the channel alone | channel plus the flow's estimate of the gated sequencer | CI |
 | pair_gain | -1.97 dB at slow_cold | +7.5 dB, section +4.9 dB at typ and +3.1 dB at slow_cold | CI |
 | sat_margin | least Vds - Vdsat -36 mV on M2 at slow_cold | +50 mV | CI |
 | stack_current | 4.98 mA at typ, 3.51 mA at slow_cold, a fall of 29.5 % | at most 15 % fall, 4 mA at typ | CI |
