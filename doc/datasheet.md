@@ -126,12 +126,12 @@ Each figure names the run that made it by one of the keys below.
 | Key | Run | Commit |
 |---|---|---|
 | CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met and 4 of 4 planted faults caught, 26.7 minutes on 8 cores | f4ea4b7 |
-| sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | FIGCOMMIT |
+| sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | e9e59cc |
 | flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice` | 8d0ff00 |
 | smoke | `make sequencer-smoke`, the sequencer alone in ngspice with kit buffers | 8d0ff00 |
 | band | `make model-band` (doc/model_band.md) | 9ba70c9 |
 | compression | `make model-compression` (doc/model_compression.md) | 8e86051 |
-| wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | FIGCOMMIT |
+| wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | e9e59cc |
 | crossings | `make crossings` (doc/crossings.md) | circuits of 550c3f3 |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md) | 0b29051 |
 
