@@ -175,9 +175,11 @@ The power-down row adds two parts. The channel's part is the transistor
 current of the wakeup bench at 85 C. The sequencer's part is an estimate, not
 a transistor simulation: the stock flow's power report for the routed
 sequencer in power-down, with clk running at 100 MHz and gclk stopped (0.41 uA
-of leakage and 1.25 uA from the clock gate's input and its clock tree). It is
-taken on the kit's slow 1.08 V, 125 C Liberty, the only hot one, which bounds
-the leakage at 85 C from above. The fast 1.32 V, -40 C Liberty gives 1.68 uA.
+of leakage and 1.25 uA of internal and switching power of the clock that still
+runs up to the clock gate). It is taken on the kit's slow 1.08 V, 125 C
+Liberty, the only hot one, which bounds the slow process's leakage at 85 C
+from above. It is no such bound for the fast process, whose only Liberty is at
+1.32 V and -40 C and gives 1.68 uA in all.
 The wakeup bench reads it from `bench/sequencer_pd.spice`, which
 `make sequencer-pd` writes, and a test fails when that file is older than the
 sequencer's sources.
@@ -470,10 +472,12 @@ typ, extracted core, 9 points over the band). The worst values, -18.47 dB and
 ![Match over the band](figures/match.png)
 
 Figure 4 gives the supply current, the current of M1 in the I and Q stacks,
-pd_req and ready over the wakeup run at typ. The dashed lines mark the three
-releases of pd_req. After the direction change at 1500 ns the backward
-stacks carry the current, so the M1 currents fall to zero while the supply
-current stays.
+pd_req and ready over the wakeup run at typ, with phase words 12, 21 and 20
+after the three releases of pd_req, which the dashed lines mark. After the
+direction change at 1500 ns the backward stacks carry the current, so the M1
+currents fall to zero while the supply current stays. Each time pd rises, the
+supply current shows a peak of 40 to 44 mA, less than 1 ns wide, while the
+feeds move to vdd.
 
 ![Wake-up waveforms](figures/wakeup.png)
 
