@@ -283,19 +283,10 @@ def band_document(folder, output, plot):
 # Compression
 # ------------------------------------------------------------------------------
 
-def small_signal_lines(blocks_by_corner, curves_by_corner):
+def small_signal_lines(differences):
     """Transient gain at the first level against the block file's S21 or S12."""
     lines = ["| Corner | Largest gain difference (dB) | Largest phase difference (deg) |", "|---|---|---|"]
-    point = compression.center_point()
-    for corner, curves in curves_by_corner.items():
-        blocks = blocks_by_corner[corner][0]
-        worst_db = worst_deg = 0.0
-        for (path, direction, code), (_, values) in curves.items():
-            row, column = (1, 0) if direction == "fwd" else (0, 1)
-            linear = blocks.sections[path, direction, code].s[point, row, column]
-            worst_db = max(worst_db, abs(compression.db(values[0]) - compression.db(linear)))
-            worst_deg = max(worst_deg, abs(float(measure.wrap_deg(np.degrees(np.angle(values[0] / linear))))))
-        lines.append(f"| {corner} | {worst_db:.3f} | {worst_deg:.2f} |")
+    lines += [f"| {corner} | {worst_db:.3f} | {worst_deg:.2f} |" for corner, (worst_db, worst_deg) in differences.items()]
     return lines
 
 
@@ -324,7 +315,7 @@ def compression_document(folder, output):
     blocks_by_corner = corner_blocks(corner_runs(folder, "model"))
     section_runs = corner_runs(folder, "compression")
     channel_runs = corner_runs(folder, "channel_compression", "compression")
-    curves_by_corner, results, failures, checks = {}, {}, [], {}
+    curves_by_corner, results, failures, checks, differences = {}, {}, [], {}, {}
     for corner in corners():
         blocks, reason = blocks_by_corner[corner]
         if reason:
@@ -339,6 +330,11 @@ def compression_document(folder, output):
             failures.append((corner, "compression", str(error)))
             continue
         if blocks is None:
+            continue
+        try:
+            differences[corner] = compression.small_signal_difference(curves_by_corner[corner], blocks)
+        except compression.CompressionError as error:
+            failures.append((corner, "small signal", str(error)))
             continue
         try:
             results[corner] = {direction: [compression.state_compression(blocks, direction, row,
@@ -383,9 +379,11 @@ def compression_document(folder, output):
     lines += ["", "## 2 Section at small signal", "",
               "The table below compares the section's transient gain at its first level with the",
               "S21 (forward) or S12 (backward) of its block file, over every code and direction. Only",
-              "the ratio of large-signal to first-level gain enters the composition.", ""]
-    lines += small_signal_lines(blocks_by_corner, {c: v for c, v in curves_by_corner.items()
-                                                   if blocks_by_corner[c][0] is not None})
+              "the ratio of large-signal to first-level gain enters the composition. A corner whose",
+              f"sections differ by more than {compression.SMALL_SIGNAL_DB:g} dB or "
+              f"{compression.SMALL_SIGNAL_DEG:g} deg ran the transient from another operating",
+              "point than the AC run, and is recorded as a failure.", ""]
+    lines += small_signal_lines(differences)
 
     def text(entry):
         return f"{entry[0]:.2f}" if entry[1] else f"> {entry[0]:.2f}"

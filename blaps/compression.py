@@ -149,18 +149,55 @@ def read_gains(path):
     return gains
 
 
-def check_curve(levels, values):
+def check_levels(levels, values, kind):
+    """Levels that rise, with one finite value each, as arrays."""
     levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=complex)
+    values = np.asarray(values, dtype=kind)
     if levels.ndim != 1 or levels.size < 2 or values.shape != levels.shape:
         raise CompressionError(f"{levels.size} levels and {values.size} gains")
     if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
         raise CompressionError("levels or gains that are not finite")
     if np.any(np.diff(levels) <= 0):
         raise CompressionError("levels do not rise")
+    return levels, values
+
+
+def check_curve(levels, values):
+    levels, values = check_levels(levels, values, complex)
     if np.any(values == 0):
         raise CompressionError("a gain of zero")
     return levels, values
+
+
+# A section transient whose first level strays this far from its block
+# file's S21 or S12 ran from another operating point than the AC run, and the
+# composition refuses it. The runs of the record stay within 0.04 dB and
+# 1.5 deg, the phase part from the transient's own time step.
+SMALL_SIGNAL_DB  = 0.5
+SMALL_SIGNAL_DEG = 5.0
+
+
+def small_signal_difference(curves, blocks):
+    """Largest (dB, deg) of first-level gain against the block files at 14 GHz.
+
+    Raises CompressionError when either exceeds its bound or a block is
+    missing.
+    """
+    point = center_point()
+    worst_db = worst_deg = 0.0
+    for (path, direction, code), (_, values) in curves.items():
+        section = blocks.sections.get((path, direction, code))
+        if section is None:
+            raise CompressionError(f"no block file for section {path} {direction} code {code}")
+        row, column = (1, 0) if direction == "fwd" else (0, 1)
+        ratio = values[0] / section.s[point, row, column]
+        difference_db = abs(db(ratio))
+        difference_deg = abs(math.degrees(math.atan2(ratio.imag, ratio.real)))
+        if difference_db > SMALL_SIGNAL_DB or difference_deg > SMALL_SIGNAL_DEG:
+            raise CompressionError(f"section {path} {direction} code {code}: first level differs from its "
+                                   f"block file by {difference_db:.3f} dB and {difference_deg:.2f} deg")
+        worst_db, worst_deg = max(worst_db, difference_db), max(worst_deg, difference_deg)
+    return worst_db, worst_deg
 
 
 def compression_factor(curve, level):
@@ -289,14 +326,7 @@ def compression_point(levels, gains_db, drop_db=1.0):
     linearly, or (last level, False) when the gain stays within drop_db,
     which makes the last level a lower bound.
     """
-    levels = np.asarray(levels, dtype=float)
-    gains_db = np.asarray(gains_db, dtype=float)
-    if levels.ndim != 1 or levels.size < 2 or gains_db.shape != levels.shape:
-        raise CompressionError(f"{levels.size} levels and {gains_db.size} gains")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains_db))):
-        raise CompressionError("levels or gains that are not finite")
-    if np.any(np.diff(levels) <= 0):
-        raise CompressionError("levels do not rise")
+    levels, gains_db = check_levels(levels, gains_db, float)
     if drop_db <= 0:
         raise CompressionError(f"a drop of {drop_db} dB")
     falls = gains_db[0] - gains_db

@@ -189,3 +189,42 @@ def test_state_without_a_section_curve_is_refused(tmp_path):
     blocks = model.read_blocks(write_ideal(tmp_path))
     with pytest.raises(compression.CompressionError, match="no section curve"):
         compression.state_compression(blocks, "fwd", ROWS[0], {})
+
+
+# ------------------------------------------------------------------------------
+# Section transients against their block files
+# ------------------------------------------------------------------------------
+
+def section_curves(blocks, factor):
+    """A curve for every section whose first level is its S21 or S12 times factor."""
+    point = compression.center_point()
+    curves = {}
+    for (path, direction, code), section in blocks.sections.items():
+        if code == 0:
+            continue
+        linear = section.s[point, 1, 0] if direction == "fwd" else section.s[point, 0, 1]
+        curves[path, direction, code] = compression.check_curve([-30, 0], [linear * factor, linear * factor])
+    return curves
+
+
+def test_small_signal_difference_gives_the_worst_offset(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path, q_section_deg=7.0))
+    factor = 10 ** (0.2 / 20) * np.exp(1j * math.radians(-3.0))
+    worst_db, worst_deg = compression.small_signal_difference(section_curves(blocks, factor), blocks)
+    assert worst_db == pytest.approx(0.2, abs=1e-6)
+    assert worst_deg == pytest.approx(3.0, abs=1e-6)
+
+
+def test_small_signal_difference_refuses_another_operating_point(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    for factor in (0.5, np.exp(1j * math.radians(20)), -1.0):
+        with pytest.raises(compression.CompressionError, match="differs from its block file"):
+            compression.small_signal_difference(section_curves(blocks, factor), blocks)
+
+
+def test_small_signal_difference_refuses_a_missing_block(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    curves = section_curves(blocks, 1.0)
+    del blocks.sections["q", "bwd", 5]
+    with pytest.raises(compression.CompressionError, match="no block file"):
+        compression.small_signal_difference(curves, blocks)

@@ -41,7 +41,8 @@ def test_include_is_current():
 
 def test_include_covers_the_sources():
     names = {str(path.relative_to(ROOT)) for path in flow.SOURCES}
-    assert names == {"rtl/sequencer.sv", "rtl/phase_lut.sv", "flow/config.mk", "flow/constraint.sdc"}
+    assert names == {"rtl/sequencer.sv", "rtl/phase_lut.sv", "flow/config.mk", "flow/constraint.sdc",
+                     "flow/run.py"}
 
 
 def test_digest_follows_every_source(tmp_path, monkeypatch):

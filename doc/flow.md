@@ -74,7 +74,7 @@ The slow Liberty is the kit's only hot one. At 125 °C it is hotter than the 85 
 
 Of the 1.35 µW of dynamic power in the slow report, the clock gate's own internal power is 1.24 µW and the switching of the clk net 0.01 µW. With the reset and pd_req synchronisers on a free-running clk, the same report gave 94.1 µA on commit e7f3423, almost all of it in the clk tree and those four flip-flops (design note 30).
 
-The wakeup bench adds the slow corner's pd_current_ua to the channel's transistor current through bench/sequencer_pd.spice, which `make sequencer-pd` writes after a flow run. Its first lines give the command, the commit, the Liberty corner and the SHA-256 of rtl/*.sv, flow/config.mk and flow/constraint.sdc. The script refuses to write it while any of those files holds uncommitted changes, and tests/test_flow_power.py fails when the digest no longer matches them.
+The wakeup bench adds the slow corner's pd_current_ua to the channel's transistor current through bench/sequencer_pd.spice, which `make sequencer-pd` writes after a flow run. Its first lines give the command, the commit, the Liberty corner and the SHA-256 of rtl/*.sv, flow/config.mk, flow/constraint.sdc and flow/run.py, which holds the power-down activities. The script refuses to write it while any of those files holds uncommitted changes, and tests/test_flow_power.py fails when the digest no longer matches them.
 
 ## 6 Limits of the bench
 
