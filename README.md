@@ -81,7 +81,7 @@ The power-down row adds two parts. The channel's part is the transistor
 current of the wakeup bench at 85 C. The sequencer's part is not a transistor
 simulation: it is the power that the stock flow's report gives for the routed
 sequencer in power-down, with clk running at 100 MHz and gclk stopped, on the
-kit's slow 1.08 V, 125 C Liberty (`make sequencer-pd`, commit 8d0ff00, which
+kit's slow 1.08 V, 125 C Liberty (`make sequencer-pd`, commit 03b79fc, which
 writes `bench/sequencer_pd.spice`). The flow bench prints the same estimate in
 CI. The fast 1.32 V Liberty gives 1.68 uA.
 

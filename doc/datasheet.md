@@ -127,7 +127,7 @@ Each figure names the run that made it by one of the keys below.
 |---|---|---|
 | CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF PASS` with 23 of 23 rows met and 4 of 4 planted faults caught, 26.7 minutes on 8 cores | f4ea4b7 |
 | sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | e9e59cc |
-| flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice` | 8d0ff00 |
+| flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice`; the same figures as on 8d0ff00 | 03b79fc |
 | smoke | `make sequencer-smoke`, the sequencer alone in ngspice with kit buffers | 8d0ff00 |
 | band | `make model-band` (doc/model_band.md) | 9ba70c9 |
 | compression | `make model-compression` (doc/model_compression.md) | 8e86051 |

@@ -47,7 +47,7 @@ The paths from pd, pd_meta, pd_sync and rst_sync_n to the GATE pin of the clock 
 
 After the flow, the bench loads 6_final.odb in OpenROAD with both Liberty corners, reads the SDC, applies the derate, propagates the clocks and reads the flow's extracted parasitics (6_final.spef) at both corners. The worst slack of each kind over both corners is printed. Violations are the entries of the detailed router's final DRC report plus the nets that check_antennas finds on the final design.
 
-The figures below were printed by `make sequencer-pd` (`python3 flow/run.py --include bench/sequencer_pd.spice`, working in build/flow) on commit 8d0ff00, on 2 cores, in 1 min 43 s, of which detailed routing took 59 s.
+The figures below were printed by `make sequencer-pd` (`python3 flow/run.py --include bench/sequencer_pd.spice`, working in build/flow) on commit 8d0ff00, on 2 cores, in 1 min 43 s, of which detailed routing took 59 s. The run on commit 03b79fc, after flow/run.py joined the include's digest, printed the same figures.
 
 | Figure | Slow | Fast | Printed | Unit |
 |---|---|---|---|---|

@@ -108,7 +108,7 @@ The model gives 3.7 to 4.8° at 13 GHz and 5.8 to 7.0° at 15 GHz over the corne
 
 Each section (match, pair, match) is simulated in transient at 14 GHz by `bench/compression.py`, a command bench of `bench/records.toml`, in the same cut of the channel as its block deck. Both ports sit behind 50 Ω, and the input port is driven by a sine that rises over 0.3 ns. One ngspice process a section runs every code of the table, in both directions, at 8 levels of available power from -30 to +3 dBm, changing codes and levels with `alter`. The gain is the fundamental of the output wave over the incident wave, taken over the last 0.5 ns (7 cycles) of a 1.5 ns run with a 1 ps step and Gear integration. A path at code 0 carries no current and is taken as linear.
 
-The state is then composed at one input level at a time. Each section's transmission in the driven direction (S21 forward, S12 backward) is multiplied by the ratio of its large-signal gain to its gain at -30 dBm, interpolated in dB and in phase against the section's drive. The drive is the incident wave at the section's input in a wave solution of the whole state (hybrid, both paths, BMs and Wilkinson, every reflection kept), iterated until both drives settle. The input level rises in steps of 0.1 dB from -40 dBm, and the compression point is the level where the state's gain has fallen 1 dB under its value at -40 dBm, interpolated between steps. When a section is driven past +3 dBm first, the state is recorded as a bound. The transient gain at -30 dBm differs from the block file's S21 or S12 by up to 0.04 dB and 1.5°, which cancels in the ratio. At full code the section has lost about 0.01 dB at -30 dBm, judged from the 0.1 dB it loses at -18 dBm.
+The state is then composed at one input level at a time. Each section's transmission in the driven direction (S21 forward, S12 backward) is multiplied by the ratio of its large-signal gain to its gain at -30 dBm, interpolated in dB and in phase against the section's drive. The drive is the incident wave at the section's input in a wave solution of the whole state (hybrid, both paths, BMs and Wilkinson, every reflection kept), iterated until both drives settle. The input level rises in steps of 0.1 dB from -40 dBm, and the compression point is the level where the state's gain has fallen 1 dB under its value at -40 dBm, interpolated between steps. When a section is driven past +3 dBm first, the state is recorded as a bound. The transient gain at -30 dBm differs from the block file's S21 or S12 by up to 0.04 dB and 1.5°, which cancels in the ratio. A transient that ran from another operating point than the AC block run would differ by much more, so the record refuses a corner whose sections differ by over 0.5 dB or 5° and lists it as a failure. That check was added after the committed record was made, and its figures lie within it. At full code the section has lost about 0.01 dB at -30 dBm, judged from the 0.1 dB it loses at -18 dBm.
 
 The channel_compression bench of `bench/records.toml` checks the composition. It runs the transistor channel itself in four states: 0 (codes 14 and 9, signs unequal), 4 (the I path alone), 9 (codes 15 and 9, signs equal) and 24 (codes 7 and 15) in the same way, at the same levels, and the record compares its compression points with the model's. At the same levels they agree within 0.3 dB at every corner, and the spread of about 2 dB between states 0 and 9, which differ mainly in their signs, is the same on the transistors.
 
