@@ -44,11 +44,11 @@ def check_decay_nodes(netlist):
         raise spice.SimulationError(f"decay nodes not in the netlist: {', '.join(missing)}")
 
 
-def channel_deck(header, netlist, folder, vdd, rows):
+def channel_deck(header, netlist, vdd, rows):
     lines = ["* channel mu over every state"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
-        SWEEP, f"wrs2p {folder}/mu_{word}_{row['state']:02d}.s2p", "destroy all"])
+        SWEEP, f"wrs2p mu_{word}_{row['state']:02d}.s2p", "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -132,7 +132,7 @@ def main():
     try:
         header, netlist, folder, vdd = spice.environment()
         rows, _ = table.read()
-        spice.run(channel_deck(header, netlist, folder, vdd, rows), folder, "channel")
+        spice.run(channel_deck(header, netlist, vdd, rows), folder, "channel")
         networks = [measure.read_network(folder / f"mu_{word}_{row['state']:02d}.s2p", band=False)
                     for word in ("fwd", "bwd") for row in rows]
         channel_mu = measure.mu_min_all(networks)

@@ -14,7 +14,7 @@ from blaps import measure, spice, table  # noqa: E402
 PHASE_LIMIT_DEG = 4.0
 
 
-def deck(header, netlist, folder, vdd, rows, sample=False):
+def deck(header, netlist, vdd, rows, sample=False):
     """A nominal run solves 13 to 15 GHz and reads the supply in its own
     operating point. A mismatch sample feeds only the phase row, which is
     taken at 14 GHz, so it solves that point alone and skips the separate
@@ -26,7 +26,7 @@ def deck(header, netlist, folder, vdd, rows, sample=False):
     else:
         analysis = ["op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma", "sp lin 9 13e9 15e9 0"]
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: analysis + [
-        f"wrs2p {folder}/{word}_{row['state']:02d}.s2p", "destroy all"])
+        f"wrs2p {word}_{row['state']:02d}.s2p", "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -38,7 +38,7 @@ def main():
     try:
         header, netlist, folder, vdd = spice.environment()
         rows, _ = table.read()
-        text = spice.run(deck(header, netlist, folder, vdd, rows, sample), folder, "states")
+        text = spice.run(deck(header, netlist, vdd, rows, sample), folder, "states")
         if sample:
             figures = measure.center_figures(folder)
         else:

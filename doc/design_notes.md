@@ -547,3 +547,15 @@ rises from 4.42 / 3.95 to 5.11 / 5.10 deg with the BMs held, so there the BM
 partly offsets another block. The model's figures were not checked against
 the transistor channel away from 14 GHz. The fix is a BM whose response
 changes less across the band, which is not made yet.
+
+## 34 Touchstone files lost in a folder with capitals
+
+A clean-clone CI run in a temporary folder named with capitals (/tmp/ci2.uxJt)
+lost every Touchstone file of the states and stability benches: the benches
+stopped on `fwd_00.s2p: missing`, ten rows gave no figure, and the planted
+hybrid fault could catch nothing. ngspice lowers the case of the path that
+`wrs2p` is given, so an absolute path into such a folder names a folder that
+does not exist, and the command writes nothing and reports no error. `wrdata`
+keeps the case. The states, stability and mismatch-share sample benches now
+give `wrs2p` a bare file name, which lands in the run folder because ngspice
+runs there. Every earlier run had a folder in lower case.
