@@ -251,24 +251,24 @@ def read_channel(folder, states=STATES, band=True):
 # Channel figures
 # ------------------------------------------------------------------------------
 
-def center_gain(network, row, column):
-    """One S-parameter of a network at 14 GHz."""
-    index = _point(network.f, CENTER_HZ)
+def center_gain(network, row, column, frequency=CENTER_HZ):
+    """One S-parameter of a network at 14 GHz or another of its points."""
+    index = _point(network.f, frequency)
     if index is None:
-        raise MeasureError(f"{network.name}: no point at 14 GHz")
+        raise MeasureError(f"{network.name}: no point at {frequency / 1e9:g} GHz")
     value = complex(network.s[index, row, column])
     if value == 0:
-        raise MeasureError(f"{network.name}: zero gain at 14 GHz")
+        raise MeasureError(f"{network.name}: zero gain at {frequency / 1e9:g} GHz")
     return value
 
 
-def center_gains(forward, backward):
+def center_gains(forward, backward, frequency=CENTER_HZ):
     """Forward S21 and backward S12 at 14 GHz, in state order.
 
     Port 1 is rfa and port 2 is rfb in every file.
     """
-    forward_gains = np.array([center_gain(n, 1, 0) for n in forward])
-    backward_gains = np.array([center_gain(n, 0, 1) for n in backward])
+    forward_gains = np.array([center_gain(n, 1, 0, frequency) for n in forward])
+    backward_gains = np.array([center_gain(n, 0, 1, frequency) for n in backward])
     return forward_gains, backward_gains
 
 
@@ -312,6 +312,13 @@ def channel_figures(folder, states=STATES):
                                                              backward_gains)
     figures["s11_max_db"]            = s11_max_db
     figures["s22_max_db"]            = s22_max_db
+
+    # Band edges, each against its own state 0 at that frequency
+    for frequency in BAND_HZ:
+        edge_forward, edge_backward = center_gains(forward, backward, frequency)
+        name = f"phase_rms_{frequency / 1e9:g}ghz_deg"
+        figures[name + "_fwd"] = phase_rms_deg(edge_forward)
+        figures[name + "_bwd"] = phase_rms_deg(edge_backward)
 
     for name, value in figures.items():
         if math.isnan(value):

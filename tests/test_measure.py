@@ -152,7 +152,30 @@ def test_figure_names_and_order():
         "phase_rms_deg_fwd", "phase_rms_deg_bwd",
         "gain_rms_db_fwd", "gain_rms_db_bwd",
         "gain_mean_db_fwd", "gain_mean_db_bwd",
-        "phase_consistency_deg", "s11_max_db", "s22_max_db"]
+        "phase_consistency_deg", "s11_max_db", "s22_max_db",
+        "phase_rms_13ghz_deg_fwd", "phase_rms_13ghz_deg_bwd",
+        "phase_rms_15ghz_deg_fwd", "phase_rms_15ghz_deg_bwd"]
+
+
+def test_band_edges_perfect_shifter():
+    # Every case tilts state k by 0.5 deg per GHz times k off 14 GHz.
+    tilt = 0.5 * math.sqrt(sum(k * k for k in range(64)) / 64)
+    result = figures("perfect", 64)
+    for name in ("phase_rms_13ghz_deg_fwd", "phase_rms_13ghz_deg_bwd",
+                 "phase_rms_15ghz_deg_fwd", "phase_rms_15ghz_deg_bwd"):
+        assert result[name] == approx(tilt)
+
+
+def test_band_edges_add_to_own_errors():
+    # The tilt adds to the forward errors at one edge and cancels at the other.
+    index = np.arange(64)
+    error = np.array([0.0] + [3.0 if k % 2 else -3.0 for k in range(1, 64)])
+    result = figures("errors", 64)
+    low = math.sqrt(np.mean(np.square(error - 0.5 * index)))
+    high = math.sqrt(np.mean(np.square(error + 0.5 * index)))
+    assert low != pytest.approx(high, rel=1e-3)
+    assert result["phase_rms_13ghz_deg_fwd"] == approx(low)
+    assert result["phase_rms_15ghz_deg_fwd"] == approx(high)
 
 
 def test_perfect_shifter():
@@ -357,6 +380,10 @@ def test_command_prints_judged_lines():
         "phase_consistency_deg = 4.5",
         "s11_max_db = -20",
         "s22_max_db = -15",
+        "phase_rms_13ghz_deg = 18.459",
+        "phase_rms_13ghz_deg = 18.7712",
+        "phase_rms_15ghz_deg = 18.5401",
+        "phase_rms_15ghz_deg = 17.8706",
     ]
 
 
@@ -364,7 +391,7 @@ def test_command_with_fewer_states():
     result = run_cli(case("reflection_low"), "--states", "8")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[-2:] == ["s11_max_db = -9.5", "s22_max_db = -8.25"]
+    assert lines[7:9] == ["s11_max_db = -9.5", "s22_max_db = -8.25"]
 
 
 # ------------------------------------------------------------------------------
