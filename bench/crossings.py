@@ -14,7 +14,14 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "bench" / "crossings.toml"
-BENCHES = ("core", "bm", "startup", "states")
+BENCHES = ("core", "bm", "startup", "states", "stability", "wakeup")
+COMMANDS = ("states", "stability")
+
+# ss and ff at 1.08 and 1.32 V, -20 and 85 C, wcs beside ss and bcs beside
+# ff, then three with the other passives. Three are the sign-off corners.
+CROSSINGS = ("slow_cold", "ss_cold_bcs", "ss_high_cold_wcs", "slow_hot", "ss_hot_bcs", "ss_high_hot_wcs",
+             "ff_low_cold_bcs", "ff_cold_bcs", "ff_low_hot_bcs", "fast_hot", "ff_hot_wcs")
+CONFIGS = (CONFIG, ROOT / "signoff" / "blaps.toml", ROOT / "signoff" / "blaps.limits.toml")
 
 # ------------------------------------------------------------------------------
 # Figures and plan budgets
@@ -56,6 +63,20 @@ LABELS = {
     "s22_max_db":             "Worst S22, 13 to 15 GHz (dB)",
     "power_mw":               "Supply power, worst state (mW)",
     "phase_rms_ok":           "Both directions within 4 deg (1 is yes)",
+    "phase_rms_13ghz_deg":    "RMS phase error at 13 GHz (deg), fwd / bwd",
+    "phase_rms_15ghz_deg":    "RMS phase error at 15 GHz (deg), fwd / bwd",
+    "mu_min":                 "Least mu, channel / I pair / Q pair",
+    "decay_ratio":            "Internal decay ratio, worst node",
+    "wake_ns":                "Wake-up from pd_req, three states (ns)",
+    "line_settle_ns":         "DAC gate line settling (ns)",
+    "stack_i_ma":             "I stack current after wake-up (mA)",
+    "stack_q_ma":             "Q stack current after wake-up (mA)",
+    "pd_ua":                  "Power-down current, channel and sequencer estimate (uA)",
+    "pd_channel_ua":          "Power-down current, channel (uA)",
+    "pd_sequencer_ua":        "Power-down current, sequencer estimate (uA)",
+    "pd_settle_ns":           "Power-down current settling (ns)",
+    "swap_peak_ratio":        "Stack current peak during the direction swap, ratio",
+    "swap_peak_ma":           "Stack current peak during the direction swap (mA)",
 }
 
 # Budgets of the plan that no row of the specification holds, as (least, text)
@@ -88,28 +109,31 @@ def spec_rows():
     return rows
 
 
-def corners():
-    return [entry["name"] for entry in tomllib.loads(CONFIG.read_text())["corner"]]
+def corner_entries():
+    entries = {}
+    for path in CONFIGS:
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            entries[entry["name"]] = entry
+    missing = [name for name in CROSSINGS if name not in entries]
+    if missing:
+        raise RunError(f"no corner entry for {', '.join(missing)}")
+    return entries
 
 
-def corner_text(name):
-    entry = next(item for item in tomllib.loads(CONFIG.read_text())["corner"] if item["name"] == name)
-    return f"{entry['process']}, {entry['vdd']:g} V, {entry['temp']} C, passives {entry['res']}"
+def corner_text(entry):
+    return f"{entry['process']}, {entry['vdd']:g} V, {entry['temp']} C, passives {entry.get('res', 'typical')}"
 
 
 # ------------------------------------------------------------------------------
 # Reading one crossing
 # ------------------------------------------------------------------------------
 
-def read_crossing(folder, corner):
-    """({bench: {figure: [values]}}, {figure: [(row, status, limit, stretch)]}, seconds, {bench: reason}).
+def read_crossing(folder, corner, text):
+    """({bench: {figure: [values]}}, {figure: [(row, status, limit, stretch)]}, {bench: reason}).
 
     A bench whose run failed has no figures and gives its reason instead.
     """
-    log = folder / f"{corner}.log"
-    if not log.is_file():
-        raise RunError(f"{log} is missing")
-    text = log.read_text()
+    log = folder / "crossings.log"
 
     figures, failures = {}, {}
     for bench in BENCHES:
@@ -121,8 +145,8 @@ def read_crossing(folder, corner):
             failures[bench] = summary[0].group(3).split("; see ")[0]
             continue
         names = [item.split("=", 1)[0].strip() for item in summary[0].group(3).split(", ")]
-        run = folder / corner / "spec" / bench / corner
-        output = run / ("command.log" if bench == "states" else "run.log")
+        run = folder / "spec" / bench / corner
+        output = run / ("command.log" if bench in COMMANDS else "run.log")
         if not output.is_file():
             raise RunError(f"{output} is missing")
         values = {}
@@ -140,8 +164,7 @@ def read_crossing(folder, corner):
         if name in rows and where == corner:
             figure, stretch = rows[name]
             verdicts.setdefault(figure, []).append((name, status, limit, stretch))
-    seconds = read_seconds(folder / f"{corner}.time")
-    return figures, verdicts, seconds, failures
+    return figures, verdicts, failures
 
 
 def read_seconds(path):
@@ -173,47 +196,62 @@ def cell(bench, name, values, verdicts):
 
 
 def commit():
+    """Short hash of HEAD and the tracked files that differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "circuit", "blaps", "layout", "signoff/blaps.toml", "signoff/blaps.limits.toml", "bench/crossings.toml",
-                                "bench/core.cir", "bench/bm.cir", "bench/startup.cir", "bench/states.py"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.split("\n")
     except (OSError, subprocess.CalledProcessError):
         raise RunError("git could not name the commit") from None
-    return head + (" with local changes" if dirty else "")
+    return head, [line[3:] for line in changed if line.strip()]
 
 
-def document(folder, cores):
-    names = corners()
-    runs = {corner: read_crossing(folder, corner) for corner in names}
-    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+def document(folder):
+    entries = corner_entries()
+    text = (folder / "crossings.log").read_text() if (folder / "crossings.log").is_file() else None
+    if text is None:
+        raise RunError(f"{folder / 'crossings.log'} is missing")
+    runs = {corner: read_crossing(folder, corner, text) for corner in CROSSINGS}
+    seconds = read_seconds(folder / "crossings.time")
+    command = (folder / "crossings.command").read_text().strip()
+    head, changed = (folder / "crossings.commit").read_text().split("\n", 1)
+    changed = [name for name in changed.split("\n") if name]
+    where = f"commit {head}"
+    if changed:
+        where += " with uncommitted changes to " + ", ".join(f"`{name}`" for name in changed)
     lines = [
         "<!-- generated by bench/crossings.py (make crossings) from its own runs; do not edit -->",
         "",
         "# BLAPS crossings",
         "",
         "The locked corners move process, supply, temperature and passives together. The",
-        "crossings below pull them apart within the ranges of the specification, and each",
-        "block's shortest bench (core, bm, startup) and the channel's states bench are run",
-        "there once, outside CI. Every figure comes from the channel with its core as drawn",
-        "and extracted (`layout/fold.py`), the other blocks being schematics, with no mismatch.",
-        "A bench that failed at a crossing is listed with its reason, and its figures are left",
-        "empty.",
+        "crossings below pull them apart within the ranges of the specification: slow and",
+        "fast devices at 1.08 and 1.32 V and at -20 and 85 C, with wcs passives beside slow",
+        "devices and bcs beside fast ones, and three crossings with the other passives. Three",
+        "of the eleven are corners of the sign-off and run under their names. The core, bm,",
+        "startup, states, stability and wakeup benches are run at every crossing once,",
+        "outside CI. Every figure comes from the channel with its core as drawn and extracted",
+        "(`layout/fold.py`), the other blocks being schematics, with no mismatch. A bench that",
+        "failed at a crossing is listed with its reason, and its figures are left empty.",
         "",
         "## 1 Runs",
         "",
-        f"The figures were made by `make crossings` on the circuits of commit {commit()} on {today}. It runs",
-        f"`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j {cores}`",
-        "once for each crossing. The crossings and their run times are listed below.",
+        f"The figures were made by `make crossings` on {where}, in one run of",
+        f"{seconds / 60:.0f} minutes:",
         "",
-        "| Crossing | Process, supply, temperature, passives | Run time (s) |",
-        "|---|---|---|",
+        f"    {command}",
+        "",
+        "The wakeup bench also runs at 85 C at every crossing for the power-down row. The",
+        "crossings are listed below.",
+        "",
+        "| Crossing | Process, supply, temperature, passives |",
+        "|---|---|",
     ]
-    for corner in names:
-        lines.append(f"| {corner} | {corner_text(corner)} | {runs[corner][2]:.0f} |")
+    for corner in CROSSINGS:
+        lines.append(f"| {corner} | {corner_text(entries[corner])} |")
 
-    failed = [(corner, bench, reason) for corner in names for bench, reason in runs[corner][3].items()]
+    failed = [(corner, bench, reason) for corner in CROSSINGS for bench, reason in runs[corner][2].items()]
     if failed:
         lines += ["", "The runs below failed, each with the reason that the bench gave.", "",
                   "| Crossing | Bench | Reason |", "|---|---|---|"]
@@ -223,23 +261,26 @@ def document(folder, cores):
         "",
         "## 2 Figures",
         "",
-        "Every figure that the four benches print is given below for each crossing. A",
-        "figure in bold misses a row of the specification that holds at every corner, or a",
-        "budget of the plan (Vds - Vdsat of every stack device at least +50 mV at full code,",
-        "full-code stack current at least 3.4 mA). The limit follows the figure. Rows that",
-        "the specification sets at typical alone (power, the typical phase goal) are not",
-        "marked here.",
+        "Every figure that the six benches print is given below for each crossing. A",
+        "figure in bold misses a row that holds at every corner (a stretch row is marked",
+        "so), or a budget of the plan (Vds - Vdsat of every stack device at least +50 mV at",
+        "full code, full-code stack current at least 3.4 mA). The limit follows the figure.",
+        "Rows that the specification sets at typical alone (power, the typical phase goal)",
+        "are not marked here.",
         "",
-        "| Bench | Figure | " + " | ".join(names) + " |",
-        "|---|---|" + "---|" * len(names),
+        "| Bench | Figure | " + " | ".join(CROSSINGS) + " |",
+        "|---|---|" + "---|" * len(CROSSINGS),
     ]
     for bench in BENCHES:
-        done = [runs[corner][0][bench] for corner in names if bench in runs[corner][0]]
-        order = list(done[0]) if done else []
+        order = []
+        for corner in CROSSINGS:
+            for name in runs[corner][0].get(bench, {}):
+                if name not in order:
+                    order.append(name)
         for name in order:
             cells = []
-            for corner in names:
-                figures, verdicts, _, failures = runs[corner]
+            for corner in CROSSINGS:
+                figures, verdicts, failures = runs[corner]
                 if bench in failures:
                     cells.append("failed")
                     continue
@@ -251,20 +292,23 @@ def document(folder, cores):
 
 
 def run(folder, signoff, cores):
-    """One signoff sim a crossing, its log and its run time beside it."""
+    """One signoff sim over every crossing, its log, command and run time beside it."""
+    corner_entries()
     folder.mkdir(parents=True, exist_ok=True)
-    for corner in corners():
-        command = [signoff, "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corner,
-                   "--samples", "0", "-j", str(cores), "--out", str(folder / corner)]
-        print(" ".join(command), flush=True)
-        start = time.monotonic()
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (folder / f"{corner}.time").write_text(f"{time.monotonic() - start:.0f}\n")
-        (folder / f"{corner}.log").write_text(done.stdout + done.stderr)
-        # Exit code 1 also stands for a missed row or a failed bench, which are
-        # results here and go into the document
-        if done.returncode not in (0, 1):
-            raise RunError(f"signoff sim at {corner}: exit code {done.returncode}; see {folder / corner}.log")
+    head, changed = commit()
+    command = [signoff, "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(CROSSINGS),
+               "--samples", "0", "-j", str(cores), "--out", str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)]
+    print(" ".join(command), flush=True)
+    (folder / "crossings.command").write_text(" ".join(command) + "\n")
+    (folder / "crossings.commit").write_text(head + "\n" + "\n".join(changed) + "\n")
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "crossings.time").write_text(f"{time.monotonic() - start:.0f}\n")
+    (folder / "crossings.log").write_text(done.stdout + done.stderr)
+    # Exit code 1 also stands for a missed row or a failed bench, which are
+    # results here and go into the document
+    if done.returncode not in (0, 1):
+        raise RunError(f"signoff sim: exit code {done.returncode}; see {folder / 'crossings.log'}")
 
 
 def main():
@@ -272,14 +316,14 @@ def main():
     parser.add_argument("--folder", default="build/crossings", help="run folder (default build/crossings)")
     parser.add_argument("--output", default="doc/crossings.md", help="document (default doc/crossings.md)")
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
-    parser.add_argument("-j", dest="cores", type=int, default=2, help="cores for each signoff sim (default 2)")
+    parser.add_argument("-j", dest="cores", type=int, default=2, help="cores for the signoff sim (default 2)")
     parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
     args = parser.parse_args()
     folder = (ROOT / args.folder).resolve()
     try:
         if not args.table_only:
             run(folder, args.signoff, args.cores)
-        text = document(folder, args.cores)
+        text = document(folder)
     except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
