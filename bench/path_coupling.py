@@ -22,18 +22,14 @@ def side(net):
     return None
 
 
-# BM switch gates, their sign lines and drains
-BM_NET = re.compile(r"^(g[iq][ab]|sign_[iq]|sw[iq][ab])$")
-
-
-def decouple(text, bm_only=False):
+def decouple(text, nets=None):
     """Each capacitor between an I net and a Q net becomes two of the same
     value from each net to vss, so every net keeps its load."""
     lines, moved = [], 0
     for line in text.splitlines():
         fields = line.split()
         if (len(fields) == 4 and fields[0][0] in "cC" and {side(fields[1]), side(fields[2])} == {"i", "q"}
-                and (not bm_only or (BM_NET.match(fields[1]) and BM_NET.match(fields[2])))):
+                and (nets is None or (nets.match(fields[1]) and nets.match(fields[2])))):
             lines.append(f"{fields[0]}_a {fields[1]} vss {fields[3]}")
             lines.append(f"{fields[0]}_b {fields[2]} vss {fields[3]}")
             moved += 1
@@ -45,11 +41,11 @@ def decouple(text, bm_only=False):
 def main():
     parser = argparse.ArgumentParser(description="Move the I-Q coupling capacitors of an extracted core to ground")
     parser.add_argument("netlist", help="folded extraction, rewritten in place")
-    parser.add_argument("--bm-only", action="store_true", help="only those between the BM switch nets of the paths")
+    parser.add_argument("--nets", type=re.compile, help="only those whose two nets match this expression")
     args = parser.parse_args()
     path = pathlib.Path(args.netlist)
     try:
-        text, moved = decouple(path.read_text(), args.bm_only)
+        text, moved = decouple(path.read_text(), args.nets)
     except OSError as error:
         print(f"path_coupling: {error}", file=sys.stderr)
         return 1

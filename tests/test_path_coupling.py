@@ -2,6 +2,7 @@
 # test_path_coupling.py     I-Q coupling moved to ground
 # ==============================================================================
 
+import re
 import subprocess
 import sys
 
@@ -24,8 +25,8 @@ def test_cross_capacitors_move_to_ground():
     assert "Cw3 ia vg1 3e-15" in text and "Cw4 ia ib 4e-15" in text
 
 
-def test_bm_only_keeps_other_coupling():
-    text, moved = path_coupling.decouple(NETLIST, bm_only=True)
+def test_chosen_nets_keep_other_coupling():
+    text, moved = path_coupling.decouple(NETLIST, re.compile(r"^g[iq][ab]$"))
     assert moved == 1
     assert "Cw1 ia qa 1e-15" in text and "Cw2_a gib vss 2e-15" in text
 

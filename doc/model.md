@@ -78,7 +78,16 @@ The figures below come from the model bench in the whole sign-off run of `.ci/ru
 | transistor mean gain, fwd / bwd (dB) | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.86 |
 | state phase difference, fwd / bwd (deg) | 0.68 / 0.76 | 0.73 / 0.79 | 0.57 / 0.69 |
 
-The model and the transistors differ by 0.46 deg of RMS phase error at most, and their mean gains agree within 0.003 dB, so the agreement limit of 1.0 deg is met with 0.54 deg to spare. On the schematic (CI run of commit 4bda395) the largest difference was 0.15 deg and the state phase difference 0.10 to 0.24 deg. The cause of the larger state phase difference on the extracted core was not traced. The model leaves out every coupling between the paths outside their RF ports (section 3), and the drawn core adds wiring between the I and Q pairs. The port lines alone coupled 3.9 fF before they were drawn 6 um apart (design note 24).
+The model and the transistors differ by 0.46 deg of RMS phase error at most, and their mean gains agree within 0.003 dB, so the agreement limit of 1.0 deg is met with 0.54 deg to spare. On the schematic (CI run of commit 4bda395) the largest difference was 0.15 deg and the state phase difference 0.10 to 0.24 deg. The larger state phase difference on the extracted core comes from the capacitance that the drawn core puts between the I and Q paths, which the model leaves out (section 3). The runs below moved such capacitors of the folded extraction to ground, each as two capacitors of the same value from its two nets to vss, so that every net keeps its load. Each was one model bench at typical (`signoff sim signoff/blaps.toml model --corner typ`) in a worktree of commit 9aefbcd, whose circuits are those of the CI run above, after `python3 bench/path_coupling.py` had rewritten build/layout/core.folded.spice with the options given. The BM row was made with an earlier form of the script, whose `--bm-only` option held the same pattern as the `--nets` given here.
+
+| Capacitors moved | Options | Count | State phase difference, fwd / bwd (deg) | Agreement, fwd / bwd (deg) |
+|---|---|---|---|---|
+| none (CI run of 550c3f3) | | 0 | 0.68 / 0.76 | 0.12 / 0.36 |
+| every one between an I net and a Q net | none | 33 | 0.18 / 0.29 | 0.06 / 0.11 |
+| between the pair ports, top gates and stack gates | `--nets '^(i[ab]\|q[ab]\|ivtop\|qvtop\|ig[2356]\|qg[2356])$'` | 12 | 0.26 / 0.37 | 0.10 / 0.18 |
+| between the BM switch gates, sign lines and drains | `--nets '^(g[iq][ab]\|sign_[iq]\|sw[iq][ab])$'` | 13 | 0.62 / 0.69 | 0.10 / 0.32 |
+
+With every coupling capacitor moved, the difference falls to that of the schematic. Most of it comes from 12 capacitors between the two pairs' ports and gate lines (0.92 fF from ia to qa and from ib to qb, 4.45 fF from ivtop to qvtop), and little from the BM's switch lines. The model is therefore right about each path, and the 0.4 to 0.5 deg between the two is signal that crosses between the pairs inside the drawn core.
 
 ## 6 Use
 
