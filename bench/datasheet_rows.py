@@ -133,10 +133,13 @@ def margin(row, by_corner):
     return worst
 
 
-def table(entries, values, spec, run):
+def table(entries, values, spec, run, short=False):
+    """Markdown table, or with short set one without worst corner, margin and run."""
     rows = limits()
     lines = ["| Figure | Limit | " + " | ".join(CORNERS) + " | Worst corner | Margin | Run |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    if short:
+        lines = ["| Figure | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for label, source, form, scale in entries:
         if source.startswith("row:"):
             name = source[4:]
@@ -153,7 +156,10 @@ def table(entries, values, spec, run):
         else:
             limit, where = limit_text(row), worst[1]
             room = form.replace("+", "").format(worst[0] * scale) + (", missed" if worst[0] < 0 else "")
-        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {where} | {room} | {run} |")
+        if short:
+            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+        else:
+            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {where} | {room} | {run} |")
     return lines
 
 
@@ -169,10 +175,11 @@ def replace(text, key, lines):
 
 def main():
     global CORNERS
-    parser = argparse.ArgumentParser(description="Write the datasheet's row tables from a sign-off run")
+    parser = argparse.ArgumentParser(description="Write the row tables of the datasheet and the README from a sign-off run")
     parser.add_argument("spec", help="the run's spec folder (build/signoff/blaps/spec of a whole run)")
     parser.add_argument("--run", default="CI", help="run key that the tables name (default CI)")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the run, in column order")
     args = parser.parse_args()
     CORNERS = tuple(args.corners.split(","))
@@ -183,10 +190,14 @@ def main():
         text = path.read_text()
         text = replace(text, "specification", table(SPECIFICATION, values, spec, args.run))
         text = replace(text, "project", table(PROJECT, values, spec, args.run))
+        readme = ROOT / args.readme
+        summary = replace(readme.read_text(), "summary",
+                          table(SPECIFICATION + PROJECT, values, spec, args.run, short=True))
     except (RowError, OSError, KeyError, ValueError) as error:
         print(f"datasheet_rows: {error}", file=sys.stderr)
         return 1
     path.write_text(text)
+    readme.write_text(summary)
     return 0
 
 
