@@ -63,8 +63,12 @@ CONTROL = [".control", "set num_threads=1", "set noaskquit", "set wr_singlescale
            "option method=gear reltol=1e-4"]
 
 
-def deck(header, netlist, vdd, channel, path, codes, folder):
-    """One section at every code, direction and level, one process."""
+def deck(header, netlist, vdd, channel, path, codes, folder, bias):
+    """One section at every code, direction and level, one process.
+
+    The bias is checked in an operating point of each code ahead of its
+    transients, which start from the same circuit and options.
+    """
     lines = [f"* section {path} at 14 GHz, large signal"] + blocks.fixture(header, netlist, vdd)
     cut = blocks.cut(channel, f"section_{path}")
     lines += [line for line in cut if not line.startswith("vport")]
@@ -72,12 +76,13 @@ def deck(header, netlist, vdd, channel, path, codes, folder):
     for direction, word in enumerate(model.DIRECTIONS):
         for code in codes:
             lines += spice.alter_lines(spice.code_sources(vdd, direction=direction, **{f"code_{path}": code}))
+            lines += ["op", *bias.lines(direction, **{f"code_{path}": code}), "destroy all"]
             lines += level_lines(word, folder, lambda number: compression.run_name(path, word, code, number))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def channel_deck(header, netlist, vdd, rows, folder):
+def channel_deck(header, netlist, vdd, rows, folder, bias):
     """The whole channel in a few states, every level, both directions."""
     lines = ["* channel states at 14 GHz, large signal"] + spice.channel_fixture(header, netlist, vdd, ports=False)
     lines += drive_lines(OUTER) + CONTROL
@@ -86,6 +91,7 @@ def channel_deck(header, netlist, vdd, rows, folder):
             lines += spice.alter_lines(spice.code_sources(
                 vdd, code_i=row["code_i"], code_q=row["code_q"], sign_i=row["sign_i"], sign_q=row["sign_q"],
                 direction=direction))
+            lines += ["op", *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"]
             lines += level_lines(word, folder, lambda number: compression.state_run_name(row["state"], word, number),
                                  OUTER)
     lines += [".endc", ".end"]
@@ -103,8 +109,9 @@ def sections(header, netlist, vdd, folder, waves, rows):
     blocks.check_partition(channel)
     gains = {}
     for path in model.PATHS:
-        spice.run(deck(header, netlist, vdd, channel, path, codes[path], waves), folder,
-                  f"compression_{path}", MINUTES)
+        bias = spice.BiasCheck(prefix="")
+        spice.run(deck(header, netlist, vdd, channel, path, codes[path], waves, bias), folder,
+                  f"compression_{path}", MINUTES, bias=bias)
         for word in model.DIRECTIONS:
             for code in codes[path]:
                 gains[path, word, code] = [
@@ -117,7 +124,9 @@ def sections(header, netlist, vdd, folder, waves, rows):
 
 def states(header, netlist, vdd, folder, waves, rows):
     chosen = [row for row in rows if row["state"] in compression.CHECK_STATES]
-    spice.run(channel_deck(header, netlist, vdd, chosen, waves), folder, "compression_channel", MINUTES)
+    bias = spice.BiasCheck()
+    spice.run(channel_deck(header, netlist, vdd, chosen, waves, bias), folder, "compression_channel", MINUTES,
+              bias=bias)
     gains = {}
     for word in model.DIRECTIONS:
         for row in chosen:

@@ -15,7 +15,7 @@ from blaps import measure, spice, table  # noqa: E402
 PHASE_LIMIT_DEG = 4.0
 
 
-def deck(header, netlist, variant, vdd, rows):
+def deck(header, netlist, variant, vdd, rows, bias):
     lines = spice.channel_fixture(header, netlist, vdd)
     top = f".include {spice.CIRCUIT / 'blaps.spice'}"
     if top not in lines:
@@ -28,7 +28,8 @@ def deck(header, netlist, variant, vdd, rows):
     lines = ["* 64 states at 14 GHz, both directions"] + lines
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
-        "sp lin 1 14e9 14e9 0", f"wrs2p {word}_{row['state']:02d}.s2p", "destroy all"])
+        "sp lin 1 14e9 14e9 0", f"wrs2p {word}_{row['state']:02d}.s2p",
+        *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -44,7 +45,8 @@ def main():
             raise spice.SimulationError(f"{variant}/blaps.spice is missing; run bench/split_fingers.py first")
         header, netlist, folder, vdd = spice.environment()
         rows, _ = table.read()
-        spice.run(deck(header, netlist, variant, vdd, rows), folder, "states14")
+        bias = spice.BiasCheck()
+        spice.run(deck(header, netlist, variant, vdd, rows, bias), folder, "states14", bias=bias)
         gains = []
         for word in measure.DIRECTIONS:
             networks = [measure.read_network(measure.state_path(folder, word, state), band=False)

@@ -44,11 +44,12 @@ def check_decay_nodes(netlist):
         raise spice.SimulationError(f"decay nodes not in the netlist: {', '.join(missing)}")
 
 
-def channel_deck(header, netlist, vdd, rows):
+def channel_deck(header, netlist, vdd, rows, bias):
     lines = ["* channel mu over every state"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
-        SWEEP, f"wrs2p mu_{word}_{row['state']:02d}.s2p", "destroy all"])
+        SWEEP, f"wrs2p mu_{word}_{row['state']:02d}.s2p",
+        *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -74,7 +75,7 @@ def pair_fixture(header, netlist, vdd, block="1u"):
     return lines
 
 
-def pair_deck(header, netlist, folder, vdd):
+def pair_deck(header, netlist, folder, vdd, bias):
     lines = ["* pair mu at their own ports"] + pair_fixture(header, netlist, vdd)
     lines += ["vport1 pia 0 dc 0 ac 1 portnum 1 z0 50", "vport2 pib 0 dc 0 ac 1 portnum 2 z0 50",
               "vport3 pqa 0 dc 0 ac 1 portnum 3 z0 50", "vport4 pqb 0 dc 0 ac 1 portnum 4 z0 50"]
@@ -86,17 +87,18 @@ def pair_deck(header, netlist, folder, vdd):
             for pair, (first, second) in (("i", (1, 2)), ("q", (3, 4))):
                 lines += [f"wrdata {folder}/pair_{pair}_{direction}_{code:02d}.txt "
                           + " ".join(f"s_{row}_{column}" for row in (first, second) for column in (first, second))]
-            lines += ["destroy all"]
+            lines += bias.lines(direction, code, code) + ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def decay_deck(header, netlist, vdd):
+def decay_deck(header, netlist, vdd, bias):
     """A 20 ps current pulse into every pair's port and cascode nodes at once.
 
     The decay figure is the peak-to-peak swing from 2 to 3 ns after the kick
     over that of the first 0.5 ns. A node left holding charge, such as the
-    inner node of an idle stack, shows a slow drift and no swing.
+    inner node of an idle stack, shows a slow drift and no swing. The bias
+    is read at the end of each transient, 3 ns after the kick.
     """
     # A 1 uF block with the port dampers stalled the first time step (the
     # rppd model and 0.6 uC on the block); 1 nF is still 1.6 ohm at 0.1 GHz.
@@ -113,7 +115,7 @@ def decay_deck(header, netlist, vdd):
                 lines += [f"meas tran early pp v({node}) from=1n to=1.5n",
                           f"meas tran late pp v({node}) from=3n to=4n",
                           "let decay = late / early", "print decay"]
-            lines += ["destroy all"]
+            lines += bias.lines(direction, code, code) + ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -132,12 +134,14 @@ def main():
     try:
         header, netlist, folder, vdd = spice.environment()
         rows, _ = table.read()
-        spice.run(channel_deck(header, netlist, vdd, rows), folder, "channel")
+        bias = spice.BiasCheck()
+        spice.run(channel_deck(header, netlist, vdd, rows, bias), folder, "channel", bias=bias)
         networks = [measure.read_network(folder / f"mu_{word}_{row['state']:02d}.s2p", band=False)
                     for word in ("fwd", "bwd") for row in rows]
         channel_mu = measure.mu_min_all(networks)
 
-        spice.run(pair_deck(header, netlist, folder, vdd), folder, "pairs")
+        bias = spice.BiasCheck(prefix="")
+        spice.run(pair_deck(header, netlist, folder, vdd, bias), folder, "pairs", bias=bias)
         pair_mu = {}
         for pair in ("i", "q"):
             least = np.inf
@@ -148,7 +152,8 @@ def main():
             pair_mu[pair] = least
 
         check_decay_nodes(netlist)
-        text = spice.run(decay_deck(header, netlist, vdd), folder, "decay")
+        bias = spice.BiasCheck(prefix="")
+        text = spice.run(decay_deck(header, netlist, vdd, bias), folder, "decay", bias=bias)
         decays = spice.values(text, "decay")
         if len(decays) != 2 * len(PAIR_CODES) * len(DECAY_NODES):
             raise spice.SimulationError(f"expected {2 * len(PAIR_CODES) * len(DECAY_NODES)} decay figures, found {len(decays)}")

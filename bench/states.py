@@ -14,19 +14,22 @@ from blaps import measure, spice, table  # noqa: E402
 PHASE_LIMIT_DEG = 4.0
 
 
-def deck(header, netlist, vdd, rows, sample=False):
+def deck(header, netlist, vdd, rows, bias, sample=False):
     """A nominal run solves 13 to 15 GHz and reads the supply in its own
     operating point. A mismatch sample feeds only the phase row, which is
     taken at 14 GHz, so it solves that point alone and skips the separate
     operating point, which the S-parameter analysis computes again anyway."""
     lines = ["* 64 states, both directions"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
-    if sample:
-        analysis = ["sp lin 1 14e9 14e9 0"]
-    else:
-        analysis = ["op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma", "sp lin 9 13e9 15e9 0"]
-    lines += spice.state_loop(vdd, rows, lambda direction, word, row: analysis + [
-        f"wrs2p {word}_{row['state']:02d}.s2p", "destroy all"])
+
+    def analysis(direction, word, row):
+        spectrum = ["sp lin 1 14e9 14e9 0"] if sample else [
+            "op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma",
+            *bias.lines(direction, row["code_i"], row["code_q"]), "sp lin 9 13e9 15e9 0"]
+        return spectrum + [f"wrs2p {word}_{row['state']:02d}.s2p",
+                           *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"]
+
+    lines += spice.state_loop(vdd, rows, analysis)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -38,7 +41,8 @@ def main():
     try:
         header, netlist, folder, vdd = spice.environment()
         rows, _ = table.read()
-        text = spice.run(deck(header, netlist, vdd, rows, sample), folder, "states")
+        bias = spice.BiasCheck()
+        text = spice.run(deck(header, netlist, vdd, rows, bias, sample), folder, "states", bias=bias)
         if sample:
             figures = measure.center_figures(folder)
         else:

@@ -120,7 +120,7 @@ def cut(channel, block):
     return lines
 
 
-def block_deck(header, netlist, vdd, channel, block, settings, folder):
+def block_deck(header, netlist, vdd, channel, block, settings, folder, bias):
     """One block over the band at each (file name, pin settings) pair."""
     count = len(BLOCKS[block][1])
     vectors = [f"s_{row}_{column}" for row in range(1, count + 1) for column in range(1, count + 1)]
@@ -128,7 +128,9 @@ def block_deck(header, netlist, vdd, channel, block, settings, folder):
     lines += [".control", "set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     for name, pins in settings:
         lines += spice.alter_lines(spice.code_sources(vdd, **pins))
-        lines += [SWEEP, f"wrdata {folder}/{name}.txt " + " ".join(vectors), "destroy all"]
+        lines += [SWEEP, f"wrdata {folder}/{name}.txt " + " ".join(vectors)]
+        lines += bias.lines(pins.get("direction", 0), pins.get("code_i", 0), pins.get("code_q", 0))
+        lines += ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,14 +155,14 @@ def block_settings(block):
     return runs
 
 
-def channel_deck(header, netlist, vdd, rows):
+def channel_deck(header, netlist, vdd, rows, bias):
     """The transistor channel at 14 GHz, every state in both directions."""
     lines = ["* channel states at 14 GHz"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit"]
     vectors = ("s_2_1", "s_1_2")
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
         CENTER, f"let gain_real = real({vectors[direction]})", f"let gain_imag = imag({vectors[direction]})",
-        "print gain_real gain_imag", "destroy all"])
+        "print gain_real gain_imag", *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -196,8 +198,9 @@ def simulate_block(header, netlist, vdd, channel, block, folder):
     """Run one block's deck and write its Touchstone files."""
     settings = block_settings(block)
     tables = folder / "tables"
-    spice.run(block_deck(header, netlist, vdd, channel, block, settings, tables), folder,
-              f"model_{block}", MINUTES)
+    bias = spice.BiasCheck(prefix="")
+    spice.run(block_deck(header, netlist, vdd, channel, block, settings, tables, bias), folder,
+              f"model_{block}", MINUTES, bias=bias)
     ports = len(BLOCKS[block][1])
     for name, _ in settings:
         model.write_block(folder / "blocks", f"{name}.s{ports}p", read_table(tables / f"{name}.txt", ports))
@@ -205,7 +208,8 @@ def simulate_block(header, netlist, vdd, channel, block, folder):
 
 def simulate_channel(header, netlist, vdd, rows, folder):
     """Forward S21 and backward S12 at 14 GHz of every row."""
-    text = spice.run(channel_deck(header, netlist, vdd, rows), folder, "model_channel", MINUTES)
+    bias = spice.BiasCheck()
+    text = spice.run(channel_deck(header, netlist, vdd, rows, bias), folder, "model_channel", MINUTES, bias=bias)
     real, imag = spice.values(text, "gain_real"), spice.values(text, "gain_imag")
     count = 2 * len(rows)
     if len(real) != count or len(imag) != count:
