@@ -532,6 +532,110 @@ a stale sample. The logic bench counted 145 failures against its model. A second
 the model, but clock-tree synthesis put four buffers in front of the two
 gates, about 30 uW with both gates closed.
 
+## 31 Newton's method fails from zero in every state
+
+Every operating point of the channel starts with dynamic gmin stepping,
+because Newton's method from zero does not converge (design note 25). Hand
+runs of one state of the states deck with Newton's method alone (`optran 1 0
+0 0 0 0`), at typical and at ss, 1.08 V, -20 C with passives bcs, ended with
+every node voltage of ngspice's last-node table not a number (NaN), with
+`itl1` of 300 and of 1 alike. An operating point solved by gmin stepping and
+followed by Newton's method alone in the same state gave NaN as well, so a
+new operating point never starts from the last one.
+
+At zero every transistor sits at Vgs = Vds = 0, deep in subthreshold, and
+its conductances are of the order of the 1 pS node shunt. The first Newton
+step therefore throws node voltages far outside the supply, and the next
+evaluation of the models overflows. The kit's PSP 103 and r3_cmc models run
+through OSDI, and their Verilog-A sources in the PDK hold no voltage limiting
+(`$limit`), so nothing holds that step back.
+
+No block or loop of the circuit carries the fault alone. The bias block on
+its own, with its pins driven, also gave NaN. Built up device by device from
+its control logic, it first failed with the reference, whose pdb comes from
+an inverter. The reference with an ideal pdb, or without its power-down
+pull-up xpdp, converged, and so did the reference with its inverter at
+typical. But the whole bias block without xpdp still failed, no single
+device's removal made it converge, and as devices were added in order the
+NaN came and went at unrelated devices. A nodeset on any one node of the
+small reference deck, even on the start-up node, made it converge, since it
+changes only the first iterations. In the channel, nodesets on pgate and
+ngate did not.
+
+Gmin stepping fails in the same way where it fails. An op-only deck of the
+128 states at ss, 1.08 V, -20 C with passives bcs had 16 points fail both
+gmin steppings, and the last-node table of such a failure held NaN too. The
+same 16 states run alone, in order, failed in 7. In one of them a 1 Gohm test
+resistor to ground made gmin stepping complete when it sat on the inner node
+of the idle stacks, on the inner nodes of the NOR gates or on vg1, and not
+when it sat on dline, pgate, hiso or ia. The outcome follows the states run
+before and small changes of the circuit, as the unlimited steps would, and
+points to no node.
+
+No circuit change was made, because neither a size nor a loop of the bias
+block is the cause, and `circuit/bias.spice` is unchanged. Source stepping,
+which ngspice tries after both gmin steppings, found every point in these
+runs, and the benches now accept it with a check of the bias (design note
+32). No nodeset was added to any bench.
+
+## 32 Operating points found by stepping
+
+Source stepping gives an operating point like any other, but the benches
+refused it (design notes 18, 25, 28 and 29). The states bench failed at ss,
+1.08 V, -20 C with passives bcs, where 26 points needed it, a sample of a
+second seed base at slow and cold was void, and sample 30 of the bias group
+of the mismatch-share run counted as outside 4 deg. The reference loop has a
+zero-current solution besides the intended one, so a stepped point is
+trusted only when its currents are shown.
+
+Every command bench now reads the bias after each analysis, and
+`blaps/spice.py` refuses the run unless every operating point carries the
+currents below (`BiasCheck`). The reference is read on xn2, its resistor
+branch. A port's current is that of its vdd feed plus its switch to vg1,
+which is the whole DC current of the stack whose drain sits at that port,
+whatever names the core's netlist gives its devices. The DAC unit mirrors
+the reference branch and the stack carries 8 times its top-gate replica, so
+the design current of an active stack is 8 x code x the reference current.
+
+| Current | Accepted |
+|---|---|
+| Reference branch | 0.5 to 1.5 times 41 uA, its value at typical |
+| Active stack at code 1 to 15 | 0.5 to 3 times 8 x code x the reference of the same point |
+| Idle stack, and a stack at code 0 | at most 1 % of the full-code 8 x 15 x the reference |
+
+The bands hold the spread of the design, not of one corner. Op-only runs of
+every code in both directions gave 32.0 to 54.3 uA of reference current and
+0.87 to 2.37 times the design current in the active stacks, highest at code
+1, over slow and cold, typical, fast and hot and ss, 1.08 V, -20 C with
+passives bcs, and at most 0.2 uA in an idle stack (fast and hot). A
+reference left off, a stack that is off when it should carry current, both
+stacks of a pair on, and a current a factor of 2 off the band fall outside
+them. A run whose log shows gmin or source stepping and holds no bias reads
+is refused, and the transient fallback ("transient op") stays refused
+whatever the currents. The summary of the check goes to each bench's error
+stream, and a failure names the first four points that missed.
+
+The benches check the operating points below.
+
+| Bench | Deck | Points read |
+|---|---|---|
+| states | states | the op and the S-parameter analysis of every state, each direction |
+| states, mismatch sample | states | the S-parameter analysis of every state |
+| shares_sample | states14 | the S-parameter analysis of every state |
+| stability | channel | every state |
+| stability | pairs, decay | each code and direction; the decay deck at the end of each transient, 3 ns after the kick |
+| model, table | model_channel, model_* blocks | every state, every block setting |
+| compression, channel_compression | compression_i, compression_q, compression_channel | an op of each code or state and direction ahead of its transients |
+
+With the check, `signoff sim bench/crossings.toml states --corner
+ss_cold_bcs --samples 0` on commit 4fb81ca (the core extracted and folded)
+passed in 6 min 14 s. 26 of its 256 points were found
+by source stepping, and all 256 carried 48.04 uA of reference current, 0.87
+to 1.57 times the design current in the active stacks and at most 1.3 nA in
+the idle ones. It gave 2.46 / 2.65 deg of RMS phase error, 0.51 / 0.52 dB of
+RMS gain error, -9.26 / -9.41 dB of mean gain, -17.22 dB of worst S11,
+-10.10 dB of worst S22 and 13.22 mW.
+
 ## 33 Phase error at the edges of the band
 
 The block model over the band (`make model-band`, doc/model_band.md, runs of

@@ -53,7 +53,7 @@ The bench prints the figures below, each forward then backward, all at 14 GHz. T
 | transistor_gain_mean_db | mean gain of the transistor channel | |
 | state_phase_difference_deg | RMS over states of model minus transistor phase, each against its own state 0 | |
 
-The transistor channel runs every row of the code table in both directions at 14 GHz only. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
+The transistor channel runs every row of the code table in both directions at 14 GHz only. Every block deck and the channel deck read the reference and the stack currents after each analysis, and a deck fails when one of them leaves its band (design note 32), since the operating points are found by gmin or source stepping. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
 
 The decks run one at a time, one ngspice thread each. The times below were measured at typical during development, with two decks at a time, on the shared 8-core machine while it carried other runs.
 
