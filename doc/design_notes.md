@@ -538,17 +538,20 @@ Every operating point of the channel starts with dynamic gmin stepping,
 because Newton's method from zero does not converge (design note 25). Hand
 runs of one state of the states deck with Newton's method alone (`optran 1 0
 0 0 0 0`), at typical and at ss, 1.08 V, -20 C with passives bcs, ended with
-every node voltage of ngspice's last-node table not a number (NaN), with
-`itl1` of 300 and of 1 alike. An operating point solved by gmin stepping and
-followed by Newton's method alone in the same state gave NaN as well, so a
-new operating point never starts from the last one.
+every node voltage in ngspice's last-node table not a number (NaN). An
+operating point solved by gmin stepping and followed by Newton's method alone
+in the same state gave NaN as well, so Newton's method does not start from
+the last solution.
 
-At zero every transistor sits at Vgs = Vds = 0, deep in subthreshold, and
-its conductances are of the order of the 1 pS node shunt. The first Newton
-step therefore throws node voltages far outside the supply, and the next
-evaluation of the models overflows. The kit's PSP 103 and r3_cmc models run
-through OSDI, and their Verilog-A sources in the PDK hold no voltage limiting
-(`$limit`), so nothing holds that step back.
+The kit's PSP 103 and r3_cmc models run through OSDI, and their Verilog-A
+sources in the PDK hold no voltage limiting (`$limit`). From zero every
+transistor is off, its conductances are many decades below those at the
+solution, and nothing holds the first Newton steps inside the supply. The
+runs show such steps: the r3_cmc warning "V(i1,c) voltage is greater than
+specified by vmax", whose vmax the kit leaves at its default of 9.9e9 V, was
+printed for the reference's rsil and for the port dampers' rppd in the
+states run at ss, 1.08 V, -20 C with passives bcs and in the op-only run
+below.
 
 No block or loop of the circuit carries the fault alone. The bias block on
 its own, with its pins driven, also gave NaN. Built up device by device from
@@ -558,18 +561,18 @@ pull-up xpdp, converged, and so did the reference with its inverter at
 typical. But the whole bias block without xpdp still failed, no single
 device's removal made it converge, and as devices were added in order the
 NaN came and went at unrelated devices. A nodeset on any one node of the
-small reference deck, even on the start-up node, made it converge, since it
-changes only the first iterations. In the channel, nodesets on pgate and
-ngate did not.
+small reference deck, even on the start-up node, made it converge. In the
+channel, nodesets on pgate and ngate, on the start-up node or on hiso did
+not.
 
 Gmin stepping fails in the same way where it fails. An op-only deck of the
-128 states at ss, 1.08 V, -20 C with passives bcs had 16 points fail both
+128 states at ss, 1.08 V, -20 C with passives bcs had 17 points fail both
 gmin steppings, and the last-node table of such a failure held NaN too. The
-same 16 states run alone, in order, failed in 7. In one of them a 1 Gohm test
-resistor to ground made gmin stepping complete when it sat on the inner node
-of the idle stacks, on the inner nodes of the NOR gates or on vg1, and not
-when it sat on dline, pgate, hiso or ia. The outcome follows the states run
-before and small changes of the circuit, as the unlimited steps would, and
+first 16 of these states run alone, in order, failed in 7. In one of them a
+test resistor to ground of 1 Gohm made gmin stepping complete when it sat on
+the inner node of the idle stacks, on the inner nodes of the NOR gates or on
+vg1, and not when it sat on dline, pgate or hiso, nor at 100 Gohm on ia. The
+outcome follows the states run before and small changes of the circuit, and
 points to no node.
 
 No circuit change was made, because neither a size nor a loop of the bias
