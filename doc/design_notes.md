@@ -639,6 +639,18 @@ the idle ones. It gave 2.46 / 2.65 deg of RMS phase error, 0.51 / 0.52 dB of
 RMS gain error, -9.26 / -9.41 dB of mean gain, -17.22 dB of worst S11,
 -10.10 dB of worst S22 and 13.22 mW.
 
+`signoff sim signoff/blaps.toml states --corner slow_cold --samples 4 -j 2`
+with the same benches took 8 min 31 s. Its nominal run gave 1.60 / 1.19 deg,
+-11.70 / -11.79 dB and 9.22 mW, as in CI, and the four samples gave 2.63 /
+1.73, 2.28 / 1.83, 2.06 / 2.94 and 2.59 / 2.34 deg. None of their points
+needed source stepping, and every one passed the check. The bias group of
+the mismatch-share run, `signoff sim bench/shares.toml states --corner
+slow_cold --samples 30 -j 2 -D group=bias --out build/shares/bias` (32 min),
+simulated all 30 samples within 4 deg. Sample 30 found 2 of its 128 points
+by source stepping, passed the check with 32.04 uA of reference current and
+0.90 to 1.67 times the design current in the active stacks, and gave 1.73 /
+1.29 deg. Samples 31 to 40 of that group were not rerun.
+
 ## 33 Phase error at the edges of the band
 
 The block model over the band (`make model-band`, doc/model_band.md, runs of
