@@ -616,7 +616,12 @@ stacks of a pair on, and a current a factor of 2 off the band fall outside
 them. A run whose log shows gmin or source stepping and holds no bias reads
 is refused, and the transient fallback ("transient op") stays refused
 whatever the currents. The summary of the check goes to each bench's error
-stream, and a failure names the first four points that missed.
+stream, and a failure names the first four points that missed. A hand run
+of two states at ss, 1.08 V, -20 C with passives bcs and pd asserted, where
+the reference is held at 0.08 nA, was refused by the check. The same check
+on eight states with the start-up device's gate tied to vss, as in the
+planted no_startup fault, passed: gmin and source stepping found the
+intended 48.04 uA without the start-up path.
 
 The benches check the operating points below.
 
@@ -650,6 +655,14 @@ simulated all 30 samples within 4 deg. Sample 30 found 2 of its 128 points
 by source stepping, passed the check with 32.04 uA of reference current and
 0.90 to 1.67 times the design current in the active stacks, and gave 1.73 /
 1.29 deg. Samples 31 to 40 of that group were not rerun.
+
+At typical, `signoff sim signoff/blaps.toml stability --corner typ` (2 min
+16 s), `signoff sim signoff/blaps.toml model --corner typ` (2 min 50 s) and
+`signoff sim bench/records.toml channel_compression --corner typ` (5 min
+58 s) passed the check in every deck and gave mu of 1.004, 1.013 and 1.013,
+an agreement of 0.13 / 0.36 deg and drops of 2.14 to 5.03 dB. The table
+bench and the section transients of the compression bench were not run
+with the check.
 
 ## 33 Phase error at the edges of the band
 
