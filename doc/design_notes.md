@@ -606,11 +606,14 @@ the design current of an active stack is 8 x code x the reference current.
 | Active stack at code 1 to 15 | 0.5 to 3 times 8 x code x the reference of the same point |
 | Idle stack, and a stack at code 0 | at most 1 % of the full-code 8 x 15 x the reference |
 
-The bands hold the spread of the design, not of one corner. Op-only runs of
-every code in both directions gave 32.0 to 54.3 uA of reference current and
-0.87 to 2.37 times the design current in the active stacks, highest at code
-1, over slow and cold, typical, fast and hot and ss, 1.08 V, -20 C with
-passives bcs, and at most 0.2 uA in an idle stack (fast and hot). A
+The bands hold the spread of the design, not of one corner. Hand runs of
+op-only decks of every code in both directions, on headers edited from
+sign-off's, gave 31.2 to 57.1 uA of reference current and 0.87 to 2.37 times
+the design current in the active stacks, highest at code 1, over typical,
+the three slow and fast corners and ss, 1.08 V, -20 C with passives bcs and
+ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle stack
+(fast and hot). The highest reference current, at ff, 1.32 V, -20 C with
+passives bcs, lies 7 % under the top of its band. A
 reference left off, a stack that is off when it should carry current, both
 stacks of a pair on, and a current a factor of 2 off the band fall outside
 them. A run whose log shows gmin or source stepping and holds no bias reads
