@@ -610,13 +610,12 @@ The bands hold the spread of the design, not of one corner. Hand runs of
 op-only decks of every code in both directions, on headers edited from
 sign-off's, gave 31.2 to 57.1 uA of reference current and 0.87 to 2.37 times
 the design current in the active stacks, highest at code 1, over typical,
-the three slow and fast corners and ss, 1.08 V, -20 C with passives bcs and
-ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle stack
-(fast and hot). The highest reference current, at ff, 1.32 V, -20 C with
-passives bcs, lies 7 % under the top of its band. A
-reference left off, a stack that is off when it should carry current, both
-stacks of a pair on, and a current a factor of 2 off the band fall outside
-them. A run whose log shows gmin or source stepping and holds no bias reads
+slow and cold, slow and hot, fast and hot, ss, 1.08 V, -20 C with passives
+bcs and ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle
+stack (fast and hot). The highest reference current, at ff, 1.32 V, -20 C
+with passives bcs, lies 7 % under the top of its band. A reference left off
+or a factor of 2 from its design current, a stack that is off when it should
+carry current, and both stacks of a pair on fall outside the bands. A run whose log shows gmin or source stepping and holds no bias reads
 is refused, and the transient fallback ("transient op") stays refused
 whatever the currents. The summary of the check goes to each bench's error
 stream, and a failure names the first four points that missed. A hand run
@@ -640,8 +639,8 @@ The benches check the operating points below.
 
 With the check, `signoff sim bench/crossings.toml states --corner
 ss_cold_bcs --samples 0` on commit 4fb81ca (the core extracted and folded)
-passed in 6 min 14 s. 26 of its 256 points were found
-by source stepping, and all 256 carried 48.04 uA of reference current, 0.87
+passed in 6 min 14 s. 26 of its 256 points were found by source stepping,
+and all 256 carried 48.04 uA of reference current, 0.87
 to 1.57 times the design current in the active stacks and at most 1.3 nA in
 the idle ones. It gave 2.46 / 2.65 deg of RMS phase error, 0.51 / 0.52 dB of
 RMS gain error, -9.26 / -9.41 dB of mean gain, -17.22 dB of worst S11,
