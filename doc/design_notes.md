@@ -614,7 +614,7 @@ slow and cold, slow and hot, fast and hot, ss, 1.08 V, -20 C with passives
 bcs and ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle
 stack (fast and hot). The highest reference current, at ff, 1.32 V, -20 C
 with passives bcs, lies 7 % under the top of its band. A reference left off
-or a factor of 2 from its design current, a stack that is off when it should
+or at twice its design current, a stack that is off when it should
 carry current, and both stacks of a pair on fall outside the bands. A run whose log shows gmin or source stepping and holds no bias reads
 is refused, and the transient fallback ("transient op") stays refused
 whatever the currents. The summary of the check goes to each bench's error
