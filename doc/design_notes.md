@@ -606,25 +606,25 @@ the design current of an active stack is 8 x code x the reference current.
 | Active stack at code 1 to 15 | 0.5 to 3 times 8 x code x the reference of the same point |
 | Idle stack, and a stack at code 0 | at most 1 % of the full-code 8 x 15 x the reference |
 
-The bands hold the spread of the design, not of one corner. Hand runs of op-
-only decks of every code in both directions, on headers edited from sign-
-off's, gave 31.2 to 57.1 uA of reference current and 0.87 to 2.37 times the
-design current in the active stacks, highest at code 1, over typical, slow
-and cold, slow and hot, fast and hot, ss, 1.08 V, -20 C with passives bcs
-and ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle stack
-(fast and hot). The highest reference current, at ff, 1.32 V, -20 C with
-passives bcs, lies 7 % under the top of its band. A reference left off or at
-twice its design current, a stack that is off when it should carry current,
-and both stacks of a pair on fall outside the bands. A run whose log shows
-gmin or source stepping and holds no bias reads is refused, and the
-transient fallback ("transient op") stays refused whatever the currents. The
-summary of the check goes to each bench's error stream, and a failure names
-the first four points that missed. A hand run of two states at ss, 1.08 V,
--20 C with passives bcs and pd asserted, where the reference is held at 0.08
-nA, was refused by the check. The same check on eight states with the start-
-up device's gate tied to vss, as in the planted no_startup fault, passed:
-gmin and source stepping found the intended 48.04 uA without the start-up
-path.
+The bands hold the spread of the design, not of one corner. Hand runs of
+op-only decks of every code in both directions, on headers edited from
+sign-off's, gave 31.2 to 57.1 uA of reference current and 0.87 to 2.37 times
+the design current in the active stacks, highest at code 1, over typical,
+slow and cold, slow and hot, fast and hot, ss, 1.08 V, -20 C with passives
+bcs and ff, 1.32 V, -20 C with passives bcs, and at most 0.2 uA in an idle
+stack (fast and hot). The highest reference current, at ff, 1.32 V, -20 C
+with passives bcs, lies 7 % under the top of its band. A reference left off
+or at twice its design current, a stack that is off when it should carry
+current, and both stacks of a pair on fall outside the bands. A run whose
+log shows gmin or source stepping and holds no bias reads is refused, and
+the transient fallback ("transient op") stays refused whatever the currents.
+The summary of the check goes to each bench's error stream, and a failure
+names the first four points that missed. A hand run of two states at ss,
+1.08 V, -20 C with passives bcs and pd asserted, where the reference is held
+at 0.08 nA, was refused by the check. The same check on eight states with
+the start-up device's gate tied to vss, as in the planted no_startup fault,
+passed: gmin and source stepping found the intended 48.04 uA without the
+start-up path.
 
 The benches check the operating points below.
 
