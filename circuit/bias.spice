@@ -57,9 +57,11 @@ xp a onb b vdd sg13_lv_pmos w=48u l=0.13u ng=12           $ about 1.5 kohm near 
 * ------------------------------------------------------------------------------
 * pgate is the PMOS gate of the loop and ngate the NMOS diode. With pd high both are
 * pulled to their off rail and the start-up is held off. The current goes as
-* 1/(mu R^2), and the cold mobility alone would take 22 % off it at -20 C, so
-* the resistor is rsil, whose temperature coefficient cancels that. The rsil
-* corners (+-14 %) are left, about -23 % and +35 % in current.
+* 1/(mu R^2). An rsil resistor alone (+3100 ppm/K) cancels the mobility's
+* drift and held the current flat, so slow devices at 85 C carried the least
+* current at the lowest mobility and missed the mean gain there. Half of the
+* resistance is rppd (+170 ppm/K), so the current rises about 20 % from -20 C
+* to 85 C and the slow and cold current stays where it was.
 
 .subckt bias_reference pgate ngate pd pdb vdd vss
 * loop
@@ -67,7 +69,8 @@ xp1 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ long, so the l
 xp2 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2             $ equal to xp1, equal branch currents
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1             $ unit
 xn2 pgate ngate rs  vss sg13_lv_nmos w=16u l=1u ng=4            $ four units, K = 4
-xr  rs vss vss rsil w=0.5u l=215u                          $ 3 kohm; +3100 ppm/K cancels the mobility's drift
+xr  rs mid vss rsil w=0.5u l=101.5u                        $ 1.4 kohm of the 2.9 kohm, sets the rise with temperature
+xrp mid vss vss rppd w=2u l=10.15u                         $ the other 1.4 kohm, wide for its spread
 
 * start-up
 xsp su ngate vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1           $ weak pull-up, loses to xsn once ngate is up

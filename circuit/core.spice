@@ -34,9 +34,9 @@ xc6 g6 vss cap_cmim w=26u l=26u
 * the bare pair is only conditionally stable there. A resistor to ground at
 * each port, behind a DC block, gives the loss that mu >= 1 needs. It costs
 * about 0.5 dB of pair gain at 14 GHz.
-xrda porta da vss rppd w=1u l=4.6u                        $ 1.26 kohm, the highest that holds mu >= 1 at fast and hot
+xrda porta da vss rppd w=1u l=4.0u                        $ 1.1 kohm, holds mu >= 1 at fast and hot with its 8 mA
 xcda da vss cap_cmim w=26u l=26u                          $ 1 pF, well under the resistor above 0.1 GHz
-xrdb portb db vss rppd w=1u l=4.6u
+xrdb portb db vss rppd w=1u l=4.0u
 xcdb db vss cap_cmim w=26u l=26u
 .ends core_pair
 
