@@ -21,7 +21,8 @@ def main():
 
         # the channel first, as the longest run
         transistor_gains = blocks.simulate_channel(header, netlist, vdd, rows, folder)
-        model_gains = model.center_gains(blocks.simulate_blocks(header, netlist, vdd, folder), rows)
+        found = blocks.simulate_blocks(header, netlist, vdd, folder)
+        model_gains = model.center_gains(found, rows)
 
         np.save(folder / "gains.npy", np.array([model_gains, transistor_gains]))
         figures = {}
@@ -34,6 +35,8 @@ def main():
                 "transistor_gain_mean_db": measure.gain_mean_db(measured),
                 "state_phase_difference_deg": measure.phase_consistency_deg(modelled, measured),
             }
+            block_gains = model.block_gains_db(found, direction)
+            figures[direction].update({f"{name}_gain_db": block_gains[name] for name in model.LOSS_BLOCKS})
     except (spice.SimulationError, measure.MeasureError, model.ModelError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

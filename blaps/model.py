@@ -199,6 +199,63 @@ def center_gains(blocks, rows):
 
 
 # ------------------------------------------------------------------------------
+# Block gains
+# ------------------------------------------------------------------------------
+# Each block's transmission in the signal's direction at one point, taken
+# between 50 ohm ports, so mismatch loss is counted in the block. Where a
+# block has two paths or two signs the worse is kept, since the weaker path
+# limits the table's radius.
+
+LOSS_BLOCKS = ("hybrid", "section", "bm", "wilkinson")
+
+
+def _point(frequency_hz):
+    point = int(np.argmin(np.abs(FREQUENCIES_HZ - frequency_hz)))
+    if abs(FREQUENCIES_HZ[point] - frequency_hz) > TOLERANCE * frequency_hz:
+        raise ModelError(f"no point of the grid at {frequency_hz / 1e9:g} GHz")
+    return point
+
+
+def _through_db(values, name):
+    magnitudes = np.abs(np.asarray(values, dtype=complex))
+    if magnitudes.size == 0 or not np.all(np.isfinite(magnitudes)) or np.any(magnitudes <= 0):
+        raise ModelError(f"{name}: no transmission to take the gain of")
+    return float(20 * np.log10(magnitudes.min()))
+
+
+def block_gains_db(blocks, direction, frequency_hz=measure.CENTER_HZ):
+    """{block: worse transmission in dB} in one direction, section at full code."""
+    if direction not in DIRECTIONS:
+        raise ModelError(f"direction {direction!r} is not one of {DIRECTIONS}")
+    point = _point(frequency_hz)
+    forward = direction == "fwd"
+
+    # two-ports run from port 1 to port 2 going forward
+    def through(network):
+        return network.s[point, 1, 0] if forward else network.s[point, 0, 1]
+
+    # the hybrid's in and the Wilkinson's sum are port 1 of their three
+    def split(network):
+        if forward:
+            return network.s[point, 1:, 0]
+        return network.s[point, 0, 1:]
+
+    def combine(network):
+        if forward:
+            return network.s[point, 0, 1:]
+        return network.s[point, 1:, 0]
+
+    sections = [through(blocks.sections[path, direction, CODES - 1]) for path in PATHS]
+    bms = [through(blocks.bms[path, direction, sign]) for path in PATHS for sign in range(SIGNS)]
+    return {
+        "hybrid": _through_db(split(blocks.hybrid), "hybrid"),
+        "section": _through_db(sections, "section"),
+        "bm": _through_db(bms, "bm"),
+        "wilkinson": _through_db(combine(blocks.wilkinson), "wilkinson"),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Every combination
 # ------------------------------------------------------------------------------
 # The combinations are laid along the frequency axis of one set of networks,
@@ -209,9 +266,7 @@ def combinations(blocks, direction, frequency_hz=measure.CENTER_HZ):
 
     The result is flat in that index order, forward S21 or backward S12.
     """
-    point = int(np.argmin(np.abs(FREQUENCIES_HZ - frequency_hz)))
-    if abs(FREQUENCIES_HZ[point] - frequency_hz) > TOLERANCE * frequency_hz:
-        raise ModelError(f"no point of the grid at {frequency_hz / 1e9:g} GHz")
+    point = _point(frequency_hz)
     code_i, sign_i, code_q, sign_q = (index.reshape(-1) for index in
                                       np.indices((CODES, SIGNS, CODES, SIGNS)))
     frequency = skrf.Frequency.from_f(np.arange(1, code_i.size + 1), unit="Hz")

@@ -116,6 +116,76 @@ def test_sign_error_gives_known_error(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Block gains
+# ------------------------------------------------------------------------------
+
+HALF_DB = 20 * math.log10(0.5)
+ROOT_HALF_DB = 20 * math.log10(ROOT_HALF)
+
+
+def set_at_center(network, row, column, value):
+    center = list(model.FREQUENCIES_HZ).index(measure.CENTER_HZ)
+    network.s[center, row, column] = value
+
+
+def test_ideal_block_gains(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    for direction in model.DIRECTIONS:
+        gains = model.block_gains_db(blocks, direction)
+        assert list(gains) == list(model.LOSS_BLOCKS)
+        assert gains["hybrid"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+        assert gains["section"] == pytest.approx(0.0, abs=1e-9)
+        assert gains["bm"] == pytest.approx(0.0, abs=1e-9)
+        assert gains["wilkinson"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+
+
+@pytest.mark.parametrize("weak", model.PATHS)
+def test_block_gains_keep_the_weaker_path_in_either_order(tmp_path, weak):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    set_at_center(blocks.sections[weak, "fwd", model.CODES - 1], 1, 0, 0.5)
+    set_at_center(blocks.hybrid, 1 if weak == "i" else 2, 0, 0.5 * ROOT_HALF)
+    gains = model.block_gains_db(blocks, "fwd")
+    assert gains["section"] == pytest.approx(HALF_DB, abs=1e-9)
+    assert gains["hybrid"] == pytest.approx(HALF_DB + ROOT_HALF_DB, abs=1e-9)
+
+
+def test_block_gains_keep_the_weaker_sign(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    set_at_center(blocks.bms["q", "bwd", 1], 0, 1, -0.5)
+    assert model.block_gains_db(blocks, "bwd")["bm"] == pytest.approx(HALF_DB, abs=1e-9)
+    assert model.block_gains_db(blocks, "fwd")["bm"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_block_gains_follow_the_direction(tmp_path):
+    # Forward reads S21 of a two-port and backward S12, so a section that
+    # passes 0.5 one way and 0.25 the other tells a swap apart.
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    for path in model.PATHS:
+        set_at_center(blocks.sections[path, "fwd", model.CODES - 1], 0, 1, 0.25)
+        set_at_center(blocks.sections[path, "fwd", model.CODES - 1], 1, 0, 0.5)
+    assert model.block_gains_db(blocks, "fwd")["section"] == pytest.approx(HALF_DB, abs=1e-9)
+    set_at_center(blocks.wilkinson, 0, 2, 0.25)
+    set_at_center(blocks.wilkinson, 2, 0, 0.5)
+    assert model.block_gains_db(blocks, "fwd")["wilkinson"] == pytest.approx(2 * HALF_DB, abs=1e-9)
+    assert model.block_gains_db(blocks, "bwd")["wilkinson"] == pytest.approx(HALF_DB, abs=1e-9)
+
+
+def test_block_gains_refuse_a_dead_block(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    set_at_center(blocks.bms["i", "fwd", 0], 1, 0, 0.0)
+    with pytest.raises(model.ModelError, match="bm"):
+        model.block_gains_db(blocks, "fwd")
+
+
+def test_block_gains_refuse_a_point_off_the_grid(tmp_path):
+    blocks = model.read_blocks(write_ideal(tmp_path))
+    with pytest.raises(model.ModelError, match="no point"):
+        model.block_gains_db(blocks, "fwd", frequency_hz=14.1e9)
+    with pytest.raises(model.ModelError, match="direction"):
+        model.block_gains_db(blocks, "forward")
+
+
+# ------------------------------------------------------------------------------
 # Damaged block files
 # ------------------------------------------------------------------------------
 

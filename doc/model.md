@@ -52,6 +52,12 @@ The bench prints the figures below, each forward then backward, all at 14 GHz. T
 | transistor_phase_rms_deg | RMS phase error of the transistor channel | |
 | transistor_gain_mean_db | mean gain of the transistor channel | |
 | state_phase_difference_deg | RMS over states of model minus transistor phase, each against its own state 0 | |
+| hybrid_gain_db | input hybrid, in to the weaker of thru and cpl | |
+| section_gain_db | section at code 15, the weaker of I and Q | |
+| bm_gain_db | BM, the weakest of both paths and both signs | |
+| wilkinson_gain_db | Wilkinson, the weaker branch to the sum port | |
+
+The four block gains itemise the loss along one path from the block files of the same run, each between 50 Ω ports in the signal's direction (forward S21, backward S12 of a two-port), so a block's own mismatch loss is counted in it. The weaker path or sign is kept because it limits the radius of the code table. They are printed for the loss budget and judged by no row.
 
 The transistor channel runs every row of the code table in both directions at 14 GHz only. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
 
@@ -85,7 +91,7 @@ The model and the transistors differ by 0.46 deg of RMS phase error at most, and
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/blaps.toml model --corner typ` | runs the bench at one corner |
-| `python3 -m pytest tests/test_model.py` | checks the cascade on ideal blocks with known answers, and the refusal of damaged files |
+| `python3 -m pytest tests/test_model.py` | checks the cascade and the block gains on ideal blocks with known answers, and the refusal of damaged files |
 | `make model-band` | runs the bench at every corner and writes the band record (section 7) |
 | `make model-compression` | runs the bench and the section transients at every corner and writes the compression record (section 7) |
 | `python3 -m pytest tests/test_compression.py` | checks the section gain reading, the wave solution and the compression point on known answers, and the refusal of damaged input |
