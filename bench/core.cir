@@ -117,6 +117,35 @@ let m1_ft_ghz = 1e-9 * @n.xcorea.xpi_xm1.nsg13_lv_nmos[fug]
 let vtop_v = v(aig3)
 print sat_margin_v margin1 margin2 margin3 top_margin_v stack_ma m1_ft_ghz vtop_v
 
+* stack current at codes 14 and 13 against full code
+* Full code is capped under M1's saturated current, so the step from 14 to
+* 15 is narrower than one unit's 1/15 wherever the cap binds.
+set full_code = $curplot
+alter vlc0 dc = 0
+op
+let stack_14_ma = 1000 * @n.xcorea.xpi_xm1.nsg13_lv_nmos[ids]
+set stack_14 = $curplot
+alter vlc1 dc = 0
+alter vlc0 dc = 1
+op
+let stack_13_ma = 1000 * @n.xcorea.xpi_xm1.nsg13_lv_nmos[ids]
+alter vlc1 dc = 1
+let stack_15_ma = {$full_code}.stack_ma
+let step_14_15 = (stack_15_ma - {$stack_14}.stack_14_ma) / stack_15_ma
+let step_13_14 = ({$stack_14}.stack_14_ma - stack_13_ma) / stack_15_ma
+print step_14_15 step_13_14
+
+* A failed operating point leaves the device values of the one before, and
+* so a step of exactly zero, which must not pass as a cap.
+if step_14_15 le 0
+  echo "core: code 14 carries no less current than code 15"
+  quit 1
+end
+if step_13_14 le 0
+  echo "core: code 13 carries no less current than code 14"
+  quit 1
+end
+
 * admittances and gain, both directions
 foreach direction 0 1
   alter vldir dc = $direction
