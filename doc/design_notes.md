@@ -559,3 +559,177 @@ does not exist, and the command writes nothing and reports no error. `wrdata`
 keeps the case. The states, stability and mismatch-share sample benches now
 give `wrs2p` a bare file name, which lands in the run folder because ngspice
 runs there. Every earlier run had a folder in lower case.
+
+## 35 Loss along the path at slow and hot
+
+At ss, 1.08 V, 85 C with passives wcs the mean gain was -13.03 / -13.13 dB
+against the row's -12 dB. The block files of the model bench there
+(`signoff sim signoff/blaps.toml model --corner slow_hot`, commit b92786b,
+block model on the folded extraction) give the gains below at 14 GHz,
+forward, each between 50 ohm ports.
+
+| Block | Gain (dB) | Loss beyond an ideal block (dB) |
+|---|---|---|
+| Hybrid, in to thru / cpl | -3.89 / -3.69 | 0.78 |
+| Section at code 15 (match, pair, match) | -3.30 | 3.30 |
+| BM, sign 0 / sign 1 | -2.77 / -2.98 | 2.98 |
+| Wilkinson, each branch | -3.90 | 0.89 |
+
+The section's loss costs current or headroom to mend, so the passive blocks
+were taken first. The BM was fitted again on a numerical model of its
+coupler and loads, with the impedance of the drawn switch in each state taken
+from the extracted core at every corner (hand runs outside the project). With
+the switch as drawn no set of coupler and load values lowered the worse sign's
+loss by more than 0.05 dB, because the on-state loss is set by the switch's
+channel resistance and the coil's 3.7 ohm at +j37 ohm. The hybrid, however,
+is passed three times along each path (once at the input and twice inside
+each BM), and the Wilkinson once. Both had been fitted for 25 dB of match and
+isolation. Fitted instead for the least loss with 22 dB at every port of the
+hybrid (coils 0.698 nH, caps 45, 10, 164 and 128 fF) and about 18 dB at the
+Wilkinson (coils 0.744 nH, caps 254 and 71 fF), the hybrid loses 0.49 dB at
+typical against 0.73 dB and the Wilkinson 0.62 dB against 0.83 dB (block
+files of the model bench). The reflect loads were tuned again for 180 deg on
+the new coupler (Ls 0.432 nH, Cp 32 fF, Rp 10 kohm), which took the BM's
+worse sign from -2.98 to -2.68 dB at slow and hot. The BM's sign error
+over 13 to 15 GHz rose from 8.1 to 9.7 deg to 9.2 to 10.9 deg over the four
+corners (bm bench).
+
+The model bench at slow and hot, with the code table of commit b92786b, then
+gave a mean gain of -12.68 / -12.52 dB (transistor channel), 0.45 dB better.
+The blocks gained 0.75 dB between them, but the I path alone at code 15 moved
+by -0.2 and +0.2 dB with its two signs in the cascade, because the reflections
+between the sections, the BMs and the Wilkinson now favour the Q path. The
+change was carried into note 36 and then given up (note 41).
+
+## 36 Match and hybrid balance for the I path
+
+The cascade of note 35 at slow and hot gave the I path alone at code 15
+-14.17 / -13.64 dB (signs 0 and 1) against -12.52 / -12.81 dB for the Q path,
+and the table's radius is set by the weaker path. The hybrid was fitted again
+with its thru port 0.3 dB above its cpl port at typical, which leaves the two
+within 0.1 dB at the wcs capacitor corner, and the reflect coil went to
+0.442 nH to centre the sign error again. The match was swept on the core
+bench's section at typical and at slow and hot (hand runs of bench/core.cir
+on the circuits of commit b92786b with the match changed, folded extraction).
+
+| Series MIM side, shunt coil | Section, typ (dB) | Section, slow and hot (dB) |
+|---|---|---|
+| 18 um, 0.225 nH (drawn) | +0.26 | -3.29 |
+| 16 um, 0.225 nH | +0.22 | -3.24 |
+| 18 um, 0.235 nH | +0.26 | -3.21 |
+| 20 um, 0.235 nH | +0.32 | -3.21 |
+| 20 um, 0.215 nH | +0.05 | -3.66 |
+
+The match is flat within 0.1 dB near its drawn values, and 20 um with
+0.235 nH was tried. With both changes the model bench at slow and hot, still
+with the table of commit b92786b, gave -12.57 / -12.42 dB, and the I path
+alone -13.89 / -13.34 dB. These circuits broke the S22 row once the table was
+searched on them, and were not kept (note 41).
+
+## 37 Full-code point and headroom at slow corners
+
+Full code is capped under M1's saturated current (note 4). The input-gate
+replica is 4 % wider than M1 / 8, so M1 limits the stack at 96 % of the
+current that 15 DAC units ask for, and the top gate rises until the stack
+carries it. The core bench now prints the stack current at codes 14 and 13
+against code 15. The step from 14 to 15 is 2.4 to 3.1 % of full code at the
+four corners and the step from 13 to 14 is 4.3 to 4.4 %, against one unit's
+6.7 % (`signoff sim signoff/blaps.toml core`, every corner, folded
+extraction, circuits of commit b92786b). Codes 14 and 15 are bunched by the
+cap, and the cause of the short step from 13 to 14 was not traced.
+
+The headroom sum at full code was read from the same operating point (hand
+run of the core bench with its device voltages printed).
+
+| Term | Slow and cold, 3.51 mA | Slow and hot, 3.54 mA |
+|---|---|---|
+| M1 Vdsat + 50 mV | 0.224 V | 0.248 V |
+| M2 Vdsat + 50 mV | 0.208 V | 0.232 V |
+| M3 Vgs | 0.608 V | 0.557 V |
+| Top gate needed | 1.039 V | 1.037 V |
+| Top gate allowed, vdd - DAC Vdsat - 50 mV | 0.902 V (Vdsat 0.128 V) | 0.863 V (Vdsat 0.167 V) |
+| Short by | 137 mV | 174 mV |
+| Top gate as simulated | 0.902 V | 0.904 V |
+
+Without the 50 mV margins the stack needs 0.939 V at slow and cold, 13 mV
+under the DAC's edge, and 0.937 V at slow and hot, 24 mV over it. When cold
+the top gate settles where the replica carries the capped current with M1 at
+its edge (-1 mV) and M2 36 mV inside triode. When hot the DAC's own Vdsat
+rises by 39 mV and leaves it 9 mV of margin, so any more stack current at
+slow and hot takes the DAC to its edge (note 40).
+
+## 40 More stack current at slow and hot
+
+The core bench at ss, 1.08 V, 85 C with passives bcs, a crossing added to
+`bench/crossings.toml` as ss_hot_bcs (`signoff sim bench/crossings.toml core
+--corner ss_hot_bcs`, folded extraction, circuits of commit b92786b), gave
+4.94 mA, M2 87 mV inside triode, the top gate 11 mV past the DAC's edge and a
+section gain of -1.32 dB, against 3.54 mA and -3.29 dB with passives wcs.
+The low-resistance passives alone raise the reference current there, and
+the section gains 2 dB although M2 sits deeper in triode.
+
+To see what current alone buys with the wcs passives, the reference's rsil
+was shortened from 215 um to 182 um in a copy (hand runs of the core bench,
+folded extraction). This raises the reference by 40 % at every temperature.
+
+| Corner | Stack current (mA) | M2 margin (mV) | DAC margin (mV) | Section gain (dB) |
+|---|---|---|---|---|
+| Slow and hot | 4.34 (3.54) | -64 (-31) | -2 (+9) | -1.53 (-3.29) |
+| Slow and cold | 4.35 (3.51) | -63 (-36) | +32 (+49) | -0.21 (-1.97) |
+| Typical | 6.15 (4.98) | -38 (-5) | +72 (+92) | +1.96 (+0.26) |
+| Fast and hot | 8.60 (6.96) | -32 (+4) | +116 (+148) | +3.29 (+1.73) |
+
+Figures in brackets are those of the drawn reference. The stack took 23 to
+24 % more current at every corner, not the 40 % of a square law, and at slow
+and hot the section gained 1.76 dB, about what the mean gain misses by,
+with the DAC 2 mV past its edge. The same change at every temperature would
+put about 3 mW more into the typical channel (estimated from the stack
+currents, not simulated), past the 16 mW that power is held to, and takes
+fast and hot to 8.6 mA, where the port dampers were not sized (note 17). It
+was not kept. The current has to rise with temperature alone, from its
+present value at 27 C, and at slow and hot the DAC's compliance has to be
+raised before more current is asked there. Neither the replica loop nor such
+a reference is built yet, and the mean gain at slow and hot stays open.
+
+## 41 Code table radius against slow and hot
+
+The code table holds the mean gain with two floors, -9.0 dB at typical and
+-11.7 dB at slow and cold (note 27), and slow and hot lies about 1.3 dB under
+slow and cold. A third floor can only act through these two, because `make
+table` hands the search the slow and cold cascade alone. The search was run
+by hand on the block cascades of commit b92786b (typical and slow and cold
+from model bench runs on a copy, slow and hot from the model bench run of
+note 35) with both floors raised.
+
+| Floors, typ / slow and cold (dB) | Mean gain, slow and hot (dB) | Phase error, slow and cold (deg) | Gain error, slow and hot (dB) |
+|---|---|---|---|
+| -9.0 / -11.7 (committed) | -13.03 / -13.13 | 1.14 / 1.15 | 0.54 |
+| -8.7 / -11.2 | -12.68 / -12.79 | 1.71 / 1.49 | 0.88 |
+| -8.6 / -11.0 | -12.57 / -12.68 | 2.18 / 2.00 | 0.98 |
+
+All figures are from the block model. Floors 0.5 dB higher moved slow and
+hot by 0.35 dB and cost 0.3 to 0.6 deg at slow and cold, where the mismatch
+row has no sample to spare (note 27). Floors 0.7 dB higher brought the RMS
+gain error at slow and hot to within 0.02 dB of its 1.0 dB row. The floors
+were left as they are.
+
+The circuits of notes 35 and 36 give the table more room. On their cascades
+the same searches gave -12.93 / -12.79 dB at slow and hot with the committed
+floors and -12.55 / -12.40 dB with -8.7 / -11.2 dB, but 1.54 / 1.20 and 2.13 /
+1.38 deg at slow and cold. `make table` on those circuits, followed by the
+states bench at typical, slow and cold and slow and hot
+(`signoff sim signoff/blaps.toml states --samples 0`, folded extraction,
+circuits of notes 35 and 36 on commit b92786b), gave the figures below.
+
+| Figure | Typical | Slow and cold | Slow and hot |
+|---|---|---|---|
+| Mean gain (dB) | -9.28 / -9.16 | -11.68 / -11.55 | -12.93 / -12.78 |
+| RMS phase error (deg) | 1.46 / 1.93 | 2.11 / 1.07 | 2.46 / 1.42 |
+| Phase consistency (deg) | 1.65 | 1.85 | 2.24 |
+| Worst S22 (dB) | -6.30 | -5.82 | -5.98 |
+
+S22 missed its -7 dB row at all three corners, since the new BM and
+Wilkinson reflect more at rfb, and the phase consistency rose from about 0.6
+to 0.9 deg to 1.7 to 2.2 deg. The mean gain at slow and hot moved by 0.2 dB.
+The circuits of notes 35 and 36 were therefore not kept, and the circuits,
+the code table and the phase table are those of commit b92786b.
