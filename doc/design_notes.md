@@ -868,3 +868,39 @@ Wilkinson reflect more at rfb, and the phase consistency rose from about 0.6
 to 0.9 deg to 1.7 to 2.2 deg. The mean gain at slow and hot moved by 0.2 dB.
 The circuits of notes 35 and 36 were therefore not kept, and the circuits,
 the code table and the phase table are those of commit b92786b.
+
+## 42 Reference current rising with temperature
+
+Note 40 showed that about 23 % more stack current at slow and hot closes its
+mean gain, and that the same rise at every temperature costs too much power at
+typical. The reference's current goes as 1/(mu R^2). With rsil alone
+(+3100 ppm/K) the resistor's drift cancelled the mobility's, so the current was
+flat with temperature. Half of the resistance is now rppd (+170 ppm/K) in
+series with rsil, so the mobility's drift is only partly cancelled and the
+current rises when hot. The total was set so that slow and cold keeps its
+current. The rsil share was first 66 % (a rise of 14 % at slow and hot, not
+enough) and then 50 %.
+
+Hand runs on the folded extraction (`signoff sim signoff/blaps.toml` and
+`bench/crossings.toml` with the core, startup, stability and states benches,
+circuits of commit f6e6bc4 with the table of commit b92786b) gave the figures
+below. Brackets hold those of the rsil reference.
+
+| Corner | Stack current (mA) | M2 margin (mV) | DAC margin (mV) | Section gain (dB) |
+|---|---|---|---|---|
+| Typical | 5.41 (4.98) | -18 (-5) | +85 (+92) | +0.86 (+0.26) |
+| Slow and cold | 3.55 (3.51) | -37 (-36) | +48 (+49) | -1.96 (-1.97) |
+| Slow and hot | 4.29 (3.54) | -62 (-31) | -1 (+9) | -1.76 (-3.29) |
+| Fast and hot | 8.07 (6.96) | -21 (+4) | +126 (+148) | +2.73 (+1.73) |
+| ss, 1.08 V, 85 C, passives bcs | 5.50 (4.94) | -105 (-87) | -19 (-11) | -0.69 (-1.32) |
+
+With the 1.26 kohm port dampers the pair's mu at fast and hot fell to 0.9997
+at 8.2 mA, so the dampers were cut to 1.1 kohm, which brought it back to
+1.012 and the channel's to 1.005. The states bench at slow and hot then gave a
+mean gain of -11.63 / -11.53 dB (-13.03 / -13.13 dB before) and 2.08 / 2.67 deg,
+and at typical 15.71 mW in the worst state against the 16 mW that power is
+held to. M2 sits further inside triode when hot and the DAC reaches its edge
+at slow and hot, but the codes still space out there: the step from code 14
+to 15 is 2.5 % of full code at slow and hot and at ss, 1.08 V, 85 C with
+passives bcs, and from 13 to 14 it is 4.4 and 4.3 % (`core.step_14_15`,
+`core.step_13_14`, the same as in note 37). No replica loop was built. The code table was searched again on these circuits.
