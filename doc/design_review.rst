@@ -179,3 +179,77 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - Moderate
      - The contribution run splits every device into fingers as drawn.
      - ``make mismatch-shares`` and its table in doc/mismatch_shares.md.
+   * - R17
+     - A stiffer top-gate drive frees no headroom at slow and cold, where
+       the top gate sits 49 mV under the DAC's limit with the replica at the
+       full-code current.
+     - Serious
+     - The full-code point and the headroom sum were stated first (design
+       note 37). The loss along the path was itemised at slow and hot and
+       refit (notes 35 and 36, not kept), and the stack current at slow and
+       hot became the lever (note 40). No replica loop was built, because the
+       codes 13 to 15 still space out where the DAC reaches its edge.
+     - ``model.hybrid_gain_db``, ``section_gain_db``, ``bm_gain_db`` and
+       ``wilkinson_gain_db`` at every corner; ``core.top_margin_v``,
+       ``core.margin2``, ``core.step_14_15`` and ``core.step_13_14`` at every
+       corner; ``states.gain_mean_db`` at every corner and crossing.
+   * - R18
+     - A reference that rises with temperature moves the worst case to
+       ss, 1.08 V, 85 C with passives bcs and to fast and hot.
+     - Serious
+     - The reference's resistor is half rsil and half rppd, so the current
+       rises about 20 % from -20 C to 85 C (design note 42). ss, 1.08 V, 85 C
+       with passives bcs joined the crossings, and the port dampers were cut
+       to 1.1 kohm for mu at fast and hot at 8.1 mA.
+     - ``make crossings`` (ss_hot_bcs); ``stability.mu_min`` at fast and hot;
+       ``states.power_mw`` at typical.
+   * - R19
+     - Wider replicas act on the smaller mismatch term and take the power
+       budget.
+     - Serious
+     - The top-gate replicas' share was split into its length and threshold
+       terms (design note 38). The length term is the larger, so the judged
+       netlist keeps the replica fingers one device a finger, as sign-off's
+       extraction draws them, at no cost in power.
+     - ``make mismatch-shares`` with the term runs (doc/mismatch_shares.md);
+       the mismatch row in CI; ``make mismatch-yield`` (doc/mismatch_yield.md).
+   * - R20
+     - The CI budget was read from the faster of two runs of the same
+       circuits.
+     - Moderate
+     - One slow-and-hot states run (146 CPU-s) and one function run
+       (226 CPU-s) were timed before the corner was added, and CI was
+       budgeted from 138 CPU-minutes.
+     - The whole CI on 8 cores, timed in the README.
+   * - S4
+     - The crossings of process, supply, temperature and passives break rows
+       that every corner meets.
+     - Serious
+     - slow_hot became a corner of the sign-off, and ``make crossings`` runs
+       the eleven crossings of the range with six benches.
+     - ``make crossings`` (doc/crossings.md); crossings still missed are
+       listed.
+   * - S5
+     - At 1.32 V and -20 C with slow devices the pair's Re(Y22)/Re(Y11)
+       falls under 0.5, because the drain-to-source coupling of the top
+       device gives the output port a negative conductance.
+     - Serious
+     - Not mended (design note 43). Listed.
+     - ``core.is_real`` at every corner and crossing.
+   * - S6
+     - The folded top-gate replicas carry one length draw for all their
+       fingers, which overstates their mismatch against the drawn core.
+     - Moderate
+     - The replica fingers stay one device a finger in the judged netlist
+       (doc/layout.md).
+     - The mismatch row in CI; ``make mismatch-yield``.
+   * - S7
+     - Newton's method from zero fails in every state, and benches refused
+       operating points found by source stepping.
+     - Serious
+     - The kit's models carry no voltage limiting (design note 31). Stepped
+       points are accepted only with a bias check of the same run: the
+       reference and every stack at their intended currents (note 32). The
+       transient fallback stays refused.
+     - ``tests/test_bias_check.py``; the states bench at ss_cold_bcs in
+       ``make crossings``; every sample of ``make mismatch-yield``.

@@ -904,3 +904,33 @@ at slow and hot, but the codes still space out there: the step from code 14
 to 15 is 2.5 % of full code at slow and hot and at ss, 1.08 V, 85 C with
 passives bcs, and from 13 to 14 it is 4.4 and 4.3 % (`core.step_14_15`,
 `core.step_13_14`, the same as in note 37). No replica loop was built. The code table was searched again on these circuits.
+
+## 43 Port conductance ratio at 1.32 V with slow devices
+
+At ss, 1.32 V, -20 C with passives wcs (crossing ss_high_cold_wcs) the core
+bench gives Re(Y22)/Re(Y11) of 0.443 against the row's 0.5, where slow and
+cold gives 0.530 (circuits of commit e68ba88). The extraction puts 44 fF
+between the drain and the source of each top device (ib to xpi_n2, and the
+same for m6 and the Q pair), from the PCell's Metal1 strips, which alternate
+drain and source along all 80 fingers. The current that this capacitance
+takes from the output port into the cascode node comes back out of the top
+device's drain, so it leaves a negative conductance of about
+omega^2 C_ds C_n2 / gm3 at the port, and at 1.32 V the top device's own
+output conductance is smallest. The hand runs below were made with the core
+bench (`signoff sim bench/crossings.toml core`) in a copy of the project.
+
+| Change | Circuits | Ratio, ss_high_cold_wcs | Ratio, slow and cold | Pair gain, slow and cold (dB) |
+|---|---|---|---|---|
+| none | e68ba88 | 0.443 | 0.530 | -1.97 |
+| port dampers 1.26 to 1.0 kohm | e68ba88 | 0.461 | 0.546 | -2.09 |
+| drain-to-source capacitors of m3 and m6 halved in the extracted netlist (a what-if, not a layout) | e68ba88 | 0.585 | 0.669 | -2.01 |
+| m3 and m6 narrowed to 320 um | e68ba88 | none, the layout script then shorts the dampers (LVS fails) | | |
+| reference of note 42, dampers 1.1 kohm | f6e6bc4 | 0.454 | 0.541 | -1.96 |
+
+The dampers move the ratio by 0.02 for each 0.1 dB of pair gain, so 0.5
+would cost about 0.35 dB at every corner, more than slow and cold can spare.
+The capacitance is the lever, and halving it gains 0.14 with no loss of
+gain, but the PCell's strips are fixed by the device's width and not by its
+fingers. A narrower top device, or a top device and cascode drawn on shared
+diffusion to shrink the cascode node, needs a new layout of the pair. Neither
+was done, and the crossing stays listed.
