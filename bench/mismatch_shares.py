@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import json
 import math
 import pathlib
 import re
@@ -28,6 +29,8 @@ VARIANTS = (
     ("passives",     "MIM capacitors and resistors",                                "no fingers"),
     ("all",          "Every group at once",                                         "folded"),
     ("split",        "Every group at once, core fingers apart",                     "apart, as Magic drew them"),
+    ("top_replicas_threshold", "Top-gate replicas, threshold and mobility alone",       "folded"),
+    ("top_replicas_length",    "Top-gate replicas, length and width alone",             "folded"),
 )
 
 FIGURE = re.compile(r"(?m)^phase_rms_deg\s*=\s*(\S+)")
@@ -51,6 +54,10 @@ def run_variant(folder, variant, samples, signoff, cores):
     command = [signoff, "sim", CONFIG, "states", "--corner", CORNER, "--samples", str(samples),
                "-j", str(cores), "-D", f"group={variant}", "--out", str(folder / variant)]
     print(" ".join(command), flush=True)
+    record = {"command": " ".join(command[:-2]), "samples": samples, "cores": cores,
+              "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+              **source_state()}
+    (folder / f"{variant}.run.json").write_text(json.dumps(record, indent=1) + "\n")
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / f"{variant}.time").write_text(f"{time.monotonic() - start:.0f}\n")
@@ -102,6 +109,17 @@ def read_variant(folder, variant):
 def share(nominal, samples, direction):
     increases = [values[direction] - nominal[direction] for values in samples.values()]
     return math.sqrt(sum(value * value for value in increases) / len(increases))
+
+
+def source_state():
+    """Commit of HEAD and the files that differ from it when a run starts."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0 or not head.stdout.strip():
+        raise RunError("git could not name the commit")
+    changed = sorted(line[3:] for line in status.stdout.splitlines() if line.strip())
+    return {"commit": head.stdout.strip(), "changed": changed}
 
 
 def commit():

@@ -30,6 +30,23 @@ GROUPS = ("stacks", "top_replicas", "vg1_replica", "dac", "bias", "bm_switches",
 # Only the core is drawn. The bias block stays a schematic, one draw an instance.
 DRAWN = {"stacks", "top_replicas", "vg1_replica", "dac", "bm_switches"}
 
+# Kit mismatch terms, each held off by its own .param override
+TERMS = {
+    "length":    ("dl_mm", "dw_mm"),
+    "threshold": ("delvto_mm", "factuo_mm"),
+}
+
+# Term variants: name, group, term held off
+TERM_VARIANTS = (
+    ("top_replicas_threshold", "top_replicas", "length"),
+    ("top_replicas_length",    "top_replicas", "threshold"),
+)
+
+# A term is held off with a sigma of 1e-20, not zero, because the kit's agauss
+# skips its draw for a zero sigma, which would shift every later draw of the
+# sample and change the term that stays on.
+HELD_OFF = "1e-20"
+
 # Junction geometry of the kit's MOS subcircuit
 Z1   = 0.34e-6
 Z2   = 0.38e-6
@@ -171,6 +188,45 @@ def write_variant(folder, selected, split):
     return counts
 
 
+def term_override(term):
+    """.param lines that hold one kit mismatch term off in every MOS."""
+    if term not in TERMS:
+        raise NetlistError(f"no mismatch term {term}; terms are {', '.join(TERMS)}")
+    values = [f"sg13g2_lv_{kind}_{name}={HELD_OFF}" for kind in ("nmos", "pmos") for name in TERMS[term]]
+    return [f"* {term} mismatch held off", ".param " + " ".join(values)]
+
+
+def hold_term_off(folder, term):
+    """Put the override at the head of the variant's blaps.spice, which every deck includes after the kit."""
+    path = folder / "blaps.spice"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + term_override(term) + lines[1:]) + "\n")
+
+
+def write_terms_deck(folder):
+    """A deck of one r1 replica device with mismatch on, which prints the drawn l, w, delvto and factuo.
+
+    It includes the variant's blaps.spice for its override alone, so a known
+    answer shows that the override takes effect and leaves the other term's
+    draw as it was.
+    """
+    device = "@n.xterm.nsg13_lv_nmos"
+    lines = [
+        "* one top-gate replica device with the variant's mismatch terms",
+        f".include {folder.resolve() / 'blaps.spice'}",
+        "xterm d g 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 mm_ok=1",
+        "vd d 0 0.6",
+        "vg g 0 0.6",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *[f"echo \"term_{name} = $&{device}[{name}]\"" for name in ("l", "w", "delvto", "factuo")],
+        ".endc",
+        ".end",
+    ]
+    (folder / "terms.cir").write_text("\n".join(lines) + "\n")
+
+
 # ------------------------------------------------------------------------------
 # Extracted core
 # ------------------------------------------------------------------------------
@@ -248,6 +304,12 @@ def main():
         write_extracted(output / "all", args.extracted, everything, False)
         write_variant(output / "split", everything, set())
         write_extracted(output / "split", args.extracted, everything, True)
+        for name, group, term in TERM_VARIANTS:
+            write_variant(output / name, {group}, set())
+            write_extracted(output / name, args.extracted, {group}, False)
+            hold_term_off(output / name, term)
+        for folder in output.iterdir():
+            write_terms_deck(folder)
     except (NetlistError, OSError, ValueError, KeyError) as error:
         print(f"split_fingers: {error}", file=sys.stderr)
         return 1
