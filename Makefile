@@ -20,7 +20,7 @@ SAMPLES ?= 40
 export OPENBLAS_NUM_THREADS := 1
 
 .DEFAULT_GOAL := all
-.PHONY: all packages sweep plots datasheet-figures table phase-lut sequencer-pd layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares model-band model-compression
+.PHONY: all packages sweep plots datasheet-figures table phase-lut sequencer-pd layout folded layout-cells layout-figure test pytest signoff pending crossings mismatch-shares mismatch-yield model-band model-compression
 
 include rtl/Makefile.inc
 
@@ -132,9 +132,20 @@ JOBS ?= 8
 crossings: $(FOLDED)
 	$(PYTHON) bench/crossings.py --signoff $(SIGNOFF) -j $(JOBS)
 
-# A full run is 40 samples a group; SAMPLES=7 gives a shorter one
+# A full run is 40 samples a group; SAMPLES=7 gives a shorter one, and
+# SHARE_GROUPS=top_replicas_threshold,top_replicas_length runs those groups
+# alone and keeps the other rows of doc/mismatch_shares.md
+SHARE_GROUPS ?=
+
 mismatch-shares: $(FOLDED)
-	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES) -j $(JOBS)
+	$(PYTHON) bench/mismatch_shares.py --signoff $(SIGNOFF) --samples $(SAMPLES) -j $(JOBS) $(if $(SHARE_GROUPS),--only $(SHARE_GROUPS))
+
+# The phase row's samples at slow and cold on three seed bases, base 0 being
+# CI's own draw: doc/mismatch_yield.md
+SEED_BASES ?= 0,1,2
+
+mismatch-yield: $(FOLDED)
+	$(PYTHON) bench/mismatch_yield.py --signoff $(SIGNOFF) --samples $(SAMPLES) --bases $(SEED_BASES) -j $(JOBS)
 
 # Block model over the band at every corner: doc/model_band.md and its plot
 model-band: $(FOLDED)

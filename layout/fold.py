@@ -14,11 +14,13 @@
 # (xpi.xm1 becomes xpi_xm1), so that benches can probe it. Every capacitor,
 # resistor and MIM of Magic's netlist is kept as it is.
 #
-# Usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers]
+# Usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers] [--apart=PREFIX ...]
 #
 # With --fingers the fingers stay apart, as Magic wrote them, and each is only
 # renamed after its device (xpi_xm1_f0, xpi_xm1_f1, ...), for the mismatch
-# shares run, which needs to tell the device groups apart.
+# shares run, which needs to tell the device groups apart. With
+# --apart=PREFIX, the devices whose names start with PREFIX keep their
+# fingers apart under those names and the others are folded.
 #
 # A finger that matches no schematic device with the same terminals fails the
 # run, except a dummy whose four terminals are one net, which is kept as a
@@ -124,7 +126,12 @@ def key_of(model, d, g, s, b, length):
     return (model, g, b, frozenset((d, s)), length)
 
 
-def fold(extracted, schematic, cell):
+def fold(extracted, schematic, cell, apart=()):
+    """Header, folded devices, every finger named, and the other elements.
+
+    A device whose name starts with one of apart keeps its fingers apart in
+    the folded list too, one instance a finger as Magic extracted them.
+    """
     subckts = read_subckts(schematic)
     if cell not in subckts:
         raise FoldError(f"{schematic}: no subckt {cell}")
@@ -174,9 +181,10 @@ def fold(extracted, schematic, cell):
 
         sums = dict.fromkeys(SUMMED, 0.0)
         width = 0.0
+        fingers_apart = []
         for index, (_, finger_drain, finger_source, params) in enumerate(group):
-            named.append(f"{name}_f{index} {finger_drain} {g} {finger_source} {b} {model} "
-                         + " ".join(f"{key}={text}" for key, text in params.items()))
+            fingers_apart.append(f"{name}_f{index} {finger_drain} {g} {finger_source} {b} {model} "
+                                 + " ".join(f"{key}={text}" for key, text in params.items()))
             width += value(params["w"])
             turned = finger_drain != drain
             sums["ad"] += value(params["as" if turned else "ad"])
@@ -187,6 +195,10 @@ def fold(extracted, schematic, cell):
                 abs(width - target_width) > WIDTH_TOLERANCE * target_width:
             raise FoldError(f"{name}: fingers sum to {width * 1e6:.3f} um, "
                             f"the schematic to {target_width * 1e6:.3f} um")
+        named += fingers_apart
+        if name.startswith(tuple(apart)):
+            folded += fingers_apart
+            continue
         folded.append(
             f"{name} {drain} {g} {source} {b} {model} "
             f"w={width * 1e6:.4g}u l={length} ng={len(group)} "
@@ -201,18 +213,24 @@ def fold(extracted, schematic, cell):
 
 def main(argv):
     fingers = "--fingers" in argv
-    argv = [word for word in argv if word != "--fingers"]
-    if len(argv) != 5:
-        print("usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers]",
-              file=sys.stderr)
+    apart = [word.split("=", 1)[1] for word in argv if word.startswith("--apart=")]
+    argv = [word for word in argv if word != "--fingers" and not word.startswith("--apart=")]
+    if len(argv) != 5 or any(not prefix for prefix in apart):
+        print("usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT "
+              "[--fingers] [--apart=PREFIX ...]", file=sys.stderr)
         return 2
     extracted, schematic, cell, out = argv[1:]
     try:
-        header, folded, named, kept = fold(extracted, schematic, cell)
+        header, folded, named, kept = fold(extracted, schematic, cell, apart)
     except (FoldError, OSError, KeyError) as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1
     how = "its fingers named" if fingers else "its fingers folded"
+    if apart and not fingers:
+        how += f" except {', '.join(apart)}"
+        if not any(line.startswith(tuple(apart)) for line in folded):
+            print(f"fold: no device starts with {', '.join(apart)}", file=sys.stderr)
+            return 1
     devices = named if fingers else folded
     text = [f"* {cell}, extracted by Magic with {how} by "
             f"layout/fold.py (generated, not edited)",

@@ -64,3 +64,18 @@ def test_a_damaged_extraction_fails(tmp_path, damage, message):
     broken.write_text(damage((CASES / "extracted.spice").read_text()))
     with pytest.raises(fold.FoldError, match=message):
         fold.fold(broken, CASES / "schematic.spice", "cell")
+
+
+def test_devices_kept_apart_by_prefix():
+    _, folded, named, _ = fold.fold(CASES / "extracted.spice", CASES / "schematic.spice", "cell", apart=("xh_",))
+    names = sorted(line.split()[0] for line in folded)
+    assert names == ["xdummy1", "xh_xm1_f0", "xh_xm1_f1", "xm2"]
+    assert [line for line in folded if line.startswith("xh_")] == [line for line in named if line.startswith("xh_")]
+    assert all("ng=" not in line for line in folded if line.startswith("xh_"))
+
+
+def test_a_prefix_of_no_device_fails(tmp_path):
+    out = tmp_path / "folded.spice"
+    argv = ["fold.py", str(CASES / "extracted.spice"), str(CASES / "schematic.spice"), "cell", str(out)]
+    assert fold.main(argv + ["--apart=xri_"]) == 1 and not out.exists()
+    assert fold.main(argv + ["--apart=xh_"]) == 0 and "xh_xm1_f1" in out.read_text()
