@@ -36,6 +36,7 @@ VARIANTS = (
 )
 TERM_VARIANTS = ("top_replicas_threshold", "top_replicas_length")
 TERM_BASE = "top_replicas"
+JUDGED = ROOT / "build" / "layout" / "core.folded.spice"
 
 FIGURE = re.compile(r"(?m)^phase_rms_deg\s*=\s*(\S+)")
 SECONDS = re.compile(r"(?m)^sample_s\s*=\s*(\S+)")
@@ -95,7 +96,7 @@ def run_variant(folder, variant, samples, signoff, cores, invocation):
                "-j", str(cores), "-D", f"group={variant}"]
     record = {"invocation": invocation, "command": " ".join(command), "samples": samples,
               "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              **source_state()}
+              "core": JUDGED.read_text().splitlines()[0], **source_state()}
     (folder / f"{variant}.run.json").write_text(json.dumps(record, indent=1) + "\n")
     command += ["--out", str(folder / variant)]
     print(" ".join(command), flush=True)
@@ -270,6 +271,13 @@ def previous(path):
     return found if found else legacy_rows(text)
 
 
+def fingers(name, label, run):
+    """How the group's devices are written, with the replicas apart where the judged netlist kept them so."""
+    if label == "folded" and "except" in run.get("core", ""):
+        return "folded, top-gate replica fingers apart"
+    return label
+
+
 def pair(values):
     return f"{values[0]:.2f} / {values[1]:.2f}"
 
@@ -288,9 +296,11 @@ def document(results, terms):
         "The mismatch row of the specification is judged at slow and cold (ss, 1.08 V, -20 C,",
         "passives wcs) on 40 fixed-seed samples, on the channel with its core as drawn: the",
         "extraction of the core with the fingers of each device folded into one instance",
-        "(`layout/fold.py`). The runs below use the same netlist. The kit draws dl and dw once",
-        "for each instance, so a folded device carries the L and W spread of one instance,",
-        "as on the schematic, and more than the drawn fingers would each alone. The run of",
+        "(`layout/fold.py`), except the top-gate replicas in the runs whose Fingers column",
+        "says so. The runs below use the netlist that sign-off simulated when they were made.",
+        "The kit draws dl and dw once for each instance, so a folded device carries the L and",
+        "W spread of one instance, as on the schematic, and more than the drawn fingers would",
+        "each alone. The run of",
         "every group with the core's fingers apart, one instance a finger as Magic extracted",
         "them, shows how far the folded netlist overstates the spread. The bias block is not",
         "drawn and keeps its schematic instances.",
@@ -337,7 +347,8 @@ def document(results, terms):
     ]
     for name in order:
         result = results[name]
-        lines.append(f"| {labels[name][0]} | {labels[name][1]} | {pair(result['nominal'])} | "
+        lines.append(f"| {labels[name][0]} | {fingers(name, labels[name][1], result['run'])} | "
+                     f"{pair(result['nominal'])} | "
                      f"{pair(result['share'])} | {pair(result['worst'])} | "
                      f"{result['within']} of {result['count']} |")
     if any(count < 40 for count in counts):
