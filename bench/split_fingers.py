@@ -42,8 +42,8 @@ TERM_VARIANTS = (
     ("top_replicas_length",    "top_replicas", "threshold"),
 )
 
-# A term is held off with a sigma of 1e-20, not zero, because the kit's agauss
-# skips its draw for a zero sigma, which would shift every later draw of the
+# A term is held off with a sigma of 1e-20, not zero, because ngspice's agauss
+# makes no draw for a zero sigma, which would shift every later draw of the
 # sample and change the term that stays on.
 HELD_OFF = "1e-20"
 

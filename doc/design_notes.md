@@ -559,3 +559,18 @@ does not exist, and the command writes nothing and reports no error. `wrdata`
 keeps the case. The states, stability and mismatch-share sample benches now
 give `wrs2p` a bare file name, which lands in the run folder because ngspice
 runs there. Every earlier run had a folder in lower case.
+
+## 39 A zero mismatch sigma moved the other term's draw
+
+The first override that held the kit's length term off set
+`sg13g2_lv_nmos_dl_mm` and `_dw_mm` to 0. On one replica device (25 um, 0.13 um,
+5 fingers, `mm_ok=1`), run by hand through `signoff sim` at slow and cold, the
+length then stayed at its drawn 0.13 um, but the threshold shift moved from
++2.39 to -2.47 mV at seed 1 and from +2.12 to -1.62 mV at seed 2. The agauss
+of ngspice, which the kit's device subcircuit calls, makes no draw for a zero
+sigma, so every later draw of the sample moves up by one, and a run with one
+term off would have held other threshold draws than the run with both on. The override now sets the held-off
+sigmas to 1e-20 (`bench/split_fingers.py`). The draw is then still made and
+scaled to nothing, and the term that stays on draws exactly what it drew
+before, which `make mismatch-shares` checks on the same device before the term
+runs (doc/mismatch_shares.md, section 3).
