@@ -89,17 +89,13 @@ $(LAYOUT): layout/core.py
 	$(KLAYOUT_RUN) layout/core.py -rd cells=core -rd out=build/layout
 
 # The channel simulates the project's own extraction: sign-off's Magic netlist
-# of the core with each device's fingers folded into one instance. The
-# top-gate replicas keep one device a finger, because the kit draws the length
-# once an instance and a folded replica's single draw overstated their
-# mismatch (design note 38).
-FOLD_APART := --apart=xri_ --apart=xrq_
-
+# of the core with each device's fingers folded into one instance, except the
+# top-gate replicas, which keep one device a finger.
 folded: $(FOLDED)
 
-$(FOLDED): $(LAYOUT) layout/fold.py circuit/core.spice signoff/core.toml Makefile
+$(FOLDED): $(LAYOUT) layout/fold.py circuit/core.spice signoff/core.toml
 	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) layout/fold.py build/extracted/core.spice circuit/core.spice core $@ $(FOLD_APART)
+	$(PYTHON) layout/fold.py build/extracted/core.spice circuit/core.spice core $@
 
 # Subcells and the isolated p-well test cell, for layout/cells.toml
 layout-cells: layout/core.py

@@ -14,13 +14,14 @@
 # (xpi.xm1 becomes xpi_xm1), so that benches can probe it. Every capacitor,
 # resistor and MIM of Magic's netlist is kept as it is.
 #
-# Usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers] [--apart=PREFIX ...]
+# Usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers]
 #
-# With --fingers the fingers stay apart, as Magic wrote them, and each is only
+# The top-gate replicas (APART) keep their fingers apart under those names,
+# one instance a finger, because the kit draws the length once an instance and
+# a folded replica's one draw overstated their mismatch (design note 38).
+# With --fingers every device's fingers stay apart, as Magic wrote them, each
 # renamed after its device (xpi_xm1_f0, xpi_xm1_f1, ...), for the mismatch
-# shares run, which needs to tell the device groups apart. With
-# --apart=PREFIX, the devices whose names start with PREFIX keep their
-# fingers apart under those names and the others are folded.
+# shares run, which needs to tell the device groups apart.
 #
 # A finger that matches no schematic device with the same terminals fails the
 # run, except a dummy whose four terminals are one net, which is kept as a
@@ -34,6 +35,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
+APART = ("xri_", "xrq_")
 WIDTH_TOLERANCE = 0.01
 
 
@@ -211,13 +213,12 @@ def fold(extracted, schematic, cell, apart=()):
     return header, sorted(folded), sorted(named), kept
 
 
-def main(argv):
+def main(argv, apart=APART):
     fingers = "--fingers" in argv
-    apart = [word.split("=", 1)[1] for word in argv if word.startswith("--apart=")]
-    argv = [word for word in argv if word != "--fingers" and not word.startswith("--apart=")]
-    if len(argv) != 5 or any(not prefix for prefix in apart):
-        print("usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT "
-              "[--fingers] [--apart=PREFIX ...]", file=sys.stderr)
+    argv = [word for word in argv if word != "--fingers"]
+    if len(argv) != 5:
+        print("usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers]",
+              file=sys.stderr)
         return 2
     extracted, schematic, cell, out = argv[1:]
     try:

@@ -77,5 +77,5 @@ def test_devices_kept_apart_by_prefix():
 def test_a_prefix_of_no_device_fails(tmp_path):
     out = tmp_path / "folded.spice"
     argv = ["fold.py", str(CASES / "extracted.spice"), str(CASES / "schematic.spice"), "cell", str(out)]
-    assert fold.main(argv + ["--apart=xri_"]) == 1 and not out.exists()
-    assert fold.main(argv + ["--apart=xh_"]) == 0 and "xh_xm1_f1" in out.read_text()
+    assert fold.main(argv) == 1 and not out.exists()
+    assert fold.main(argv, apart=("xh_",)) == 0 and "xh_xm1_f1" in out.read_text()
