@@ -16,6 +16,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/blaps.toml"
+JUDGED = ROOT / "build" / "layout" / "core.folded.spice"
 BENCH = "states"
 CORNER = "slow_cold"
 PHASE_LIMIT_DEG = 4.0
@@ -58,7 +59,7 @@ def run_base(folder, base, samples, signoff, cores, invocation):
     command = sim_command(base, samples, cores, signoff)
     record = {"invocation": invocation, "command": shlex.join(command), "samples": samples,
               "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              **source_state()}
+              "core": JUDGED.read_text().splitlines()[0].lstrip("* "), **source_state()}
     (folder / f"base_{base}.run.json").write_text(json.dumps(record, indent=1) + "\n")
     print(shlex.join(command), flush=True)
     start = time.monotonic()
@@ -130,7 +131,10 @@ def read_base(folder, base):
         figures = FIGURE.findall((runs / CORNER / "command.log").read_text())
         nominal = tuple(number(value, runs / CORNER) for value in figures) if len(figures) == 2 else None
     wall = number((folder / f"base_{base}.time").read_text().strip(), folder / f"base_{base}.time")
-    return {"base": base, "run": record, "wall": wall, "nominal": nominal,
+    # A sample's time runs from its header, written first, to the last write of its log.
+    seconds = [(runs / f"{CORNER}_sample_{sample}" / "command.log").stat().st_mtime
+               - (runs / f"{CORNER}_sample_{sample}" / "header.spice").stat().st_mtime for sample in numbers]
+    return {"base": base, "run": record, "wall": wall, "nominal": nominal, "sample_s": sum(seconds) / len(seconds),
             "samples": sorted(samples, key=lambda item: item[0])}
 
 
@@ -177,18 +181,25 @@ def document(bases, target):
     ]
     run_by = " and ".join(f"`{invocation}`" for invocation in sorted(invocations))
     at = "; ".join(commit_text({"commit": commit, "changed": list(changed)}) for commit, changed in sorted(states))
+    cores = sorted({base["run"].get("core", "not recorded") for base in bases})
     lines += [
-        f"The runs were started by {run_by}, on {at}. Each seed base ran the command below,",
-        "which also makes the nominal run of the corner. The seeds are those that the runs",
-        "gave the kit, read from each sample's header.",
+        f"The runs were started by {run_by}, on {at}. The core netlist was {'; '.join(cores)}.",
+        "Each seed base ran the command below, which also makes the nominal run of the corner.",
+        "The seeds are those that the runs gave the kit, read from each sample's header.",
         "",
-        "| Seed base | Command | Seeds | Started | Wall time (s) |",
-        "|---|---|---|---|---|",
+        "| Seed base | Command | Seeds | Started | Wall time (s) | Mean time a sample (s) |",
+        "|---|---|---|---|---|---|",
     ]
     for base in bases:
         seeds = [seed for _, seed, _, _ in base["samples"]]
         lines.append(f"| {base['base']} | `{base['run']['command']}` | {min(seeds)} to {max(seeds)} | "
-                     f"{base['run']['started']} | {base['wall']:.0f} |")
+                     f"{base['run']['started']} | {base['wall']:.0f} | {base['sample_s']:.0f} |")
+    lines += [
+        "",
+        "The times were taken on a shared machine, as many ngspice processes of the run at a",
+        "time as its -j, one thread each. A sample's time runs from its header to the last",
+        "write of its log.",
+    ]
 
     lines += [
         "",
