@@ -91,12 +91,12 @@ def commit_text(run):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_variant(folder, variant, samples, signoff, cores, invocation):
+def run_variant(folder, variant, samples, signoff, cores, invocation, source):
     command = [signoff, "sim", CONFIG, "states", "--corner", CORNER, "--samples", str(samples),
                "-j", str(cores), "-D", f"group={variant}"]
     record = {"invocation": invocation, "command": " ".join(command), "samples": samples,
               "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              "core": JUDGED.read_text().splitlines()[0], **source_state()}
+              "core": JUDGED.read_text().splitlines()[0], **source}
     (folder / f"{variant}.run.json").write_text(json.dumps(record, indent=1) + "\n")
     command += ["--out", str(folder / variant)]
     print(" ".join(command), flush=True)
@@ -179,8 +179,8 @@ def summary(folder, variant):
 # term variant's. A held-off term must leave the device at its drawn value,
 # and the term that stays on must draw exactly what the base group drew.
 
-def run_terms(folder, signoff):
-    record = {"commands": [], **source_state()}
+def run_terms(folder, signoff, source):
+    record = {"commands": [], **source}
     for variant in (TERM_BASE, *TERM_VARIANTS):
         command = [signoff, "sim", CONFIG, "terms", "--corner", CORNER, "--samples", "2", "-j", "1",
                    "-D", f"group={variant}"]
@@ -461,15 +461,18 @@ def main():
     output = ROOT / args.output
     try:
         if not args.table_only:
+            # Every run is named after the sources from which the netlists are
+            # written here, whatever is committed while the runs go on.
+            source = source_state()
             folder.mkdir(parents=True, exist_ok=True)
             made = subprocess.run([sys.executable, "bench/split_fingers.py", str(folder / "netlists")], cwd=ROOT)
             if made.returncode != 0:
                 raise RunError("bench/split_fingers.py failed")
             if args.terms_only or set(chosen) & set(TERM_VARIANTS):
-                run_terms(folder, args.signoff)
+                run_terms(folder, args.signoff, source)
             if not args.terms_only:
                 for name in chosen:
-                    run_variant(folder, name, args.samples, args.signoff, args.cores, invocation)
+                    run_variant(folder, name, args.samples, args.signoff, args.cores, invocation, source)
 
         # Groups run here replace their rows, and the others keep theirs.
         results = previous(output)

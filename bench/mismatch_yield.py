@@ -55,11 +55,11 @@ def sim_command(base, samples, cores, signoff):
     return words + (["--seed", str(base)] if base else [])
 
 
-def run_base(folder, base, samples, signoff, cores, invocation):
+def run_base(folder, base, samples, signoff, cores, invocation, source):
     command = sim_command(base, samples, cores, signoff)
     record = {"invocation": invocation, "command": shlex.join(command), "samples": samples,
               "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              "core": JUDGED.read_text().splitlines()[0].lstrip("* "), **source_state()}
+              "core": JUDGED.read_text().splitlines()[0].lstrip("* "), **source}
     (folder / f"base_{base}.run.json").write_text(json.dumps(record, indent=1) + "\n")
     print(shlex.join(command), flush=True)
     start = time.monotonic()
@@ -275,9 +275,12 @@ def main():
     invocation = shlex.join(["python3", "bench/mismatch_yield.py", *sys.argv[1:]])
     try:
         if not args.table_only:
+            # Every base is named after the sources at the start, whatever is
+            # committed while the runs go on.
+            source = source_state()
             folder.mkdir(parents=True, exist_ok=True)
             for base in bases:
-                run_base(folder, base, args.samples, args.signoff, args.cores, invocation)
+                run_base(folder, base, args.samples, args.signoff, args.cores, invocation, source)
         text = document([read_base(folder, base) for base in bases], "make mismatch-yield")
     except (YieldError, OSError, ValueError, KeyError) as error:
         print(f"mismatch_yield: {error}", file=sys.stderr)
