@@ -5,13 +5,14 @@
 The mismatch row of the specification is judged at slow and cold (ss, 1.08 V, -20 C,
 passives wcs) on 40 fixed-seed samples, on the channel with its core as drawn: the
 extraction of the core with the fingers of each device folded into one instance
-(`layout/fold.py`). The runs below use the same netlist. The kit draws dl and dw once
-for each instance, so a folded device carries the L and W spread of one instance,
-as on the schematic, and more than the drawn fingers would each alone. The last row
-keeps the core's fingers apart, one instance a finger as Magic extracted them, and
-shows how far the folded netlist overstates the spread; it is the comparison of the
-extracted core's fingers with the folded instances. The bias block is not drawn and
-keeps its schematic instances.
+(`layout/fold.py`), except the top-gate replicas in the runs whose Fingers column
+says so. The runs below use the netlist that sign-off simulated when they were made.
+The kit draws dl and dw once for each instance, so a folded device carries the L and
+W spread of one instance, as on the schematic, and more than the drawn fingers would
+each alone. The run of
+every group with the core's fingers apart, one instance a finger as Magic extracted
+them, shows how far the folded netlist overstates the spread. The bias block is not
+drawn and keeps its schematic instances.
 
 In each run the kit's mismatch is switched on (`mm_ok=1`) in one group of devices
 and off (`mm_ok=0`) everywhere else. The figure of a sample is the RMS phase error
@@ -22,16 +23,34 @@ the share and counts as outside 4 deg.
 
 ## 1 Runs
 
-The figures were made by `make mismatch-shares SAMPLES=40` on commit 0b29051 with local changes
-on 2026-12-22, on the extracted core. Each group runs
-`signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME`,
-which adds one nominal run to the samples and uses the same fixed seeds in every group.
+Each group's figures come from the run named below. The script command started the
+run, and the sign-off command is the one that it gave for the group, with its sample
+count. Every run adds one nominal run to its samples and uses the same fixed seeds.
+
+| Group | Script command | Sign-off command | Commit | Started |
+|---|---|---|---|---|
+| Stacks, M1 to M6 of both pairs | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Top-gate replicas | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Input-gate replica | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| DAC units and bit switches | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Bias block: reference, gate-line master, mirrors, switches | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| BM switches | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| MIM capacitors and resistors | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Every group at once | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Every group at once, core fingers apart | `make mismatch-shares SAMPLES=40` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME` | 0b29051 with local changes that were not listed | 2026-12-22 |
+| Top-gate replicas, threshold and mobility alone | `python3 bench/mismatch_shares.py --samples 40 -j 2 --only top_replicas_threshold,top_replicas_length` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j 2 -D group=top_replicas_threshold` | 119b8c6, clean | 2026-12-23 03:42 UTC |
+| Top-gate replicas, length and width alone | `python3 bench/mismatch_shares.py --samples 40 -j 2 --only top_replicas_threshold,top_replicas_length` | `signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j 2 -D group=top_replicas_length` | 7d69b37, clean | 2026-12-23 04:28 UTC |
+
+The rows of commit 0b29051 are carried over from the share run of 2026-12-22, as
+the document of that run stated its command and commit. The form of this script
+that made them recorded neither the groups given with --only nor the files that
+differed from the commit, so those runs cannot be named more exactly.
 
 ## 2 Shares
 
-The shares at slow and cold from 40 samples are given below, with the nominal
-figure of each netlist and the worst sample. Two values are forward and backward.
-Fingers tells how the group's own devices are written in its run.
+The shares at slow and cold from 40 samples are given
+below, with the nominal figure of each netlist and the worst sample. Two values are
+forward and backward. Fingers tells how the group's own devices are written in its run.
 
 | Group | Fingers | Nominal (deg) | Share (deg) | Worst sample (deg) | Samples within 4 deg |
 |---|---|---|---|---|---|
@@ -44,6 +63,8 @@ Fingers tells how the group's own devices are written in its run.
 | MIM capacitors and resistors | no fingers | 1.60 / 1.19 | 0.03 / 0.02 | 1.67 / 1.26 | 40 of 40 |
 | Every group at once | folded | 1.60 / 1.19 | 1.53 / 1.60 | 5.56 / 4.53 | 36 of 40 |
 | Every group at once, core fingers apart | apart, as Magic drew them | 2.09 / 1.91 | 0.60 / 0.56 | 3.86 / 3.64 | 40 of 40 |
+| Top-gate replicas, threshold and mobility alone | folded | 1.60 / 1.19 | 0.59 / 0.60 | 3.26 / 2.40 | 40 of 40 |
+| Top-gate replicas, length and width alone | folded | 1.60 / 1.19 | 0.82 / 0.69 | 3.77 / 3.16 | 40 of 40 |
 
 The samples below did not simulate, each with the reason that the bench gave.
 
@@ -51,11 +72,50 @@ The samples below did not simulate, each with the reason that the bench gave.
 |---|---|---|
 | Bias block: reference, gate-line master, mirrors, switches | 30 | ngspice: 'gmin stepping failed' |
 
-## 3 Run times
+## 3 Length and threshold of the top-gate replicas
+
+The top-gate replicas were run again with one pair of the kit's mismatch terms held
+off: length and width (`sg13g2_lv_nmos_dl_mm`, `_dw_mm`), or threshold and mobility
+(`_delvto_mm`, `_factuo_mm`). `bench/split_fingers.py` puts a `.param` override of
+those sigmas at the head of the variant's `blaps.spice`, which every deck includes
+after the kit. The sigma is set to 1e-20 rather than 0, because ngspice's agauss
+makes no draw for a zero sigma, which would shift every later draw of a sample
+(design note 39).
+A sample of a term variant therefore holds the same draws as the same sample of
+the top-gate replica group, with one term removed.
+
+The override was checked on one r1 replica device (25 um, 0.13 um, 5 fingers) with
+mismatch on, in the netlist of each run, at seeds 1 and 2. The table below gives
+what the kit drew. The commands were
+`signoff sim bench/shares.toml terms --corner slow_cold --samples 2 -j 1 -D group=top_replicas`,
+`signoff sim bench/shares.toml terms --corner slow_cold --samples 2 -j 1 -D group=top_replicas_threshold`,
+`signoff sim bench/shares.toml terms --corner slow_cold --samples 2 -j 1 -D group=top_replicas_length`, on commit 119b8c6, clean.
+
+| Netlist | Seed | l (nm) | w (um) | delvto (mV) | factuo |
+|---|---|---|---|---|---|
+| Top-gate replicas | 1 | 131.808 | 24.9954 | 2.3884 | 0.99883 |
+| Top-gate replicas | 2 | 126.887 | 24.9970 | 2.1172 | 1.00319 |
+| Top-gate replicas, threshold and mobility alone | 1 | 130.000 | 25.0000 | 2.3884 | 0.99883 |
+| Top-gate replicas, threshold and mobility alone | 2 | 130.000 | 25.0000 | 2.1172 | 1.00319 |
+| Top-gate replicas, length and width alone | 1 | 131.808 | 24.9954 | 0.0000 | 1.00000 |
+| Top-gate replicas, length and width alone | 2 | 126.887 | 24.9970 | 0.0000 | 1.00000 |
+
+The shares of the runs are compared below. If the two terms add as independent
+spreads, the root sum of squares of their shares is the share of both together.
+
+| Terms on | Share (deg) | Worst sample (deg) | Samples within 4 deg |
+|---|---|---|---|
+| Top-gate replicas | 1.26 / 1.22 | 5.21 / 4.30 | 36 of 40 |
+| Top-gate replicas, threshold and mobility alone | 0.59 / 0.60 | 3.26 / 2.40 | 40 of 40 |
+| Top-gate replicas, length and width alone | 0.82 / 0.69 | 3.77 / 3.16 | 40 of 40 |
+
+The root sum of squares of the two term shares is 1.01 / 0.92 deg.
+
+## 4 Run times
 
 The run times below were measured on the shared 8-core machine, as many ngspice
-processes at a time as the run's -j, one thread each. A sample's time is that of its own command,
-from deck to figures.
+processes at a time as the run's -j, one thread each. A sample's time is that of its
+own command, from deck to figures.
 
 | Group | Wall time of the run (s) | Mean time a sample (s) |
 |---|---|---|
@@ -68,7 +128,18 @@ from deck to figures.
 | MIM capacitors and resistors | 515 | 86 |
 | Every group at once | 575 | 97 |
 | Every group at once, core fingers apart | 2478 | 424 |
+| Top-gate replicas, threshold and mobility alone | 2786 | 134 |
+| Top-gate replicas, length and width alone | 2352 | 112 |
 
-Over every group a sample took 127 s on average, so the
-full run of 9 groups of 40 samples and their nominal runs takes about
-1.6 hours on eight cores.
+<!-- Records that the script reads back when it rewrites this document -->
+<!-- record stacks {"nominal":[1.6,1.19],"share":[0.36,0.36],"worst":[2.87,2.53],"within":40,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":574.0,"sample_s":93.0,"samples":{}} -->
+<!-- record top_replicas {"nominal":[1.6,1.19],"share":[1.26,1.22],"worst":[5.21,4.3],"within":36,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":550.0,"sample_s":90.0,"samples":{}} -->
+<!-- record vg1_replica {"nominal":[1.6,1.19],"share":[0.82,0.79],"worst":[4.54,4.09],"within":38,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":554.0,"sample_s":90.0,"samples":{}} -->
+<!-- record dac {"nominal":[1.6,1.19],"share":[0.07,0.02],"worst":[1.76,1.23],"within":40,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":566.0,"sample_s":93.0,"samples":{}} -->
+<!-- record bias {"nominal":[1.6,1.19],"share":[0.2,0.15],"worst":[2.09,1.63],"within":39,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{"30":"ngspice: 'gmin stepping failed'"},"wall_s":523.0,"sample_s":85.0,"samples":{}} -->
+<!-- record bm_switches {"nominal":[1.6,1.19],"share":[0.01,0.01],"worst":[1.62,1.19],"within":40,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":503.0,"sample_s":84.0,"samples":{}} -->
+<!-- record passives {"nominal":[1.6,1.19],"share":[0.03,0.02],"worst":[1.67,1.26],"within":40,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":515.0,"sample_s":86.0,"samples":{}} -->
+<!-- record all {"nominal":[1.6,1.19],"share":[1.53,1.6],"worst":[5.56,4.53],"within":36,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":575.0,"sample_s":97.0,"samples":{}} -->
+<!-- record split {"nominal":[2.09,1.91],"share":[0.6,0.56],"worst":[3.86,3.64],"within":40,"count":40,"run":{"invocation":"make mismatch-shares SAMPLES=40","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j N -D group=NAME","commit":"0b29051","changed":null,"started":"2026-12-22"},"failed":{},"wall_s":2478.0,"sample_s":424.0,"samples":{}} -->
+<!-- record top_replicas_threshold {"run":{"invocation":"python3 bench/mismatch_shares.py --samples 40 -j 2 --only top_replicas_threshold,top_replicas_length","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j 2 -D group=top_replicas_threshold","samples":40,"started":"2026-12-23 03:42 UTC","commit":"119b8c6","changed":[]},"nominal":[1.59789,1.1872],"share":[0.5860315210421705,0.6008382571520393],"worst":[3.25589,2.39916],"within":40,"count":40,"failed":{},"wall_s":2786.0,"sample_s":133.925,"samples":{"1":[1.57242,1.13857],"2":[1.50662,1.25056],"3":[1.74085,1.2761],"4":[1.65544,1.87769],"5":[2.58958,1.78353],"6":[2.30121,1.5453],"7":[1.83426,2.12975],"8":[1.43905,1.16455],"9":[1.97202,2.32758],"10":[2.12224,1.47793],"11":[2.14864,1.42771],"12":[1.54518,1.21405],"13":[1.36986,1.1224],"14":[2.68071,1.86189],"15":[1.80756,1.34498],"16":[1.52335,1.27915],"17":[2.46217,1.89689],"18":[1.72933,1.52585],"19":[2.06878,1.37319],"20":[1.90495,1.34753],"21":[1.63259,1.70077],"22":[2.002,1.32946],"23":[1.86239,2.20659],"24":[1.91028,2.39916],"25":[1.58285,1.68307],"26":[2.84654,2.11119],"27":[1.71536,2.01094],"28":[1.43409,1.32158],"29":[2.19011,1.46083],"30":[3.25589,2.38262],"31":[2.66415,1.87431],"32":[1.22114,1.45116],"33":[1.54491,1.89846],"34":[3.19006,2.3196],"35":[1.60345,1.13019],"36":[1.37498,1.58481],"37":[1.35457,1.67482],"38":[1.33832,1.12178],"39":[1.78056,1.70098],"40":[1.70746,2.12099]}} -->
+<!-- record top_replicas_length {"run":{"invocation":"python3 bench/mismatch_shares.py --samples 40 -j 2 --only top_replicas_threshold,top_replicas_length","command":"signoff sim bench/shares.toml states --corner slow_cold --samples 40 -j 2 -D group=top_replicas_length","samples":40,"started":"2026-12-23 04:28 UTC","commit":"7d69b37","changed":[]},"nominal":[1.59789,1.1872],"share":[0.8204689868849401,0.6929231001200638],"worst":[3.77247,3.15725],"within":40,"count":40,"failed":{},"wall_s":2352.0,"sample_s":112.0325,"samples":{"1":[1.49981,1.10746],"2":[1.48944,1.59051],"3":[2.0797,1.38066],"4":[1.79189,1.20015],"5":[1.8198,1.48698],"6":[2.60285,1.82821],"7":[2.15098,1.47609],"8":[2.63608,1.82697],"9":[1.15041,1.35971],"10":[2.56694,3.15725],"11":[1.99769,1.36985],"12":[1.56654,1.41989],"13":[1.73778,1.35702],"14":[2.12272,1.41695],"15":[1.23308,1.35491],"16":[2.2806,1.60796],"17":[3.77247,2.88113],"18":[3.34073,2.48936],"19":[3.50694,2.60642],"20":[3.0395,2.19025],"21":[3.04142,2.18522],"22":[1.52337,1.5032],"23":[1.93167,1.3666],"24":[1.4902,1.38828],"25":[1.78135,1.20345],"26":[3.65612,2.76142],"27":[1.7195,1.18853],"28":[2.12175,1.46861],"29":[2.01799,1.3683],"30":[1.52958,1.53549],"31":[1.6311,1.43201],"32":[2.09714,1.39539],"33":[1.84122,1.85727],"34":[2.45364,1.73503],"35":[1.55611,1.3024],"36":[1.78881,2.15239],"37":[1.64483,1.41279],"38":[1.53398,1.73148],"39":[2.13187,1.46652],"40":[2.02824,1.36733]}} -->
