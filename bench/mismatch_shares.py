@@ -330,6 +330,21 @@ def document(results, terms):
                   "the document of that run stated its command and commit. The form of this script",
                   "that made them recorded neither the groups given with --only nor the files that",
                   "differed from the commit, so those runs cannot be named more exactly."]
+    # Records without the core netlist's line come from a form of this script
+    # that named the commit current when each group began, while it wrote
+    # every group's netlists at its start.
+    early = {}
+    for name in order:
+        run = results[name]["run"]
+        if run != LEGACY_RUN and "core" not in run:
+            early.setdefault(run["invocation"], []).append(run)
+    for invocation, runs in early.items():
+        first = min(runs, key=lambda run: run["started"])
+        if len({run["commit"] for run in runs}) > 1:
+            lines += ["", f"The runs of `{invocation}` wrote their netlists at its start, on commit",
+                      f"{first['commit']} with every core device folded. Their records name the commit that was",
+                      "current when each group began, which for the later groups is not the one that",
+                      "wrote their netlists."]
     if missing:
         lines += ["", f"No run is recorded for: {', '.join(missing)}."]
 

@@ -560,6 +560,43 @@ keeps the case. The states, stability and mismatch-share sample benches now
 give `wrs2p` a bare file name, which lands in the run folder because ngspice
 runs there. Every earlier run had a folder in lower case.
 
+## 38 Length draw of the folded top-gate replicas
+
+The full share run (doc/mismatch_shares.md) put the 1:8 top-gate replicas
+(25, 40 and 50 um at 0.13 um) first, at 1.26 / 1.22 deg, and with every core
+finger apart 40 of 40 samples lay within 4 deg against 36 of 40 folded. The
+replica group was run again on 40 samples at slow and cold with the same fixed
+seeds, once with the kit's length and width mismatch held off and once with
+its threshold and mobility mismatch held off (`python3 bench/mismatch_shares.py
+--samples 40 -j 2 --only top_replicas_threshold,top_replicas_length`, netlists
+of commit 119b8c6 with every core device folded, overrides as in design note
+39). The shares are given below, forward and backward.
+
+| Terms on | Share (deg) | Worst sample (deg) | Samples within 4 deg |
+|---|---|---|---|
+| all four (share run of 2026-12-22) | 1.26 / 1.22 | 5.21 / 4.30 | 36 of 40 |
+| threshold and mobility | 0.59 / 0.60 | 3.26 / 2.40 | 40 of 40 |
+| length and width | 0.82 / 0.69 | 3.77 / 3.16 | 40 of 40 |
+
+The length term is the larger, about 66 % of the two terms' summed variance
+forward and 57 % backward. The two do not add as independent spreads (root sum
+of squares 1.01 / 0.92 deg against 1.26 / 1.22 deg together). A sample's
+figure is the RMS error over 64 states, which both terms move, so no such sum
+was expected. A folded replica is one instance, so the kit gives its 5, 8 or 10
+fingers one length draw of 2 nm sigma, 1.5 % of 0.13 um, while sign-off's own
+extraction holds one device and one draw a finger. `layout/fold.py` now keeps
+the 46 replica fingers one device a finger in the judged netlist and folds
+every other device (doc/layout.md section 6), which costs no power. The
+replicas' share on that netlist has not been run yet.
+
+The threshold term stays. Its sigma falls with the root of the gate area, and
+the length must stay at 0.13 um (design note 26), so halving it needs four
+times the width. With the current density kept, each replica then passes four
+times the current, a ratio of 1:2. The DAC would have to supply it with larger
+unit currents rather than more units (design note 23), which costs about 4.5 mW
+at typical, scaled from the 1.5 mW of the 1:4 ratio in design note 26. The
+channel takes 14.48 mW there, so this was not done.
+
 ## 39 A zero mismatch sigma moved the other term's draw
 
 The first override that held the kit's length term off set

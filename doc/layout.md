@@ -183,6 +183,17 @@ on a small case of its own, and that it fails on a finger of no schematic
 device, on a missing finger and on a schematic device without fingers. With `--fingers`, the script keeps the fingers
 apart under the same names, which the mismatch-share run uses.
 
+The top-gate replicas are the exception. The script keeps the devices named
+in its `APART` (`xri_` and `xrq_`) one instance a finger, so each of their 46
+fingers stays a single-finger device with the junctions that Magic gave it
+(`xri_xr1_f0` to `xrq_xr3_f9`), and every other device is folded. `make
+folded` on commit 4026661 wrote 97 devices in place of 57, and the same 468
+other elements. The kit draws dl and dw once for each instance, so a folded
+replica carried one length draw for all its fingers, and that draw was the
+larger part of the replicas' share of the phase error in mismatch (design note
+38). The
+mismatch-share runs take their core from the same netlist.
+
 Folding moves nothing by itself. With the wiring capacitors removed, the
 folded netlist gave the schematic's figures to five digits at slow and cold
 (design note 24). The drawn wiring did move the channel, and three changes

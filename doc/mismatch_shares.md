@@ -46,6 +46,11 @@ the document of that run stated its command and commit. The form of this script
 that made them recorded neither the groups given with --only nor the files that
 differed from the commit, so those runs cannot be named more exactly.
 
+The runs of `python3 bench/mismatch_shares.py --samples 40 -j 2 --only top_replicas_threshold,top_replicas_length` wrote their netlists at its start, on commit
+119b8c6 with every core device folded. Their records name the commit that was
+current when each group began, which for the later groups is not the one that
+wrote their netlists.
+
 ## 2 Shares
 
 The shares at slow and cold from 40 samples are given
