@@ -122,9 +122,10 @@ def read_base(folder, base):
         raise YieldError(f"seed base {base} has no run in {folder}")
     record = json.loads(run_file.read_text())
     samples = [read_sample(path) for path in sorted(runs.glob(f"{CORNER}_sample_*"))]
+    # signoff numbers the samples of a seed base after their seeds
     numbers = sorted(sample for sample, _, _, _ in samples)
-    if numbers != list(range(1, record["samples"] + 1)):
-        raise YieldError(f"seed base {base}: samples {numbers} found, 1 to {record['samples']} run")
+    if len(set(numbers)) != record["samples"]:
+        raise YieldError(f"seed base {base}: {len(set(numbers))} samples found, {record['samples']} run")
 
     nominal = None
     if (runs / CORNER / "command.log").is_file():
@@ -156,7 +157,7 @@ def pair(phase):
     return f"{phase[0]:.2f} / {phase[1]:.2f}" if phase else "void"
 
 
-def document(bases, target):
+def document(bases, target, writer=None):
     states = {(base["run"]["commit"], tuple(base["run"]["changed"])) for base in bases}
     invocations = {base["run"]["invocation"] for base in bases}
     everything = [(base["base"], *sample) for base in bases for sample in base["samples"]]
@@ -171,8 +172,8 @@ def document(bases, target):
         "The mismatch row of the specification asks that at least 36 of 40 fixed-seed samples",
         "at slow and cold (ss, 1.08 V, -20 C, passives wcs) keep the RMS phase error at 14 GHz",
         "within 4 deg in both directions. CI draws one seed base. This record runs the same",
-        "states bench on the channel with its folded core extraction over several seed bases,",
-        "CI's and others, so that the yield is not read from one draw. A sample counts as",
+        "states bench on the channel, with the core netlist that its sign-off simulates, over",
+        "several seed bases, CI's and others, so that the yield is not read from one draw. A sample counts as",
         "within 4 deg when both directions are at 4 deg or less. A void sample gave no",
         "figures and counts as outside 4 deg.",
         "",
@@ -184,6 +185,8 @@ def document(bases, target):
     cores = sorted({base["run"].get("core", "not recorded") for base in bases})
     lines += [
         f"The runs were started by {run_by}, on {at}. The core netlist was {'; '.join(cores)}.",
+        *([f"This record was written from those runs by `{writer['invocation']}` on",
+           f"{commit_text(writer)}."] if writer else []),
         "Each seed base ran the command below, which also makes the nominal run of the corner.",
         "The seeds are those that the runs gave the kit, read from each sample's header.",
         "",
@@ -222,13 +225,14 @@ def document(bases, target):
     lines += [
         "",
         f"Over all seed bases, {good} of {total} samples ({100 * share:.1f} %) lie within 4 deg, and",
-        f"{len(void)} {'sample is' if len(void) == 1 else 'samples are'} void. The aim outside CI is "
-        f"{100 * AIM:.0f} % within 4 deg with no void sample, which this run "
-        f"{'meets' if share >= AIM and not void else 'misses'}.",
+        f"{len(void)} {'sample is' if len(void) == 1 else 'samples are'} void.",
     ]
     if any(base["run"]["samples"] < 40 for base in bases):
-        lines += ["", "This is a reduced run of fewer than 40 samples a seed base, which shows that the",
+        lines += ["This is a reduced run of fewer than 40 samples a seed base, which shows that the",
                   "record works and does not measure the yield."]
+    else:
+        lines += [f"The aim outside CI is {100 * AIM:.0f} % within 4 deg with no void sample, which this run "
+                  f"{'meets' if share >= AIM and not void else 'misses'}."]
 
     ranked = sorted((item for item in everything if item[3] is not None), key=lambda item: -max(item[3]))
     lines += ["", "## 3 Worst samples", ""]
@@ -281,7 +285,8 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             for base in bases:
                 run_base(folder, base, args.samples, args.signoff, args.cores, invocation, source)
-        text = document([read_base(folder, base) for base in bases], "make mismatch-yield")
+        writer = {"invocation": invocation, **source_state()} if args.table_only else None
+        text = document([read_base(folder, base) for base in bases], "make mismatch-yield", writer)
     except (YieldError, OSError, ValueError, KeyError) as error:
         print(f"mismatch_yield: {error}", file=sys.stderr)
         return 1

@@ -48,7 +48,7 @@ def test_counts_and_worst_samples(tmp_path):
     # 4.0 deg is within, 4.2 is not, and the void sample is a miss
     assert "| 0 | 2 | 1 | 0 | 1.60 / 1.19 | 4.20 / 2.00 |" in text
     assert "| 1 | 2 | 1 | 1 | 1.60 / 1.19 | 3.90 / 4.00 |" in text
-    assert "2 of 4 samples (50.0 %)" in text and "misses" in text
+    assert "2 of 4 samples (50.0 %)" in text and "does not measure the yield" in text
     assert "| 1 | 1 | 10001 | ngspice: 'gmin stepping failed'; see states.log |" in text
     worst = [line for line in text.splitlines() if line.startswith("| 0 | 2 | 2 |")]
     assert worst == ["| 0 | 2 | 2 | 4.20 | 1.00 |"]
