@@ -220,6 +220,15 @@ its last. The schematic times were measured by hand on commit fb3257a.
 | function bench, slow_cold | 213 s | 194 s |
 | one mismatch sample of the states bench, 14 GHz only | | 111 s |
 
+With the replica fingers apart, one mismatch sample of the states bench at
+slow and cold took 97 to 107 s on average over three seed bases of two
+samples, two runs at a time (`make mismatch-yield SAMPLES=2 JOBS=2`, commit
+620b17f, doc/mismatch_yield.md). The folded samples of the replica share runs,
+14 GHz alone like the states bench's samples, took 112 and 134 s on average
+an hour earlier on the same machine under a heavier load (doc/mismatch_shares.md,
+section 4), so keeping the replicas apart made no slowdown that these runs can
+show. The two were not timed side by side.
+
 Magic's netlist with one device a finger took 652 s in the states bench and
 1,335 s in the function bench at slow and cold (commit fb3257a), which is why
 the channel uses the folded one.
