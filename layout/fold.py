@@ -16,7 +16,10 @@
 #
 # Usage: python3 layout/fold.py EXTRACTED SCHEMATIC CELL OUT [--fingers]
 #
-# With --fingers the fingers stay apart, as Magic wrote them, and each is only
+# The top-gate replicas (APART) keep their fingers apart under those names,
+# one instance a finger, because the kit draws the length once an instance and
+# a folded replica's one draw overstated their mismatch (design note 38).
+# With --fingers every device's fingers stay apart, as Magic wrote them, each
 # renamed after its device (xpi_xm1_f0, xpi_xm1_f1, ...), for the mismatch
 # shares run, which needs to tell the device groups apart.
 #
@@ -32,6 +35,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
+APART = ("xri_", "xrq_")
 WIDTH_TOLERANCE = 0.01
 
 
@@ -124,7 +128,12 @@ def key_of(model, d, g, s, b, length):
     return (model, g, b, frozenset((d, s)), length)
 
 
-def fold(extracted, schematic, cell):
+def fold(extracted, schematic, cell, apart=()):
+    """Header, folded devices, every finger named, and the other elements.
+
+    A device whose name starts with one of apart keeps its fingers apart in
+    the folded list too, one instance a finger as Magic extracted them.
+    """
     subckts = read_subckts(schematic)
     if cell not in subckts:
         raise FoldError(f"{schematic}: no subckt {cell}")
@@ -174,9 +183,10 @@ def fold(extracted, schematic, cell):
 
         sums = dict.fromkeys(SUMMED, 0.0)
         width = 0.0
+        fingers_apart = []
         for index, (_, finger_drain, finger_source, params) in enumerate(group):
-            named.append(f"{name}_f{index} {finger_drain} {g} {finger_source} {b} {model} "
-                         + " ".join(f"{key}={text}" for key, text in params.items()))
+            fingers_apart.append(f"{name}_f{index} {finger_drain} {g} {finger_source} {b} {model} "
+                                 + " ".join(f"{key}={text}" for key, text in params.items()))
             width += value(params["w"])
             turned = finger_drain != drain
             sums["ad"] += value(params["as" if turned else "ad"])
@@ -187,6 +197,10 @@ def fold(extracted, schematic, cell):
                 abs(width - target_width) > WIDTH_TOLERANCE * target_width:
             raise FoldError(f"{name}: fingers sum to {width * 1e6:.3f} um, "
                             f"the schematic to {target_width * 1e6:.3f} um")
+        named += fingers_apart
+        if name.startswith(tuple(apart)):
+            folded += fingers_apart
+            continue
         folded.append(
             f"{name} {drain} {g} {source} {b} {model} "
             f"w={width * 1e6:.4g}u l={length} ng={len(group)} "
@@ -199,7 +213,7 @@ def fold(extracted, schematic, cell):
     return header, sorted(folded), sorted(named), kept
 
 
-def main(argv):
+def main(argv, apart=APART):
     fingers = "--fingers" in argv
     argv = [word for word in argv if word != "--fingers"]
     if len(argv) != 5:
@@ -208,11 +222,16 @@ def main(argv):
         return 2
     extracted, schematic, cell, out = argv[1:]
     try:
-        header, folded, named, kept = fold(extracted, schematic, cell)
+        header, folded, named, kept = fold(extracted, schematic, cell, apart)
     except (FoldError, OSError, KeyError) as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1
     how = "its fingers named" if fingers else "its fingers folded"
+    if apart and not fingers:
+        how += f" except {', '.join(apart)}"
+        if not any(line.startswith(tuple(apart)) for line in folded):
+            print(f"fold: no device starts with {', '.join(apart)}", file=sys.stderr)
+            return 1
     devices = named if fingers else folded
     text = [f"* {cell}, extracted by Magic with {how} by "
             f"layout/fold.py (generated, not edited)",

@@ -183,6 +183,17 @@ on a small case of its own, and that it fails on a finger of no schematic
 device, on a missing finger and on a schematic device without fingers. With `--fingers`, the script keeps the fingers
 apart under the same names, which the mismatch-share run uses.
 
+The top-gate replicas are the exception. The script keeps the devices named
+in its `APART` (`xri_` and `xrq_`) one instance a finger, so each of their 46
+fingers stays a single-finger device with the junctions that Magic gave it
+(`xri_xr1_f0` to `xrq_xr3_f9`), and every other device is folded. `make
+folded` on commit 4026661 wrote 97 devices in place of 57, and the same 468
+other elements. The kit draws dl and dw once for each instance, so a folded
+replica carried one length draw for all its fingers, and that draw was the
+larger part of the replicas' share of the phase error in mismatch (design note
+38). The
+mismatch-share runs take their core from the same netlist.
+
 Folding moves nothing by itself. With the wiring capacitors removed, the
 folded netlist gave the schematic's figures to five digits at slow and cold
 (design note 24). The drawn wiring did move the channel, and three changes
@@ -208,6 +219,15 @@ its last. The schematic times were measured by hand on commit fb3257a.
 | states bench, slow_cold, 128 states | 126 s | 199 s |
 | function bench, slow_cold | 213 s | 194 s |
 | one mismatch sample of the states bench, 14 GHz only | | 111 s |
+
+With the replica fingers apart, one mismatch sample of the states bench at
+slow and cold took 97 to 107 s on average over three seed bases of two
+samples, two runs at a time (`make mismatch-yield SAMPLES=2 JOBS=2`, commit
+620b17f, doc/mismatch_yield.md). The folded samples of the replica share runs,
+14 GHz alone like the states bench's samples, took 112 and 134 s on average
+an hour earlier on the same machine under a heavier load (doc/mismatch_shares.md,
+section 4), so keeping the replicas apart made no slowdown that these runs can
+show. The two were not timed side by side.
 
 Magic's netlist with one device a finger took 652 s in the states bench and
 1,335 s in the function bench at slow and cold (commit fb3257a), which is why
