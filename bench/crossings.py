@@ -39,6 +39,8 @@ LABELS = {
     "is_imag":                "Pair Im(Y22)/Im(Y11), fwd / bwd",
     "pair_gain_db":           "Pair gain between its matches (dB), fwd / bwd",
     "path_phase_spread_deg":  "Pair phase spread over codes 1 to 15 (deg)",
+    "step_14_15":             "Stack current step from code 14 to 15, of full code",
+    "step_13_14":             "Stack current step from code 13 to 14, of full code",
     "bm_op_ok":               "BM operating point as intended (1 is yes)",
     "bm_sign_error_deg":      "BM sign error (deg)",
     "bm_loss_db":             "BM loss, worse sign (dB)",
