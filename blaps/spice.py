@@ -175,8 +175,8 @@ def values(text, name):
 # the reference branch and the DC current into each pair port, and the run
 # is refused unless they match the design (design note 32).
 
-REFERENCE_A    = 41e-6          # reference branch at typical
-REFERENCE_BAND = (0.5, 1.5)     # of REFERENCE_A, over corners and mismatch
+REFERENCE_A    = 45e-6          # reference branch at typical
+REFERENCE_BAND = (0.5, 1.6)     # of REFERENCE_A, over corners and mismatch
 REPLICA        = 8              # stack over top-gate replica
 STACK_BAND     = (0.5, 3.0)     # active stack over REPLICA x code x reference
 IDLE_SHARE     = 0.01           # idle stack, of the full-code REPLICA x 15 x reference

@@ -30,9 +30,11 @@ MEAN_GAIN_DB = -9.0
 
 # The search also scores the slow and cold cascade, because a table tuned on
 # typical alone left twice typical's phase error there, which the mismatch
-# samples then add to. Its mean-gain floor is kept 0.3 dB above -12 dB.
+# samples then add to. At twice typical's weight the rising reference left
+# 35 of 40 samples within 4 deg, so it counts four times (design note 44).
+# Its mean-gain floor is kept 0.3 dB above -12 dB.
 SLOW_GAIN_DB = -11.7
-SLOW_WEIGHT  = 2.0
+SLOW_WEIGHT  = 4.0
 FLOOR_WEIGHT = 20.0
 
 

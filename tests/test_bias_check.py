@@ -6,7 +6,7 @@ import pytest
 
 from blaps import spice
 
-REFERENCE = 41e-6
+REFERENCE = 45e-6
 UNIT = spice.REPLICA * REFERENCE
 
 # Forward at codes 15 and 3, then backward at codes 0 and 9
@@ -45,7 +45,7 @@ def changed(number, name, value):
 def test_good_bias_passes_and_names_its_band():
     summary = checker().check(NGSPICE_NOTES + printed(GOOD))
     assert "2 operating points" in summary
-    assert "reference 41 to 41 uA" in summary
+    assert "reference 45 to 45 uA" in summary
     assert "active stacks 1 to 1.6 times" in summary
 
 

@@ -161,8 +161,9 @@ overstates the spread.
 | `make model-compression` | simulates each section in transient at eight input levels at every corner and writes the input 1 dB compression point of every state to `doc/model_compression.md` (outside CI, 40 minutes with the three corners at once) |
 | `make layout` | draws the core into `build/layout/core.gds` with KLayout |
 | `make folded` | extracts the drawn core with sign-off and folds its fingers into `build/layout/core.folded.spice`, the core that the channel simulates |
-| `make crossings` | runs the core, bm, startup and states benches at the five crossings of `bench/crossings.toml` and writes `doc/crossings.md`, failed runs included (outside CI, 13 minutes on eight cores) |
-| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on the folded extraction, and once with the core's fingers apart, and writes `doc/mismatch_shares.md` (outside CI, 1.9 hours on eight cores; `SAMPLES=7` gives a shorter run) |
+| `make crossings` | runs the core, bm, startup, states, stability and wakeup benches at the eleven crossings of the range (ss and ff at 1.08 and 1.32 V and at -20 and 85 C, wcs passives beside ss and bcs beside ff, and three with the other passives) in one `signoff sim`, and writes `doc/crossings.md`, failed runs included (outside CI) |
+| `make mismatch-shares` | runs 40 mismatch samples at slow and cold for each device group on the folded extraction, and once with the core's fingers apart, and writes `doc/mismatch_shares.md` (outside CI, 1.9 hours on eight cores; `SAMPLES=7` gives a shorter run); `SHARE_GROUPS=a,b` runs those groups alone and keeps the other rows, and the top-gate replicas are also run with their length or their threshold term held off) |
+| `make mismatch-yield` | runs `SAMPLES` mismatch samples of the states bench at slow and cold on each seed base of `SEED_BASES` (0, 1 and 2, where 0 is the draw of CI) and writes `doc/mismatch_yield.md` (outside CI) |
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine and is not part of this repository. It runs the benches of
