@@ -147,7 +147,7 @@ def read_crossing(folder, corner, text):
             failures[bench] = summary[0].group(3).split("; see ")[0]
             continue
         names = [item.split("=", 1)[0].strip() for item in summary[0].group(3).split(", ")]
-        run = folder / "spec" / bench / corner
+        run = folder / "run" / "spec" / bench / corner
         output = run / ("command.log" if bench in COMMANDS else "run.log")
         if not output.is_file():
             raise RunError(f"{output} is missing")
@@ -297,9 +297,12 @@ def run(folder, signoff, cores):
     """One signoff sim over every crossing, its log, command and run time beside it."""
     corner_entries()
     folder.mkdir(parents=True, exist_ok=True)
+
+    # sign-off empties its own folder and refuses one with other files in it
+    out = folder / "run"
     head, changed = commit()
     command = [signoff, "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", ",".join(CROSSINGS),
-               "--samples", "0", "-j", str(cores), "--out", str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)]
+               "--samples", "0", "-j", str(cores), "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
     print(" ".join(command), flush=True)
     (folder / "crossings.command").write_text(" ".join(command) + "\n")
     (folder / "crossings.commit").write_text(head + "\n" + "\n".join(changed) + "\n")

@@ -28,7 +28,7 @@ row stability, met on the schematic: 1.004 (at least 1) at slow_hot
 
 def make_run(folder, log=LOG):
     for bench, (name, text) in OUTPUTS.items():
-        run = folder / "spec" / bench / "slow_hot"
+        run = folder / "run" / "spec" / bench / "slow_hot"
         run.mkdir(parents=True)
         (run / name).write_text(text)
     (folder / "crossings.log").write_text(log)
@@ -55,7 +55,7 @@ def test_bench_without_summary_fails(tmp_path):
 
 def test_figure_without_value_fails(tmp_path):
     log = make_run(tmp_path)
-    (tmp_path / "spec" / "core" / "slow_hot" / "run.log").write_text("stack_ma = 3.5\n")
+    (tmp_path / "run" / "spec" / "core" / "slow_hot" / "run.log").write_text("stack_ma = 3.5\n")
     with pytest.raises(crossings.RunError, match="vtop_v"):
         crossings.read_crossing(tmp_path, "slow_hot", log)
 
