@@ -13,7 +13,7 @@ The targets are 64 points on a circle, with state k at the grid rotation plus k 
 1. On a grid of 48 rotations over one step and 40 radii from 0.15 to 0.95 of the largest gain, each state takes the combination nearest its target in both directions at once, in log-polar distance with 1 dB of gain counted as 4° of phase.
 2. The eight best tables of the grid are refined on the score itself. Each state in turn is swapped for one of its 40 nearest combinations while the score falls, and the table with the least score is kept.
 
-The score of one corner is the sum of the squares of five figures: the forward and backward RMS phase errors, the forward and backward RMS gain errors at 4° per dB, and the phase consistency. The table's score is typical's, plus the shortfall of typical's worse mean gain under -9.0 dB at 4° per dB, plus twice the slow and cold score, plus the shortfall of slow and cold's worse mean gain under -11.7 dB at 20° per dB. The mean gain is a row at slow and cold, about 2.4 dB under typical. Without the floor at typical the grid's best starts all lay on small circles that cost 2 dB of mean gain. The slow and cold term is there because a table searched at typical alone left twice typical's phase error at slow and cold, which the mismatch samples then add to (design note 27).
+The score of one corner is the sum of the squares of five figures: the forward and backward RMS phase errors, the forward and backward RMS gain errors at 4° per dB, and the phase consistency. The table's score is typical's, plus the shortfall of typical's worse mean gain under -9.0 dB at 4° per dB, plus four times the slow and cold score, plus the shortfall of slow and cold's worse mean gain under -11.7 dB at 20° per dB. The mean gain is a row at slow and cold, about 2.4 dB under typical. Without the floor at typical the grid's best starts all lay on small circles that cost 2 dB of mean gain. The slow and cold term is there because a table searched at typical alone left twice typical's phase error at slow and cold, which the mismatch samples then add to (design note 27).
 
 ## 3 Check on the channel
 
@@ -48,14 +48,21 @@ The decks run one at a time, one ngspice thread each. `make table` on the folded
 
 ## 5 Results
 
-The committed table was written by `make table` on the folded extraction on 2026-12-22. Its typical figures and the slow and cold cascade are those in the table's header. The slow and cold channel comes from `signoff sim signoff/blaps.toml states --corner slow_cold --samples 40 -j 8` on the same circuits and table. The fast and hot cascade was computed from the combinations that the CI run of commit 5173ef4 saved at fast and hot, whose circuits are the same. All are at 14 GHz, forward then backward.
+The committed table was written on the folded extraction on 2026-12-23, by the
+typical step of `make table` run again with the slow and cold combinations of
+the `make table` run just before on the same circuits, after the slow and cold
+weight was raised to four (design note 44). Every figure below comes from the
+CI run of commit 1d8c23b on the same circuits and table: the cascades from the
+table bench, the channel from the states bench. All are at 14 GHz, forward
+then backward.
 
-| Figure | Typical, cascade | Typical, channel | Slow and cold, cascade | Slow and cold, channel | Fast and hot, cascade |
-|---|---|---|---|---|---|
-| RMS phase error (deg) | 1.27 / 1.67 | 1.14 / 1.30 | 1.14 / 1.15 | 1.60 / 1.19 | 2.46 / 2.67 |
-| Mean gain (dB) | -9.26 / -9.40 | -9.26 / -9.40 | -11.70 / -11.79 | -11.70 / -11.79 | -7.66 / -7.87 |
+| Figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| RMS phase error, cascade (deg) | 1.43 / 1.79 | 1.21 / 1.09 | 2.20 / 1.67 | 2.78 / 3.06 |
+| RMS phase error, channel (deg) | 1.28 / 1.43 | 1.72 / 1.24 | 2.80 / 2.17 | 2.45 / 2.64 |
+| Mean gain, cascade (dB) | -8.75 / -8.87 | -11.73 / -11.82 | -11.58 / -11.67 | -6.76 / -6.95 |
 
-At slow and cold 36 of the 40 mismatch samples lie within 4°, which meets the row with no sample to spare. The stretch row table_phase_rms misses its 2.2° at fast and hot and stands in `signoff/pending`.
+At slow and cold 36 of the 40 mismatch samples lie within 4°, which meets the row with no sample to spare. The channel's error at slow and cold lies above the cascade's, from the coupling between the pairs that the model leaves out (doc/model.md section 4). The stretch row table_phase_rms misses its 2.2° at fast and hot and stands in `signoff/pending`.
 
 ## 6 Use
 

@@ -73,18 +73,22 @@ The decks run one at a time, one ngspice thread each. The times below were measu
 
 ## 5 Results
 
-The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 550c3f3, with the core as drawn and extracted (folded) in both the block decks and the transistor channel, and the committed code table.
+The figures below come from the model bench in the whole sign-off run of `.ci/run` on a clean clone of commit 1d8c23b, with the core as drawn and extracted (folded, the top-gate replica fingers apart) in both the block decks and the transistor channel, and the committed code table.
 
-| Figure | Typical | Slow and cold | Fast and hot |
-|---|---|---|---|
-| agreement, fwd / bwd (deg) | 0.12 / 0.36 | 0.46 / 0.04 | 0.36 / 0.43 |
-| model RMS phase error, fwd / bwd (deg) | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 |
-| transistor RMS phase error, fwd / bwd (deg) | 1.14 / 1.30 | 1.60 / 1.19 | 2.10 / 2.24 |
-| model mean gain, fwd / bwd (dB) | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.87 |
-| transistor mean gain, fwd / bwd (dB) | -9.26 / -9.40 | -11.70 / -11.79 | -7.66 / -7.86 |
-| state phase difference, fwd / bwd (deg) | 0.68 / 0.76 | 0.73 / 0.79 | 0.57 / 0.69 |
+| Figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| agreement, fwd / bwd (deg) | 0.15 / 0.36 | 0.50 / 0.16 | 0.60 / 0.50 | 0.34 / 0.42 |
+| model RMS phase error, fwd / bwd (deg) | 1.43 / 1.79 | 1.21 / 1.09 | 2.20 / 1.67 | 2.78 / 3.06 |
+| transistor RMS phase error, fwd / bwd (deg) | 1.28 / 1.43 | 1.72 / 1.24 | 2.80 / 2.17 | 2.45 / 2.64 |
+| model mean gain, fwd / bwd (dB) | -8.75 / -8.87 | -11.73 / -11.82 | -11.58 / -11.67 | -6.76 / -6.95 |
+| transistor mean gain, fwd / bwd (dB) | -8.75 / -8.87 | -11.73 / -11.82 | -11.58 / -11.67 | -6.76 / -6.95 |
+| state phase difference, fwd / bwd (deg) | 0.66 / 0.75 | 0.73 / 0.78 | 0.75 / 0.79 | 0.55 / 0.68 |
+| hybrid gain (dB) | -3.76 | -3.89 | -3.89 | -3.87 |
+| section gain at code 15, fwd / bwd (dB) | +0.84 / +0.87 | -1.97 / -1.94 | -1.76 / -1.73 | +2.69 / +2.73 |
+| BM gain, worse sign (dB) | -2.61 | -2.80 | -2.98 | -2.59 |
+| Wilkinson branch gain (dB) | -3.84 | -3.90 | -3.90 | -3.78 |
 
-The model and the transistors differ by 0.46 deg of RMS phase error at most, and their mean gains agree within 0.003 dB, so the agreement limit of 1.0 deg is met with 0.54 deg to spare. On the schematic (CI run of commit 4bda395) the largest difference was 0.15 deg and the state phase difference 0.10 to 0.24 deg. The larger state phase difference on the extracted core comes from the capacitance that the drawn core puts between the I and Q paths, which the model leaves out (section 3). The runs below moved such capacitors of the folded extraction to ground, each as two capacitors of the same value from its two nets to vss, so that every net keeps its load. Each was one model bench at typical (`signoff sim signoff/blaps.toml model --corner typ`) in a worktree of commit 9aefbcd, whose circuits are those of the CI run above, after `python3 bench/path_coupling.py` had rewritten build/layout/core.folded.spice with the options given. The BM row was made with an earlier form of the script, whose `--bm-only` option held the same pattern as the `--nets` given here.
+The model and the transistors differ by 0.60 deg of RMS phase error at most (slow_hot), and their mean gains agree within 0.002 dB, so the agreement limit of 1.0 deg is met with 0.40 deg to spare. In the earlier CI run of commit 550c3f3, on the rsil reference, the model and the transistors differed by 0.46 deg at most, with a state phase difference of 0.57 to 0.79 deg. On the schematic (CI run of commit 4bda395) the largest difference was 0.15 deg and the state phase difference 0.10 to 0.24 deg. The larger state phase difference on the extracted core comes from the capacitance that the drawn core puts between the I and Q paths, which the model leaves out (section 3). The runs below moved such capacitors of the folded extraction to ground, each as two capacitors of the same value from its two nets to vss, so that every net keeps its load. Each was one model bench at typical (`signoff sim signoff/blaps.toml model --corner typ`) in a worktree of commit 9aefbcd, whose circuits are those of the CI run of commit 550c3f3, after `python3 bench/path_coupling.py` had rewritten build/layout/core.folded.spice with the options given. The BM row was made with an earlier form of the script, whose `--bm-only` option held the same pattern as the `--nets` given here.
 
 | Capacitors moved | Options | Count | State phase difference, fwd / bwd (deg) | Agreement, fwd / bwd (deg) |
 |---|---|---|---|---|
