@@ -90,7 +90,7 @@ BUDGETS = {
     "stack_ma":     (3.4, "budget >= 3.4 (4 mA less 15 %)"),
 }
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
+FIGURE = re.compile(r"^(?:[a-z][a-z0-9_]*\.)?([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$", re.MULTILINE)
 ROW = re.compile(r"^row (\w+), ([a-z ]+?)(?: on the \w+)?: .*?\(([^)]*)\) at (\w+)", re.MULTILINE)
 FAILED = re.compile(r"not measured|gave no value|exited with|had not finished|timed out|void|SIGNOFF ERROR", re.IGNORECASE)
@@ -184,12 +184,37 @@ def number(value):
     return f"{value:.4g}"
 
 
-def cell(bench, name, values, verdicts):
+def row_limits():
+    """Limits of the rows that hold at every corner, by figure: [(row, min, max, stretch)]."""
+    limits = {}
+    for path in (ROOT / "signoff" / "blaps.limits.toml", ROOT / "signoff" / "blaps.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if "corners" in row or "samples" in row or "at" in row:
+                continue
+            limits.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max"),
+                                                         bool(row.get("stretch"))))
+    return limits
+
+
+def limit_text(low, high):
+    return ", ".join(part for part in (f"at least {low:g}" if low is not None else "",
+                                       f"at most {high:g}" if high is not None else "") if part)
+
+
+def cell(bench, name, values, verdicts, limits=None):
+    """Sign-off names only the worst crossing of a row, so every value is
+    also held against the row's own limits."""
     text = " / ".join(number(value) for value in values)
-    marks = []
+    marks, marked = [], set()
     for row, status, limit, stretch in verdicts.get(f"{bench}.{name}", []):
         if status == "missed":
             marks.append(f"missed {limit}" + (", stretch" if stretch else ""))
+            marked.add(row)
+    for row, low, high, stretch in (limits or {}).get(f"{bench}.{name}", []):
+        outside = any((low is not None and value < low) or (high is not None and value > high) for value in values)
+        if outside and row not in marked:
+            marks.append(f"missed {limit_text(low, high)}" + (", stretch" if stretch else ""))
+            marked.add(row)
     if name in BUDGETS and bench == "core" and min(values) < BUDGETS[name][0]:
         marks.append(f"missed {BUDGETS[name][1]}")
     if marks:
@@ -215,6 +240,7 @@ def document(folder):
     if text is None:
         raise RunError(f"{folder / 'crossings.log'} is missing")
     runs = {corner: read_crossing(folder, corner, text) for corner in CROSSINGS}
+    limits = row_limits()
     seconds = read_seconds(folder / "crossings.time")
     command = (folder / "crossings.command").read_text().strip()
     head, changed = (folder / "crossings.commit").read_text().split("\n", 1)
@@ -287,7 +313,7 @@ def document(folder):
                     cells.append("failed")
                     continue
                 values = figures[bench].get(name)
-                cells.append(cell(bench, name, values, verdicts) if values else "")
+                cells.append(cell(bench, name, values, verdicts, limits) if values else "")
             label = LABELS.get(name, name)
             lines.append(f"| {bench} | {label} (`{name}`) | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"

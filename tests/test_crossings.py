@@ -12,7 +12,7 @@ OUTPUTS = {
     "startup":   ("run.log", "icore_ma = 3.54\nicore_ma = 3.55\n"),
     "states":    ("command.log", "gain_mean_db = -13.03\ngain_mean_db = -13.13\n"),
     "stability": ("command.log", "mu_min = 1.004\nmu_min = 1.012\n"),
-    "wakeup":    ("run.log", "wake_ns = 140\n"),
+    "wakeup":    ("run.log", "wake_ns = 140\ntran1.pd_ua = 1.9\n"),
 }
 
 LOG = """core slow_hot: stack_ma=3.5, vtop_v=0.9
@@ -41,10 +41,17 @@ def test_figures_verdicts_and_failures(tmp_path):
     assert figures["states"]["gain_mean_db"] == [-13.03, -13.13]
     assert figures["startup"]["icore_ma"] == [3.54, 3.55]
     assert figures["stability"]["mu_min"] == [1.004, 1.012]
+    wakeup = crossings.read_crossing(tmp_path, "slow_hot", log.replace(
+        "wakeup slow_hot: the command of bench wakeup exited with 1; see run.log", "wakeup slow_hot: wake_ns=140, pd_ua=1.9"))[0]
+    assert wakeup["wakeup"] == {"wake_ns": [140.0], "pd_ua": [1.9]}
     assert verdicts["states.gain_mean_db"] == [("gain_mean", "missed", "at least -12", False)]
     assert "wakeup" in failures and "wakeup" not in figures
     cell = crossings.cell("states", "gain_mean_db", figures["states"]["gain_mean_db"], verdicts)
     assert cell == "**-13.03 / -13.13**, missed at least -12"
+    limits = {"states.gain_mean_db": [("gain_mean", -12.0, None, False)]}
+    assert crossings.cell("states", "gain_mean_db", [-11.9, -12.1], {}, limits) == \
+        "**-11.9 / -12.1**, missed at least -12"
+    assert crossings.cell("states", "gain_mean_db", [-11.9, -11.95], {}, limits) == "-11.9 / -11.95"
 
 
 def test_bench_without_summary_fails(tmp_path):

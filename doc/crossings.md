@@ -3,77 +3,109 @@
 # BLAPS crossings
 
 The locked corners move process, supply, temperature and passives together. The
-crossings below pull them apart within the ranges of the specification, and each
-block's shortest bench (core, bm, startup) and the channel's states bench are run
-there once, outside CI. Every figure comes from the channel with its core as drawn
-and extracted (`layout/fold.py`), the other blocks being schematics, with no mismatch.
-A bench that failed at a crossing is listed with its reason, and its figures are left
-empty.
+crossings below pull them apart within the ranges of the specification: slow and
+fast devices at 1.08 and 1.32 V and at -20 and 85 C, with wcs passives beside slow
+devices and bcs beside fast ones, and three crossings with the other passives. Three
+of the eleven are corners of the sign-off and run under their names. The core, bm,
+startup, states, stability and wakeup benches are run at every crossing once,
+outside CI. Every figure comes from the channel with its core as drawn and extracted
+(`layout/fold.py`), the other blocks being schematics, with no mismatch. A bench that
+failed at a crossing is listed with its reason, and its figures are left empty.
 
 ## 1 Runs
 
-The figures were made by `make crossings` on the circuits of commit 550c3f3 on 2026-12-22. It runs
-`signoff sim bench/crossings.toml core bm startup states --corner NAME --samples 0 -j 8`
-once for each crossing. The crossings and their run times are listed below.
+The figures were made by `make crossings` on commit 1561251 with uncommitted changes to `README.md`, `doc/datasheet.md`, in one run of
+41 minutes:
 
-| Crossing | Process, supply, temperature, passives | Run time (s) |
-|---|---|---|
-| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs | 261 |
-| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs | 150 |
-| ss_hot_wcs | ss, 1.08 V, 85 C, passives wcs | 131 |
-| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs | 144 |
-| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs | 114 |
+    signoff sim bench/crossings.toml core bm startup states stability wakeup --corner slow_cold,ss_cold_bcs,ss_high_cold_wcs,slow_hot,ss_hot_bcs,ss_high_hot_wcs,ff_low_cold_bcs,ff_cold_bcs,ff_low_hot_bcs,fast_hot,ff_hot_wcs --samples 0 -j 4 --out build/crossings/run
 
-The runs below failed, each with the reason that the bench gave.
+The wakeup bench also runs at 85 C at every crossing for the power-down row. The
+crossings are listed below.
 
-| Crossing | Bench | Reason |
-|---|---|---|
-| ss_cold_bcs | states | the command of bench states exited with 1: states: ngspice: 'gmin stepping failed' |
+| Crossing | Process, supply, temperature, passives |
+|---|---|
+| slow_cold | ss, 1.08 V, -20 C, passives wcs |
+| ss_cold_bcs | ss, 1.08 V, -20 C, passives bcs |
+| ss_high_cold_wcs | ss, 1.32 V, -20 C, passives wcs |
+| slow_hot | ss, 1.08 V, 85 C, passives wcs |
+| ss_hot_bcs | ss, 1.08 V, 85 C, passives bcs |
+| ss_high_hot_wcs | ss, 1.32 V, 85 C, passives wcs |
+| ff_low_cold_bcs | ff, 1.08 V, -20 C, passives bcs |
+| ff_cold_bcs | ff, 1.32 V, -20 C, passives bcs |
+| ff_low_hot_bcs | ff, 1.08 V, 85 C, passives bcs |
+| fast_hot | ff, 1.32 V, 85 C, passives bcs |
+| ff_hot_wcs | ff, 1.32 V, 85 C, passives wcs |
 
 ## 2 Figures
 
-Every figure that the four benches print is given below for each crossing. A
-figure in bold misses a row of the specification that holds at every corner, or a
-budget of the plan (Vds - Vdsat of every stack device at least +50 mV at full code,
-full-code stack current at least 3.4 mA). The limit follows the figure. Rows that
-the specification sets at typical alone (power, the typical phase goal) are not
-marked here.
+Every figure that the six benches print is given below for each crossing. A
+figure in bold misses a row that holds at every corner (a stretch row is marked
+so), or a budget of the plan (Vds - Vdsat of every stack device at least +50 mV at
+full code, full-code stack current at least 3.4 mA). The limit follows the figure.
+Rows that the specification sets at typical alone (power, the typical phase goal)
+are not marked here.
 
-| Bench | Figure | ss_cold_bcs | ff_hot_wcs | ss_hot_wcs | ff_cold_bcs | ff_low_hot_bcs |
-|---|---|---|---|---|---|---|
-| core | Least Vds - Vdsat of M1 to M3, full code (V) (`sat_margin_v`) | **-0.0832**, missed budget >= +0.050 | **0.002075**, missed budget >= +0.050 | **-0.03051**, missed budget >= +0.050 | **-0.006581**, missed budget >= +0.050 | **-0.06395**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M1, full code (V) (`margin1`) | **-0.002629**, missed budget >= +0.050 | **0.002075**, missed budget >= +0.050 | **-0.003174**, missed budget >= +0.050 | **0.00972**, missed budget >= +0.050 | **-0.00781**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M2, full code (V) (`margin2`) | **-0.0832**, missed budget >= +0.050 | 0.05305 | **-0.03051**, missed budget >= +0.050 | **-0.006581**, missed budget >= +0.050 | **-0.06395**, missed budget >= +0.050 |
-| core | Vds - Vdsat of M3, full code (V) (`margin3`) | 0.6189 | 0.6512 | 0.5498 | 0.713 | 0.4942 |
-| core | top_margin_v (`top_margin_v`) | 0.01946 | 0.1956 | 0.009482 | 0.1844 | 0.03145 |
-| core | Stack current, full code (mA) (`stack_ma`) | 5.036 | 4.912 | 3.544 | 7.276 | 5.825 |
-| core | M1 fT, full code (GHz) (`m1_ft_ghz`) | 29.64 | 26.47 | 22.91 | 35.42 | 28.77 |
-| core | Top gate, full code (V) (`vtop_v`) | 0.9194 | 0.9493 | 0.9036 | 0.9831 | 0.8649 |
-| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.6938 / 0.694 | 0.5478 / 0.548 | 0.6168 / 0.617 | 0.5504 / 0.5505 | 0.7284 / 0.7286 |
-| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.043 / 1.039 | 1.063 / 1.058 | 1.073 / 1.068 | 1.023 / 1.019 | 1.062 / 1.058 |
-| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **0.1037 / 0.1063**, missed at least 7.5, stretch | **-0.4399 / -0.4356**, missed at least 7.5, stretch | **-3.292 / -3.287**, missed at least 7.5, stretch | **3.306 / 3.308**, missed at least 7.5, stretch | **-0.1337 / -0.1298**, missed at least 7.5, stretch |
-| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 28.69 | 27.24 | 23.75 | 29.19 | 27.73 |
-| bm | BM operating point as intended (1 is yes) (`bm_op_ok`) | 1 | 1 | 1 | 1 | 1 |
-| bm | BM S21, switches off (dB) (`bm_s21_off_db`) | -2.536 | -2.718 | -2.782 | -2.481 | -2.51 |
-| bm | BM S21, switches on (dB) (`bm_s21_on_db`) | -2.674 | -2.672 | -2.966 | -2.396 | -2.77 |
-| bm | BM S11, switches off (dB) (`bm_s11_off_db`) | -34.68 | -30.48 | -30.25 | -34.23 | -34.53 |
-| bm | BM S11, switches on (dB) (`bm_s11_on_db`) | -22.88 | -36.72 | -38.89 | -22.89 | -22.9 |
-| bm | BM offset from 180 deg (deg) (`bm_sign_offset_deg`) | 3.165 | -2.431 | -0.2538 | 1.266 | 2.034 |
-| bm | BM sign error (deg) (`bm_sign_error_deg`) | **3.165**, missed at most 3, stretch | 2.431 | 0.2538 | 1.266 | 2.034 |
-| bm | BM loss, worse sign (dB) (`bm_loss_db`) | -2.674 | -2.718 | -2.966 | -2.481 | -2.77 |
-| bm | BM loss difference between signs (dB) (`bm_loss_diff_db`) | 0.1378 | 0.04572 | 0.1842 | 0.08528 | 0.2597 |
-| bm | BM S11, worse sign (dB) (`bm_s11_db`) | -22.88 | -30.48 | -30.25 | -22.89 | -22.9 |
-| bm | BM sign error, worst in 13 to 15 GHz (deg) (`bm_sign_error_band_deg`) | 10.79 | 9.523 | 8.957 | 8.57 | 9.533 |
-| bm | BM S11, worst in 13 to 15 GHz (dB) (`bm_s11_band_db`) | -20.15 | -21.82 | -21.74 | -20.05 | -20.21 |
-| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.005036 | 0.004912 | 0.003544 | 0.007276 | 0.005824 |
-| startup | Stack current after a 1 us supply ramp (A) (`slow`) | 0.005035 | 0.004912 | 0.003544 | 0.007276 | 0.005824 |
-| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.005036 | 0.004913 | 0.003544 | 0.007277 | 0.005824 |
-| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 5.036 / 5.035 / 5.036 | 4.912 / 4.912 / 4.913 | 3.544 / 3.544 / 3.544 | 7.276 / 7.276 / 7.277 | 5.824 / 5.824 / 5.824 |
-| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | failed | 2.918 / 2.533 | 3.531 / 2.846 | 3.36 / 3.566 | 1.771 / 1.769 |
-| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | failed | 0.4445 / 0.4102 | 0.5585 / 0.5189 | 0.3724 / 0.3762 | 0.4741 / 0.4707 |
-| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | failed | -10.09 / -10.21 | **-13.03 / -13.13**, missed at least -12 | -6.055 / -6.237 | -9.527 / -9.722 |
-| states | Phase consistency (deg) (`phase_consistency_deg`) | failed | 1.164 | 1.102 | 0.4083 | 0.4333 |
-| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | failed | -18.63 | -18.71 | -16.63 | -17.34 |
-| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | failed | -9.943 | -10.62 | -9.479 | -10.07 |
-| states | Supply power, worst state (mW) (`power_mw`) | failed | 15.64 | 9.299 | 23.18 | 15.21 |
-| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | failed | 1 | 1 | 1 | 1 |
+| Bench | Figure | slow_cold | ss_cold_bcs | ss_high_cold_wcs | slow_hot | ss_hot_bcs | ss_high_hot_wcs | ff_low_cold_bcs | ff_cold_bcs | ff_low_hot_bcs | fast_hot | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| core | Least Vds - Vdsat of M1 to M3, full code (V) (`sat_margin_v`) | **-0.03684**, missed budget >= +0.050 | **-0.07638**, missed budget >= +0.050 | **0.01581**, missed budget >= +0.050 | **-0.06229**, missed budget >= +0.050 | **-0.1049**, missed budget >= +0.050 | **0.01736**, missed budget >= +0.050 | **-0.0585**, missed budget >= +0.050 | **0.0004858**, missed budget >= +0.050 | **-0.08646**, missed budget >= +0.050 | **-0.02085**, missed budget >= +0.050 | **0.007286**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M1, full code (V) (`margin1`) | **-0.0009171**, missed budget >= +0.050 | **-0.001932**, missed budget >= +0.050 | **0.01581**, missed budget >= +0.050 | **-0.001136**, missed budget >= +0.050 | **-0.002707**, missed budget >= +0.050 | **0.02388**, missed budget >= +0.050 | **-0.007545**, missed budget >= +0.050 | **0.008932**, missed budget >= +0.050 | **-0.007627**, missed budget >= +0.050 | **0.01639**, missed budget >= +0.050 | **0.007286**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M2, full code (V) (`margin2`) | **-0.03684**, missed budget >= +0.050 | **-0.07638**, missed budget >= +0.050 | **0.02676**, missed budget >= +0.050 | **-0.06229**, missed budget >= +0.050 | **-0.1049**, missed budget >= +0.050 | **0.01736**, missed budget >= +0.050 | **-0.0585**, missed budget >= +0.050 | **0.0004858**, missed budget >= +0.050 | **-0.08646**, missed budget >= +0.050 | **-0.02085**, missed budget >= +0.050 | **0.02725**, missed budget >= +0.050 |
+| core | Vds - Vdsat of M3, full code (V) (`margin3`) | 0.6325 | 0.6213 | 0.7713 | 0.5497 | 0.5458 | 0.6703 | 0.5723 | 0.7165 | 0.489 | 0.6226 | 0.6417 |
+| core | top_margin_v (`top_margin_v`) | 0.04843 | 0.024 | 0.1653 | -0.001283 | -0.01906 | 0.09349 | 0.06804 | 0.1912 | 0.01637 | 0.1259 | 0.1703 |
+| core | Stack current, full code (mA) (`stack_ma`) | 3.546 | 4.791 | 4.533 | 4.29 | 5.497 | 5.308 | 5.638 | 6.923 | 6.683 | 8.072 | 5.951 |
+| core | M1 fT, full code (GHz) (`m1_ft_ghz`) | 24.4 | 28.86 | 28.55 | 25.47 | 28.96 | 29.14 | 30.09 | 34.42 | 30.98 | 35.02 | 29.55 |
+| core | Top gate, full code (V) (`vtop_v`) | 0.9029 | 0.9168 | 1.02 | 0.9073 | 0.9143 | 1.046 | 0.8682 | 0.9785 | 0.8735 | 0.9965 | 0.9668 |
+| core | Stack current step from code 14 to 15, of full code (`step_14_15`) | 0.02658 | 0.02823 | 0.02628 | 0.0251 | 0.02477 | 0.02748 | 0.02972 | 0.02958 | 0.02938 | 0.03159 | 0.03028 |
+| core | Stack current step from code 13 to 14, of full code (`step_13_14`) | 0.04396 | 0.04409 | 0.04476 | 0.04353 | 0.04271 | 0.04454 | 0.04455 | 0.0451 | 0.04448 | 0.0452 | 0.04291 |
+| core | Pair Re(Y22)/Re(Y11), fwd / bwd (`is_real`) | 0.5408 / 0.5409 | 0.6806 / 0.6808 | **0.4536 / 0.4537**, missed at least 0.5, at most 2 | 0.6738 / 0.674 | 0.8261 / 0.8263 | 0.5669 / 0.5671 | 0.6379 / 0.6381 | 0.5506 / 0.5508 | 0.7819 / 0.7821 | 0.6741 / 0.6743 | 0.5798 / 0.5799 |
+| core | Pair Im(Y22)/Im(Y11), fwd / bwd (`is_imag`) | 1.053 / 1.049 | 1.045 / 1.04 | 1.035 / 1.031 | 1.064 / 1.06 | 1.06 / 1.055 | 1.052 / 1.047 | 1.042 / 1.038 | 1.025 / 1.021 | 1.058 / 1.054 | 1.045 / 1.041 | 1.053 / 1.049 |
+| core | Pair gain between its matches (dB), fwd / bwd (`pair_gain_db`) | **-1.956 / -1.953**, missed at least 7.5, stretch | **-0.3141 / -0.3112**, missed at least 7.5, stretch | **0.6945 / 0.6975**, missed at least 7.5, stretch | **-1.757 / -1.753**, missed at least 7.5, stretch | **-0.6907 / -0.6874**, missed at least 7.5, stretch | **0.5912 / 0.5946**, missed at least 7.5, stretch | **0.7115 / 0.7146**, missed at least 7.5, stretch | **2.873 / 2.876**, missed at least 7.5, stretch | **0.7196 / 0.7229**, missed at least 7.5, stretch | **2.731 / 2.733**, missed at least 7.5, stretch | **1.135 / 1.139**, missed at least 7.5, stretch |
+| core | Pair phase spread over codes 1 to 15 (deg) (`path_phase_spread_deg`) | 26.21 | 28.25 | 28.89 | 26.48 | 27.87 | 28.69 | 28.45 | 28.98 | 28.93 | 29.26 | 28.73 |
+| bm | BM operating point as intended (1 is yes) (`bm_op_ok`) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bm | BM S21, switches off (dB) (`bm_s21_off_db`) | -2.745 | -2.536 | -2.745 | -2.782 | -2.569 | -2.782 | -2.481 | -2.481 | -2.51 | -2.51 | -2.718 |
+| bm | BM S21, switches on (dB) (`bm_s21_on_db`) | -2.778 | -2.674 | -2.495 | -2.966 | -2.863 | -2.669 | -2.583 | -2.396 | -2.77 | -2.568 | -2.672 |
+| bm | BM S11, switches off (dB) (`bm_s11_off_db`) | -30.39 | -34.68 | -30.39 | -30.25 | -34.92 | -30.25 | -34.23 | -34.23 | -34.53 | -34.53 | -30.48 |
+| bm | BM S11, switches on (dB) (`bm_s11_on_db`) | -37.55 | -22.88 | -35.66 | -38.89 | -22.9 | -36.7 | -22.88 | -22.89 | -22.9 | -22.91 | -36.72 |
+| bm | BM offset from 180 deg (deg) (`bm_sign_offset_deg`) | -1.535 | 3.165 | -1.207 | -0.2538 | 4.488 | 0.0845 | 1.074 | 1.266 | 2.034 | 2.238 | -2.431 |
+| bm | BM sign error (deg) (`bm_sign_error_deg`) | 1.535 | **3.165**, missed at most 3, stretch | 1.207 | 0.2538 | **4.488**, missed at most 3, stretch | 0.0845 | 1.074 | 1.266 | 2.034 | 2.238 | 2.431 |
+| bm | BM loss, worse sign (dB) (`bm_loss_db`) | -2.778 | -2.674 | -2.745 | -2.966 | -2.863 | -2.782 | -2.583 | -2.481 | -2.77 | -2.568 | -2.718 |
+| bm | BM loss difference between signs (dB) (`bm_loss_diff_db`) | 0.03272 | 0.1378 | 0.25 | 0.1842 | 0.2936 | 0.1128 | 0.1021 | 0.08528 | 0.2597 | 0.05763 | 0.04572 |
+| bm | BM S11, worse sign (dB) (`bm_s11_db`) | -30.39 | -22.88 | -30.39 | -30.25 | -22.9 | -30.25 | -22.88 | -22.89 | -22.9 | -22.91 | -30.48 |
+| bm | BM sign error, worst in 13 to 15 GHz (deg) (`bm_sign_error_band_deg`) | 8.781 | 10.79 | 8.421 | 8.957 | 12.33 | 9.258 | 8.396 | 8.57 | 9.533 | 9.715 | 9.523 |
+| bm | BM S11, worst in 13 to 15 GHz (dB) (`bm_s11_band_db`) | -21.79 | -20.15 | -21.79 | -21.74 | -20.24 | -21.74 | -20.12 | -20.05 | -20.21 | -20.13 | -21.82 |
+| startup | Stack current after a 10 ns supply ramp (A) (`fast`) | 0.003546 | 0.004791 | 0.004533 | 0.004289 | 0.005496 | 0.005307 | 0.005637 | 0.006922 | 0.006681 | 0.008071 | 0.00595 |
+| startup | Stack current after a 1 us supply ramp (A) (`slow`) | 0.003545 | 0.004791 | 0.004533 | 0.004289 | 0.005496 | 0.005307 | 0.005638 | 0.006923 | 0.006681 | 0.008071 | 0.00595 |
+| startup | Stack current after a power-down pulse (A) (`pulse`) | 0.003545 | 0.004791 | 0.004533 | 0.004289 | 0.005496 | 0.005307 | 0.005638 | 0.006928 | 0.006681 | 0.008072 | 0.005951 |
+| startup | Stack current after 10 ns ramp / 1 us ramp / pd pulse (mA) (`icore_ma`) | 3.546 / 3.545 / 3.545 | 4.791 / 4.791 / 4.791 | 4.533 / 4.533 / 4.533 | 4.289 / 4.289 / 4.289 | 5.496 / 5.496 / 5.496 | 5.307 / 5.307 / 5.307 | 5.637 / 5.638 / 5.638 | 6.922 / 6.923 / 6.928 | 6.681 / 6.681 / 6.681 | 8.071 / 8.071 / 8.072 | 5.95 / 5.95 / 5.951 |
+| states | RMS phase error (deg), fwd / bwd (`phase_rms_deg`) | 1.718 / 1.244 | 2.418 / 2.593 | 1.583 / 1.607 | 2.799 / 2.17 | 2.579 / 2.673 | 1.566 / 1.127 | 1.912 / 2.057 | 3.066 / 3.258 | 1.834 / 1.859 | 2.445 / 2.638 | 2.044 / 1.781 |
+| states | RMS gain error (dB), fwd / bwd (`gain_rms_db`) | 0.43 / 0.3849 | 0.4697 / 0.4684 | 0.3602 / 0.3079 | 0.4946 / 0.4523 | 0.5733 / 0.5709 | 0.3899 / 0.3356 | 0.385 / 0.3784 | 0.3449 / 0.3394 | 0.4537 / 0.4457 | 0.3751 / 0.3693 | 0.3766 / 0.3355 |
+| states | Mean gain (dB), fwd / bwd (`gain_mean_db`) | -11.73 / -11.82 | -9.736 / -9.887 | -9.103 / -9.191 | -11.58 / -11.67 | -10.14 / -10.29 | -9.257 / -9.35 | -8.673 / -8.851 | -6.541 / -6.726 | -8.719 / -8.905 | -6.755 / -6.949 | -8.669 / -8.777 |
+| states | Phase consistency (deg) (`phase_consistency_deg`) | 0.9303 | 0.2933 | 0.8527 | 0.9797 | 0.3315 | 0.9278 | 0.3945 | 0.3979 | 0.4421 | 0.4466 | 1.048 |
+| states | Worst S11, 13 to 15 GHz (dB) (`s11_max_db`) | -18.58 | -17.33 | -18.66 | -18.83 | -17.63 | -18.92 | -16.99 | -16.75 | -17.27 | -17.08 | -18.77 |
+| states | Worst S22, 13 to 15 GHz (dB) (`s22_max_db`) | -10.41 | -10.1 | -10.26 | -10.71 | -10.04 | -10.54 | -9.802 | -9.513 | -10.13 | -9.826 | -9.987 |
+| states | RMS phase error at 13 GHz (deg), fwd / bwd (`phase_rms_13ghz_deg`) | **5.169 / 4.646**, missed at most 4, stretch | 3.807 / 3.551 | **4.593 / 4.193**, missed at most 4, stretch | **5.865 / 5.217**, missed at most 4, stretch | 3.686 / 3.562 | **4.897 / 4.318**, missed at most 4, stretch | **4.279 / 3.802**, missed at most 4, stretch | **4.72 / 4.245**, missed at most 4, stretch | **4.146 / 3.727**, missed at most 4, stretch | **4.327 / 3.87**, missed at most 4, stretch | **6.176 / 5.501**, missed at most 4, stretch |
+| states | RMS phase error at 15 GHz (deg), fwd / bwd (`phase_rms_15ghz_deg`) | **6.588 / 5.959**, missed at most 4, stretch | **6.169 / 6.149**, missed at most 4, stretch | **7.904 / 7.234**, missed at most 4, stretch | **6.503 / 5.936**, missed at most 4, stretch | **6.243 / 6.201**, missed at most 4, stretch | **7.564 / 6.912**, missed at most 4, stretch | **5.265 / 5.265**, missed at most 4, stretch | **6.372 / 6.379**, missed at most 4, stretch | **5.152 / 5.147**, missed at most 4, stretch | **5.978 / 6.025**, missed at most 4, stretch | **5.821 / 5.214**, missed at most 4, stretch |
+| states | Supply power, worst state (mW) (`power_mw`) | 9.186 | 12.41 | 14.31 | 11.12 | 14.28 | 16.72 | 14.53 | 21.74 | 17.22 | 25.28 | 18.66 |
+| states | Both directions within 4 deg (1 is yes) (`phase_rms_ok`) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| stability | Least mu, channel / I pair / Q pair (`mu_min`) | 1.004 / 1.013 / 1.013 | 1.005 / 1.009 / 1.009 | 1.004 / 1.013 / 1.013 | 1.004 / 1.012 / 1.013 | 1.005 / 1.011 / 1.011 | 1.004 / 1.012 / 1.013 | 1.005 / 1.011 / 1.011 | 1.005 / 1.012 / 1.012 | 1.005 / 1.011 / 1.011 | 1.005 / 1.012 / 1.012 | 1.004 / 1.013 / 1.014 |
+| stability | Internal decay ratio, worst node (`decay_ratio`) | 0.001175 | 0.0007787 | 0.0003698 | 0.001893 | 0.001414 | 0.0007697 | 0.0005874 | 0.0006072 | 0.006665 | 0.006061 | 0.006401 |
+| wakeup | pd_high (`pd_high`) | 1.666e-07 / -8.576e-08 / -6.686e-08 / -5.579e-08 / -4.847e-08 / -4.326e-08 / -3.935e-08 / -3.63e-08 / -3.385e-08 / -3.184e-08 | -1.392e-07 / -9.164e-08 / -7.03e-08 / -5.807e-08 / -5.013e-08 / -4.453e-08 / -4.036e-08 / -3.714e-08 / -3.456e-08 / -3.245e-08 | 5.263e-07 / -1.083e-07 / -8.585e-08 / -7.32e-08 / -6.502e-08 / -5.926e-08 / -5.499e-08 / -5.167e-08 / -4.903e-08 / -4.686e-08 | -5.06e-07 / -3.25e-07 / -2.682e-07 / -2.396e-07 / -2.221e-07 / -2.101e-07 / -2.014e-07 | -5.175e-07 / -3.283e-07 / -2.7e-07 / -2.408e-07 / -2.23e-07 / -2.108e-07 / -2.019e-07 | -5.471e-07 / -3.6e-07 / -3.029e-07 / -2.748e-07 / -2.577e-07 / -2.462e-07 | -4.476e-07 / -2.809e-07 / -2.316e-07 / -2.074e-07 / -1.928e-07 / -1.83e-07 / -1.758e-07 | -6.219e-07 / -4.507e-07 / -4.012e-07 / -3.773e-07 / -3.632e-07 | -3.035e-06 / -2.9e-06 | -3.585e-06 / -3.47e-06 | -3.577e-06 / -3.465e-06 |
+| wakeup | pd_low (`pd_low`) | -0.02578 / -1.263e-07 / -8.576e-08 / -6.686e-08 / -5.579e-08 / -4.847e-08 / -4.326e-08 / -3.935e-08 / -3.63e-08 / -3.385e-08 | -0.02394 / -1.392e-07 / -9.164e-08 / -7.03e-08 / -5.807e-08 / -5.013e-08 / -4.453e-08 / -4.036e-08 / -3.714e-08 / -3.456e-08 | -0.05013 / -1.609e-07 / -1.083e-07 / -8.585e-08 / -7.32e-08 / -6.501e-08 / -5.926e-08 / -5.499e-08 / -5.167e-08 / -4.903e-08 | -0.02739 / -5.058e-07 / -3.25e-07 / -2.682e-07 / -2.396e-07 / -2.221e-07 / -2.101e-07 | -0.02589 / -5.174e-07 / -3.283e-07 / -2.7e-07 / -2.408e-07 / -2.23e-07 / -2.108e-07 | -0.04876 / -5.47e-07 / -3.6e-07 / -3.029e-07 / -2.748e-07 / -2.577e-07 | -0.03674 / -4.475e-07 / -2.809e-07 / -2.316e-07 / -2.074e-07 / -1.928e-07 / -1.83e-07 | -0.06494 / -6.218e-07 / -4.507e-07 / -4.012e-07 / -3.773e-07 | -0.0391 / -3.035e-06 | -0.06406 / -3.585e-06 | -0.06827 / -3.576e-06 |
+| wakeup | pd_now (`pd_now`) | -1.263e-07 / -8.576e-08 / -6.686e-08 / -5.579e-08 / -4.847e-08 / -4.326e-08 / -3.935e-08 / -3.63e-08 / -3.385e-08 / -3.184e-08 | -1.392e-07 / -9.164e-08 / -7.03e-08 / -5.807e-08 / -5.013e-08 / -4.453e-08 / -4.036e-08 / -3.714e-08 / -3.456e-08 / -3.245e-08 | -1.609e-07 / -1.083e-07 / -8.585e-08 / -7.32e-08 / -6.501e-08 / -5.926e-08 / -5.499e-08 / -5.167e-08 / -4.903e-08 / -4.686e-08 | -5.058e-07 / -3.25e-07 / -2.682e-07 / -2.396e-07 / -2.221e-07 / -2.101e-07 / -2.014e-07 | -5.174e-07 / -3.283e-07 / -2.7e-07 / -2.408e-07 / -2.23e-07 / -2.108e-07 / -2.019e-07 | -5.47e-07 / -3.6e-07 / -3.029e-07 / -2.748e-07 / -2.577e-07 / -2.462e-07 | -4.475e-07 / -2.809e-07 / -2.316e-07 / -2.074e-07 / -1.928e-07 / -1.83e-07 / -1.758e-07 | -6.218e-07 / -4.507e-07 / -4.012e-07 / -3.773e-07 / -3.631e-07 | -3.035e-06 / -2.9e-06 | -3.585e-06 / -3.47e-06 | -3.576e-06 / -3.465e-06 |
+| wakeup | final_i (`final_i`) | 0.003451 / 0.0004361 / 2.579e-10 | 0.004655 / 0.0005771 / 3.452e-10 | 0.004413 / 0.0006011 / 3.35e-10 | 0.004181 / 0.0005539 / 2.197e-08 | 0.005359 / 0.0006984 / 2.213e-08 | 0.005161 / 0.0007342 / 2.548e-08 | 0.005469 / 0.0007415 / 1.282e-08 | 0.006717 / 0.0009732 / 1.539e-08 | 0.006484 / 0.000915 / 9.849e-07 | 0.007814 / 0.001172 / 1.137e-06 | 0.00577 / 0.0008991 / 1.134e-06 |
+| wakeup | final_q (`final_q`) | 0.003113 / 0.003545 / 0.003545 | 0.004195 / 0.004791 / 0.004791 | 0.00398 / 0.004533 / 0.004533 | 0.003775 / 0.004289 / 0.004289 | 0.004842 / 0.005496 / 0.005496 | 0.004658 / 0.005307 / 0.005307 | 0.00493 / 0.005638 / 0.005637 | 0.006054 / 0.006922 / 0.006922 | 0.005847 / 0.006682 / 0.006681 | 0.007045 / 0.008071 / 0.008071 | 0.005229 / 0.00595 / 0.00595 |
+| wakeup | final_line (`final_line`) | 0.5595 / 0.5595 / 0.5595 | 0.5387 / 0.5387 / 0.5387 | 0.7868 / 0.7868 / 0.7868 | 0.5931 / 0.5931 / 0.5931 | 0.5702 / 0.5702 / 0.5702 | 0.8186 / 0.8186 / 0.8186 | 0.6249 / 0.6249 / 0.6249 | 0.8527 / 0.8527 / 0.8527 | 0.655 / 0.655 / 0.655 | 0.8803 / 0.8803 / 0.8803 | 0.91 / 0.91 / 0.91 |
+| wakeup | Wake-up from pd_req, three states (ns) (`wake_ns`) | 141.6 / 141.4 / 137.9 | 133.9 / 132.5 / 130.9 | 122.1 / 124.2 / 124.1 | 124.5 / 124.9 / 124.8 | 121.1 / 121.2 / 121.2 | 120.9 / 123.1 / 123.1 | 118.3 / 119.7 / 119.6 | 116.9 / 118.7 / 118.7 | 117.5 / 118.7 / 118.7 | 116.6 / 118.4 / 118.4 | 118.6 / 121.5 / 121.4 |
+| wakeup | DAC gate line settling (ns) (`line_settle_ns`) | 111.4 / 111.8 / 111.9 | 111.2 / 111.6 / 111.6 | 110.8 / 111.4 / 111.4 | 111.4 / 112 / 112 | 111.3 / 111.8 / 111.8 | 110.9 / 111.7 / 111.7 | 110.8 / 111.4 / 111.4 | 110.6 / 111.2 / 111.2 | 110.9 / 111.6 / 111.6 | 110.7 / 111.5 / 111.5 | 110.8 / 111.7 / 111.7 |
+| wakeup | I stack current after wake-up (mA) (`stack_i_ma`) | 3.451 / 0.4361 / 2.579e-07 | 4.655 / 0.5771 / 3.452e-07 | 4.413 / 0.6011 / 3.35e-07 | 4.181 / 0.5539 / 2.197e-05 | 5.359 / 0.6984 / 2.213e-05 | 5.161 / 0.7342 / 2.548e-05 | 5.469 / 0.7415 / 1.282e-05 | 6.717 / 0.9732 / 1.539e-05 | 6.484 / 0.915 / 0.0009849 | 7.814 / 1.172 / 0.001137 | 5.77 / 0.8991 / 0.001134 |
+| wakeup | Q stack current after wake-up (mA) (`stack_q_ma`) | 3.113 / 3.545 / 3.545 | 4.195 / 4.791 / 4.791 | 3.98 / 4.533 / 4.533 | 3.775 / 4.289 / 4.289 | 4.842 / 5.496 / 5.496 | 4.658 / 5.307 / 5.307 | 4.93 / 5.638 / 5.637 | 6.054 / 6.922 / 6.922 | 5.847 / 6.682 / 6.681 | 7.045 / 8.071 / 8.071 | 5.229 / 5.95 / 5.95 |
+| wakeup | peak_i (`peak_i`) | 0.003451 | 0.004655 | 0.004413 | 0.00418 | 0.005358 | 0.00516 | 0.005468 | 0.006716 | 0.006484 | 0.007814 | 0.005769 |
+| wakeup | peak_q (`peak_q`) | 0.003113 | 0.004195 | 0.00398 | 0.003774 | 0.004841 | 0.004657 | 0.004929 | 0.006054 | 0.005847 | 0.007045 | 0.005229 |
+| wakeup | end_i (`end_i`) | 0.003451 | 0.004655 | 0.004413 | 0.00418 | 0.005358 | 0.00516 | 0.005468 | 0.006716 | 0.006484 | 0.007814 | 0.005769 |
+| wakeup | end_q (`end_q`) | 0.003113 | 0.004195 | 0.00398 | 0.003774 | 0.004841 | 0.004657 | 0.004929 | 0.006054 | 0.005847 | 0.007045 | 0.005229 |
+| wakeup | Stack current peak during the direction swap, ratio (`swap_peak_ratio`) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| wakeup | Stack current peak during the direction swap (mA) (`swap_peak_ma`) | 3.451 | 4.655 | 4.413 | 4.18 | 5.358 | 5.16 | 5.468 | 6.716 | 6.484 | 7.814 | 5.769 |
+| wakeup | Power-down current, channel and sequencer estimate (uA) (`pd_ua`) |  |  | 1.716 | 1.87 | 1.871 | 1.915 | 1.845 | 2.032 | 4.569 | 5.139 | 5.134 |
+| wakeup | Power-down current, channel (uA) (`pd_channel_ua`) |  |  | 0.04686 | 0.2014 | 0.2019 | 0.2462 | 0.1758 | 0.3631 | 2.9 | 3.47 | 3.465 |
+| wakeup | Power-down current, sequencer estimate (uA) (`pd_sequencer_ua`) |  |  | 1.669 | 1.669 | 1.669 | 1.669 | 1.669 | 1.669 | 1.669 | 1.669 | 1.669 |
+| wakeup | Power-down current settling (ns) (`pd_settle_ns`) |  |  | 1000 | 700 | 700 | 600 | 700 | 500 | 200 | 200 | 200 |

@@ -138,7 +138,7 @@ Each figure names the run that made it by one of the keys below.
 | band | `make model-band` (doc/model_band.md) | 9ba70c9 |
 | compression | `make model-compression` (doc/model_compression.md) | 8e86051 |
 | wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | 1561251, with uncommitted changes to documents only |
-| crossings | `make crossings` (doc/crossings.md) | CROSS_COMMIT |
+| crossings | `make crossings` (doc/crossings.md) | 1561251, with uncommitted changes to documents only |
 | yield | `make mismatch-yield` (doc/mismatch_yield.md) | 8c569ce |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md); the term runs of the top-gate replicas with `--only` | 0b29051, 119b8c6 and 7d69b37, folded replicas |
 
@@ -243,14 +243,17 @@ rows are printed and gate nothing. They are given below.
 | Top gate under the DAC's saturation (mV), budget >= +50 |  | +85 | +48 | -1 | +126 |  |  | CI |
 <!-- rows project: end -->
 
-The runs outside CI below pull process, supply, temperature and passives
-apart. The other three crossings of `make crossings` met the phase row (worst
-3.57 deg at ff, 1.32 V, -20 C, passives bcs) and the mean gain row.
+The eleven crossings of `make crossings` (doc/crossings.md, crossings run)
+pull process, supply, temperature and passives apart. Every bench converged at
+every crossing, and every row that holds at every corner is met there but one,
+given below. The worst phase error over the crossings is 3.07 / 3.26 deg at ff,
+1.32 V, -20 C with passives bcs, the least mean gain -11.73 / -11.82 dB at
+slow_cold and the least mu 1.004.
 
 | Crossing | Figure | Row | Run | Simulated |
 |---|---|---|---|---|
-| ss, 1.08 V, 85 C, passives wcs | mean gain -13.03 / -13.13 dB | -12 dB, missed | crossings | extracted core |
-| ss, 1.08 V, -20 C, passives bcs | no figure, 26 operating points of the states bench need source stepping, which the bench refuses | not measured | crossings | extracted core |
+| ss, 1.32 V, -20 C, passives wcs | pair Re(Y22)/Re(Y11) 0.454 / 0.454 | 0.5 to 2, missed (design note 43) | crossings | extracted core |
+| ss, 1.08 V, 85 C, passives bcs | BM sign error 4.49 deg | 3 deg, stretch, missed | crossings | extracted core |
 
 The full mismatch-share run at slow_cold put the folded top-gate replicas
 first (1.26 / 1.22 deg of the 1.53 / 1.60 deg share of every group at once)
@@ -526,19 +529,24 @@ Figure 6 shows the drawn core (`make layout-figure`).
 ## 9 Open items
 
 The items below stand in `signoff/pending`, each with its best figure and the
-run that made it. None of them is a row of the specification: they are the
-crossings run outside CI, one sample of the mismatch-share run, and budgets of
-the design plan. Every row of the specification is met at its three corners.
-The figures named CI were the same in the CI runs of commits 550c3f3 and
-f4ea4b7.
+run that made it. None of them is a row of the specification at its four
+corners, where every row is met. They are the crossings and the yield run
+outside CI, the CI run time, aims of the plan over the range, and budgets of
+the design plan.
 
 | Item | Best figure | Target | Run |
 |---|---|---|---|
-| crossings | mean gain -13.03 / -13.13 dB at ss, 1.08 V, 85 C, passives wcs, states bench not converged at ss, 1.08 V, -20 C, passives bcs, M2 31 to 83 mV in triode at three crossings, BM sign error 3.17 deg at ss, 1.08 V, -20 C, passives bcs | every row at every crossing | crossings |
-| shares_convergence | sample 30 of the bias group needs source stepping and counts outside 4 deg (39 of 40 within) | all samples simulated | shares |
-| pair_gain | -1.97 dB at slow_cold | +7.5 dB, section +4.9 dB at typ and +3.1 dB at slow_cold | CI |
-| sat_margin | least Vds - Vdsat -36 mV on M2 at slow_cold | +50 mV | CI |
-| stack_current | 4.98 mA at typ, 3.51 mA at slow_cold, a fall of 29.5 % | at most 15 % fall, 4 mA at typ | CI |
-| top_gate_margin | 49 mV at slow_cold | +50 mV | CI |
-| power_budget | 14.48 mW at typ | plan's 14 mW (the specification's 20 mW is met) | CI |
-| table_fast_hot | 2.46 / 2.67 deg on the fast_hot cascade | 2.2 deg, stretch | CI |
+| crossings | Re(Y22)/Re(Y11) 0.454 at ss, 1.32 V, -20 C, passives wcs; every other row met at every crossing | every row at every crossing | crossings |
+| mismatch_yield | YIELD_CELL | at least 95 % of 120 samples within 4 deg, no void sample | yield |
+| shares_convergence | sample 30 of the bias group converges now with the bias check (1.73 / 1.29 deg); the share record still shows it void | all samples simulated in the record | shares |
+| ci_time | 2,064 s on 8 cores | 30 minutes | CI |
+| mismatch_margin | 36 of 40 within 4 deg at slow_cold | 38 of 40 | CI |
+| gain_margin | -11.82 dB at slow_cold, -11.67 dB at slow_hot | -11.5 dB | CI |
+| similarity_margin | Re(Y22)/Re(Y11) 0.541 at slow_cold | 0.6 | CI |
+| channel_mu | 1.0040 at slow_cold and slow_hot | 1.01 | CI |
+| pair_gain | -1.96 dB at slow_cold | +7.5 dB, section +4.9 dB at typ and +3.1 dB at slow_cold | CI |
+| sat_margin | least Vds - Vdsat -62 mV on M2 at slow_hot | +50 mV | CI |
+| stack_current | 5.41 mA at typ, 3.55 mA at slow_cold, a fall of 34 % | at most 15 % fall, 4 mA at typ | CI |
+| top_gate_margin | -1 mV at slow_hot, +48 mV at slow_cold | +50 mV | CI |
+| band_edges | 3.70 to 5.87 deg at 13 GHz, 5.73 to 6.59 deg at 15 GHz | 4 deg, stretch | CI |
+| table_fast_hot | 2.78 / 3.06 deg on the fast_hot cascade | 2.2 deg, stretch | CI |
