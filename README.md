@@ -166,7 +166,11 @@ with its run.
 
 Outside CI, `make crossings` runs the eleven crossings of the range
 (doc/crossings.md), and `make mismatch-yield` runs 40 mismatch samples on each
-of three seed bases at slow_cold (doc/mismatch_yield.md). The share run
+of three seed bases at slow_cold (doc/mismatch_yield.md). The crossings converged everywhere and
+met every row that holds at every corner but one: the pair's Re(Y22)/Re(Y11)
+is 0.454 at ss, 1.32 V, -20 C with passives wcs (design note 43). The yield run
+gave 115 of 120 samples (95.8 %) within 4 deg with no void sample, against
+36 of 40 in CI's own draw. The share run
 (doc/mismatch_shares.md) puts the top-gate replicas first. Runs with their
 length or threshold mismatch held off put the length term at 0.82 / 0.69 deg
 and the threshold term at 0.59 / 0.60 deg (design note 38), so the judged

@@ -262,7 +262,7 @@ mismatch held off the replicas' share was 0.59 / 0.60 deg, and with their
 threshold mismatch held off 0.82 / 0.69 deg (shares, design note 38). The
 kit draws one length a device, so the judged netlist now keeps the replica
 fingers one device each, as sign-off's extraction draws them. CI then gave 36
-of 40 samples within 4 deg with the table of design note 44. YIELD_SENTENCE
+of 40 samples within 4 deg with the table of design note 44. `make mismatch-yield` gave 115 of 120 samples (95.8 %) within 4 deg over three seed bases, CI's and two more, with no void sample (yield run, doc/mismatch_yield.md).
 
 ### 4.5 Model records
 
@@ -530,14 +530,12 @@ Figure 6 shows the drawn core (`make layout-figure`).
 
 The items below stand in `signoff/pending`, each with its best figure and the
 run that made it. None of them is a row of the specification at its four
-corners, where every row is met. They are the crossings and the yield run
-outside CI, the CI run time, aims of the plan over the range, and budgets of
+corners, where every row is met. They are the crossing that misses a row outside CI, the CI run time, aims of the plan over the range, and budgets of
 the design plan.
 
 | Item | Best figure | Target | Run |
 |---|---|---|---|
 | crossings | Re(Y22)/Re(Y11) 0.454 at ss, 1.32 V, -20 C, passives wcs; every other row met at every crossing | every row at every crossing | crossings |
-| mismatch_yield | YIELD_CELL | at least 95 % of 120 samples within 4 deg, no void sample | yield |
 | shares_convergence | sample 30 of the bias group converges now with the bias check (1.73 / 1.29 deg); the share record still shows it void | all samples simulated in the record | shares |
 | ci_time | 2,064 s on 8 cores | 30 minutes | CI |
 | mismatch_margin | 36 of 40 within 4 deg at slow_cold | 38 of 40 | CI |

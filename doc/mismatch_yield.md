@@ -12,17 +12,15 @@ figures and counts as outside 4 deg.
 
 ## 1 Runs
 
-The runs were started by `python3 bench/mismatch_yield.py --signoff signoff --samples 2 --bases 0,1,2 -j 2`, on commit 620b17f, with no uncommitted changes. The core netlist was core, extracted by Magic with its fingers folded except xri_, xrq_ by layout/fold.py (generated, not edited).
-This record was written from those runs by `python3 bench/mismatch_yield.py --samples 2 --bases 0,1,2 -j 2 --table-only` on
-commit 290bb6e, with no uncommitted changes.
+The runs were started by `python3 bench/mismatch_yield.py --signoff signoff --samples 40 --bases 0,1,2 -j 4`, on commit 8c569ce, with no uncommitted changes. The core netlist was core, extracted by Magic with its fingers folded except xri_, xrq_ by layout/fold.py (generated, not edited).
 Each seed base ran the command below, which also makes the nominal run of the corner.
 The seeds are those that the runs gave the kit, read from each sample's header.
 
 | Seed base | Command | Seeds | Started | Wall time (s) | Mean time a sample (s) |
 |---|---|---|---|---|---|
-| 0 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 2 -j 2` | 1 to 2 | 2026-12-23 05:09 UTC | 221 | 107 |
-| 1 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 2 -j 2 --seed 1` | 10001 to 10002 | 2026-12-23 05:12 UTC | 197 | 97 |
-| 2 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 2 -j 2 --seed 2` | 20001 to 20002 | 2026-12-23 05:16 UTC | 201 | 99 |
+| 0 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 40 -j 4` | 1 to 40 | 2026-12-23 06:52 UTC | 1300 | 119 |
+| 1 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 40 -j 4 --seed 1` | 10001 to 10040 | 2026-12-23 07:14 UTC | 1125 | 103 |
+| 2 | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 40 -j 4 --seed 2` | 20001 to 20040 | 2026-12-23 07:33 UTC | 1008 | 91 |
 
 The times were taken on a shared machine, as many ngspice processes of the run at a
 time as its -j, one thread each. A sample's time runs from its header to the last
@@ -35,14 +33,13 @@ backward.
 
 | Seed base | Samples | Within 4 deg | Void | Nominal (deg) | Worst forward / backward (deg) |
 |---|---|---|---|---|---|
-| 0 | 2 | 2 | 0 | 1.60 / 1.19 | 3.13 / 1.46 |
-| 1 | 2 | 2 | 0 | 1.60 / 1.19 | 3.00 / 2.52 |
-| 2 | 2 | 2 | 0 | 1.60 / 1.19 | 2.70 / 2.26 |
+| 0 | 40 | 36 | 0 | 1.72 / 1.24 | 4.74 / 3.91 |
+| 1 | 40 | 40 | 0 | 1.72 / 1.24 | 3.99 / 3.22 |
+| 2 | 40 | 39 | 0 | 1.72 / 1.24 | 4.43 / 4.02 |
 
-Over all seed bases, 6 of 6 samples (100.0 %) lie within 4 deg, and
+Over all seed bases, 115 of 120 samples (95.8 %) lie within 4 deg, and
 0 samples are void.
-This is a reduced run of fewer than 40 samples a seed base, which shows that the
-record works and does not measure the yield.
+The aim outside CI is 95 % within 4 deg with no void sample, which this run meets.
 
 ## 3 Worst samples
 
@@ -50,11 +47,11 @@ The 5 samples with the largest error in either direction are given below.
 
 | Seed base | Sample | Seed | Forward (deg) | Backward (deg) |
 |---|---|---|---|---|
-| 0 | 1 | 1 | 3.13 | 1.46 |
-| 1 | 10001 | 10001 | 3.00 | 2.21 |
-| 2 | 20001 | 20001 | 2.70 | 1.47 |
-| 1 | 10002 | 10002 | 1.57 | 2.52 |
-| 2 | 20002 | 20002 | 2.35 | 2.26 |
+| 0 | 13 | 13 | 4.74 | 3.81 |
+| 2 | 20035 | 20035 | 4.43 | 4.02 |
+| 0 | 25 | 25 | 4.30 | 3.45 |
+| 0 | 5 | 5 | 4.09 | 2.46 |
+| 0 | 36 | 36 | 4.01 | 1.96 |
 
 ## 4 Void samples
 
