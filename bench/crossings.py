@@ -100,15 +100,17 @@ class RunError(Exception):
     """A crossing run that is missing or did not simulate."""
 
 
-def spec_rows():
-    """Rows that hold at every corner, by name: (figure, stretch)."""
-    rows = {}
+def every_corner_rows():
+    """Rows of the sign-off that hold at every corner."""
     for path in (ROOT / "signoff" / "blaps.limits.toml", ROOT / "signoff" / "blaps.toml"):
         for row in tomllib.loads(path.read_text()).get("spec", []):
-            if "corners" in row or "samples" in row or "at" in row:
-                continue
-            rows[row["name"]] = (row["figure"], bool(row.get("stretch")))
-    return rows
+            if not ("corners" in row or "samples" in row or "at" in row):
+                yield row
+
+
+def spec_rows():
+    """Rows that hold at every corner, by name: (figure, stretch)."""
+    return {row["name"]: (row["figure"], bool(row.get("stretch"))) for row in every_corner_rows()}
 
 
 def corner_entries():
@@ -187,12 +189,9 @@ def number(value):
 def row_limits():
     """Limits of the rows that hold at every corner, by figure: [(row, min, max, stretch)]."""
     limits = {}
-    for path in (ROOT / "signoff" / "blaps.limits.toml", ROOT / "signoff" / "blaps.toml"):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            if "corners" in row or "samples" in row or "at" in row:
-                continue
-            limits.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max"),
-                                                         bool(row.get("stretch"))))
+    for row in every_corner_rows():
+        limits.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max"),
+                                                     bool(row.get("stretch"))))
     return limits
 
 
