@@ -313,12 +313,17 @@ def channel_figures(folder, states=STATES):
     figures["s11_max_db"]            = s11_max_db
     figures["s22_max_db"]            = s22_max_db
 
-    # Band edges, each against its own state 0 at that frequency
-    for frequency in BAND_HZ:
-        edge_forward, edge_backward = center_gains(forward, backward, frequency)
+    # Band edges, phase against each edge's own state 0
+    edges = {frequency: center_gains(forward, backward, frequency) for frequency in BAND_HZ}
+    for frequency, (edge_forward, edge_backward) in edges.items():
         name = f"phase_rms_{frequency / 1e9:g}ghz_deg"
         figures[name + "_fwd"] = phase_rms_deg(edge_forward)
         figures[name + "_bwd"] = phase_rms_deg(edge_backward)
+
+    for frequency, (edge_forward, edge_backward) in edges.items():
+        name = f"gain_mean_{frequency / 1e9:g}ghz_db"
+        figures[name + "_fwd"] = gain_mean_db(edge_forward)
+        figures[name + "_bwd"] = gain_mean_db(edge_backward)
 
     for name, value in figures.items():
         if math.isnan(value):

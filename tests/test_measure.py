@@ -154,7 +154,9 @@ def test_figure_names_and_order():
         "gain_mean_db_fwd", "gain_mean_db_bwd",
         "phase_consistency_deg", "s11_max_db", "s22_max_db",
         "phase_rms_13ghz_deg_fwd", "phase_rms_13ghz_deg_bwd",
-        "phase_rms_15ghz_deg_fwd", "phase_rms_15ghz_deg_bwd"]
+        "phase_rms_15ghz_deg_fwd", "phase_rms_15ghz_deg_bwd",
+        "gain_mean_13ghz_db_fwd", "gain_mean_13ghz_db_bwd",
+        "gain_mean_15ghz_db_fwd", "gain_mean_15ghz_db_bwd"]
 
 
 def test_band_edges_perfect_shifter():
@@ -176,6 +178,45 @@ def test_band_edges_add_to_own_errors():
     assert low != pytest.approx(high, rel=1e-3)
     assert result["phase_rms_13ghz_deg_fwd"] == approx(low)
     assert result["phase_rms_15ghz_deg_fwd"] == approx(high)
+
+
+def test_band_edge_gain_follows_tilt():
+    # State k moves by 0.05 dB per GHz times k, so the mean over 64 states
+    # moves by 0.05 * 31.5 dB, down at 13 GHz and up at 15 GHz.
+    result = figures("perfect", 64)
+    assert result["gain_mean_13ghz_db_fwd"] == approx(-6.0 - 1.575)
+    assert result["gain_mean_13ghz_db_bwd"] == approx(-7.0 - 1.575)
+    assert result["gain_mean_15ghz_db_fwd"] == approx(-6.0 + 1.575)
+    assert result["gain_mean_15ghz_db_bwd"] == approx(-7.0 + 1.575)
+
+
+def test_band_edge_gain_of_own_edge_and_direction():
+    # Each direction steps by its own amount at each edge (-1 and +0.5 dB
+    # forward, +0.75 and -2 dB backward), on top of 0.05 * 3.5 dB of tilt.
+    result = figures("edge_gain")
+    assert result["gain_mean_db_fwd"] == approx(-6.0)
+    assert result["gain_mean_db_bwd"] == approx(-7.0)
+    assert result["gain_mean_13ghz_db_fwd"] == approx(-7.175)
+    assert result["gain_mean_15ghz_db_fwd"] == approx(-5.325)
+    assert result["gain_mean_13ghz_db_bwd"] == approx(-6.425)
+    assert result["gain_mean_15ghz_db_bwd"] == approx(-8.825)
+
+
+def test_band_edge_gain_reads_own_element():
+    # Leakage sits at -30 dB forward and -35 dB backward at every point.
+    forward, backward = measure.read_channel(case("edge_gain"), 8)
+    for frequency in measure.BAND_HZ:
+        reverse = [measure.center_gain(n, 0, 1, frequency) for n in forward]
+        assert measure.gain_mean_db(reverse) == approx(-30.0)
+
+
+@pytest.mark.parametrize("name, culprit, edge", [
+    ("narrow", "bwd_04.s2p", "13 GHz"),
+    ("no_upper", "fwd_05.s2p", "15 GHz"),
+])
+def test_band_edge_point_missing(name, culprit, edge):
+    with pytest.raises(MeasureError, match=f"{culprit}: no point at {edge}"):
+        figures(name)
 
 
 def test_perfect_shifter():
@@ -334,6 +375,7 @@ BROKEN = [
     ("short",       "fwd_07.s2p"),
     ("no_center",   "fwd_02.s2p"),
     ("narrow",      "bwd_04.s2p"),
+    ("no_upper",    "fwd_05.s2p"),
     ("nan",         "bwd_01.s2p"),
     ("one_port",    "fwd_06.s2p"),
     ("reference",   "fwd_01.s2p"),
@@ -384,6 +426,10 @@ def test_command_prints_judged_lines():
         "phase_rms_13ghz_deg = 18.7712",
         "phase_rms_15ghz_deg = 18.5401",
         "phase_rms_15ghz_deg = 17.8706",
+        "gain_mean_13ghz_db = -7.575",
+        "gain_mean_13ghz_db = -8.575",
+        "gain_mean_15ghz_db = -4.425",
+        "gain_mean_15ghz_db = -5.425",
     ]
 
 

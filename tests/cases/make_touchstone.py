@@ -61,11 +61,12 @@ def default_match(direction, state, frequency_ghz):
     return S11_DEFAULT, S22_DEFAULT
 
 
-def channel_rows(direction, state, gain, frequencies, match):
+def channel_rows(direction, state, gain, frequencies, match, level=None):
     rows = []
     for frequency_ghz in frequencies:
         offset = frequency_ghz - 14.0
-        through = gain * polar(TILT_DB_PER_GHZ * state * offset,
+        shift_db = level(direction, frequency_ghz) if level else 0.0
+        through = gain * polar(shift_db + TILT_DB_PER_GHZ * state * offset,
                                TILT_DEG_PER_GHZ * state * offset)
         leak = leakage(direction, state)
         s11, s22 = match(direction, state, frequency_ghz)
@@ -115,15 +116,19 @@ def touchstone(case, name, rows, form="RI", unit="Hz", reference=50):
 
 
 def channel(case, forward, backward, frequencies=BAND_GHZ, match=None,
-            forms=("RI", "RI"), units=("Hz", "Hz")):
-    """Text of every file of a channel, keyed by file name."""
+            forms=("RI", "RI"), units=("Hz", "Hz"), level=None):
+    """Text of every file of a channel, keyed by file name.
+
+    level(direction, frequency_ghz) gives a step in dB common to every state.
+    """
     match = match or default_match
     files = {}
     for index, (direction, gains) in enumerate((("fwd", forward),
                                                ("bwd", backward))):
         for state, gain in enumerate(gains):
             name = f"{direction}_{state:02d}.s2p"
-            rows = channel_rows(direction, state, gain, frequencies, match)
+            rows = channel_rows(direction, state, gain, frequencies, match,
+                                level)
             files[name] = touchstone(case, name, rows, forms[index],
                                      units[index])
     return files
@@ -173,6 +178,16 @@ def case_consistency():
     backward_error = [0.0, -1.0, 1.0, 0.0, -1.5, 0.5, 2.0, -0.75]
     return (shifter(8, -6.0, 20.0, forward_error),
             shifter(8, -7.0, -70.0, backward_error))
+
+
+# Each direction steps by its own amount at each edge, so a swap of edge or
+# direction, or a gain taken at 14 GHz, gives another mean.
+EDGE_STEP_DB = {("fwd", 13.0): -1.0, ("fwd", 15.0): 0.5,
+                ("bwd", 13.0): 0.75, ("bwd", 15.0): -2.0}
+
+
+def edge_step(direction, frequency_ghz):
+    return EDGE_STEP_DB.get((direction, frequency_ghz), 0.0)
 
 
 def reflection_match(s11_spots, s22_spots):
@@ -252,6 +267,12 @@ def broken_cases():
     files["bwd_04.s2p"] = touchstone("narrow", "bwd_04.s2p", rows)
     cases["narrow"] = files
 
+    files = base("no_upper")
+    rows = channel_rows("fwd", 5, perfect(8)[0][5], (13.0, 14.0, 14.5),
+                        default_match)
+    files["fwd_05.s2p"] = touchstone("no_upper", "fwd_05.s2p", rows)
+    cases["no_upper"] = files
+
     files = base("nan")
     files["bwd_01.s2p"] = replace_field(files["bwd_01.s2p"], 1, 6, "nan")
     cases["nan"] = files
@@ -296,6 +317,8 @@ def all_cases():
                                 backward)
     cases["swapped"] = channel("swapped", *case_swapped())
     cases["consistency"] = channel("consistency", *case_consistency())
+    cases["edge_gain"] = channel("edge_gain", *case_errors(8),
+                                 level=edge_step)
     cases["formats"] = channel("formats", *case_errors(8),
                                forms=("MA", "DB"), units=("GHz", "MHz"))
     cases["reflection_high"] = channel("reflection_high", *perfect(8),
