@@ -6,11 +6,12 @@ import pathlib
 
 import numpy as np
 
-from . import model, spice
+from . import measure, model, spice
 
-MINUTES  = 10
-SWEEP    = "sp lin 9 13e9 15e9 0"
-CENTER   = "sp lin 1 14e9 14e9 0"
+MINUTES      = 10
+SWEEP        = "sp lin 9 13e9 15e9 0"
+CENTER_HZ    = (measure.CENTER_HZ,)
+BAND_HZ      = (measure.BAND_HZ[0], measure.CENTER_HZ, measure.BAND_HZ[1])
 
 # ------------------------------------------------------------------------------
 # Channel partition
@@ -155,14 +156,32 @@ def block_settings(block):
     return runs
 
 
-def channel_deck(header, netlist, vdd, rows, bias):
-    """The transistor channel at 14 GHz, every state in both directions."""
-    lines = ["* channel states at 14 GHz"] + spice.channel_fixture(header, netlist, vdd)
+def channel_sweep(points):
+    """One sp analysis over evenly spaced points in Hz."""
+    if len(points) == 0 or not np.allclose(points, np.linspace(points[0], points[-1], len(points)),
+                                           rtol=measure.TOLERANCE, atol=0):
+        raise spice.SimulationError(f"channel points {points} are not evenly spaced")
+    return f"sp lin {len(points)} {points[0]:.6g} {points[-1]:.6g} 0"
+
+
+def channel_deck(header, netlist, vdd, rows, bias, points=CENTER_HZ):
+    """The transistor channel at each point, every state in both directions."""
+    labels = ", ".join(f"{point / 1e9:g}" for point in points)
+    lines = [f"* channel states at {labels} GHz"] + spice.channel_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", "set noaskquit"]
     vectors = ("s_2_1", "s_1_2")
-    lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
-        CENTER, f"let gain_real = real({vectors[direction]})", f"let gain_imag = imag({vectors[direction]})",
-        "print gain_real gain_imag", *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"])
+
+    def readout(direction, word, row):
+        commands, names = [channel_sweep(points)], []
+        for index in range(len(points)):
+            commands += [f"let point_hz_{index} = real(frequency[{index}])",
+                         f"let gain_real_{index} = real({vectors[direction]}[{index}])",
+                         f"let gain_imag_{index} = imag({vectors[direction]}[{index}])"]
+            names += [f"point_hz_{index}", f"gain_real_{index}", f"gain_imag_{index}"]
+        return commands + ["print " + " ".join(names), *bias.lines(direction, row["code_i"], row["code_q"]),
+                           "destroy all"]
+
+    lines += spice.state_loop(vdd, rows, readout)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -206,16 +225,40 @@ def simulate_block(header, netlist, vdd, channel, block, folder):
         model.write_block(folder / "blocks", f"{name}.s{ports}p", read_table(tables / f"{name}.txt", ports))
 
 
+def channel_gains(text, count, points=CENTER_HZ):
+    """Gains of shape (count, points) from a channel log, in the order printed.
+
+    Every analysis must print its frequency, real and imaginary part at each
+    point, or the run is refused.
+    """
+    gains = np.empty((count, len(points)), dtype=complex)
+    for index, point in enumerate(points):
+        found = {name: spice.values(text, f"{name}_{index}") for name in ("point_hz", "gain_real", "gain_imag")}
+        short = {name: len(values) for name, values in found.items() if len(values) != count}
+        if short:
+            raise spice.SimulationError(f"expected {count} channel values at {point / 1e9:g} GHz, found {short}")
+        frequency = np.array(found["point_hz"])
+        if not np.allclose(frequency, point, rtol=measure.TOLERANCE, atol=0):
+            raise spice.SimulationError(f"channel point {index} is not at {point / 1e9:g} GHz")
+        gains[:, index] = np.array(found["gain_real"]) + 1j * np.array(found["gain_imag"])
+    if not np.all(np.isfinite(gains)):
+        raise spice.SimulationError("channel gains hold NaN or infinity")
+    return gains
+
+
+def simulate_channel_points(header, netlist, vdd, rows, folder, points=BAND_HZ):
+    """Forward S21 and backward S12 of every row, each of shape (rows, points)."""
+    bias = spice.BiasCheck()
+    text = spice.run(channel_deck(header, netlist, vdd, rows, bias, points), folder, "model_channel", MINUTES,
+                     bias=bias)
+    gains = channel_gains(text, 2 * len(rows), points)
+    return gains[:len(rows)], gains[len(rows):]
+
+
 def simulate_channel(header, netlist, vdd, rows, folder):
     """Forward S21 and backward S12 at 14 GHz of every row."""
-    bias = spice.BiasCheck()
-    text = spice.run(channel_deck(header, netlist, vdd, rows, bias), folder, "model_channel", MINUTES, bias=bias)
-    real, imag = spice.values(text, "gain_real"), spice.values(text, "gain_imag")
-    count = 2 * len(rows)
-    if len(real) != count or len(imag) != count:
-        raise spice.SimulationError(f"expected {count} channel gains, found {len(real)} and {len(imag)}")
-    gains = np.array(real) + 1j * np.array(imag)
-    return gains[:len(rows)], gains[len(rows):]
+    forward, backward = simulate_channel_points(header, netlist, vdd, rows, folder, CENTER_HZ)
+    return forward[:, 0], backward[:, 0]
 
 
 def simulate_blocks(header, netlist, vdd, folder):

@@ -198,6 +198,22 @@ def center_gains(blocks, rows):
     return measure.center_gains(forward, backward)
 
 
+def agreement(modelled, measured, label=""):
+    """RMS phase errors of model and transistors at one point, and their difference.
+
+    Each side takes its own state 0 at that point as the reference. label
+    goes into the figure names, for example "_13ghz".
+    """
+    modelled, measured = np.asarray(modelled), np.asarray(measured)
+    if modelled.shape != measured.shape:
+        raise ModelError(f"{modelled.shape} model and {measured.shape} transistor gains")
+    model_rms = measure.phase_rms_deg(modelled)
+    transistor_rms = measure.phase_rms_deg(measured)
+    return {f"agreement{label}_deg": abs(model_rms - transistor_rms),
+            f"model_phase_rms{label}_deg": model_rms,
+            f"transistor_phase_rms{label}_deg": transistor_rms}
+
+
 # ------------------------------------------------------------------------------
 # Block gains
 # ------------------------------------------------------------------------------

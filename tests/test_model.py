@@ -3,13 +3,16 @@
 # ==============================================================================
 
 import cmath
+import importlib.util
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from blaps import blocks, measure, model, spice
 
+ROOT      = pathlib.Path(__file__).resolve().parent.parent
 ROOT_HALF = 1 / math.sqrt(2)
 
 # Eight states of 45 deg: I alone, I and Q at equal amplitude, Q alone, ...
@@ -343,3 +346,161 @@ def test_band_errors_refuse_damaged_gains():
     gains[7, 4] = np.nan
     with pytest.raises(measure.MeasureError):
         model.band_errors(gains)
+
+
+# ------------------------------------------------------------------------------
+# Channel log over the band
+# ------------------------------------------------------------------------------
+
+def channel_log(gains, points=blocks.BAND_HZ):
+    """Log lines as the channel deck prints them, one analysis a row of gains."""
+    lines = []
+    for row in gains:
+        lines.append("No. of Data Rows : 3")
+        for index, (point, gain) in enumerate(zip(points, row)):
+            lines += [f"point_hz_{index} = {point:.10e}", f"gain_real_{index} = {gain.real:.10e}",
+                      f"gain_imag_{index} = {gain.imag:.10e}"]
+        lines.append("bias_reference = 4.5e-05")
+    return "\n".join(lines) + "\n"
+
+
+def band_gains(count=4):
+    # a different gain at each state and point
+    state = np.arange(count)[:, np.newaxis]
+    point = np.arange(len(blocks.BAND_HZ))[np.newaxis, :]
+    return (0.1 + 0.01 * state + 0.001 * point) * np.exp(1j * np.radians(40.0 * state - 25.0 * point + 5.0))
+
+
+def test_channel_log_gives_three_gains_a_state():
+    gains = band_gains()
+    read = blocks.channel_gains(channel_log(gains), 4, blocks.BAND_HZ)
+    assert read.shape == (4, 3)
+    assert read == pytest.approx(gains, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", ["point_hz_2", "gain_real_0", "gain_imag_1"])
+def test_channel_log_missing_a_point_is_refused(line):
+    text = channel_log(band_gains())
+    lines = text.splitlines()
+    lines.remove(next(entry for entry in reversed(lines) if entry.startswith(line + " ")))
+    with pytest.raises(spice.SimulationError, match="expected 4"):
+        blocks.channel_gains("\n".join(lines), 4, blocks.BAND_HZ)
+
+
+@pytest.mark.parametrize("garbled", ["gain_real_2 = 1.2x-01", "gain_imag_0 = nan", "point_hz_1 = 1.40e10.0"])
+def test_channel_log_garbled_number_is_refused(garbled):
+    name = garbled.split()[0]
+    lines = channel_log(band_gains()).splitlines()
+    index = next(number for number, entry in enumerate(lines) if entry.startswith(name + " "))
+    lines[index] = garbled
+    with pytest.raises(spice.SimulationError):
+        blocks.channel_gains("\n".join(lines), 4, blocks.BAND_HZ)
+
+
+def test_channel_log_off_its_point_is_refused():
+    text = channel_log(band_gains()).replace("point_hz_2 = 1.5000000000e+10", "point_hz_2 = 1.4500000000e+10", 1)
+    with pytest.raises(spice.SimulationError, match="15 GHz"):
+        blocks.channel_gains(text, 4, blocks.BAND_HZ)
+
+
+def test_channel_log_at_center_alone():
+    gains = band_gains()[:, 1:2]
+    read = blocks.channel_gains(channel_log(gains, blocks.CENTER_HZ), 4)
+    assert read[:, 0] == pytest.approx(gains[:, 0], rel=1e-9)
+
+
+def test_channel_deck_solves_the_band_once_a_state(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    text = blocks.channel_deck(tmp_path / "header.spice", netlist, 1.2, ROWS, spice.BiasCheck(), blocks.BAND_HZ)
+    sweeps = [line for line in text.splitlines() if line.startswith("sp ")]
+    assert sweeps == ["sp lin 3 1.3e+10 1.5e+10 0"] * (2 * len(ROWS))
+    assert "let gain_real_2 = real(s_1_2[2])" in text
+    assert "let gain_imag_0 = imag(s_2_1[0])" in text
+    assert blocks.channel_sweep(blocks.CENTER_HZ) == "sp lin 1 1.4e+10 1.4e+10 0"
+    with pytest.raises(spice.SimulationError, match="evenly"):
+        blocks.channel_sweep((13e9, 14.5e9, 15e9))
+
+
+# ------------------------------------------------------------------------------
+# Model bench figures at the band edges
+# ------------------------------------------------------------------------------
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+EDGE = {13e9: 0, 14e9: 4, 15e9: 8}      # points of the block grid
+
+
+def transistor_gains(rotations_deg, errors_deg):
+    """(states, points) gains on target, each point turned as a whole, state 4 off by its error."""
+    gains = np.empty((len(ROWS), len(blocks.BAND_HZ)), dtype=complex)
+    for index, (rotation, error) in enumerate(zip(rotations_deg, errors_deg)):
+        angle = np.arange(len(ROWS)) * 45.0 + rotation
+        angle[4] += error
+        gains[:, index] = 0.3 * np.exp(1j * np.radians(angle))
+    return gains
+
+
+def test_edge_agreement_known_answers(tmp_path):
+    # A Q section offset moves the model by offset * sqrt(3 / 8), and state 4
+    # off by d moves the transistors by d / sqrt(8). Every direction and edge
+    # has its own pair, and each point is turned as a whole, which state 0
+    # at that point takes out.
+    found = model.read_blocks(write_ideal(tmp_path))
+    offsets = {("fwd", 13e9): 4.0, ("fwd", 15e9): 8.0, ("bwd", 13e9): 2.0, ("bwd", 15e9): 6.0}
+    for (direction, point), offset in offsets.items():
+        for code in range(model.CODES):
+            found.sections["q", direction, code].s[EDGE[point]] *= np.exp(1j * np.radians(offset))
+    forward = transistor_gains((30.0, 0.0, -50.0), (2.0, 5.0, 1.0))
+    backward = transistor_gains((-70.0, 10.0, 120.0), (6.0, 7.0, 3.0))
+    errors = {("fwd", 13e9): 2.0, ("fwd", 14e9): 5.0, ("fwd", 15e9): 1.0,
+              ("bwd", 13e9): 6.0, ("bwd", 14e9): 7.0, ("bwd", 15e9): 3.0}
+
+    result = model_bench().figures(found, ROWS, forward, backward)
+    for direction in model.DIRECTIONS:
+        figures = result[direction]
+        assert figures["model_phase_rms_deg"] == pytest.approx(0.0, abs=1e-9)
+        assert figures["transistor_phase_rms_deg"] == pytest.approx(errors[direction, 14e9] / math.sqrt(8), rel=1e-9)
+        assert figures["agreement_deg"] == pytest.approx(errors[direction, 14e9] / math.sqrt(8), rel=1e-9)
+        for point, name in ((13e9, "13ghz"), (15e9, "15ghz")):
+            modelled = offsets[direction, point] * math.sqrt(3 / 8)
+            measured = errors[direction, point] / math.sqrt(8)
+            assert figures[f"model_phase_rms_{name}_deg"] == pytest.approx(modelled, rel=1e-9)
+            assert figures[f"transistor_phase_rms_{name}_deg"] == pytest.approx(measured, rel=1e-9)
+            assert figures[f"agreement_{name}_deg"] == pytest.approx(abs(modelled - measured), rel=1e-9)
+
+
+def test_edge_block_gains_of_own_edge_and_direction(tmp_path):
+    found = model.read_blocks(write_ideal(tmp_path))
+    found.hybrid.s[EDGE[13e9], 1, 0] = 0.5 * ROOT_HALF
+    found.sections["i", "fwd", model.CODES - 1].s[EDGE[15e9], 1, 0] = 0.5
+    found.wilkinson.s[EDGE[15e9], 2, 0] = 0.25
+    ideal = transistor_gains((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
+
+    result = model_bench().figures(found, ROWS, ideal, ideal)
+    forward, backward = result["fwd"], result["bwd"]
+    assert forward["hybrid_gain_13ghz_db"] == pytest.approx(HALF_DB + ROOT_HALF_DB, abs=1e-9)
+    assert forward["hybrid_gain_db"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+    assert forward["hybrid_gain_15ghz_db"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+    assert backward["hybrid_gain_13ghz_db"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+    assert forward["section_gain_15ghz_db"] == pytest.approx(HALF_DB, abs=1e-9)
+    assert forward["section_gain_13ghz_db"] == pytest.approx(0.0, abs=1e-9)
+    assert backward["section_gain_15ghz_db"] == pytest.approx(0.0, abs=1e-9)
+    assert backward["wilkinson_gain_15ghz_db"] == pytest.approx(2 * HALF_DB, abs=1e-9)
+    assert forward["wilkinson_gain_15ghz_db"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+    assert backward["wilkinson_gain_13ghz_db"] == pytest.approx(ROOT_HALF_DB, abs=1e-9)
+    assert forward["bm_gain_13ghz_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edge_figures_refuse_gains_without_the_band(tmp_path):
+    found = model.read_blocks(write_ideal(tmp_path))
+    center = transistor_gains((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))[:, 1]
+    with pytest.raises(model.ModelError, match="shape"):
+        model_bench().figures(found, ROWS, center, center)
+    with pytest.raises(model.ModelError, match="transistor gains"):
+        model.agreement(center, center[:4])
