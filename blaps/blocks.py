@@ -171,12 +171,14 @@ def channel_deck(header, netlist, vdd, rows, bias, points=CENTER_HZ):
     lines += [".control", "set num_threads=1", "set noaskquit"]
     vectors = ("s_2_1", "s_1_2")
 
+    # ngspice holds a one-point result as a scalar and refuses an index on it
     def readout(direction, word, row):
         commands, names = [channel_sweep(points)], []
         for index in range(len(points)):
-            commands += [f"let point_hz_{index} = real(frequency[{index}])",
-                         f"let gain_real_{index} = real({vectors[direction]}[{index}])",
-                         f"let gain_imag_{index} = imag({vectors[direction]}[{index}])"]
+            at = f"[{index}]" if len(points) > 1 else ""
+            commands += [f"let point_hz_{index} = real(frequency{at})",
+                         f"let gain_real_{index} = real({vectors[direction]}{at})",
+                         f"let gain_imag_{index} = imag({vectors[direction]}{at})"]
             names += [f"point_hz_{index}", f"gain_real_{index}", f"gain_imag_{index}"]
         return commands + ["print " + " ".join(names), *bias.lines(direction, row["code_i"], row["code_q"]),
                            "destroy all"]

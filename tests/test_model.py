@@ -418,6 +418,10 @@ def test_channel_deck_solves_the_band_once_a_state(tmp_path):
     assert "let gain_real_2 = real(s_1_2[2])" in text
     assert "let gain_imag_0 = imag(s_2_1[0])" in text
     assert blocks.channel_sweep(blocks.CENTER_HZ) == "sp lin 1 1.4e+10 1.4e+10 0"
+    center = blocks.channel_deck(tmp_path / "header.spice", netlist, 1.2, ROWS, spice.BiasCheck())
+    assert "let gain_real_0 = real(s_2_1)" in center
+    assert "let point_hz_0 = real(frequency)" in center
+    assert "[0]" not in center
     with pytest.raises(spice.SimulationError, match="evenly"):
         blocks.channel_sweep((13e9, 14.5e9, 15e9))
 
