@@ -1009,3 +1009,98 @@ gave 1.72 / 1.24 deg nominal and 36 of 40 samples within 4 deg (worst 4.74,
 the 38 of 40 aimed at. The channel's nominal error at slow and cold lies 0.2
 to 0.9 deg above the cascade's, from the coupling between the pairs that the
 model leaves out (doc/model.md section 4).
+
+## 45 BM sign error across the band
+
+The BM bench gives a sign error within 2.3 deg of 180 at 14 GHz at every
+corner but 8.1 to 9.7 deg at the band's edges, rising about 7 deg/GHz
+(circuits of commit cadbd60). The series coil sits in both states, so the off
+state's reactance, that of the coil less the off capacitance, is steeper
+than the on state's. The coupler's isolation (-22 to -27 dB) and port match
+(-23 to -25 dB) add about 2 deg/GHz more, and their phase moves with the
+MIM corner. A BM within 3 deg needs both slopes removed and the corner
+spread held.
+
+`bench/bm_fit.py` fits the BM on a numerical model of the coupler and its
+loads. It takes the drawn switch's impedance in both states, the MIM scale
+and the rppd resistance at each corner from ngspice runs of the folded
+extraction, and reproduces the bm bench's sign error within 0.7 deg. Each
+attempt below minimises the worst sign error over 13 to 15 GHz and the four
+corners, with penalties for a loss step over 0.3 dB, a match over -15 dB and
+a worse sign's loss over 3.0 dB at slow and hot. The runs were
+`python3 bench/bm_fit.py ATTEMPT --seed 1` on commit 1857d00, and the table
+gives the fit's own figures.
+
+| Attempt | Free values | Worst sign error (deg) | Worst loss, slow and hot (dB) | Worst step (dB) |
+|---|---|---|---|---|
+| drawn | none | 9.07 | 3.23 | 0.68 |
+| loads | Ls, shunt MIM, Rp, MIM at the port | 8.05 | 3.29 | 0.74 |
+| coupler and loads | the coupler's coil and four caps as well | 8.49 | 3.04 | 0.53 |
+| switch, coupler and loads | the switch width as well (1.48 times) | 7.27 | 3.03 | 0.45 |
+
+A MIM from the port to ground makes the on state a parallel resonance, which
+steepens it against the off state, and a wider switch lets the off state
+carry less MIM. Together they flatten the sign within each corner to about
+2.5 deg over the band (the last attempt gives -1.5 to +0.8 deg at typical).
+What remains is a spread between corners of 12 deg (-6.1 deg at slow and
+cold, +5.8 deg at fast and hot, at 14 GHz). With the MIM and rppd held at
+typical at every corner (`--passives-typical`), the same values give -1.9 to
++3.1 deg over the band at all four corners, so the spread comes from the
+passives' corners and not from the switch. Every capacitor of the coupler
+and of the loads moves by 10 % between the wcs and bcs corners, while the
+coils and most of the switch's off capacitance do not, so the BM's centre
+moves by about 5 % and its sign by about 6 deg. The drawn BM holds that
+spread to 3.7 deg at 14 GHz only because its loads' MIM tracks the
+coupler's, at the price of the slope.
+
+None of the three fits meets the budget, so no circuit was changed and the
+table was not searched again. The lever left is a BM whose sign does not
+depend on the LC products that the MIM corner moves, for example a coupler
+and loads that use the switch's own capacitance and drawn metal in place of
+MIM, or a load whose two states share every MIM so that a corner moves both
+by the same phase. The wider switch also changes the drawn core. The band
+rows and the BM's budget stand in signoff/pending.
+
+## 46 Gain ledger at slow corners over the band
+
+Every later margin draws on the same few tenths of a dB, so the gain is
+booked in one ledger. The model bench prints each block's gain between
+50 ohm ports at 13, 14 and 15 GHz, the worse path, sign and direction kept,
+with the section at full code (`signoff sim signoff/blaps.toml model
+--corner slow_cold` and `--corner slow_hot`, commit c9f76d6, circuits of
+commit cadbd60). The channel's mean gain comes from the states bench of the
+same circuits (`signoff sim signoff/blaps.toml states --corner CORNER
+--samples 0`).
+
+| Block (dB) | slow_cold 13 | slow_cold 14 | slow_cold 15 | slow_hot 13 | slow_hot 14 | slow_hot 15 |
+|---|---|---|---|---|---|---|
+| Hybrid | -3.87 | -3.89 | -4.13 | -3.87 | -3.89 | -4.13 |
+| Section (match, pair, match), code 15 | -2.46 | -1.97 | -2.98 | -2.39 | -1.76 | -2.66 |
+| BM | -2.93 | -2.79 | -3.22 | -3.13 | -2.98 | -3.26 |
+| Wilkinson | -3.87 | -3.90 | -3.99 | -3.87 | -3.90 | -3.99 |
+| Sum at full code | -13.13 | -12.55 | -14.32 | -13.26 | -12.53 | -14.04 |
+| Channel mean gain, worse direction | -12.41 | -11.82 | -12.92 | -12.37 | -11.67 | -12.65 |
+| Margin to the -12 dB rows | -0.41 | +0.18 | -0.92 | -0.37 | +0.33 | -0.65 |
+
+The demands are served in this order.
+
+| Demand | Needs at slow_cold (dB) | Status |
+|---|---|---|
+| Locked rows at 14 GHz with the table built at typical, the law straightened (R17) | 0.4 to 0.6 against 0.18 of margin | open |
+| Mean gain at 13 and 15 GHz | 0.41 and 0.92 | open |
+| Aim of -11.5 dB at 14 GHz | 0.32 | open |
+
+A saving is booked only once a channel run shows it, and none has yet.
+
+| Lever | Shown by | Saving | Booked |
+|---|---|---|---|
+| Hybrid and Wilkinson fitted for loss at 22 and 18 dB of match (note 35) | block files at typ | 0.24 and 0.21 dB | no, the table searched on them broke the S22 row (note 41) |
+| BM coupler and loads fitted for the band (note 45, second attempt) | bm_fit.py, no channel run | 0.19 dB of the worse sign's loss at slow_hot over the band | no |
+| Section match widened over the band | not tried | | no |
+
+The section is the largest item of the band: it loses 0.5 dB more at 13 GHz
+and 1.0 dB more at 15 GHz than at 14 GHz at slow and cold, where the BM loses
+0.4 dB more at 15 GHz and the hybrid 0.2 dB. The match between each pair port
+and its neighbour is tuned at 14 GHz, and its Q = 10 coil resonates the pair
+port's 0.5 pF, so the band's gain is first a question of the section's
+bandwidth, then of the BM.

@@ -12,12 +12,12 @@ GHz only.
 
 ## 1 Runs
 
-The runs were started on 2026-12-22 23:42 UTC on commit 9ba70c9, with no uncommitted change in circuit, blaps, bench, layout, signoff. The block files come from
+The runs were started on 2026-12-23 12:18 UTC on commit f5ba48e, with no uncommitted change in circuit, blaps, bench, layout, signoff. The block files come from
 the model bench at each corner of `signoff/blaps.toml`, run by the command below.
 
 | Command | Exit code | Run time (s) |
 |---|---|---|
-| `signoff sim signoff/blaps.toml model --corner typ,slow_cold,fast_hot -j 2 --out build/records/band/model` | 0 | 187 |
+| `signoff sim signoff/blaps.toml model --corner typ,slow_cold,slow_hot,fast_hot -j 3 --out build/records/band/model` | 0 | 212 |
 
 Every run of every corner completed.
 
@@ -25,33 +25,33 @@ Every run of every corner completed.
 
 The table below gives the RMS phase error in deg, forward / backward.
 
-| Frequency (GHz) | Typical | Slow and cold | Fast and hot |
-|---|---|---|---|
-| 13.00 | 3.99 / 3.68 | 4.81 / 4.32 | 4.42 / 3.95 |
-| 13.25 | 3.19 / 2.99 | 3.91 / 3.46 | 3.78 / 3.41 |
-| 13.50 | 2.37 / 2.35 | 2.93 / 2.58 | 3.18 / 2.98 |
-| 13.75 | 1.60 / 1.83 | 1.90 / 1.70 | 2.68 / 2.70 |
-| 14.00 | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 |
-| 14.25 | 1.90 / 2.13 | 1.73 / 1.71 | 2.71 / 2.98 |
-| 14.50 | 3.08 / 3.09 | 3.21 / 3.00 | 3.42 / 3.65 |
-| 14.75 | 4.52 / 4.35 | 4.99 / 4.59 | 4.48 / 4.62 |
-| 15.00 | 6.12 / 5.82 | 6.96 / 6.39 | 5.75 / 5.83 |
+| Frequency (GHz) | Typical | Slow and cold | slow_hot | Fast and hot |
+|---|---|---|---|---|
+| 13.00 | 3.95 / 3.64 | 4.85 / 4.33 | 5.49 / 4.83 | 4.47 / 4.03 |
+| 13.25 | 3.16 / 2.97 | 3.95 / 3.47 | 4.63 / 3.96 | 3.87 / 3.56 |
+| 13.50 | 2.35 / 2.35 | 2.98 / 2.58 | 3.73 / 3.08 | 3.32 / 3.21 |
+| 13.75 | 1.64 / 1.87 | 1.96 / 1.68 | 2.85 / 2.24 | 2.90 / 3.01 |
+| 14.00 | 1.43 / 1.79 | 1.21 / 1.09 | 2.20 / 1.67 | 2.78 / 3.06 |
+| 14.25 | 2.11 / 2.31 | 1.75 / 1.64 | 2.30 / 1.91 | 3.11 / 3.42 |
+| 14.50 | 3.31 / 3.29 | 3.19 / 2.93 | 3.33 / 2.96 | 3.86 / 4.12 |
+| 14.75 | 4.76 / 4.58 | 4.95 / 4.53 | 4.88 / 4.44 | 4.93 / 5.11 |
+| 15.00 | 6.37 / 6.08 | 6.90 / 6.33 | 6.72 / 6.19 | 6.22 / 6.34 |
 
 ## 3 RMS gain error
 
 The table below gives the RMS gain error in dB, forward / backward.
 
-| Frequency (GHz) | Typical | Slow and cold | Fast and hot |
-|---|---|---|---|
-| 13.00 | 0.51 / 0.53 | 0.59 / 0.58 | 0.59 / 0.62 |
-| 13.25 | 0.45 / 0.46 | 0.55 / 0.52 | 0.51 / 0.53 |
-| 13.50 | 0.41 / 0.41 | 0.50 / 0.47 | 0.45 / 0.46 |
-| 13.75 | 0.39 / 0.39 | 0.47 / 0.44 | 0.41 / 0.42 |
-| 14.00 | 0.39 / 0.38 | 0.45 / 0.42 | 0.40 / 0.41 |
-| 14.25 | 0.41 / 0.40 | 0.45 / 0.43 | 0.42 / 0.42 |
-| 14.50 | 0.47 / 0.45 | 0.50 / 0.47 | 0.46 / 0.46 |
-| 14.75 | 0.55 / 0.52 | 0.59 / 0.56 | 0.53 / 0.53 |
-| 15.00 | 0.66 / 0.63 | 0.71 / 0.68 | 0.62 / 0.61 |
+| Frequency (GHz) | Typical | Slow and cold | slow_hot | Fast and hot |
+|---|---|---|---|---|
+| 13.00 | 0.49 / 0.51 | 0.58 / 0.55 | 0.63 / 0.61 | 0.57 / 0.60 |
+| 13.25 | 0.43 / 0.43 | 0.53 / 0.49 | 0.58 / 0.55 | 0.49 / 0.50 |
+| 13.50 | 0.38 / 0.38 | 0.48 / 0.44 | 0.53 / 0.50 | 0.43 / 0.43 |
+| 13.75 | 0.36 / 0.34 | 0.44 / 0.40 | 0.50 / 0.46 | 0.38 / 0.38 |
+| 14.00 | 0.35 / 0.33 | 0.41 / 0.37 | 0.47 / 0.44 | 0.37 / 0.37 |
+| 14.25 | 0.37 / 0.34 | 0.41 / 0.38 | 0.48 / 0.45 | 0.38 / 0.38 |
+| 14.50 | 0.42 / 0.39 | 0.46 / 0.43 | 0.52 / 0.50 | 0.42 / 0.42 |
+| 14.75 | 0.50 / 0.48 | 0.55 / 0.52 | 0.61 / 0.58 | 0.49 / 0.49 |
+| 15.00 | 0.61 / 0.58 | 0.68 / 0.64 | 0.73 / 0.69 | 0.58 / 0.57 |
 
 `doc/figures/model_band.png` shows both figures against frequency.
 
@@ -61,12 +61,12 @@ The table below gives the RMS phase error in deg, forward / backward, at the ban
 when one kind of block is given its 14 GHz S-parameters at every frequency, the others
 keeping their own.
 
-| Held | Typical, 13 GHz | Typical, 15 GHz | Slow and cold, 13 GHz | Slow and cold, 15 GHz | Fast and hot, 13 GHz | Fast and hot, 15 GHz |
-|---|---|---|---|---|---|---|
-| None | 3.99 / 3.68 | 6.12 / 5.82 | 4.81 / 4.32 | 6.96 / 6.39 | 4.42 / 3.95 | 5.75 / 5.83 |
-| Input hybrid | 4.16 / 3.69 | 7.01 / 6.76 | 5.47 / 4.86 | 7.98 / 7.48 | 3.87 / 3.35 | 6.55 / 6.63 |
-| Sections | 3.94 / 3.71 | 5.60 / 5.37 | 4.51 / 4.28 | 5.63 / 5.19 | 4.08 / 3.50 | 6.16 / 6.11 |
-| BMs | 2.92 / 3.30 | 1.39 / 1.20 | 1.42 / 1.55 | 1.71 / 1.69 | 5.11 / 5.10 | 1.57 / 1.33 |
-| Wilkinson | 4.13 / 3.79 | 6.03 / 5.79 | 4.95 / 4.43 | 6.67 / 6.17 | 4.45 / 3.99 | 5.77 / 5.89 |
+| Held | Typical, 13 GHz | Typical, 15 GHz | Slow and cold, 13 GHz | Slow and cold, 15 GHz | slow_hot, 13 GHz | slow_hot, 15 GHz | Fast and hot, 13 GHz | Fast and hot, 15 GHz |
+|---|---|---|---|---|---|---|---|---|
+| None | 3.95 / 3.64 | 6.37 / 6.08 | 4.85 / 4.33 | 6.90 / 6.33 | 5.49 / 4.83 | 6.72 / 6.19 | 4.47 / 4.03 | 6.22 / 6.34 |
+| Input hybrid | 4.14 / 3.67 | 7.28 / 7.01 | 5.54 / 4.92 | 7.89 / 7.38 | 6.30 / 5.58 | 7.49 / 7.00 | 3.94 / 3.42 | 7.06 / 7.17 |
+| Sections | 3.83 / 3.61 | 5.86 / 5.63 | 4.51 / 4.24 | 5.63 / 5.18 | 4.98 / 4.52 | 5.66 / 5.11 | 4.04 / 3.53 | 6.61 / 6.60 |
+| BMs | 3.05 / 3.43 | 1.23 / 1.06 | 1.47 / 1.49 | 1.78 / 1.70 | 2.16 / 1.62 | 2.84 / 2.69 | 5.36 / 5.41 | 1.50 / 1.46 |
+| Wilkinson | 4.08 / 3.75 | 6.27 / 6.03 | 4.99 / 4.45 | 6.63 / 6.12 | 5.62 / 4.92 | 6.49 / 6.03 | 4.50 / 4.06 | 6.22 / 6.38 |
 
-The corners are typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, -20 C, passives wcs); fast_hot (ff, 1.32 V, 85 C, passives bcs).
+The corners are typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, -20 C, passives wcs); slow_hot (ss, 1.08 V, 85 C, passives wcs); fast_hot (ff, 1.32 V, 85 C, passives bcs).
