@@ -221,6 +221,50 @@ that covers it. Where a covering bench is not built yet, the case is listed in
        (226 CPU-s) were timed before the corner was added, and CI was
        budgeted from 138 CPU-minutes.
      - The whole CI on 8 cores, timed in the README.
+   * - R21
+     - A gain trim that scales the stack currents moves each path's phase
+       through the cascode-node poles and slows the code-1 gate lines, so
+       state 0 moves by about 12 deg and the wake-up nears 200 ns at slow
+       and cold.
+     - Serious
+     - Belongs to the gain-control work. The knob is to be chosen from the
+       core bench's phase and gain at 0.4 to 1 times full-code current.
+     - Not built. Listed in ``signoff/pending``.
+   * - R22
+     - The calibration accuracy cannot come from the comparator, step and
+       detector budgets that fed it.
+     - Serious
+     - Belongs to the gain-control work: a ratiometric comparison with
+       detector pair and comparator sigma at most 0.07 dB.
+     - Not built. Listed in ``signoff/pending``.
+   * - R23
+     - The sequencer's invariant leaves the trim out, so a stale or
+       interrupted trim passes the logic bench.
+     - Serious
+     - Belongs to the gain-control work: the applied trim joins the
+       invariant's target.
+     - Not built. Listed in ``signoff/pending``.
+   * - R24
+     - The table deviates from the specification, and the gain that would
+       straighten the law was also claimed by the band and the aims.
+     - Serious
+     - One gain ledger at slow_cold and slow_hot over 13 to 15 GHz books
+       each lever once, in the order locked rows, band rows, aims (design
+       note 46). The deviation stays listed. The table built at typical
+       alone is not yet run through CI's rows.
+     - Design note 46, from the model bench's block gains at 13, 14 and
+       15 GHz (``model.*_gain_13ghz_db``, ``model.*_gain_15ghz_db``);
+       ``signoff/pending``.
+   * - R25
+     - CI cannot absorb the revision: the review run used 141 of 150
+       CPU-minutes, and the trim rows, detector samples and band agreement
+       each add more.
+     - Serious
+     - ``.ci/run`` prints its own wall and CPU time. The band rows read the
+       states runs that CI already makes, and the model's band agreement
+       adds two points to its channel run (108.7 against 110.1 CPU-s at
+       typ).
+     - The whole CI on 8 cores, timed in the README.
    * - S4
      - The crossings of process, supply, temperature and passives break rows
        that every corner meets.
