@@ -18,7 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from blaps import compression, measure, model, table  # noqa: E402
+from blaps import compression, measure, model, spice, table  # noqa: E402
 
 CONFIG   = "signoff/blaps.toml"
 RECORDS  = "bench/records.toml"
@@ -26,7 +26,7 @@ SOURCES  = ("circuit", "blaps", "bench", "layout", "signoff")
 SUMMARY  = re.compile(r"^(\w+) (\w+): (.*)$", re.MULTILINE)
 FAILED   = re.compile(r"not measured|gave no value|exited with|had not finished|timed out|void|SIGNOFF ERROR",
                       re.IGNORECASE)
-CORNER_TEXT = {"typ": "Typical", "slow_cold": "Slow and cold", "fast_hot": "Fast and hot"}
+CORNER_TEXT = {"typ": "Typical", "slow_cold": "Slow and cold", "slow_hot": "Slow and hot", "fast_hot": "Fast and hot"}
 
 
 class RecordError(Exception):
@@ -237,8 +237,8 @@ def band_document(folder, output, plot):
         "phase error of state k is its phase against state 0 at that frequency, less k times 5.625",
         "deg, and the gain error is its gain against the mean of the 64 gains there. Every figure",
         "comes from the model, cascading block S-parameters of the extracted core and the",
-        "schematic blocks, and none from the transistor channel, which the model bench runs at 14",
-        "GHz only.",
+        "schematic blocks, except the transistor channel's figures of section 5, which the model",
+        "bench solves at 13, 14 and 15 GHz in the same runs.",
         "",
         "## 1 Runs",
         "",
@@ -274,6 +274,25 @@ def band_document(folder, output, plot):
             figures = results[corner] if name == "none" else held[corner][name]
             cells += [f"{figures['fwd'][0][e]:.2f} / {figures['bwd'][0][e]:.2f}" for e in edges]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    number += 1
+    lines += ["", f"## {number} Model against the transistor channel", "",
+              "The table below gives the RMS phase error in deg, forward / backward, of the block model",
+              "and of the transistor channel at the band's edges, each state against state 0 at that",
+              "frequency, as the model bench prints them.", "",
+              "| Corner | Frequency (GHz) | Model | Transistors | Difference |", "|---|---|---|---|---|"]
+    for corner, (run_folder, reason) in corner_runs(folder, "model").items():
+        if reason:
+            continue
+        log = run_folder / "command.log"
+        if not log.is_file():
+            raise RecordError(f"{log} is missing")
+        for edge in (13, 15):
+            found = [spice.values(log.read_text(), f"{kind}_{edge}ghz_deg")
+                     for kind in ("model_phase_rms", "transistor_phase_rms", "agreement")]
+            if any(len(values) != 2 for values in found):
+                raise RecordError(f"{log}: no forward and backward {edge} GHz figures")
+            cells = [f"{values[0]:.2f} / {values[1]:.2f}" for values in found]
+            lines.append(f"| {CORNER_TEXT.get(corner, corner)} | {edge} | " + " | ".join(cells) + " |")
     lines += ["", "The corners are " + "; ".join(f"{c} ({corner_description(c)})" for c in corners()) + "."]
     (ROOT / output).write_text("\n".join(lines) + "\n")
     return 0 if results else 1
@@ -443,7 +462,7 @@ def main():
         if args.kind == "band":
             return band_document(folder, "doc/model_band.md", "doc/figures/model_band.png")
         return compression_document(folder, "doc/model_compression.md")
-    except (RecordError, compression.CompressionError, OSError, KeyError, ValueError,
+    except (RecordError, compression.CompressionError, spice.SimulationError, OSError, KeyError, ValueError,
             tomllib.TOMLDecodeError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

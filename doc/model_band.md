@@ -7,8 +7,8 @@ The block model (doc/model.md) gives the RMS phase and gain error of the 64 stat
 phase error of state k is its phase against state 0 at that frequency, less k times 5.625
 deg, and the gain error is its gain against the mean of the 64 gains there. Every figure
 comes from the model, cascading block S-parameters of the extracted core and the
-schematic blocks, and none from the transistor channel, which the model bench runs at 14
-GHz only.
+schematic blocks, except the transistor channel's figures of section 5, which the model
+bench solves at 13, 14 and 15 GHz in the same runs.
 
 ## 1 Runs
 
@@ -25,7 +25,7 @@ Every run of every corner completed.
 
 The table below gives the RMS phase error in deg, forward / backward.
 
-| Frequency (GHz) | Typical | Slow and cold | slow_hot | Fast and hot |
+| Frequency (GHz) | Typical | Slow and cold | Slow and hot | Fast and hot |
 |---|---|---|---|---|
 | 13.00 | 3.95 / 3.64 | 4.85 / 4.33 | 5.49 / 4.83 | 4.47 / 4.03 |
 | 13.25 | 3.16 / 2.97 | 3.95 / 3.47 | 4.63 / 3.96 | 3.87 / 3.56 |
@@ -41,7 +41,7 @@ The table below gives the RMS phase error in deg, forward / backward.
 
 The table below gives the RMS gain error in dB, forward / backward.
 
-| Frequency (GHz) | Typical | Slow and cold | slow_hot | Fast and hot |
+| Frequency (GHz) | Typical | Slow and cold | Slow and hot | Fast and hot |
 |---|---|---|---|---|
 | 13.00 | 0.49 / 0.51 | 0.58 / 0.55 | 0.63 / 0.61 | 0.57 / 0.60 |
 | 13.25 | 0.43 / 0.43 | 0.53 / 0.49 | 0.58 / 0.55 | 0.49 / 0.50 |
@@ -61,12 +61,29 @@ The table below gives the RMS phase error in deg, forward / backward, at the ban
 when one kind of block is given its 14 GHz S-parameters at every frequency, the others
 keeping their own.
 
-| Held | Typical, 13 GHz | Typical, 15 GHz | Slow and cold, 13 GHz | Slow and cold, 15 GHz | slow_hot, 13 GHz | slow_hot, 15 GHz | Fast and hot, 13 GHz | Fast and hot, 15 GHz |
+| Held | Typical, 13 GHz | Typical, 15 GHz | Slow and cold, 13 GHz | Slow and cold, 15 GHz | Slow and hot, 13 GHz | Slow and hot, 15 GHz | Fast and hot, 13 GHz | Fast and hot, 15 GHz |
 |---|---|---|---|---|---|---|---|---|
 | None | 3.95 / 3.64 | 6.37 / 6.08 | 4.85 / 4.33 | 6.90 / 6.33 | 5.49 / 4.83 | 6.72 / 6.19 | 4.47 / 4.03 | 6.22 / 6.34 |
 | Input hybrid | 4.14 / 3.67 | 7.28 / 7.01 | 5.54 / 4.92 | 7.89 / 7.38 | 6.30 / 5.58 | 7.49 / 7.00 | 3.94 / 3.42 | 7.06 / 7.17 |
 | Sections | 3.83 / 3.61 | 5.86 / 5.63 | 4.51 / 4.24 | 5.63 / 5.18 | 4.98 / 4.52 | 5.66 / 5.11 | 4.04 / 3.53 | 6.61 / 6.60 |
 | BMs | 3.05 / 3.43 | 1.23 / 1.06 | 1.47 / 1.49 | 1.78 / 1.70 | 2.16 / 1.62 | 2.84 / 2.69 | 5.36 / 5.41 | 1.50 / 1.46 |
 | Wilkinson | 4.08 / 3.75 | 6.27 / 6.03 | 4.99 / 4.45 | 6.63 / 6.12 | 5.62 / 4.92 | 6.49 / 6.03 | 4.50 / 4.06 | 6.22 / 6.38 |
+
+## 5 Model against the transistor channel
+
+The table below gives the RMS phase error in deg, forward / backward, of the block model
+and of the transistor channel at the band's edges, each state against state 0 at that
+frequency, as the model bench prints them.
+
+| Corner | Frequency (GHz) | Model | Transistors | Difference |
+|---|---|---|---|---|
+| Typical | 13 | 3.95 / 3.64 | 4.04 / 3.70 | 0.08 / 0.06 |
+| Typical | 15 | 6.37 / 6.08 | 6.08 / 5.73 | 0.29 / 0.35 |
+| Slow and cold | 13 | 4.85 / 4.33 | 5.17 / 4.65 | 0.32 / 0.31 |
+| Slow and cold | 15 | 6.90 / 6.33 | 6.59 / 5.96 | 0.32 / 0.37 |
+| Slow and hot | 13 | 5.49 / 4.83 | 5.87 / 5.22 | 0.38 / 0.39 |
+| Slow and hot | 15 | 6.72 / 6.19 | 6.50 / 5.94 | 0.22 / 0.25 |
+| Fast and hot | 13 | 4.47 / 4.03 | 4.33 / 3.87 | 0.14 / 0.16 |
+| Fast and hot | 15 | 6.22 / 6.34 | 5.98 / 6.03 | 0.24 / 0.31 |
 
 The corners are typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, -20 C, passives wcs); slow_hot (ss, 1.08 V, 85 C, passives wcs); fast_hot (ff, 1.32 V, 85 C, passives bcs).
