@@ -42,11 +42,16 @@ SPECIFICATION = (
 )
 
 PROJECT = (
-    ("RMS phase error at 13 GHz (deg), stretch",              "row:phase_rms_13ghz",      "{:.2f}", 1),
-    ("RMS phase error at 15 GHz (deg), stretch",              "row:phase_rms_15ghz",      "{:.2f}", 1),
+    ("RMS phase error at 13 GHz (deg)",                       "row:phase_rms_13ghz",      "{:.2f}", 1),
+    ("RMS phase error at 15 GHz (deg)",                       "row:phase_rms_15ghz",      "{:.2f}", 1),
+    ("Mean gain at 13 GHz (dB)",                              "row:gain_mean_13ghz",      "{:.2f}", 1),
+    ("Mean gain at 15 GHz (dB)",                              "row:gain_mean_15ghz",      "{:.2f}", 1),
+    ("Model against transistors at 13 GHz (deg)",             "row:model_agreement_13ghz", "{:.2f}", 1),
+    ("Model against transistors at 15 GHz (deg)",             "row:model_agreement_15ghz", "{:.2f}", 1),
     ("Code table on the block cascade (deg), stretch",        "row:table_phase_rms",      "{:.2f}", 1),
     ("BM sign error at 14 GHz (deg), stretch",                "row:bm_sign_error",        "{:.2f}", 1),
-    ("BM sign error, worst in 13 to 15 GHz (deg)",            "bm.bm_sign_error_band_deg", "{:.2f}", 1),
+    ("BM sign error, worst in 13 to 15 GHz (deg), stretch",   "row:bm_sign_error_band",   "{:.2f}", 1),
+    ("BM loss step, worst in 13 to 15 GHz (dB)",              "bm.bm_loss_step_band_db",  "{:.2f}", 1),
     ("Internal decay, late over early swing",                 "row:internal_decay",       "{:.4f}", 1),
     ("Match, pair and match at full code (dB), pair budget, stretch", "row:pair_gain",   "{:+.2f}", 1),
     ("M1 fT at full code (GHz)",                              "core.m1_ft_ghz",           "{:.1f}", 1),
