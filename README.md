@@ -144,13 +144,18 @@ band's edges. The largest are the pair gain (-1.96 dB at slow_cold against
 +7.5 dB), the headroom of M2 (-62 mV at slow_hot against +50 mV) and the
 pair's Re(Y22)/Re(Y11) at ss, 1.32 V, -20 C (design note 43).
 
-Outside CI, the block model records what CI can't afford on transistors
-(doc/model.md section 7), on the circuits named there. Over 13 to 15 GHz its
-RMS phase error rises from 1.1 to 2.7 deg at 14 GHz to 3.7 to 4.8 deg at 13
-GHz and 5.8 to 7.0 deg at 15 GHz, mostly from the BM's sign error away from
-14 GHz (doc/model_band.md, design note 33). The states bench now prints the
-band's edges itself, 3.7 to 5.9 deg at 13 GHz and 5.7 to 6.6 deg at 15 GHz
-in CI. The input 1 dB compression point at 14 GHz lies between -6.8 and
+The channel is sold for 13 to 15 GHz, so the phase error and the mean gain at
+13 and 15 GHz are rows of the project's own, read from the same states runs.
+They are missed at the slow corners: 3.7 to 5.9 deg at 13 GHz and 5.7 to
+6.6 deg at 15 GHz against 4 deg, and a mean gain down to -12.92 dB at 15 GHz
+at slow_cold against -12 dB (`signoff sim` of each corner, circuits of
+commit cadbd60). The BM's sign error away from 14 GHz is the cause of the
+phase error (design notes 33 and 45), and the section's loss away from 14 GHz
+the largest item of the gain (the gain ledger, design note 46). These rows
+stand in `signoff/pending`, so the channel's verdict is `SIGNOFF OPEN` until
+they are met. The block model over the band (doc/model_band.md, outside CI)
+agrees with the transistor channel within 0.39 deg at 13 and 15 GHz at every
+corner, a row of the project's own at 1 deg. The input 1 dB compression point at 14 GHz lies between -6.8 and
 -3.0 dBm forward and between -3.9 and -0.2 dBm backward over the 64 states and
 three corners (doc/model_compression.md, circuits before the rising
 reference). The 0.4 to 0.6 deg between the model's and the transistors'

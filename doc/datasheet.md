@@ -135,7 +135,7 @@ Each figure names the run that made it by one of the keys below.
 | sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 1561251, with uncommitted changes to documents only |
 | flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice` | 61bd842 |
 | smoke | `make sequencer-smoke`, the sequencer alone in ngspice with kit buffers | 8d0ff00 |
-| band | `make model-band` (doc/model_band.md) | 9ba70c9 |
+| band | `make model-band` (doc/model_band.md) | f5ba48e |
 | compression | `make model-compression` (doc/model_compression.md) | 8e86051 |
 | wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | 1561251, with uncommitted changes to documents only |
 | crossings | `make crossings` (doc/crossings.md) | 1561251, with uncommitted changes to documents only |
@@ -269,31 +269,38 @@ of 40 samples within 4 deg with the table of design note 44. `make mismatch-yiel
 The block model gives the records below, which are too long for a transistor
 run in CI. They come from the model's cascade of block S-parameters, simulated
 at each corner on the extracted core and the schematic blocks. The band record
-is doc/model_band.md (`make model-band`, runs of commit 9ba70c9) and the
-compression record is doc/model_compression.md (`make model-compression`, runs
-of commit 8e86051). Both were made on the circuits before the reference of
-design note 42 and the table of note 44, and were not made again, so they
-describe the channel at three corners only. No row of the specification binds
-either figure. The states bench now prints the RMS phase error at 13 and
-15 GHz on the transistor channel at every corner in CI (section 4.4).
+is doc/model_band.md (`make model-band`, runs of commit f5ba48e, the circuits,
+table and sequencer of CI) at the four corners, with the transistor channel's
+figures at 13 and 15 GHz beside the model's. The compression record is
+doc/model_compression.md (`make model-compression`, runs of commit 8e86051),
+made on the circuits before the reference of design note 42 and the table of
+note 44 at three corners, and not made again. The band's phase error and mean
+gain at 13 and 15 GHz are rows of the project's own on the transistor channel
+(section 4.4).
 
 The RMS errors over the band are given below, forward / backward. At each
 frequency state 0 is the phase reference and the mean of the 64 gains the gain
 reference.
 
-| Figure | typ | slow_cold | fast_hot | Simulated |
-|---|---|---|---|---|
-| RMS phase error at 13 GHz (deg) | 3.99 / 3.68 | 4.81 / 4.32 | 4.42 / 3.95 | model |
-| RMS phase error at 14 GHz (deg) | 1.27 / 1.66 | 1.14 / 1.15 | 2.46 / 2.67 | model |
-| RMS phase error at 15 GHz (deg) | 6.12 / 5.82 | 6.96 / 6.39 | 5.75 / 5.83 | model |
-| RMS gain error, worst from 13 to 15 GHz (dB) | 0.66 / 0.63 | 0.71 / 0.68 | 0.62 / 0.62 | model |
+| Figure | typ | slow_cold | slow_hot | fast_hot | Simulated |
+|---|---|---|---|---|---|
+| RMS phase error at 13 GHz (deg) | 3.95 / 3.64 | 4.85 / 4.33 | 5.49 / 4.83 | 4.47 / 4.03 | model |
+| RMS phase error at 13 GHz (deg) | 4.04 / 3.70 | 5.17 / 4.65 | 5.87 / 5.22 | 4.33 / 3.87 | transistors |
+| RMS phase error at 14 GHz (deg) | 1.43 / 1.79 | 1.21 / 1.09 | 2.20 / 1.67 | 2.78 / 3.06 | model |
+| RMS phase error at 15 GHz (deg) | 6.37 / 6.08 | 6.90 / 6.33 | 6.72 / 6.19 | 6.22 / 6.34 | model |
+| RMS phase error at 15 GHz (deg) | 6.08 / 5.73 | 6.59 / 5.96 | 6.50 / 5.94 | 5.98 / 6.03 | transistors |
+| RMS gain error, worst from 13 to 15 GHz (dB) | 0.61 / 0.58 | 0.68 / 0.64 | 0.73 / 0.69 | 0.58 / 0.60 | model |
 
-The phase error rises toward both edges of the band, because the BM's sign
-error grows away from 14 GHz (8 to 10 deg at the edges, bm bench). With the
-BMs given their 14 GHz S-parameters at every frequency, the model gives 1.2 to
-1.7 deg at 15 GHz (design note 33). A user who needs the phase accuracy of
-14 GHz over the whole band must therefore expect about 4 to 7 deg at its
-edges.
+The model agrees with the transistor channel within 0.39 deg at the band's
+edges at every corner. The phase error rises toward both edges of the band,
+because the BM's sign error grows away from 14 GHz (8.1 to 9.7 deg at worst
+over the band, bm bench). With the BMs given their 14 GHz S-parameters at
+every frequency, the model gives 1.2 to 1.7 deg at 15 GHz (design note 33).
+Three fits of the BM's coupler, loads and switch over the band (design note
+45) flattened its sign within each corner but left 12 deg between the wcs and
+bcs capacitor corners, so the BM was not changed and the band's figures are
+the same before and after that work. A user who needs the phase accuracy of
+14 GHz over the whole band must expect about 4 to 7 deg at its edges.
 
 The input 1 dB compression point at 14 GHz is given below in dBm of
 available power at the input port, as the least, median and largest over the
@@ -517,7 +524,7 @@ feeds move to vdd.
 ![Wake-up waveforms](figures/wakeup.png)
 
 Figure 5 gives the model's RMS phase and gain error against frequency, in
-both directions at every corner (`make model-band`, runs of commit 9ba70c9,
+both directions at every corner (`make model-band`, runs of commit f5ba48e,
 model).
 
 ![RMS error against frequency](figures/model_band.png)
