@@ -15,17 +15,20 @@ PHASE_LIMIT_DEG = 4.0
 
 
 def deck(header, netlist, vdd, rows, bias, sample=False):
-    """A nominal run solves 13 to 15 GHz and reads the supply in its own
-    operating point. A mismatch sample feeds only the phase row, which is
-    taken at 14 GHz, so it solves that point alone and skips the separate
-    operating point, which the S-parameter analysis computes again anyway."""
+    """A nominal run solves 13 to 15 GHz and reads the supply in the
+    operating point of its S-parameter analysis. A mismatch sample feeds
+    only the phase row, which is taken at 14 GHz, so it solves that point alone."""
     lines = ["* 64 states, both directions"] + spice.channel_fixture(header, netlist, vdd)
-    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
+    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50", spice.STEP_AT_ONCE]
+
+    # keepopinfo keeps the S-parameter analysis's own operating point as plot
+    # op1, so the supply is read there and no separate op is solved.
+    if not sample:
+        lines.append("option keepopinfo")
 
     def analysis(direction, word, row):
         spectrum = ["sp lin 1 14e9 14e9 0"] if sample else [
-            "op", "let supply_ma = -1000 * i(vvdd)", "print supply_ma",
-            *bias.lines(direction, row["code_i"], row["code_q"]), "sp lin 9 13e9 15e9 0"]
+            "sp lin 9 13e9 15e9 0", "let supply_ma = -1000 * op1.vvdd#branch", "print supply_ma"]
         return spectrum + [f"wrs2p {word}_{row['state']:02d}.s2p",
                            *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"]
 

@@ -25,6 +25,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     re.IGNORECASE | re.MULTILINE)
 STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
 
+# Newton's method from zero gives NaN in every state (design note 31), and
+# with itl1 = 300 it spent nearly half of each operating point's iterations
+# before gmin stepping began. noopiter starts gmin stepping at once.
+STEP_AT_ONCE = "option noopiter"
+
 
 class SimulationError(Exception):
     """An ngspice run that gives no valid result."""
