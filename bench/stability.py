@@ -46,7 +46,7 @@ def check_decay_nodes(netlist):
 
 def channel_deck(header, netlist, vdd, rows, bias):
     lines = ["* channel mu over every state"] + spice.channel_fixture(header, netlist, vdd)
-    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
+    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50", spice.STEP_AT_ONCE]
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
         SWEEP, f"wrs2p mu_{word}_{row['state']:02d}.s2p",
         *bias.lines(direction, row["code_i"], row["code_q"]), "destroy all"])
@@ -79,7 +79,7 @@ def pair_deck(header, netlist, folder, vdd, bias):
     lines = ["* pair mu at their own ports"] + pair_fixture(header, netlist, vdd)
     lines += ["vport1 pia 0 dc 0 ac 1 portnum 1 z0 50", "vport2 pib 0 dc 0 ac 1 portnum 2 z0 50",
               "vport3 pqa 0 dc 0 ac 1 portnum 3 z0 50", "vport4 pqb 0 dc 0 ac 1 portnum 4 z0 50"]
-    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50"]
+    lines += [".control", "set num_threads=1", "set noaskquit", "let Rbase=50", spice.STEP_AT_ONCE]
     for direction in (0, 1):
         for code in PAIR_CODES:
             lines += spice.alter_lines(spice.code_sources(vdd, code_i=code, code_q=code, direction=direction))
@@ -106,7 +106,7 @@ def decay_deck(header, netlist, vdd, bias):
     lines += [f"rterm{port} p{port} 0 50" for port in ("ia", "ib", "qa", "qb")]
     for index, node in enumerate(DECAY_NODES):
         lines.append(f"ikick{index} 0 {node} pulse(0 1m 1n 10p 10p 20p 1)")
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines += [".control", "set num_threads=1", "set noaskquit", spice.STEP_AT_ONCE]
     for direction in (0, 1):
         for code in PAIR_CODES:
             lines += spice.alter_lines(spice.code_sources(vdd, code_i=code, code_q=code, direction=direction))

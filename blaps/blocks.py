@@ -158,7 +158,7 @@ def block_settings(block):
 def channel_deck(header, netlist, vdd, rows, bias):
     """The transistor channel at 14 GHz, every state in both directions."""
     lines = ["* channel states at 14 GHz"] + spice.channel_fixture(header, netlist, vdd)
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines += [".control", "set num_threads=1", "set noaskquit", spice.STEP_AT_ONCE]
     vectors = ("s_2_1", "s_1_2")
     lines += spice.state_loop(vdd, rows, lambda direction, word, row: [
         CENTER, f"let gain_real = real({vectors[direction]})", f"let gain_imag = imag({vectors[direction]})",
