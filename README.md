@@ -233,6 +233,14 @@ The whole CI misses its 30-minute budget by 4.4 minutes and stands in
 top-gate replica fingers kept apart made each mismatch sample about a third
 slower than the folded one of earlier runs (about 90 s under the same load).
 
+`.ci/run` now ends by printing its wall time and its CPU time, the user and
+system time of the script and of every process that it waited for, which is
+the figure held to 150 CPU-minutes. The operating points of the states,
+stability and model benches now go to gmin stepping at once (design note 45),
+which cut a nominal states run at slow_cold from 162 to 51 CPU seconds. The
+whole CI has not been run since, so the table above still holds the times of
+commit 1d8c23b.
+
 ## 5 Files
 
 | Folder | Contents |

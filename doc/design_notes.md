@@ -1009,3 +1009,56 @@ gave 1.72 / 1.24 deg nominal and 36 of 40 samples within 4 deg (worst 4.74,
 the 38 of 40 aimed at. The channel's nominal error at slow and cold lies 0.2
 to 0.9 deg above the cascade's, from the coupling between the pairs that the
 model leaves out (doc/model.md section 4).
+
+## 45 Operating points stepped at once
+
+Each operating point of the states bench cost about 1,400 Newton iterations,
+and most of the CI time went into them. The nominal run solved every state
+twice, once in its `op` and again in the S-parameter analysis, and each
+solution first ran Newton's method from zero, up to the 300 iterations that
+sign-off's `itl1` allows, before dynamic gmin stepping began (design note 31).
+Hand runs of two states at slow and cold with `rusage` counted 1,404
+iterations a state as the bench stood, 752 with `option noopiter`, and 376
+with `option noopiter` and the S-parameter analysis alone.
+
+Every `op`, `sp` or `tran` command of a control section is a separate ngspice
+job, which sets the circuit up anew with its node voltages at zero, so no
+state can start from the solution of the state before it. A `.op` and a `.sp`
+card run by one `run` command did share one solution (the S-parameter
+analysis converged on the op's point without stepping), but `noopiter` sends
+that second point to gmin stepping, which clears the node voltages first, and
+batch mode ran the two cards once more after the control section. Nodesets
+are read with the netlist and cannot be set from the control section, so they
+were not tried. Source stepping first (`option gminsteps=0`) took 144
+iterations a state in the same two states and gave the same supply current,
+but it leaves no gmin fallback and was tried in those two states only, so no
+bench uses it.
+
+The benches now set `option noopiter` in the control section of the states
+deck, of the stability bench's channel, pair and decay decks and of the model
+bench's channel deck. The nominal states run also sets `option keepopinfo`,
+reads the supply current from plot op1, which holds the S-parameter
+analysis's own operating point, and runs no separate `op`. Its bias check
+therefore covers 128 points, the S-parameter analysis of every state. The
+block decks of the model bench were left as they were.
+
+The CPU seconds (user and system of `signoff sim` and its children, from
+`/usr/bin/time -v`) are given below, before on the benches of commit 23d44e7
+and after on commit 77de16f, on the otherwise idle 8-core machine. The
+mismatch sample is half of the difference between
+`signoff sim signoff/blaps.toml states --corner slow_cold --samples 2 -j 1`
+and the nominal run, because sign-off takes no single sample.
+
+| Run | Command | Before | After |
+|---|---|---|---|
+| states, nominal | `signoff sim signoff/blaps.toml states --corner slow_cold --samples 0` | 161.7 s | 51.2 s |
+| states, one mismatch sample | as above with `--samples 2 -j 1` | 83.7 s | 53.5 s |
+| stability | `signoff sim signoff/blaps.toml stability --corner slow_cold --samples 0` | 125.1 s | 105.0 s |
+| model | `signoff sim signoff/blaps.toml model --corner slow_cold --samples 0` | 130.2 s | 101.9 s |
+
+Every printed figure of these runs matched its former value to the last
+digit, and the bias summaries gave the same currents. The Touchstone files differed by at
+most 1e-7 in any S-parameter (4e-6 dB and 3e-5 deg), the pair data of the
+stability bench by 4e-9, the decay ratios by 6e-5 of their value and the
+supply currents by 1e-9 of theirs. No point in these runs needed source
+stepping. The whole CI was not run with the change.
