@@ -168,7 +168,7 @@ def channel_deck(header, netlist, vdd, rows, bias, points=CENTER_HZ):
     """The transistor channel at each point, every state in both directions."""
     labels = ", ".join(f"{point / 1e9:g}" for point in points)
     lines = [f"* channel states at {labels} GHz"] + spice.channel_fixture(header, netlist, vdd)
-    lines += [".control", "set num_threads=1", "set noaskquit"]
+    lines += [".control", "set num_threads=1", "set noaskquit", spice.STEP_AT_ONCE]
     vectors = ("s_2_1", "s_1_2")
 
     # ngspice holds a one-point result as a scalar and refuses an index on it
