@@ -553,5 +553,11 @@ the design plan.
 | sat_margin | least Vds - Vdsat -62 mV on M2 at slow_hot | +50 mV | CI |
 | stack_current | 5.41 mA at typ, 3.55 mA at slow_cold, a fall of 34 % | at most 15 % fall, 4 mA at typ | CI |
 | top_gate_margin | -1 mV at slow_hot, +48 mV at slow_cold | +50 mV | CI |
-| band_edges | 3.70 to 5.87 deg at 13 GHz, 5.73 to 6.59 deg at 15 GHz | 4 deg, stretch | CI |
+| blaps:spec:phase_rms_13ghz | 3.70 to 5.87 deg at 13 GHz | 4 deg | states runs of each corner, circuits of CI |
+| blaps:spec:phase_rms_15ghz | 5.73 to 6.59 deg at 15 GHz | 4 deg | states runs of each corner, circuits of CI |
+| blaps:spec:gain_mean_13ghz | -12.41 dB at slow_cold | -12 dB | states runs of each corner, circuits of CI |
+| blaps:spec:gain_mean_15ghz | -12.92 dB at slow_cold | -12 dB | states runs of each corner, circuits of CI |
+| bm_band | BM sign error 8.13 to 9.71 deg over 13 to 15 GHz, worse sign's loss 3.23 dB at slow_hot, step 0.68 dB | 3 deg, 3.0 dB, 0.3 dB | bm bench, circuits of CI; three fits in design note 45 |
+| gain_control | trim, taper and calibration not built | the plan's gain control | none |
+| table_typical | table searched on typ and slow_cold cascades | a table built at typical alone | design notes 27 and 44 |
 | table_fast_hot | 2.78 / 3.06 deg on the fast_hot cascade | 2.2 deg, stretch | CI |
