@@ -537,8 +537,9 @@ Figure 6 shows the drawn core (`make layout-figure`).
 
 The items below stand in `signoff/pending`, each with its best figure and the
 run that made it. None of them is a row of the specification at its four
-corners, where every row is met. They are the crossing that misses a row outside CI, the CI run time, aims of the plan over the range, and budgets of
-the design plan.
+corners, where every row is met. They are the band's rows of the project's own,
+the crossing that misses a row outside CI, the CI run time, aims of the plan
+over the range, budgets of the design plan and parts of the plan not built yet.
 
 | Item | Best figure | Target | Run |
 |---|---|---|---|
