@@ -263,8 +263,10 @@ that covers it. Where a covering bench is not built yet, the case is listed in
      - ``.ci/run`` prints its own wall and CPU time. The band rows read the
        states runs that CI already makes, and the model's band agreement
        adds two points to its channel run (108.7 against 110.1 CPU-s at
-       typ).
-     - The whole CI on 8 cores, timed in the README.
+       typ). Every operating point goes to gmin stepping at once (design
+       note 47).
+     - The whole CI on 8 cores, timed in the README: 16.6 minutes and
+       106.6 CPU-minutes in the run of commit 32fad2f.
    * - S4
      - The crossings of process, supply, temperature and passives break rows
        that every corner meets.

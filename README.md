@@ -39,8 +39,11 @@ channel's pins through kit buffer cells. The datasheet of the IP is
 
 The table below holds the figures of the channel from the whole
 `signoff run signoff/blaps.toml` made by `.ci/run` on a clean clone of commit
-1d8c23b (34.4 minutes on 8 cores), whose verdict was `SIGNOFF PASS` with 23 of
-23 rows met at four corners and 4 of 4 planted faults caught. The datasheet of
+32fad2f (16.6 minutes on 8 cores). Every locked row of the specification is
+met at the four corners and 4 of 4 planted faults are caught, but the verdict
+is `SIGNOFF OPEN` (25 of 29 rows met), because the project's own rows for the
+phase error and the mean gain at 13 and 15 GHz are missed and stand in
+`signoff/pending`. The datasheet of
 the IP, `doc/datasheet.md`, gives the same figures with each one's worst corner
 and margin. Every bench of the channel simulates the drawn core: its
 capacitance-only extraction with the fingers of each device folded into one
@@ -75,11 +78,16 @@ are the channel and its two pairs, or three states, or three supply cases.
 | Least mu, 0.1 to 50 GHz, channel / I pair / Q pair | >= 1 | 1.0044 / 1.0131 / 1.0136 | 1.0040 / 1.0126 / 1.0131 | 1.0040 / 1.0122 / 1.0126 | 1.0050 / 1.0123 / 1.0123 |
 | Stack current after supply ramps (mA) | >= 2 | 5.41 / 5.41 / 5.41 | 3.55 / 3.55 / 3.55 | 4.29 / 4.29 / 4.29 | 8.07 / 8.07 / 8.07 |
 | Model against transistors, RMS phase error (deg) | <= 1 | 0.15 / 0.36 | 0.50 / 0.16 | 0.60 / 0.50 | 0.34 / 0.42 |
-| RMS phase error at 13 GHz (deg), stretch | <= 4 | 4.04 / 3.70 | 5.17 / 4.65 | 5.87 / 5.22 | 4.33 / 3.87 |
-| RMS phase error at 15 GHz (deg), stretch | <= 4 | 6.08 / 5.73 | 6.59 / 5.96 | 6.50 / 5.94 | 5.98 / 6.03 |
+| RMS phase error at 13 GHz (deg) | <= 4 | 4.04 / 3.70 | 5.17 / 4.65 | 5.87 / 5.22 | 4.33 / 3.87 |
+| RMS phase error at 15 GHz (deg) | <= 4 | 6.08 / 5.73 | 6.59 / 5.96 | 6.50 / 5.94 | 5.98 / 6.03 |
+| Mean gain at 13 GHz (dB) | >= -12 | -9.34 / -9.50 | -12.31 / -12.41 | -12.27 / -12.37 | -7.32 / -7.53 |
+| Mean gain at 15 GHz (dB) | >= -12 | -9.83 / -9.89 | -12.86 / -12.92 | -12.59 / -12.64 | -7.82 / -7.89 |
+| Model against transistors at 13 GHz (deg) | <= 1 | 0.08 / 0.06 | 0.32 / 0.31 | 0.38 / 0.39 | 0.14 / 0.16 |
+| Model against transistors at 15 GHz (deg) | <= 1 | 0.29 / 0.35 | 0.32 / 0.37 | 0.22 / 0.25 | 0.24 / 0.31 |
 | Code table on the block cascade (deg), stretch | <= 2.2 | 1.43 / 1.79 | 1.21 / 1.09 | 2.20 / 1.67 | 2.78 / 3.06 |
 | BM sign error at 14 GHz (deg), stretch | <= 3 | 0.03 | 1.53 | 0.25 | 2.24 |
-| BM sign error, worst in 13 to 15 GHz (deg) |  | 8.13 | 8.78 | 8.96 | 9.71 |
+| BM sign error, worst in 13 to 15 GHz (deg), stretch | <= 3 | 8.13 | 8.78 | 8.96 | 9.71 |
+| BM loss step, worst in 13 to 15 GHz (dB) |  | 0.55 | 0.54 | 0.69 | 0.50 |
 | Internal decay, late over early swing | <= 0.5 | 0.0006 | 0.0012 | 0.0019 | 0.0061 |
 | Match, pair and match at full code (dB), pair budget, stretch | >= 7.5 | +0.86 / +0.87 | -1.96 / -1.95 | -1.76 / -1.75 | +2.73 / +2.73 |
 | M1 fT at full code (GHz) |  | 29.9 | 24.4 | 25.5 | 35.0 |
@@ -216,35 +224,29 @@ matplotlib (`requirements.txt`).
 ## 4 Run times
 
 These were measured on the 8-core machine, one ngspice thread a run, in the
-CI run of commit 1d8c23b, which had the machine to itself. The bench times run
-from the first file of a run folder to its last, with eight runs going at
-once, which makes each run about 1.4 times slower than alone (one states run
-at slow_hot took 146 s alone). The whole run used about 200 CPU-minutes, so a
-2-core machine needs at least 100 minutes.
+CI run of commit 32fad2f, which had the machine to itself. `.ci/run` prints
+its own wall time and its CPU time, the user and system time of the script
+and of every process that it waited for. The bench times run from the first
+file of a run folder to its last, with eight runs going at once.
 
 | Run | Time |
 |---|---|
-| states bench, 128 states | 198 s at typ, 241 s at slow_cold, 218 s at slow_hot, 181 s at fast_hot |
-| one mismatch sample of the states bench, 14 GHz only | 127 s on average (5,072 s for 40) |
-| function bench, one corner | 346 to 373 s |
-| wakeup bench, one corner and temperature | 272 to 306 s (eight runs, since the power-down row adds 85 C at every corner) |
-| model bench, one corner | 145 to 205 s |
-| stability bench, one corner | 147 to 183 s |
-| flow bench (2 cores) | 220 s |
-| whole CI (`.ci/run`) | 2,064 s (34.4 min), of which 1,555 s in the channel's spec check, 442 s in its four planted faults and about 40 s in `signoff/core.toml` |
+| states bench, 128 states | 38 s at typ, 51 s at slow_cold, 47 s at slow_hot, 31 s at fast_hot |
+| one mismatch sample of the states bench, 14 GHz only | 47 to 65 s (40 samples) |
+| function bench, one corner | 189 to 194 s |
+| wakeup bench, one corner and temperature | 163 to 170 s (eight runs, since the power-down row adds 85 C at every corner) |
+| model bench, one corner | 72 to 98 s |
+| stability bench, one corner | 77 to 94 s |
+| table bench, one corner | 39 to 49 s |
+| flow bench (2 cores) | 131 s |
+| channel's four planted faults | 172 s |
+| whole CI (`.ci/run`) | 994 s (16.6 min) wall and 6,394 CPU-s (106.6 CPU-min) |
 
-The whole CI misses its 30-minute budget by 4.4 minutes and stands in
-`signoff/pending`. The fourth corner added about 25 CPU-minutes, and the
-top-gate replica fingers kept apart made each mismatch sample about a third
-slower than the folded one of earlier runs (about 90 s under the same load).
-
-`.ci/run` now ends by printing its wall time and its CPU time, the user and
-system time of the script and of every process that it waited for, which is
-the figure held to 150 CPU-minutes. The operating points of the states,
-stability and model benches now go to gmin stepping at once (design note 47),
-which cut a nominal states run at slow_cold from 162 to 51 CPU seconds. The
-whole CI has not been run since, so the table above still holds the times of
-commit 1d8c23b.
+The operating points of the states, stability and model benches go to gmin
+stepping at once (design note 47), which cut a nominal states run at slow_cold
+from 162 to 51 CPU-s and a mismatch sample from 84 to 54 CPU-s. The run of
+commit 1d8c23b, before that change, took 34.4 minutes. At 106.6 CPU-minutes a
+2-core machine needs at least 53 minutes.
 
 ## 5 Files
 
