@@ -187,13 +187,13 @@ def held_figures(blocks, rows):
     return held
 
 
-def band_plot(results, path):
+def band_plot(results, path, title):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, (phase_axis, gain_axis) = pyplot.subplots(1, 2, figsize=(9, 3.6))
-    styles = {"typ": "C0", "slow_cold": "C1", "fast_hot": "C3"}
+    styles = {"typ": "C0", "slow_cold": "C1", "slow_hot": "C2", "fast_hot": "C3"}
     for corner, figures in results.items():
         for direction, line in (("fwd", "-"), ("bwd", "--")):
             phase, gain = figures[direction]
@@ -205,7 +205,7 @@ def band_plot(results, path):
     for axis in (phase_axis, gain_axis):
         axis.grid(True, alpha=0.3)
     phase_axis.legend(fontsize=7)
-    figure.suptitle("Block model, 64 states", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
@@ -225,10 +225,10 @@ def band_document(folder, output, plot):
             held[corner] = held_figures(blocks, rows)
         except (measure.MeasureError, model.ModelError) as error:
             failures.append((corner, "band", str(error)))
-    if results:
-        band_plot(results, ROOT / plot)
-
     lines, state = header(record, "bench/model_records.py band", "model-band")
+    if results:
+        band_plot(results, ROOT / plot, f"Block model, 64 states, make model-band, runs of commit {record['commit']}")
+
     lines += [
         "# BLAPS block model over the band",
         "",

@@ -132,12 +132,12 @@ Each figure names the run that made it by one of the keys below.
 | Key | Run | Commit |
 |---|---|---|
 | CI | `.ci/run` on a clean clone, `signoff run` whole on every configuration in `signoff/`, verdict `SIGNOFF OPEN` with 25 of 29 rows met at four corners (every locked row met, the four band rows of the project's own open) and 4 of 4 planted faults caught, `SIGNOFF PASS` on `signoff/core.toml`, 16.6 minutes and 106.6 CPU-minutes on 8 cores | 32fad2f |
-| sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 1561251, with uncommitted changes to documents only |
+| sweep | `make datasheet-figures`, which first runs `make plots`: `signoff sim signoff/blaps.toml states --corner typ --samples 0` and `bench/plots.py states` | 77bd1ce, the circuits, table and sequencer of CI |
 | flow | `make sequencer-pd`: the stock flow on the sequencer and its power report, written to `bench/sequencer_pd.spice` | 61bd842 |
 | smoke | `make sequencer-smoke`, the sequencer alone in ngspice with kit buffers | 8d0ff00 |
 | band | `make model-band` (doc/model_band.md) | f5ba48e |
 | compression | `make model-compression` (doc/model_compression.md) | 8e86051 |
-| wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | 1561251, with uncommitted changes to documents only |
+| wakeup | `make datasheet-figures`, which runs `signoff sim signoff/blaps.toml wakeup --corner typ` and `bench/plots.py wakeup` | 77bd1ce, the circuits, table and sequencer of CI |
 | crossings | `make crossings` (doc/crossings.md) | 1561251, with uncommitted changes to documents only |
 | yield | `make mismatch-yield` (doc/mismatch_yield.md) | 8c569ce |
 | shares | `make mismatch-shares SAMPLES=40` (doc/mismatch_shares.md); the term runs of the top-gate replicas with `--only` | 0b29051, 119b8c6 and 7d69b37, folded replicas |
