@@ -42,7 +42,7 @@ The schematic has no substrate coupling and no mutual inductance between coils o
 
 ## 4 Bench
 
-The bench prints the figures below, each forward then backward, all at 14 GHz. The specification row model_agreement judges agreement_deg.
+The bench prints the figures below, each forward then backward, at 14 GHz. The specification row model_agreement judges agreement_deg, and the project's rows model_agreement_13ghz and model_agreement_15ghz judge the same figure at the band's edges.
 
 | Figure | Meaning | Limit |
 |---|---|---|
@@ -56,16 +56,19 @@ The bench prints the figures below, each forward then backward, all at 14 GHz. T
 | section_gain_db | section at code 15, the weaker of I and Q | |
 | bm_gain_db | BM, the weakest of both paths and both signs | |
 | wilkinson_gain_db | Wilkinson, the weaker branch to the sum port | |
+| agreement_13ghz_deg, agreement_15ghz_deg | agreement_deg at 13 and at 15 GHz, each state against state 0 there | 1.0 deg |
+| model_phase_rms_13ghz_deg, transistor_phase_rms_13ghz_deg and the same at 15 GHz | the two RMS phase errors at the band's edges | |
+| hybrid_gain_13ghz_db and the other block gains at 13 and 15 GHz | the block gains at the band's edges, for the gain ledger (design note 46) | |
 
 The four block gains itemise the loss along one path from the block files of the same run, each between 50 Ω ports in the signal's direction (forward S21, backward S12 of a two-port), so a block's own mismatch loss is counted in it. The weaker path or sign is kept because it limits the radius of the code table. They are printed for the loss budget and judged by no row.
 
-The transistor channel runs every row of the code table in both directions at 14 GHz only. Every block deck and the channel deck read the reference and the stack currents after each analysis, and a deck fails when one of them leaves its band (design note 32), since the operating points are found by gmin or source stepping. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
+The transistor channel runs every row of the code table in both directions at 13, 14 and 15 GHz, in one S-parameter analysis a state. The file gains.npy keeps the 14 GHz gains alone. Every block deck and the channel deck read the reference and the stack currents after each analysis, and a deck fails when one of them leaves its band (design note 32), since the operating points are found by gmin or source stepping. The bench exits with an error and prints no figure when a deck fails, when a table or block file is missing or malformed, or when the partition of Section 2 does not cover `blaps.spice`.
 
 The decks run one at a time, one ngspice thread each. The times below were measured at typical during development, with two decks at a time, on the shared 8-core machine while it carried other runs.
 
 | Deck | Runs | Time |
 |---|---|---|
-| model_channel | 128 states at 14 GHz | 89 s |
+| model_channel | 128 states at 14 GHz (before the band's edges were added) | 89 s |
 | model_section_i, model_section_q | 32 each | 23 s, 31 s |
 | model_bm_i, model_bm_q | 4 each | 4 s, 3 s |
 | model_hybrid, model_wilkinson | 1 each | 2 s each |
