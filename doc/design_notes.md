@@ -1021,6 +1021,18 @@ than the on state's. The coupler's isolation (-22 to -27 dB) and port match
 MIM corner. A BM within 3 deg needs both slopes removed and the corner
 spread held.
 
+A coupler with equal loads of reflection Gamma = (Z - Z0)/(Z + Z0) gives an
+output (A + B Gamma)/(1 - C Gamma), where A is its leakage to the output
+(isolation), B the product of through and coupled transmission and C its port
+mismatch. Only Gamma changes sign with the state, so the sign error is
+arg(Gamma_on/Gamma_off) - 180 deg plus about 2|A/(B Gamma)| + 2|C Gamma|
+radians from the coupler. Two loads whose impedances multiply to Z0^2 at
+every frequency give Gamma_on = -Gamma_off everywhere, an inductance L
+against a capacitance L/Z0^2. With the series coil a = omega Ls present in
+both states that duality holds at one frequency only, and the off state's
+phase is steeper by about 4a^3/(omega Z0 (a^2 + Z0^2)) per unit of relative
+frequency, which is about 4 deg at the band's edges for 0.416 nH.
+
 `bench/bm_fit.py` fits the BM on a numerical model of the coupler and its
 loads. It takes the drawn switch's impedance in both states, the MIM scale
 and the rppd resistance at each corner from ngspice runs of the folded
