@@ -1030,8 +1030,8 @@ radians from the coupler. Two loads whose impedances multiply to Z0^2 at
 every frequency give Gamma_on = -Gamma_off everywhere, an inductance L
 against a capacitance L/Z0^2. With the series coil a = omega Ls present in
 both states that duality holds at one frequency only, and the off state's
-phase is steeper by about 4a^3/(omega Z0 (a^2 + Z0^2)) per unit of relative
-frequency, which is about 4 deg at the band's edges for 0.416 nH.
+phase slope d(phi)/d(omega) is steeper by about 4a^3/(omega Z0 (a^2 + Z0^2)),
+which is about 4 deg at the band's edges for 0.416 nH.
 
 `bench/bm_fit.py` fits the BM on a numerical model of the coupler and its
 loads. It takes the drawn switch's impedance in both states, the MIM scale
