@@ -34,11 +34,8 @@ def figures(found, rows, transistor_forward, transistor_backward):
     result = {}
     for index, direction in enumerate(model.DIRECTIONS):
         modelled_center, measured_center = modelled[measure.CENTER_HZ][index], measured[measure.CENTER_HZ][index]
-        result[direction] = {
-            "agreement_deg": abs(measure.phase_rms_deg(modelled_center) - measure.phase_rms_deg(measured_center)),
-            "model_phase_rms_deg": measure.phase_rms_deg(modelled_center),
+        result[direction] = model.agreement(modelled_center, measured_center) | {
             "model_gain_mean_db": measure.gain_mean_db(modelled_center),
-            "transistor_phase_rms_deg": measure.phase_rms_deg(measured_center),
             "transistor_gain_mean_db": measure.gain_mean_db(measured_center),
             "state_phase_difference_deg": measure.phase_consistency_deg(modelled_center, measured_center),
         }
