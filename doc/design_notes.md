@@ -1169,3 +1169,20 @@ most 1e-7 in any S-parameter (4e-6 dB and 3e-5 deg), the pair data of the
 stability bench by 4e-9, the decay ratios by 6e-5 of their value and the
 supply currents by 1e-9 of theirs. No point in these runs needed source
 stepping. The whole CI was not run with the change.
+
+## 48 Failures met with the band's rows
+
+Two failures came with the rows and figures of the band's edges.
+
+The model bench's channel deck read its gains as `s_2_1[0]`. With a single
+point, as in the 14 GHz deck that `bench/code_table.py --write` uses, ngspice
+holds the result as a scalar and refuses the index ("indexing a scalar"). The
+deck now indexes only when it solves more than one point. That path was
+checked in a hand run of two states, and the gains matched those of the
+three-point deck within 4e-8. `make table` was not run since.
+
+Once the band's rows were binding, `signoff sim` exited 1 at typical because
+they miss there, and `make sweep` stopped before its plots although every
+Touchstone file was written. The target now accepts that exit only when the
+last file of the set exists. Sign-off empties the run folder first, so a
+failed run still fails the target.

@@ -12,7 +12,7 @@ bench solves at 13, 14 and 15 GHz in the same runs.
 
 ## 1 Runs
 
-The runs were started on 2026-12-23 12:18 UTC on commit f5ba48e, with no uncommitted change in circuit, blaps, bench, layout, signoff. The block files come from
+The runs were started on 2026-12-23 12:18 UTC on commit f5ba48e, with no uncommitted change in circuit, blaps, bench, layout, signoff. This document was written from those runs by bench/model_records.py band of commit fc09b74. The block files come from
 the model bench at each corner of `signoff/blaps.toml`, run by the command below.
 
 | Command | Exit code | Run time (s) |
