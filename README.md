@@ -234,7 +234,7 @@ file of a run folder to its last, with eight runs going at once.
 | states bench, 128 states | 38 s at typ, 51 s at slow_cold, 47 s at slow_hot, 31 s at fast_hot |
 | one mismatch sample of the states bench, 14 GHz only | 47 to 65 s (40 samples) |
 | function bench, one corner | 189 to 194 s |
-| wakeup bench, one corner and temperature | 163 to 170 s (eight runs, since the power-down row adds 85 C at every corner) |
+| wakeup bench, one corner and temperature | 163 to 170 s (eight runs in that CI run, whose power-down row added 85 C at every corner; the locked row now reads the wakeup runs at slow_hot and fast_hot, four runs in all) |
 | model bench, one corner | 72 to 98 s |
 | stability bench, one corner | 77 to 94 s |
 | table bench, one corner | 39 to 49 s |
