@@ -148,7 +148,11 @@ Every figure of sections 4.2 and 4.4 is simulated on the extracted core: the
 channel with its core as drawn, extracted with capacitance only and folded to
 one instance a device except the top-gate replicas, whose fingers stay one
 device each (doc/layout.md), the bias and passive blocks as schematics, and
-the sequencer as RTL in d_cosim where the bench uses it. The code table's row
+the sequencer as RTL in d_cosim where the bench uses it. These figures hold
+for the folded netlist. On sign-off's netlist of the same layout, with one
+device a finger, the mean gain at slow_cold falls under -12 dB and the RMS
+phase error at ff, 1.32 V, -20 C with passives bcs rises over 4 deg
+(doc/layout.md section 6). The code table's row
 is taken on the block model's cascade of block S-parameters (doc/model.md),
 and the power-down row adds the flow's estimate for the sequencer. The tables
 of both sections are written by `bench/datasheet_rows.py` from the CI run's

@@ -352,7 +352,8 @@ two diffusion nets into one instance, named after its schematic device, and
 keeps all of Magic's capacitors and resistors; sign-off's LVS matches it to
 the schematic. With no wiring capacitance at all, the folded netlist gives
 the schematic's figures to five digits (2.107 / 1.147 deg at slow and cold),
-so the folding itself moves nothing.
+so the folding moves nothing against the schematic (against sign-off's
+netlist it does, doc/layout.md section 6).
 
 With Magic's wiring it gave 8.47 / 7.82 deg at slow and cold (`signoff sim
 states`, folded extraction, the circuits of commit 5a42362 without the

@@ -194,9 +194,16 @@ larger part of the replicas' share of the phase error in mismatch (design note
 38). The
 mismatch-share runs take their core from the same netlist.
 
-Folding moves nothing by itself. With the wiring capacitors removed, the
-folded netlist gave the schematic's figures to five digits at slow and cold
-(design note 24). The drawn wiring did move the channel, and three changes
+Against the schematic, folding moves nothing: with the wiring capacitors
+removed, the folded netlist gave the schematic's figures to five digits at
+slow and cold (design note 24). Sign-off's netlist of the same layout holds
+every finger as a device with ng = 1 and pre_layout = 0, and the kit's model
+applies its outer fringe once an instance, so that netlist carries more gate
+capacitance (design note 21). On it the channel's mean gain at slow_cold
+falls under -12 dB and its RMS phase error at ff, 1.32 V, -20 C with passives
+bcs rises over 4 deg, both failing. The folded netlist, whose instances take
+the kit's default pre_layout, meets both, and every figure of the channel's
+documents holds for it. The drawn wiring did move the channel, and three changes
 were made for it (design note 24). The reflect MIM across each BM switch went
 from 5.48 to 4.06 um a side, the match to 0.225 nH and an 18 um MIM, and the I
 and Q port lines to 6 um apart. The estimated wire loads on the core's nets
