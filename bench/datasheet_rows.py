@@ -19,7 +19,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)
 # ------------------------------------------------------------------------------
 
 # (label, source, format, scale). A source "row:NAME" reads the values that
-# the sign-off judged for that row; "BENCH.FIGURE" reads the bench's own log.
+# the sign-off judged for that row; "BENCH.FIGURE" reads the bench's own log,
+# and "BENCH.FIGURE@ROW" reads it only at the corners that row NAME is judged at.
 SPECIFICATION = (
     ("RMS phase error at 14 GHz (deg)",                       "row:phase_rms",            "{:.2f}", 1),
     ("RMS phase error at typical (deg), stretch",             "row:phase_rms_typical",    "{:.2f}", 1),
@@ -31,7 +32,7 @@ SPECIFICATION = (
     ("Worst S22, 13 to 15 GHz (dB)",                          "row:s22",                  "{:.2f}", 1),
     ("Supply power, worst state (mW)",                        "row:power",                "{:.2f}", 1),
     ("Power-down current at 85 C, channel and sequencer (uA), stretch", "row:power_down",  "{:.2f}", 1),
-    ("of which the channel's transistors (uA)",               "wakeup.pd_channel_ua@85",  "{:.2f}", 1),
+    ("of which the channel's transistors (uA)",               "wakeup.pd_channel_ua@power_down", "{:.2f}", 1),
     ("Wake-up from pd_req, three states (ns)",                "row:wake_up",              "{:.0f}", 1),
     ("Function, states within 11.25 deg and 2 dB",            "row:function",             "{:.0f}", 1),
     ("Pair Re(Y22)/Re(Y11)",                                  "row:core_similarity_real", "{:.3f}", 1),
@@ -92,11 +93,16 @@ def read_values(path):
 def read_figure(spec, source):
     """Values of one figure at each corner from the bench logs."""
     bench, name = source.split(".", 1)
-    name, _, suffix = name.partition("@")
+    name, _, row = name.partition("@")
+    corners = CORNERS
+    if row:
+        rows = limits()
+        if row not in rows or "corners" not in rows[row]:
+            raise RowError(f"{source}: no row {row} with corners of its own")
+        corners = [corner for corner in CORNERS if corner in rows[row]["corners"]]
     found = {}
-    for corner in CORNERS:
-        folder = spec / bench / (f"{corner}_temp_{suffix}" if suffix and corner not in ("slow_hot", "fast_hot")
-                                 else corner)
+    for corner in corners:
+        folder = spec / bench / corner
         logs = [folder / "run.log", folder / "command.log"]
         log = next((path for path in logs if path.is_file()), None)
         if log is None:

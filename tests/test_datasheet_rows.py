@@ -57,3 +57,14 @@ def test_markers_needed():
     assert datasheet_rows.replace(text, "project", ["new"]).split("\n")[2] == "new"
     with pytest.raises(datasheet_rows.RowError):
         datasheet_rows.replace("no markers", "project", ["new"])
+
+
+def test_figure_at_a_row_corners(tmp_path):
+    for corner in datasheet_rows.CORNERS:
+        folder = tmp_path / "wakeup" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"pd_channel_ua = 1.5\npd_channel_ua = {len(corner)}.25\n")
+    found = datasheet_rows.read_figure(tmp_path, "wakeup.pd_channel_ua@power_down")
+    assert found == {"slow_hot": [8.25], "fast_hot": [8.25]}
+    with pytest.raises(datasheet_rows.RowError, match="gain_mean"):
+        datasheet_rows.read_figure(tmp_path, "wakeup.pd_channel_ua@gain_mean")
