@@ -49,9 +49,9 @@ and margin. Every bench of the channel simulates the drawn core: its
 capacitance-only extraction with the fingers of each device folded into one
 instance, except the top-gate replicas, whose fingers stay one device each
 (`make folded`, doc/layout.md section 6). The figures hold for that folded
-netlist, not for sign-off's netlist with one device a finger. Bias, hybrid, reflect, match and
-wilkinson are schematics, and the sequencer runs as logic with its phase
-table. Sign-off words the status of these rows as "met on the schematic"
+netlist, not for sign-off's netlist with one device a finger. Bias, hybrid,
+reflect, match and wilkinson are schematics, and the sequencer runs as logic
+with its phase table. Sign-off words the status of these rows as "met on the schematic"
 because the configuration also holds schematic blocks. typ is tt, 1.2 V,
 27 C. slow_cold is ss, 1.08 V, -20 C with passives wcs. slow_hot, a corner of
 the project's own, is ss, 1.08 V, 85 C with passives wcs. fast_hot is ff,
