@@ -30,11 +30,16 @@ def test_values_and_margin(tmp_path):
                         "| -7.50 / -8.00 | slow_hot | -1.00, missed | CI |")
 
 
-def test_figure_from_bench_log(tmp_path):
+def write_logs(spec, bench, text):
+    """A run.log of the bench at every corner, with text(corner) in it."""
     for corner in datasheet_rows.CORNERS:
-        folder = tmp_path / "core" / corner
+        folder = spec / bench / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"stack_ma = {len(corner)}.5\nother = 1\n")
+        (folder / "run.log").write_text(text(corner))
+
+
+def test_figure_from_bench_log(tmp_path):
+    write_logs(tmp_path, "core", lambda corner: f"stack_ma = {len(corner)}.5\nother = 1\n")
     found = datasheet_rows.read_figure(tmp_path, "core.stack_ma")
     assert found == {"typ": [3.5], "slow_cold": [9.5], "slow_hot": [8.5], "fast_hot": [8.5]}
     (tmp_path / "core" / "typ" / "run.log").write_text("other = 1\n")
@@ -60,10 +65,7 @@ def test_markers_needed():
 
 
 def test_figure_at_a_row_corners(tmp_path):
-    for corner in datasheet_rows.CORNERS:
-        folder = tmp_path / "wakeup" / corner
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"pd_channel_ua = 1.5\npd_channel_ua = {len(corner)}.25\n")
+    write_logs(tmp_path, "wakeup", lambda corner: f"pd_channel_ua = 1.5\npd_channel_ua = {len(corner)}.25\n")
     found = datasheet_rows.read_figure(tmp_path, "wakeup.pd_channel_ua@power_down")
     assert found == {"slow_hot": [8.25], "fast_hot": [8.25]}
     with pytest.raises(datasheet_rows.RowError, match="gain_mean"):
